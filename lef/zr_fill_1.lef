@@ -1,0 +1,33 @@
+# Written by zurin.lef from the layout; do not edit.
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO zr_fill_1
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN zr_fill_1 0 0 ;
+  SIZE 0.48 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE ZurinSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.0 4.82 0.48 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.0 -0.22 0.48 0.22 ;
+    END
+  END VSS
+END zr_fill_1
+
+END LIBRARY

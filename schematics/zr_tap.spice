@@ -1,0 +1,3 @@
+* zr_tap
+.subckt zr_tap VDD VSS
+.ends zr_tap

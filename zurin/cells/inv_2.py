@@ -1,0 +1,67 @@
+from zurin import layers
+from zurin.template import Row
+
+NAME = "zr_inv_2"
+LEF_CLASS = "CORE"
+PINS = {"A": "INPUT", "Y": "OUTPUT"}
+SITES = 5
+LENGTH = 130
+
+
+def draw(drawing):
+    rules = drawing.rules
+    row = Row(rules, SITES)
+    row.draw(drawing)
+    row.draw_pmos_implant(drawing)
+    rect = drawing.rect
+    contact = rules.rule("Cnt.a")
+    half = contact // 2
+    enclosure = rules.rule("Cnt.c")
+    poly_enclosure = rules.rule("Cnt.d")
+    end_cap = rules.rule("Gat.c")
+    cap = rules.rule("M1.c1")
+
+    # FINGERS  source, gate, drain, gate, source, mirrored about the centre
+    centre = row.width // 2
+    activ_left = row.inner_left
+    activ_right = row.width - activ_left
+    source_left = activ_left + enclosure + half
+    source_right = row.width - source_left
+    gates = [centre - 345 - LENGTH // 2, centre + 345 - LENGTH // 2]
+    for low, high in (row.nmos, row.pmos):
+        rect(layers.ACTIV, activ_left, low, activ_right, high)
+
+    # GATES  one poly tree per side, joined on Metal1 across the middle stripes
+    gate_x = activ_left + half + 10
+    n_contact_y = row.nmos[1] + rules.rule("Cnt.e") + half
+    p_contact_y = row.pmos[0] - rules.rule("Cnt.e") - half
+    for gate in gates:
+        rect(layers.GATPOLY, gate, row.nmos[0] - end_cap, gate + LENGTH, n_contact_y + half + poly_enclosure)
+        rect(layers.GATPOLY, gate, p_contact_y - half - poly_enclosure, gate + LENGTH, row.pmos[1] + end_cap)
+    for y in (n_contact_y, p_contact_y):
+        rect(layers.GATPOLY, gate_x - half - poly_enclosure, y - half - poly_enclosure, gates[1] + LENGTH, y + half + poly_enclosure)
+        drawing.contact(gate_x, y)
+    rect(layers.METAL1, gate_x - half, n_contact_y - half - cap, gate_x + half, p_contact_y + half + cap)
+
+    # DRAIN  both sides joined by one strap
+    space = rules.rule("M1.b")
+    n_low, n_high = drawing.contact_column(centre, row.nmos[0] + enclosure, row.nmos[1] - enclosure)
+    p_low, p_high = drawing.contact_column(centre, row.pmos[0] + enclosure, row.pmos[1] - enclosure)
+    rect(layers.METAL1, centre - half, n_low - cap, centre + half, p_high + cap)
+
+    # SOURCES  contacts kept clear of the gate straps, then strapped to the rails
+    n_top = n_contact_y - half - cap - space - cap
+    p_bottom = p_contact_y + half + cap + space + cap
+    for x in (source_left, source_right):
+        low, high = drawing.contact_column(x, row.nmos[0] + enclosure, n_top)
+        drawing.metal_over_contacts(x, 0, high)
+        low, high = drawing.contact_column(x, p_bottom, row.pmos[1] - enclosure)
+        drawing.metal_over_contacts(x, low, row.height)
+
+    # PINS  bars in the band between the middle stripes
+    tracks = row.metal2_tracks()
+    bar_low, bar_high = row.pin_rows()
+    left, right = row.pin_bar(tracks[0], tracks[1])
+    drawing.pin("A", left, bar_low, right, bar_high)
+    left, right = row.pin_bar(tracks[-2], tracks[-1])
+    drawing.pin("Y", centre - half, bar_low, right, bar_high)

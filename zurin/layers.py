@@ -1,0 +1,12 @@
+# kit layer and datatype numbers
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+NWELL = (31, 0)
+BOUNDARY = (189, 4)
