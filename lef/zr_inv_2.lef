@@ -13,6 +13,8 @@ MACRO zr_inv_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4368 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.4 1.6 0.56 2.42 ;
@@ -23,9 +25,10 @@ MACRO zr_inv_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.9408 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.54 1.28 2.42 ;
+        RECT 1.12 0.58 1.28 2.42 ;
         RECT 1.12 2.42 2.305 2.68 ;
         RECT 1.12 2.68 1.28 4.36 ;
     END
@@ -48,8 +51,8 @@ MACRO zr_inv_2
     PORT
       LAYER Metal1 ;
         RECT 0.0 -0.22 2.4 0.22 ;
-        RECT 0.46 0.22 0.62 1.275 ;
-        RECT 1.78 0.22 1.94 1.275 ;
+        RECT 0.46 0.22 0.62 1.18 ;
+        RECT 1.78 0.22 1.94 1.18 ;
     END
   END VSS
 END zr_inv_2

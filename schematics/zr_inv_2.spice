@@ -1,7 +1,7 @@
 * zr_inv_2
 .subckt zr_inv_2 A Y VDD VSS
-XMN0 Y A VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
-XMN1 Y A VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XMN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XMP0 Y A VDD VDD sg13_lv_pmos w=0.94u l=0.13u ng=1
 XMP1 Y A VDD VDD sg13_lv_pmos w=0.94u l=0.13u ng=1
 .ends zr_inv_2

@@ -24,10 +24,12 @@ def main(argv=None):
     rules = Rules()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
     for name in args.cells or sorted(GENERATORS):
         if name not in GENERATORS:
             parser.error(f"no generator for {name}")
-        build_cell(name, rules).write(str(out / f"{name}.gds"))
+        build_cell(name, rules).write(str(out / f"{name}.gds"), options)
 
 
 if __name__ == "__main__":

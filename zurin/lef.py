@@ -31,20 +31,36 @@ def rectangles(region):
 
 def read_cell(gds_path, name):
     layout = db.Layout()
-    layout.read(str(gds_path))
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise LefError(f"cannot read {gds_path}: {error}") from error
     cell = layout.cell(name)
     if cell is None:
         raise LefError(f"{gds_path} has no cell {name}")
     boundary = db.Region(cell.begin_shapes_rec(layout.layer(*layers.BOUNDARY)))
     if boundary.count() != 1 or not boundary.is_box():
         raise LefError(f"{name}: the boundary must be one rectangle")
-    metal = db.Region(cell.begin_shapes_rec(layout.layer(*layers.METAL1))).merged()
+    def region(spec):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*spec))).merged()
+
+    metal = region(layers.METAL1)
+    devices = {"poly": region(layers.GATPOLY), "activ": region(layers.ACTIV), "cont": region(layers.CONT)}
     labels = {}
     for shape in cell.shapes(layout.layer(*layers.METAL1_TEXT)).each():
         if shape.is_text():
             text = shape.text
             labels.setdefault(text.string, []).append(db.Point(text.x, text.y))
-    return boundary.bbox(), metal, labels
+    return boundary.bbox(), metal, labels, devices
+
+
+def antenna_areas(shapes, devices):
+    """Gate area and drain area in um2 that a pin's Metal1 reaches through its contacts."""
+    contacts = devices["cont"] & shapes
+    poly = devices["poly"].interacting(contacts)
+    gate = poly & devices["activ"]
+    diffusion = (devices["activ"] - devices["poly"]).interacting(contacts)
+    return gate.area() / 1e6, diffusion.area() / 1e6
 
 
 def pin_shapes(metal, points, name):
@@ -60,7 +76,7 @@ def pin_shapes(metal, points, name):
 
 def write_macro(name, gds_path, rules):
     generator = GENERATORS[name]
-    box, metal, labels = read_cell(gds_path, name)
+    box, metal, labels, devices = read_cell(gds_path, name)
     site = rules.tpl("site")
     expected = set(generator.PINS) | set(POWER)
     if set(labels) != expected:
@@ -77,6 +93,11 @@ def write_macro(name, gds_path, rules):
             lines += ["    DIRECTION INOUT ;", f"    USE {POWER[pin]} ;", "    SHAPE ABUTMENT ;"]
         else:
             lines += [f"    DIRECTION {generator.PINS[pin]} ;", "    USE SIGNAL ;"]
+            gate_area, diffusion_area = antenna_areas(shapes, devices)
+            if gate_area:
+                lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {gate_area:.4f} LAYER Metal1 ;"]
+            if diffusion_area:
+                lines.append(f"    ANTENNADIFFAREA {diffusion_area:.4f} LAYER Metal1 ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {um(r.left)} {um(r.bottom)} {um(r.right)} {um(r.top)} ;" for r in rectangles(shapes)]
         lines += ["    END", f"  END {pin}"]

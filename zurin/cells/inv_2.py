@@ -6,6 +6,8 @@ LEF_CLASS = "CORE"
 PINS = {"A": "INPUT", "Y": "OUTPUT"}
 SITES = 5
 LENGTH = 130
+NMOS_WIDTH = 740
+PMOS_WIDTH = 940
 
 
 def draw(drawing):
@@ -28,7 +30,9 @@ def draw(drawing):
     source_left = activ_left + enclosure + half
     source_right = row.width - source_left
     gates = [centre - 345 - LENGTH // 2, centre + 345 - LENGTH // 2]
-    for low, high in (row.nmos, row.pmos):
+    nmos = (row.nmos[0], row.nmos[0] + NMOS_WIDTH)
+    pmos = (row.pmos[1] - PMOS_WIDTH, row.pmos[1])
+    for low, high in (nmos, pmos):
         rect(layers.ACTIV, activ_left, low, activ_right, high)
 
     # GATES  one poly tree per side, joined on Metal1 across the middle stripes
@@ -36,8 +40,8 @@ def draw(drawing):
     n_contact_y = row.nmos[1] + rules.rule("Cnt.e") + half
     p_contact_y = row.pmos[0] - rules.rule("Cnt.e") - half
     for gate in gates:
-        rect(layers.GATPOLY, gate, row.nmos[0] - end_cap, gate + LENGTH, n_contact_y + half + poly_enclosure)
-        rect(layers.GATPOLY, gate, p_contact_y - half - poly_enclosure, gate + LENGTH, row.pmos[1] + end_cap)
+        rect(layers.GATPOLY, gate, nmos[0] - end_cap, gate + LENGTH, n_contact_y + half + poly_enclosure)
+        rect(layers.GATPOLY, gate, p_contact_y - half - poly_enclosure, gate + LENGTH, pmos[1] + end_cap)
     for y in (n_contact_y, p_contact_y):
         rect(layers.GATPOLY, gate_x - half - poly_enclosure, y - half - poly_enclosure, gates[1] + LENGTH, y + half + poly_enclosure)
         drawing.contact(gate_x, y)
@@ -45,17 +49,17 @@ def draw(drawing):
 
     # DRAIN  both sides joined by one strap
     space = rules.rule("M1.b")
-    n_low, n_high = drawing.contact_column(centre, row.nmos[0] + enclosure, row.nmos[1] - enclosure)
-    p_low, p_high = drawing.contact_column(centre, row.pmos[0] + enclosure, row.pmos[1] - enclosure)
+    n_low, n_high = drawing.contact_column(centre, nmos[0] + enclosure, nmos[1] - enclosure)
+    p_low, p_high = drawing.contact_column(centre, pmos[0] + enclosure, pmos[1] - enclosure)
     rect(layers.METAL1, centre - half, n_low - cap, centre + half, p_high + cap)
 
     # SOURCES  contacts kept clear of the gate straps, then strapped to the rails
-    n_top = n_contact_y - half - cap - space - cap
-    p_bottom = p_contact_y + half + cap + space + cap
+    n_top = min(n_contact_y - half - cap - space - cap, nmos[1] - enclosure)
+    p_bottom = max(p_contact_y + half + cap + space + cap, pmos[0] + enclosure)
     for x in (source_left, source_right):
-        low, high = drawing.contact_column(x, row.nmos[0] + enclosure, n_top)
+        low, high = drawing.contact_column(x, nmos[0] + enclosure, n_top)
         drawing.metal_over_contacts(x, 0, high)
-        low, high = drawing.contact_column(x, p_bottom, row.pmos[1] - enclosure)
+        low, high = drawing.contact_column(x, p_bottom, pmos[1] - enclosure)
         drawing.metal_over_contacts(x, low, row.height)
 
     # PINS  bars in the band between the middle stripes

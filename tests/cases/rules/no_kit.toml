@@ -1,0 +1,4 @@
+[template]
+site = "ZurinSite"
+
+[hardening]

@@ -1,0 +1,7 @@
+[kit]
+name = "nokit"
+"Act.a" = 0.15
+
+[template]
+
+[hardening]

@@ -1,0 +1,38 @@
+# Zurin
+
+Zurin is an open library of radiation-aware dynamic cells for IHP SG13G2. The cells flag timing errors in place on critical paths of voltage-scaled logic that also sees heavy ions, following the iRazor paper (iRazor: Current-Based Error Detection and Correction Scheme for PVT Variation in 40-nm ARM Cortex-R4 Processor). Every cell is drawn by klayout.db scripts from one rule table, tech/rules.toml, on our own 5.04 um row with guard rings.
+
+## Build and test
+
+```
+make
+make test
+```
+
+`make` draws the layouts, extracts them and writes the LEF views into build/. `make test` runs the unit tests, then the sign-off run, then prints the list of open items, signoff/pending.
+
+## Tools
+
+The project needs these tools on PATH, with the IHP SG13G2 kit under `$PDK_ROOT`:
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off: kit DRC and LVS, extraction, LEF, abutment, models and benches |
+| Python 3.11 with klayout and pytest | generators, LEF writer, unit tests (.ci/run installs both from requirements.txt) |
+| ngspice 45, Magic, Netgen, KLayout | called by signoff and by our own benches |
+| GNU Make 4.3 or newer | the build |
+
+The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, so the library is not signed off while that list holds a row.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| tech/ | the rule table |
+| zurin/ | the Python package: row template, drawing primitives, cell generators, LEF writer, rule table checker |
+| schematics/ | one hand-written SPICE subcircuit per cell |
+| lef/, verilog/ | committed views |
+| benches/ | ngspice benches |
+| signoff/ | sign-off configuration, the locked specification limits, the open items |
+| tests/ | unit tests, with our own inputs in tests/cases/ |
+| doc/ | the datasheet and the design review table |
