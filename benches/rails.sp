@@ -8,9 +8,9 @@ xfill1 vdd_fill1 0 zr_fill_1
 xfill4 vdd_fill4 0 zr_fill_4
 .control
 op
-let tap_na = -i(Vtap) * 1e9
-let fill_1_na = -i(Vfill1) * 1e9
-let fill_4_na = -i(Vfill4) * 1e9
+let tap_na = abs(i(Vtap)) * 1e9
+let fill_1_na = abs(i(Vfill1)) * 1e9
+let fill_4_na = abs(i(Vfill4)) * 1e9
 echo "tap_na = $&tap_na"
 echo "fill_1_na = $&fill_1_na"
 echo "fill_4_na = $&fill_4_na"

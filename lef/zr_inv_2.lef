@@ -17,15 +17,15 @@ MACRO zr_inv_2
       ANTENNAGATEAREA 0.4368 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.4 1.6 0.56 2.42 ;
+        RECT 0.46 1.6 0.62 2.42 ;
         RECT 0.095 2.42 0.865 2.68 ;
-        RECT 0.4 2.68 0.56 3.5 ;
+        RECT 0.46 2.68 0.62 3.5 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.9408 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.8904 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.12 0.58 1.28 2.42 ;

@@ -100,7 +100,7 @@ def test_inv_2_antenna_areas(rules, tmp_path):
     gate = 2 * 0.74 * 0.13 + 2 * 0.94 * 0.13
     assert f"ANTENNAGATEAREA {gate:.4f} LAYER Metal1 ;" in text
 
-    # the shared drains, 0.56 between the gates, on Y
-    drain = 0.56 * 0.74 + 0.56 * 0.94
+    # the shared drains, 0.53 between the gates, on Y
+    drain = 0.53 * 0.74 + 0.53 * 0.94
     assert f"ANTENNADIFFAREA {drain:.4f} LAYER Metal1 ;" in text
     assert text.count("ANTENNAGATEAREA") == 1 and text.count("ANTENNADIFFAREA") == 1

@@ -29,14 +29,14 @@ def draw(drawing):
     activ_right = row.width - activ_left
     source_left = activ_left + enclosure + half
     source_right = row.width - source_left
-    gates = [centre - 345 - LENGTH // 2, centre + 345 - LENGTH // 2]
+    gates = [(source_left + centre - LENGTH) // 2, (source_right + centre - LENGTH) // 2]
     nmos = (row.nmos[0], row.nmos[0] + NMOS_WIDTH)
     pmos = (row.pmos[1] - PMOS_WIDTH, row.pmos[1])
     for low, high in (nmos, pmos):
         rect(layers.ACTIV, activ_left, low, activ_right, high)
 
-    # GATES  one poly tree per side, joined on Metal1 across the middle stripes
-    gate_x = activ_left + half + 10
+    # GATES  one poly tree per side, contacted above the left source and joined on Metal1
+    gate_x = source_left
     n_contact_y = row.nmos[1] + rules.rule("Cnt.e") + half
     p_contact_y = row.pmos[0] - rules.rule("Cnt.e") - half
     for gate in gates:
