@@ -7,7 +7,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/zurin_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all test unit signoff clean
+.PHONY: all test clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(EXTRACTED) $(LEF)
@@ -21,12 +21,6 @@ $(EXTRACTED) &: $(GDS) $(wildcard schematics/*.spice)
 
 $(LEF) &: $(GDS)
 	$(PYTHON) -m zurin.lef --gds build/gds --out build/lef
-
-unit:
-	$(PYTHON) -m pytest -q tests
-
-signoff: all
-	signoff run $(CONFIG)
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -41,6 +41,7 @@ def read_cell(gds_path, name):
     boundary = db.Region(cell.begin_shapes_rec(layout.layer(*layers.BOUNDARY)))
     if boundary.count() != 1 or not boundary.is_box():
         raise LefError(f"{name}: the boundary must be one rectangle")
+
     def region(spec):
         return db.Region(cell.begin_shapes_rec(layout.layer(*spec))).merged()
 

@@ -48,12 +48,12 @@ def draw(drawing):
     rect(layers.METAL1, gate_x - half, n_contact_y - half - cap, gate_x + half, p_contact_y + half + cap)
 
     # DRAIN  both sides joined by one strap
-    space = rules.rule("M1.b")
     n_low, n_high = drawing.contact_column(centre, nmos[0] + enclosure, nmos[1] - enclosure)
     p_low, p_high = drawing.contact_column(centre, pmos[0] + enclosure, pmos[1] - enclosure)
     rect(layers.METAL1, centre - half, n_low - cap, centre + half, p_high + cap)
 
     # SOURCES  contacts kept clear of the gate straps, then strapped to the rails
+    space = rules.rule("M1.b")
     n_top = min(n_contact_y - half - cap - space - cap, nmos[1] - enclosure)
     p_bottom = max(p_contact_y + half + cap + space + cap, pmos[0] + enclosure)
     for x in (source_left, source_right):
