@@ -1,6 +1,15 @@
 PYTHON ?= python3
 CONFIG := signoff/zurin.toml
-CELLS := zr_inv_2 zr_tap zr_fill_1 zr_fill_4
+
+# The generator registry is the one list of cells.
+CELLS := $(shell $(PYTHON) -m zurin.cells)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(PYTHON) -m zurin.cells could not list the cells)
+endif
+ifeq ($(strip $(CELLS)),)
+$(error the generator registry lists no cells)
+endif
+
 SOURCES := tech/rules.toml $(wildcard zurin/*.py zurin/cells/*.py)
 
 GDS := $(CELLS:%=build/gds/%.gds)

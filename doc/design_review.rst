@@ -83,6 +83,113 @@ The plan was reviewed before any design work from the requirements and the plan 
      - The domino models set Y on any high input while CLK is high and hold it until CLK falls (rule in the datasheet).
      - pending: the models of zr_dynor4_1 and zr_dynor4c_1, compared with the extracted netlist on an input that falls during evaluate.
 
-The first review found no fault in the middle of the row stack (NW.c, NW.d, NW.e, NW.f, Act.b and Cnt.e close exactly), the one-site horizontal budget, the Metal1 tracks in flipped rows, a pin bar reaching two Metal2 tracks in the middle band, the errn recovery time, the rule table precedence of the kit deck and the CI budget. No review has looked at OpenROAD's pin access counts, power-up of the dynamic nodes, heavy-ion strikes or the tool-input tests.
+The findings M1 to M10 came from measuring the first landing: the first four cells run in OpenROAD and compared with the kit inverter, schematic runs of zr_idff_1, zr_eclk_1 and zr_dynor4_1, and a critical charge run on zr_idff_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - OpenROAD puts the access points on A of zr_inv_2 off the Metal1 grid (the bar at 2.42 to 2.68 um lies between the 2.31 and 2.73 um tracks), and the gate strap at x = 0.48 um sits on a Metal2 half track. In a block of 150 inverters at 0.80 utilisation, 10 A pins were reached by an off-track Metal2 wire that blocks two tracks.
+     - major
+     - Every pin bar is centred on a Metal1 track and every vertical Metal1 leg of a pin net on a Metal2 track.
+     - pending: the pin access checker, and the access point report of the routed block.
+   * - M2
+     - A routed row that does not end in zr_tap breaks NW.e, pSD.a and pSD.c1 at both ends, because the other cells stop their NWell and pSD at the cell edge. With tapcell -distance 20, two of five rows had no tap.
+     - major
+     - zr_tap caps both ends of every row and is placed every 20 um within the row (tapcell -distance 10). The site LEF is read before the cell LEFs.
+     - pending: the routed block flagreg8.
+   * - M3
+     - signoff/pending accepted a row for any failing check, so a cell with DRC errors could land green.
+     - major
+     - The pending list is locked. The drawn checks, rebuilt and lock can never be pending.
+     - the lock check of signoff run, run by ``make test``.
+   * - M4
+     - The row limits a PMOS finger to 0.94 um, against 1.12 um in the kit inverter, so zr_inv_2 rises 9 to 17% slower than sg13g2_inv_2 at the same input capacitance.
+     - minor
+     - None. Wider PMOS fingers would cost the ntap middle stripe and more fingers cost width, so the kit comparison of each new cell reports the ratio.
+     - pending: the kit comparison table.
+   * - M5
+     - A falling D inside the window is detected only through the charge on Q. With a single 0.94 um storage PMOS and no load on Q, VVss peaked at 0.38 V at ss in a schematic run, below the 0.40 V threshold, and the edge was missed.
+     - critical
+     - The storage inverter PMOS is wide (2.82 um in three fingers in the run), so the flag never depends on the load the user puts on Q.
+     - pending: the margin script of zr_idff_1 with no load on Q at both corners, after extraction.
+   * - M6
+     - Over 30 mismatch samples at tt the back of the window moved by up to about 50 ps, and two samples missed an edge 50 ps inside the nominal back guard band. A window end declared at the nominal band limit fails window_missed_mismatch.
+     - major
+     - The declared window end sits inside the nominal back guard band limit by the measured mismatch spread.
+     - pending: the window bench over 30 mismatch samples.
+   * - M7
+     - In the schematic run at tt, VVss recovers below 50 mV only 40 ps before CTL falls. Extraction could push the recovery past T_FR, and on-time data would then be flagged.
+     - major
+     - T_FR is checked against clock-to-Q plus the footer recovery after extraction at both corners. The first delay stage is lengthened if needed, because the window has width to spare.
+     - pending: the margin script of zr_idff_1 after extraction.
+   * - M8
+     - Without a keeper the dynamic node of zr_dynor4_1 leaks far enough in 1 us of evaluate at fs (fast NMOS, slow PMOS, 1.08 V, 125 C) to flip Y in a schematic run. At tt and ss, the corners of the specification, the droop is only 42 mV, so no bench there shows why the keeper is needed.
+     - major
+     - The keeper study and the hold case of zr_dynor4_1 also run at fs.
+     - pending: the keeper study at fs.
+   * - M9
+     - A strike on the storage node of a closed zr_idff_1 flips it at 5.9 fC (ss, schematic) and raises no flag, because the footer grounds VVss while CTL is high. A user who reads "radiation-aware" would expect upsets to be flagged.
+     - major
+     - The datasheet states that the flag covers timing errors and strikes inside the window only. The critical charge table lists the closed-latch nodes with their silent effect.
+     - pending: the critical charge study and the datasheet.
+   * - M10
+     - errn and ERR raise a false flag at about 2 fC at ss, the lowest critical charge in the cell, because only the 0.15/0.50 um PMOS holds errn high.
+     - minor
+     - A false flag costs a replay and loses no data. The critical charge study reports these nodes, and the hardening work weighs a stronger errn pull-up against the detector margin of DR3.
+     - pending: the critical charge study.
+
+The first review found no fault in the middle of the row stack, the one-site horizontal budget, the Metal1 tracks in flipped rows, a pin bar reaching two Metal2 tracks in the middle band, the errn recovery time, the rule table precedence of the kit deck and the CI budget. In the row stack NW.e, NW.f and Cnt.e close exactly, and NW.c and Act.b hold with slack. NW.d is not in the rule table, so no test compares it with the kit deck. No review of the plan has looked at OpenROAD's pin access counts, power-up of the dynamic nodes, heavy-ion strikes or the tool-input tests.
 
 The cases R2-1 to R2-4 were found by reading the plan and the specification. None was simulated, because none of the cells they concern is built yet.
+
+Findings from probing the first four cells
+------------------------------------------
+
+Probes in copies of the project, with the four cells built and signed off on every drawn check, found the faults P1 to P6. Each was repaired at its cause. The covering tests are in tests/, and each was tried once against the fault put back in a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - ``nwell_bottom = true`` built zr_inv_2 with its NWell at 1.0 um and exited 0, and only the kit DRC caught it. A string value ended in a TypeError, and an off-grid value was reported without its key.
+     - major
+     - Every entry of the rule table is checked for its kind on load (a boolean is never a length, a string only for the site name), and every error names the section and the key.
+     - the typed table cases of the rule table tests, and the build command on a table with a wrong entry
+   * - P2
+     - The inverter generator held the gate length and its device widths as constants in nm, gate positions were halved without regard to the grid, and the 5 nm grid and the 1 nm database unit were written in several modules. An NMOS width of 0.666 um reached the kit DRC as activ_drw_Offgrid.
+     - major
+     - The grid and the database unit are entries of the table and are compared with the kit, gate lengths come from Gat.a, device widths are given in um and converted through the grid check, and every rectangle a generator draws is refused off the grid with the cell named.
+     - the grid and unit tests of the cell tests, and the kit comparison of the rule table tests
+   * - P3
+     - The build and LEF tools ended bad input in a traceback, and a missing GDS stopped the LEF writer after it had written the site LEF.
+     - major
+     - Each bad input ends in one line that names it and a non-zero exit. Outputs are written under temporary names and moved into place only when every file is ready.
+     - the command line tests of both tools
+   * - P4
+     - Five tests could not fail on the fault they were written for: the pin landing count, the build determinism test, the kit checker's error exit, the antenna areas, and the failed runs of the rails bench.
+     - major
+     - Each test was rewritten to run the product path and to judge per pin, per file and per line.
+     - the rewritten tests themselves, each tried against its fault in a copy
+   * - P5
+     - The cells were listed in three places, and a cell missing from signoff/zurin.toml was simply not checked.
+     - major
+     - The generator registry is the one list. The Makefile reads it, and a test compares the sign-off configuration with it.
+     - the registry tests
+   * - P6
+     - A device line of a cell netlist that ngspice cannot read is dropped with a warning, so the rails bench reads 0 nA for that cell and meets its limit.
+     - minor
+     - None yet. The bench cannot tell an empty cell from one whose only device was dropped.
+     - listed miss in the rails bench tests, and the row ``plan:miss:rails_garbled_netlist`` in signoff/pending

@@ -1,7 +1,7 @@
 Zurin cell library
 ==================
 
-Zurin cells sit on our own row for IHP SG13G2. The row is 5.04 um high, twelve Metal1 tracks of 0.42 um, on a 0.48 um site named ZurinSite. Every NMOS lies inside a ptap guard ring and every PMOS inside an ntap guard ring. The NWell and pSD edges sit at fixed heights, so any two cells abut and rows flip as usual, sharing the VSS and VDD edges with the neighbouring row. The rule table tech/rules.toml holds every dimension below.
+Zurin cells sit on our own row for IHP SG13G2. The row is 5.04 um high, twelve Metal1 tracks of 0.42 um, on a 0.48 um site named ZurinSite. Every NMOS lies inside a ptap guard ring and every PMOS inside an ntap guard ring. The NWell and pSD edges sit at fixed heights, so any two cells abut and rows flip as usual, sharing the VSS and VDD edges with the neighbouring row. Every height and track below comes from the rule table tech/rules.toml, as an entry of its own or from a kit rule in the table. Device sizes are set in each cell generator. Every rectangle that a generator draws is checked against the 5 nm manufacturing grid of the table, and the build stops on one that is off the grid.
 
 Row
 ---

@@ -1,4 +1,4 @@
-# Written by zurin.lef from the layout; do not edit.
+# Written by zurin.lef from the rule table; do not edit.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -1,14 +1,17 @@
+import time
+
 import klayout.db as db
 import pytest
 
 from zurin import layers
-from zurin.build import build_cell
-from zurin.cells import GENERATORS
-from zurin.draw import Drawing
-from zurin.rules import Rules
+from zurin.build import BuildError, build_cell, write_cells
+from zurin.cells import GENERATORS, inv_2
+from zurin.draw import Drawing, DrawingError
+from zurin.rules import RULES_PATH, Rules
 from zurin.template import Row
 
 CELLS = sorted(GENERATORS)
+SIGNAL_CELLS = sorted(name for name, generator in GENERATORS.items() if generator.PINS)
 SITE_UM = 0.48
 ROW_UM = 5.04
 POWER = {"VDD", "VSS"}
@@ -42,7 +45,9 @@ def shape_dump(layout):
 def landing_tracks(layout, cell, pin, rules):
     """Count the Metal2 tracks where the Metal1 net under label pin takes a full Via1 landing."""
     metal = region(layout, cell, layers.METAL1).merged()
-    text = next(text for text in labels(layout, cell) if text.string == pin)
+    found = [text for text in labels(layout, cell) if text.string == pin]
+    assert len(found) == 1, f"{cell.name} has {len(found)} labels {pin}"
+    text = found[0]
     probe = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
     net = metal.interacting(probe)
     others = metal.not_interacting(probe)
@@ -53,8 +58,8 @@ def landing_tracks(layout, cell, pin, rules):
     half_height = rules.rule("V1.a") // 2 + rules.rule("V1.c")
     bar_low, bar_high = Row(rules, 1).pin_rows()
     y = (bar_low + bar_high) // 2
-    offset = rules.tpl("metal2_track_offset")
-    pitch = rules.tpl("metal2_track_pitch")
+    offset = rules.template("metal2_track_offset")
+    pitch = rules.template("metal2_track_pitch")
 
     count = 0
     for x in range(offset, net.bbox().right, pitch):
@@ -67,7 +72,7 @@ def landing_tracks(layout, cell, pin, rules):
 
 def bar_layout(left, right):
     layout = db.Layout()
-    layout.dbu = 0.001
+    layout.dbu = Rules().dbu
     cell = layout.create_cell("bar")
     cell.shapes(layout.layer(*layers.METAL1)).insert(db.Box(left, 2420, right, 2680))
     cell.shapes(layout.layer(*layers.METAL1_TEXT)).insert(db.Text("A", db.Trans((left + right) // 2, 2550)))
@@ -103,23 +108,91 @@ def test_boundary_is_whole_sites(name, rules):
 
 
 @pytest.mark.parametrize("name", CELLS)
+def test_labels_match_declared_pins(name, rules):
+    layout = build_cell(name, rules)
+    found = sorted(text.string for text in labels(layout, layout.cell(name)))
+    assert found == sorted(set(GENERATORS[name].PINS) | POWER)
+
+
+def test_signal_cells_are_listed():
+    assert "zr_inv_2" in SIGNAL_CELLS
+    assert not set(CELLS) - set(SIGNAL_CELLS) - {"zr_tap", "zr_fill_1", "zr_fill_4"}
+
+
+@pytest.mark.parametrize("name", SIGNAL_CELLS)
 def test_signal_pins_reach_two_tracks(name, rules):
     layout = build_cell(name, rules)
     cell = layout.cell(name)
-    for text in labels(layout, cell):
-        if text.string not in POWER:
-            assert landing_tracks(layout, cell, text.string, rules) >= 2, text.string
+    for pin in GENERATORS[name].PINS:
+        assert landing_tracks(layout, cell, pin, rules) >= 2, pin
 
 
-@pytest.mark.parametrize("name", CELLS)
-def test_build_is_deterministic(name, rules, tmp_path):
-    # Timestamps are left out of the GDS header because they differ between builds.
-    options = db.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    first, second = tmp_path / "first.gds", tmp_path / "second.gds"
-    build_cell(name, rules).write(str(first), options)
-    build_cell(name, rules).write(str(second), options)
-    assert first.read_bytes() == second.read_bytes()
+def test_pin_without_label_fails_the_landing_count(rules):
+    layout = build_cell("zr_inv_2", rules)
+    cell = layout.cell("zr_inv_2")
+    for shape in list(cell.shapes(layout.layer(*layers.METAL1_TEXT)).each()):
+        if shape.text.string in inv_2.PINS:
+            shape.delete()
+    with pytest.raises(AssertionError):
+        landing_tracks(layout, cell, "A", rules)
+
+
+def test_build_is_deterministic(rules, tmp_path):
+    # GDS headers carry write times to the second, so the second build starts a second later.
+    write_cells(CELLS, tmp_path / "first", rules)
+    time.sleep(1.1)
+    write_cells(CELLS, tmp_path / "second", rules)
+    for name in CELLS:
+        first = (tmp_path / "first" / f"{name}.gds").read_bytes()
+        second = (tmp_path / "second" / f"{name}.gds").read_bytes()
+        assert first == second, name
+    assert sorted(path.name for path in (tmp_path / "first").iterdir()) == sorted(f"{name}.gds" for name in CELLS)
+
+
+# GRID AND UNITS
+def gate_widths(layout, name):
+    cell = layout.cell(name)
+    gates = region(layout, cell, layers.GATPOLY) & region(layout, cell, layers.ACTIV)
+    return sorted({polygon.bbox().width() for polygon in gates.each()})
+
+
+def test_gate_length_comes_from_the_table(tmp_path):
+    table = tmp_path / "rules.toml"
+    table.write_text(RULES_PATH.read_text().replace('"Gat.a" = 0.13', '"Gat.a" = 0.15'))
+    assert gate_widths(build_cell("zr_inv_2", Rules(RULES_PATH)), "zr_inv_2") == [130]
+    assert gate_widths(build_cell("zr_inv_2", Rules(table)), "zr_inv_2") == [150]
+
+
+def test_database_unit_comes_from_the_table(tmp_path):
+    table = tmp_path / "rules.toml"
+    table.write_text(RULES_PATH.read_text().replace("dbu = 0.001", "dbu = 0.0005"))
+    layout = build_cell("zr_inv_2", Rules(table))
+    assert layout.dbu == 0.0005
+    box = region(layout, layout.cell("zr_inv_2"), layers.BOUNDARY).bbox().to_dtype(layout.dbu)
+    assert (box.width(), box.height()) == pytest.approx((5 * SITE_UM, ROW_UM), abs=1e-9)
+
+
+@pytest.mark.parametrize("width, message", [(0.666, "NMOS_WIDTH = 0.666 um is off the 5 nm grid"),
+                                            (1.005, "NMOS_WIDTH = 1.005 um does not fit its 1 um band")])
+def test_bad_device_width_fails_the_build(width, message, rules, monkeypatch):
+    monkeypatch.setattr(inv_2, "NMOS_WIDTH", width)
+    with pytest.raises((BuildError, DrawingError)) as error:
+        build_cell("zr_inv_2", rules)
+    assert str(error.value).startswith("zr_inv_2: ") and message in str(error.value)
+
+
+def test_widest_device_that_fits_builds(rules, monkeypatch):
+    monkeypatch.setattr(inv_2, "NMOS_WIDTH", 1.0)
+    assert build_cell("zr_inv_2", rules).cell("zr_inv_2") is not None
+
+
+def test_off_grid_rectangle_is_refused(rules):
+    layout = db.Layout()
+    layout.dbu = rules.dbu
+    drawing = Drawing(layout, "zr_probe", rules)
+    drawing.rect(layers.METAL1, 0, 0, 160, 5)
+    with pytest.raises(DrawingError, match=r"zr_probe: rectangle on layer \(8, 0\) at 0 0 0.161 0.005 um is off"):
+        drawing.rect(layers.METAL1, 0, 0, 161, 5)
 
 
 def test_fill_4_holds_only_the_template(rules):

@@ -91,16 +91,38 @@ def test_unreadable_gds_is_refused(content, rules, tmp_path):
     assert not out.exists()
 
 
+def antenna_figures(text):
+    """Antenna statements of each PIN block, keyed by pin name."""
+    figures, pin = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            pin = words[1]
+            figures[pin] = {}
+        elif words[:1] == ["END"] and len(words) == 2 and words[1] == pin:
+            pin = None
+        elif words and words[0].startswith("ANTENNA") and words[0] != "ANTENNAMODEL":
+            assert pin is not None, line
+            figures[pin][words[0]] = float(words[1])
+    return figures
+
+
 def test_inv_2_antenna_areas(rules, tmp_path):
     out = tmp_path / "zr_inv_2.lef"
     write_cell_lef("zr_inv_2", built_gds(tmp_path, "zr_inv_2", rules), out, rules)
-    text = out.read_text()
+    figures = antenna_figures(out.read_text())
 
     # two NMOS fingers 0.74 by 0.13 and two PMOS fingers 0.94 by 0.13 on A
     gate = 2 * 0.74 * 0.13 + 2 * 0.94 * 0.13
-    assert f"ANTENNAGATEAREA {gate:.4f} LAYER Metal1 ;" in text
 
     # the shared drains, 0.53 between the gates, on Y
     drain = 0.53 * 0.74 + 0.53 * 0.94
-    assert f"ANTENNADIFFAREA {drain:.4f} LAYER Metal1 ;" in text
-    assert text.count("ANTENNAGATEAREA") == 1 and text.count("ANTENNADIFFAREA") == 1
+    assert figures == {"A": {"ANTENNAGATEAREA": pytest.approx(gate, abs=5e-5)},
+                       "Y": {"ANTENNADIFFAREA": pytest.approx(drain, abs=5e-5)},
+                       "VDD": {}, "VSS": {}}
+
+
+def test_antenna_figures_are_read_per_pin():
+    text = "\n".join(["PIN A", "ANTENNADIFFAREA 0.89 LAYER Metal1 ;", "END A",
+                      "PIN Y", "ANTENNAGATEAREA 0.44 LAYER Metal1 ;", "END Y"])
+    assert antenna_figures(text) == {"A": {"ANTENNADIFFAREA": 0.89}, "Y": {"ANTENNAGATEAREA": 0.44}}

@@ -14,31 +14,34 @@ VDD = 1.2
 FIGURES = {"zr_tap": "tap_na", "zr_fill_1": "fill_1_na", "zr_fill_4": "fill_4_na"}
 
 
-def run_rails(tmp_path, ohms):
-    """Run the rails bench with a resistor from VDD to VSS standing in for each cell."""
-    stand_ins = [f".param vdd={VDD}"]
-    for cell, value in ohms.items():
-        stand_ins += [f".subckt {cell} VDD VSS", f"rload VDD VSS {value:g}", ".ends"]
+def run_bench(tmp_path, stand_ins):
+    """Run the rails bench in ngspice with the given subcircuit lines in place of the cells."""
+    title, body = BENCH.read_text().split("\n", 1)
 
     # The stand-ins go right under the title line, because ngspice ignores anything after .end.
-    title, body = BENCH.read_text().split("\n", 1)
     deck = tmp_path / "rails.sp"
-    deck.write_text("\n".join([title, *stand_ins, body]))
-
+    deck.write_text("\n".join([title, f".param vdd={VDD}", *stand_ins, body]))
     ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH")
+    assert ngspice is not None, "ngspice is not on PATH"
     run = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
                          env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=60)
-    output = run.stdout + run.stderr
-    if run.returncode != 0 or re.search(r"^\s*Error", output, re.MULTILINE):
-        pytest.fail(f"ngspice run failed (exit {run.returncode}):\n{output}")
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE)}
+    return run, figures
 
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE))
-    missing = set(FIGURES.values()) - set(figures)
-    if missing:
-        pytest.fail(f"bench printed no {sorted(missing)}:\n{output}")
-    return {name: float(value) for name, value in figures.items()}
+
+def resistors(ohms):
+    lines = []
+    for cell, value in ohms.items():
+        lines += [f".subckt {cell} VDD VSS", f"rload VDD VSS {value:g}", ".ends"]
+    return lines
+
+
+def run_rails(tmp_path, ohms):
+    run, figures = run_bench(tmp_path, resistors(ohms))
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and not re.search(r"^\s*(Error|Warning)", output, re.MULTILINE), output
+    assert set(figures) == set(FIGURES.values()), output
+    return figures
 
 
 def limits():
@@ -64,12 +67,17 @@ def test_leaky_cell_exceeds_limit(tmp_path):
 
 
 # FAILED RUNS
-def test_missing_stand_in_fails(tmp_path):
-    with pytest.raises(pytest.fail.Exception):
-        run_rails(tmp_path, {"zr_tap": 1.2e9})
+def test_missing_cell_voids_the_run(tmp_path):
+    run, figures = run_bench(tmp_path, resistors({"zr_fill_1": 1.2e9, "zr_fill_4": 1.2e9}))
+    assert run.returncode != 0
+    assert re.search(r"^Error: unknown subckt: xtap ", run.stdout + run.stderr, re.MULTILINE)
+    assert "tap_na" not in figures
 
 
-def test_missing_ngspice_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(pytest.fail.Exception):
-        run_rails(tmp_path, {cell: 1.2e9 for cell in FIGURES})
+@pytest.mark.xfail(strict=True, reason="listed miss: ngspice drops a garbled device line with a warning only, "
+                                       "so the bench reads 0 nA for the cell")
+def test_garbled_cell_voids_the_run(tmp_path):
+    stand_ins = resistors({"zr_fill_1": 1.2e9, "zr_fill_4": 1.2e9})
+    stand_ins += [".subckt zr_tap VDD VSS", "rload VDD VSS = =", ".ends"]
+    run, figures = run_bench(tmp_path, stand_ins)
+    assert run.returncode != 0 or "tap_na" not in figures

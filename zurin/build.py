@@ -1,36 +1,77 @@
 import argparse
+import os
+import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
 from zurin.cells import GENERATORS
-from zurin.draw import Drawing
-from zurin.rules import Rules
+from zurin.draw import Drawing, DrawingError
+from zurin.rules import RULES_PATH, RuleTableError, Rules
+
+
+class BuildError(Exception):
+    pass
 
 
 def build_cell(name, rules):
+    if name not in GENERATORS:
+        raise BuildError(f"no generator for cell {name}")
     layout = db.Layout()
-    layout.dbu = 0.001
+    layout.dbu = rules.dbu
     drawing = Drawing(layout, name, rules)
-    GENERATORS[name].draw(drawing)
+    try:
+        GENERATORS[name].draw(drawing)
+    except RuleTableError as error:
+        raise BuildError(f"{name}: {error}") from error
     return layout
+
+
+def save_options():
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+
+    # KLayout stamps the write time into the library and cell headers, so two builds would differ.
+    options.gds2_write_timestamps = False
+    return options
+
+
+def write_cells(names, out, rules):
+    """Draw every cell first, then move all GDS files into place, so a failed run leaves none behind."""
+    layouts = {name: build_cell(name, rules) for name in names}
+    out = Path(out)
+    written = {}
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+        for name, layout in layouts.items():
+            handle, temporary = tempfile.mkstemp(dir=out, prefix=f".{name}.", suffix=".gds")
+            os.close(handle)
+            written[name] = temporary
+            layout.write(temporary, save_options())
+        for name, temporary in written.items():
+            os.replace(temporary, out / f"{name}.gds")
+    except (OSError, RuntimeError) as error:
+        raise BuildError(f"cannot write into {out}: {error}") from error
+    finally:
+        for temporary in written.values():
+            if os.path.exists(temporary):
+                os.remove(temporary)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw Zurin cells into GDS files.")
     parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--rules", default=str(RULES_PATH))
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
-    rules = Rules()
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    for name in args.cells or sorted(GENERATORS):
-        if name not in GENERATORS:
-            parser.error(f"no generator for {name}")
-        build_cell(name, rules).write(str(out / f"{name}.gds"), options)
+    try:
+        write_cells(args.cells or sorted(GENERATORS), args.out, Rules(args.rules))
+    except (BuildError, DrawingError, RuleTableError) as error:
+        print(f"zurin.build: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

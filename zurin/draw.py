@@ -3,8 +3,12 @@ import klayout.db as db
 from zurin import layers
 
 
+class DrawingError(Exception):
+    pass
+
+
 class Drawing:
-    """One cell being drawn, coordinates in nm."""
+    """One cell being drawn, coordinates in database units."""
 
     def __init__(self, layout, name, rules):
         self.layout = layout
@@ -17,7 +21,12 @@ class Drawing:
 
     def rect(self, spec, x1, y1, x2, y2):
         if x2 <= x1 or y2 <= y1:
-            raise ValueError(f"{self.name}: empty rectangle on {spec}: {x1} {y1} {x2} {y2}")
+            raise DrawingError(f"{self.name}: empty rectangle on layer {spec}: {x1} {y1} {x2} {y2}")
+        for value in (x1, y1, x2, y2):
+            if not isinstance(value, int) or value % self.rules.grid:
+                edges = " ".join(f"{self.rules.to_um(item):.6g}" for item in (x1, y1, x2, y2))
+                raise DrawingError(f"{self.name}: rectangle on layer {spec} at {edges} um is off the "
+                                   f"{self.rules.grid_um * 1000:g} nm grid")
         self.cell.shapes(self.layer(spec)).insert(db.Box(x1, y1, x2, y2))
 
     def label(self, text, x, y):
@@ -38,10 +47,10 @@ class Drawing:
         pitch = size + self.rules.rule("Cnt.b")
         count = (y_high - y_low - size) // pitch + 1
         if count < 1:
-            raise ValueError(f"{self.name}: no room for a contact between {y_low} and {y_high}")
+            raise DrawingError(f"{self.name}: no room for a contact between {self.rules.to_um(y_low):.6g} "
+                               f"and {self.rules.to_um(y_high):.6g} um")
         used = size + (count - 1) * pitch
-        start = y_low + (y_high - y_low - used) // 2
-        start -= start % 5
+        start = self.rules.snap(y_low + (y_high - y_low - used) // 2)
         for index in range(count):
             self.contact(xc, start + size // 2 + index * pitch)
         return start, start + used

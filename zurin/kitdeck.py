@@ -3,6 +3,7 @@ import json
 import os
 import re
 import sys
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 from zurin.rules import RULES_PATH, RuleTableError, Rules
@@ -13,10 +14,13 @@ MAIN_DECK = "ihp-sg13g2.drc"
 MAXIMAL_DECK = "sg13g2_maximal.drc"
 DEFAULT_JSON = Path("rule_decks/sg13g2_tech_default.json")
 PCELL_JSON = Path("../../python/sg13g2_pycell_lib/sg13g2_tech_mod.json")
+OFFGRID_DECK = Path("rule_decks/geometry/3_1_offgrid.drc")
+TECHNOLOGY = Path("../sg13g2.lyt")
 
 READ = re.compile(r"""drc_rules\[\s*['"]([^'"]+)['"]\s*\]""")
 OUTPUT = re.compile(r'\.output\(\s*"((?:[^"\\]|\\.)*)"\s*,\s*"((?:[^"\\]|\\.)*)"\s*\)')
 NUMBER = re.compile(r"\s*(\d+(?:\.\d*)?|\.\d+)\s*")
+GRID = re.compile(r"^\s*GRID\s*=\s*(\d+(?:\.\d+)?)\.(nm|um)\s*$", re.MULTILINE)
 
 
 class KitDeckError(Exception):
@@ -51,6 +55,24 @@ def read_json_rules(path):
     return table["drc_rules"]
 
 
+def read_grid(path):
+    values = {float(number) * (0.001 if unit == "nm" else 1.0) for number, unit in GRID.findall(read_code(path))}
+    if len(values) != 1:
+        raise KitDeckError(f"{path} sets no single GRID, found {sorted(values)}")
+    return values.pop()
+
+
+def read_dbu(path):
+    try:
+        text = ElementTree.parse(path).getroot().findtext("dbu")
+    except (OSError, ElementTree.ParseError) as error:
+        raise KitDeckError(f"cannot read {path}: {error}") from error
+    match = NUMBER.fullmatch(text or "")
+    if match is None:
+        raise KitDeckError(f"{path} has no database unit")
+    return float(match.group(1))
+
+
 def description_value(description):
     if "=" not in description:
         return None
@@ -83,6 +105,10 @@ class KitDeck:
             for name, description in OUTPUT.findall(read_code(maximal)):
                 self.outputs.setdefault(name, set()).add(description_value(description))
 
+        # GRID AND DATABASE UNIT
+        self.grid = read_grid(self.path / OFFGRID_DECK)
+        self.dbu = read_dbu((self.path / TECHNOLOGY).resolve())
+
     def value(self, rule):
         key = rule.replace(".", "_")
         if key in self.reads:
@@ -102,12 +128,17 @@ class KitDeck:
 
 def compare(rules, deck):
     mismatches = []
-    for rule, ours in rules.kit.items():
+    for name, ours, theirs in (("grid", rules.grid_um, deck.grid), ("dbu", rules.dbu, deck.dbu)):
+        if abs(ours - theirs) > TOLERANCE:
+            mismatches.append(f"{name}: table {ours} um, kit {theirs} um")
+    entries = [(rule, value, "um") for rule, value in rules.kit.items()]
+    entries += [(rule, value, "um2") for rule, value in rules.kit_areas.items()]
+    for rule, ours, unit in entries:
         theirs = deck.value(rule)
         if theirs is None:
             mismatches.append(f"{rule}: not in the {rules.kit_name} deck")
         elif abs(ours - theirs) > TOLERANCE:
-            mismatches.append(f"{rule}: table {ours} um, deck {theirs} um")
+            mismatches.append(f"{rule}: table {ours} {unit}, deck {theirs} {unit}")
     return mismatches
 
 
@@ -130,7 +161,8 @@ def main(argv=None):
         print(line)
     if mismatches:
         return 1
-    print(f"{len(rules.kit)} kit rules match the {rules.kit_name} deck")
+    count = len(rules.kit) + len(rules.kit_areas)
+    print(f"{count} kit rules, the grid and the database unit match the {rules.kit_name} kit")
     return 0
 
 

@@ -2,28 +2,28 @@ from zurin import layers
 
 
 class Row:
-    """Row template geometry for a cell of a given number of sites, in nm."""
+    """Row template geometry for a cell of a given number of sites, in database units."""
 
     def __init__(self, rules, sites):
         self.rules = rules
         self.sites = sites
-        self.site_width = rules.tpl("site_width")
+        self.site_width = rules.template("site_width")
         self.width = sites * self.site_width
-        self.height = rules.tpl("row_height")
-        self.half_stripe = rules.tpl("stripe_width") // 2
-        self.nmos = rules.tpl("nmos_activ")
-        self.pmos = rules.tpl("pmos_activ")
-        self.ptap_middle = rules.tpl("ptap_middle")
-        self.ntap_middle = rules.tpl("ntap_middle")
-        self.ntap_top = rules.tpl("ntap_top")
-        self.nwell_bottom = rules.tpl("nwell_bottom")
+        self.height = rules.template("row_height")
+        self.half_stripe = rules.template("stripe_width") // 2
+        self.nmos = rules.template("nmos_activ")
+        self.pmos = rules.template("pmos_activ")
+        self.ptap_middle = rules.template("ptap_middle")
+        self.ntap_middle = rules.template("ntap_middle")
+        self.ntap_top = rules.template("ntap_top")
+        self.nwell_bottom = rules.template("nwell_bottom")
         self.nwell_top = self.ntap_top[1] + rules.rule("NW.e")
         self.ptap_bottom = (-self.half_stripe, self.half_stripe)
-        self.psd_bottom = rules.tpl("ptap_bottom_psd")
+        self.psd_bottom = rules.template("ptap_bottom_psd")
         self.psd_overlap = rules.rule("pSD.c1")
-        self.rail_half = rules.tpl("rail_width") // 2
-        self.pin_band = rules.tpl("pin_band")
-        self.pin_height = rules.tpl("pin_height")
+        self.rail_half = rules.template("rail_width") // 2
+        self.pin_band = rules.template("pin_band")
+        self.pin_height = rules.template("pin_height")
 
         # device area inside the rings
         self.inner_left = self.half_stripe + rules.rule("Act.b")
@@ -32,8 +32,8 @@ class Row:
         self.psd_pmos = (self.pmos[0] - rules.rule("pSD.i"), self.pmos[1] + rules.rule("pSD.i"))
 
     def metal2_tracks(self):
-        offset = self.rules.tpl("metal2_track_offset")
-        pitch = self.rules.tpl("metal2_track_pitch")
+        offset = self.rules.template("metal2_track_offset")
+        pitch = self.rules.template("metal2_track_pitch")
         return [offset + index * pitch for index in range(self.width // pitch) if offset + index * pitch < self.width]
 
     def pin_bar(self, first_track, last_track):

@@ -1,18 +1,25 @@
 from zurin import layers
+from zurin.draw import DrawingError
 from zurin.template import Row
 
 NAME = "zr_inv_2"
 LEF_CLASS = "CORE"
 PINS = {"A": "INPUT", "Y": "OUTPUT"}
 SITES = 5
-LENGTH = 130
-NMOS_WIDTH = 740
-PMOS_WIDTH = 940
+NMOS_WIDTH = 0.74  # um, each finger
+PMOS_WIDTH = 0.94
 
 
 def draw(drawing):
     rules = drawing.rules
+    length = rules.rule("Gat.a")
+    nmos_width = rules.to_units(NMOS_WIDTH, "NMOS_WIDTH")
+    pmos_width = rules.to_units(PMOS_WIDTH, "PMOS_WIDTH")
     row = Row(rules, SITES)
+    for label, width, band in (("NMOS_WIDTH", nmos_width, row.nmos), ("PMOS_WIDTH", pmos_width, row.pmos)):
+        if width > band[1] - band[0]:
+            raise DrawingError(f"{NAME}: {label} = {rules.to_um(width):.6g} um does not fit its "
+                               f"{rules.to_um(band[1] - band[0]):.6g} um band")
     row.draw(drawing)
     row.draw_pmos_implant(drawing)
     rect = drawing.rect
@@ -29,9 +36,9 @@ def draw(drawing):
     activ_right = row.width - activ_left
     source_left = activ_left + enclosure + half
     source_right = row.width - source_left
-    gates = [(source_left + centre - LENGTH) // 2, (source_right + centre - LENGTH) // 2]
-    nmos = (row.nmos[0], row.nmos[0] + NMOS_WIDTH)
-    pmos = (row.pmos[1] - PMOS_WIDTH, row.pmos[1])
+    gates = [rules.snap((source_left + centre - length) // 2), rules.snap((source_right + centre - length) // 2)]
+    nmos = (row.nmos[0], row.nmos[0] + nmos_width)
+    pmos = (row.pmos[1] - pmos_width, row.pmos[1])
     for low, high in (nmos, pmos):
         rect(layers.ACTIV, activ_left, low, activ_right, high)
 
@@ -40,10 +47,10 @@ def draw(drawing):
     n_contact_y = row.nmos[1] + rules.rule("Cnt.e") + half
     p_contact_y = row.pmos[0] - rules.rule("Cnt.e") - half
     for gate in gates:
-        rect(layers.GATPOLY, gate, nmos[0] - end_cap, gate + LENGTH, n_contact_y + half + poly_enclosure)
-        rect(layers.GATPOLY, gate, p_contact_y - half - poly_enclosure, gate + LENGTH, pmos[1] + end_cap)
+        rect(layers.GATPOLY, gate, nmos[0] - end_cap, gate + length, n_contact_y + half + poly_enclosure)
+        rect(layers.GATPOLY, gate, p_contact_y - half - poly_enclosure, gate + length, pmos[1] + end_cap)
     for y in (n_contact_y, p_contact_y):
-        rect(layers.GATPOLY, gate_x - half - poly_enclosure, y - half - poly_enclosure, gates[1] + LENGTH, y + half + poly_enclosure)
+        rect(layers.GATPOLY, gate_x - half - poly_enclosure, y - half - poly_enclosure, gates[1] + length, y + half + poly_enclosure)
         drawing.contact(gate_x, y)
     rect(layers.METAL1, gate_x - half, n_contact_y - half - cap, gate_x + half, p_contact_y + half + cap)
 

@@ -1,0 +1,8 @@
+[kit]
+name = "ihp-sg13g2"
+dbu = 0.001
+"Act.b" = 0.21
+
+[template]
+
+[hardening]

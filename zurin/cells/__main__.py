@@ -1,0 +1,3 @@
+from zurin.cells import GENERATORS
+
+print(" ".join(GENERATORS))

@@ -24,6 +24,17 @@ The project needs these tools on PATH, with the IHP SG13G2 kit under `$PDK_ROOT`
 
 The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, so the library is not signed off while that list holds a row.
 
+## Adding a cell
+
+The generator registry in zurin/cells/__init__.py is the one list of cells. The Makefile reads it through `python3 -m zurin.cells`, and a test fails when the cells of signoff/zurin.toml differ from it. A new cell touches these places:
+
+- a generator module in zurin/cells/ and its entry in the registry;
+- a hand-written schematic, schematics/zr_NAME.spice;
+- a Verilog model, verilog/zr_NAME.v;
+- the committed LEF view, lef/zr_NAME.lef, copied from build/lef/ after `make`;
+- the cells list of signoff/zurin.toml, and a `[[cell]]` entry with a bench if the cell has no logic;
+- its row in signoff/pending, dropped once the cell passes, and its row in the cells table of doc/library.rst.
+
 ## Layout of the repository
 
 | Folder | Contents |
