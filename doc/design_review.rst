@@ -176,8 +176,8 @@ Probes in copies of the project, with the four cells built and signed off on eve
    * - P3
      - The build and LEF tools ended bad input in a traceback, and a missing GDS stopped the LEF writer after it had written the site LEF.
      - major
-     - Each bad input ends in one line that names it and a non-zero exit. Outputs are written under temporary names and moved into place only when every file is ready.
-     - the command line tests of both tools
+     - Each bad input ends in one line that names it and a non-zero exit. Both tools write through one helper that puts every output under a temporary name and moves the files into place only when all are ready.
+     - the command line tests of both tools, and the tests of the shared output writer with a write that fails part way
    * - P4
      - Five tests could not fail on the fault they were written for: the pin landing count, the build determinism test, the kit checker's error exit, the antenna areas, and the failed runs of the rails bench.
      - major

@@ -110,6 +110,7 @@ def test_pdk_root_without_deck_raises(monkeypatch, tmp_path):
     ("kit_bool.toml", "[kit] Act.b must be a length in um, not True"),
     ("kit_off_grid.toml", "[kit] Act.b = 0.211 um is off the 5 nm grid"),
     ("kit_no_grid.toml", "[kit] grid is missing"),
+    ("kit_grid_below_dbu.toml", "[kit] grid = 0.0001 um is not a whole number of database units"),
     ("kit_area_string.toml", "[kit.areas] M1.d must be an area in um2, not '0.09'"),
 ])
 def test_wrong_entry_is_refused_on_load(case, where):

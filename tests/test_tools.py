@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from zurin.cells import GENERATORS
+from zurin.output import OutputError, replace_together
 from zurin.rules import RULES_PATH
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,6 +42,28 @@ def gds(tmp_path_factory):
     result = run_tool("zurin.build", "--out", out)
     assert result.returncode == 0, result.stderr
     return out
+
+
+# OUTPUTS
+def fail_to_write(path):
+    raise OSError(28, "No space left on device", path)
+
+
+def test_failed_output_leaves_none_behind(tmp_path):
+    (tmp_path / "b.lef").write_text("old view\n")
+    writers = {tmp_path / "a.lef": lambda path: Path(path).write_text("new\n"),
+               tmp_path / "b.lef": lambda path: Path(path).write_text("new\n"),
+               tmp_path / "c.lef": fail_to_write}
+    with pytest.raises(OutputError, match="c.lef"):
+        replace_together(writers)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["b.lef"]
+    assert (tmp_path / "b.lef").read_text() == "old view\n"
+
+
+def test_outputs_are_moved_into_place(tmp_path):
+    replace_together({tmp_path / "sub" / "a.lef": lambda path: Path(path).write_text("new\n")})
+    assert [path.name for path in (tmp_path / "sub").iterdir()] == ["a.lef"]
+    assert (tmp_path / "sub" / "a.lef").stat().st_mode & 0o777 == 0o644
 
 
 # BUILD

@@ -1,13 +1,12 @@
 import argparse
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
 from zurin.cells import GENERATORS
 from zurin.draw import Drawing, DrawingError
+from zurin.output import OutputError, replace_together
 from zurin.rules import RULES_PATH, RuleTableError, Rules
 
 
@@ -38,25 +37,10 @@ def save_options():
 
 
 def write_cells(names, out, rules):
-    """Draw every cell first, then move all GDS files into place, so a failed run leaves none behind."""
     layouts = {name: build_cell(name, rules) for name in names}
-    out = Path(out)
-    written = {}
-    try:
-        out.mkdir(parents=True, exist_ok=True)
-        for name, layout in layouts.items():
-            handle, temporary = tempfile.mkstemp(dir=out, prefix=f".{name}.", suffix=".gds")
-            os.close(handle)
-            written[name] = temporary
-            layout.write(temporary, save_options())
-        for name, temporary in written.items():
-            os.replace(temporary, out / f"{name}.gds")
-    except (OSError, RuntimeError) as error:
-        raise BuildError(f"cannot write into {out}: {error}") from error
-    finally:
-        for temporary in written.values():
-            if os.path.exists(temporary):
-                os.remove(temporary)
+    writers = {Path(out) / f"{name}.gds": (lambda path, layout=layout: layout.write(path, save_options()))
+               for name, layout in layouts.items()}
+    replace_together(writers)
 
 
 def main(argv=None):
@@ -67,7 +51,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         write_cells(args.cells or sorted(GENERATORS), args.out, Rules(args.rules))
-    except (BuildError, DrawingError, RuleTableError) as error:
+    except (BuildError, DrawingError, OutputError, RuleTableError) as error:
         print(f"zurin.build: {error}", file=sys.stderr)
         return 1
     return 0

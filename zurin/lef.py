@@ -1,13 +1,12 @@
 import argparse
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
 from zurin import layers
 from zurin.cells import GENERATORS
+from zurin.output import OutputError, replace_together
 from zurin.rules import RULES_PATH, RuleTableError, Rules
 
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
@@ -69,13 +68,13 @@ def antenna_areas(shapes, devices, dbu):
     return gate.area() * dbu**2, diffusion.area() * dbu**2
 
 
-def pin_shapes(metal, points, name):
+def pin_shapes(metal, points, name, where):
     pieces = db.Region()
     for point in points:
         probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
         touched = metal.interacting(probe)
         if touched.is_empty():
-            raise LefError(f"label {name} at {point} is not on Metal1")
+            raise LefError(f"{where}: label {name} at {point} is not on Metal1")
         pieces += touched
     return pieces.merged()
 
@@ -97,10 +96,7 @@ def write_macro(name, gds_path, rules):
              f"  SITE {site} ;"]
     covered = db.Region()
     for pin in list(generator.PINS) + ["VDD", "VSS"]:
-        try:
-            shapes = pin_shapes(metal, labels[pin], pin)
-        except LefError as error:
-            raise LefError(f"{gds_path}: {error}") from error
+        shapes = pin_shapes(metal, labels[pin], pin, gds_path)
         covered += shapes
         lines.append(f"  PIN {pin}")
         if pin in POWER:
@@ -149,25 +145,8 @@ def site_lef(rules):
 
 
 def write_files(texts):
-    """Write every file under a temporary name first, then move them all into place."""
-    written = {}
-    try:
-        for path, text in texts.items():
-            path = Path(path)
-            path.parent.mkdir(parents=True, exist_ok=True)
-            handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-            written[path] = temporary
-            with os.fdopen(handle, "w") as stream:
-                stream.write(text)
-            os.chmod(temporary, 0o644)
-        for path, temporary in written.items():
-            os.replace(temporary, path)
-    except OSError as error:
-        raise LefError(f"cannot write {error.filename or 'the LEF files'}: {error.strerror}") from error
-    finally:
-        for temporary in written.values():
-            if os.path.exists(temporary):
-                os.remove(temporary)
+    replace_together({path: (lambda temporary, text=text: Path(temporary).write_text(text))
+                      for path, text in texts.items()})
 
 
 def write_cell_lef(name, gds_path, out_path, rules):
@@ -192,7 +171,7 @@ def main(argv=None):
         for name in args.cells or sorted(GENERATORS):
             texts[out / f"{name}.lef"] = cell_lef(name, Path(args.gds) / f"{name}.gds", rules)
         write_files(texts)
-    except (LefError, RuleTableError) as error:
+    except (LefError, OutputError, RuleTableError) as error:
         print(f"zurin.lef: {error}", file=sys.stderr)
         return 1
     return 0

@@ -81,7 +81,7 @@ class Rules:
         if not is_number(grid) or grid <= 0:
             raise RuleTableError(f"{path}: [kit] grid must be a positive number in um")
         self.grid_um = grid
-        self.grid = self._whole_units(grid, "[kit] grid")
+        self.grid = self._whole_units(grid, f"{path}: [kit] grid")
 
         # KIT RULES
         areas = kit.pop("areas", {})
@@ -89,11 +89,11 @@ class Rules:
             raise RuleTableError(f"{path}: [kit.areas] must be a table of areas in um2")
         self.kit = {}
         for key, value in kit.items():
-            self._check(("kit", key), value, LENGTH)
+            self._check(f"{path}: [kit] {key}", value, LENGTH)
             self.kit[key] = value
         self.kit_areas = {}
         for key, value in areas.items():
-            self._check(("kit.areas", key), value, AREA)
+            self._check(f"{path}: [kit.areas] {key}", value, AREA)
             self.kit_areas[key] = value
 
         # TEMPLATE AND HARDENING
@@ -101,7 +101,7 @@ class Rules:
         for key, value in self.template_table.items():
             if key not in TEMPLATE:
                 raise RuleTableError(f"{path}: [template] {key} is not a template entry")
-            self._check(("template", key), value, TEMPLATE[key])
+            self._check(f"{path}: [template] {key}", value, TEMPLATE[key])
         self.hardening_table = table["hardening"]
         for key, entry in self.hardening_table.items():
             if key not in HARDENING:
@@ -110,18 +110,16 @@ class Rules:
                 raise RuleTableError(f"{path}: [hardening] {key} needs a value and a reason")
             if not isinstance(entry["reason"], str) or not entry["reason"].strip():
                 raise RuleTableError(f"{path}: [hardening] {key} reason must be a sentence")
-            self._check(("hardening", key), entry["value"], HARDENING[key])
+            self._check(f"{path}: [hardening] {key}", entry["value"], HARDENING[key])
 
     # CHECKS
-    def _whole_units(self, value, where):
+    def _whole_units(self, value, what):
         units = round(value / self.dbu)
-        if not math.isclose(units * self.dbu, value, rel_tol=1e-9, abs_tol=self.dbu * 1e-6) or units <= 0:
-            raise RuleTableError(f"{self.path}: {where} = {value} is not a whole number of database units")
+        if not math.isclose(units * self.dbu, value, rel_tol=1e-9, abs_tol=self.dbu * 1e-6):
+            raise RuleTableError(f"{what} = {value} um is not a whole number of database units")
         return units
 
-    def _check(self, where, value, kind):
-        section, key = where
-        label = f"{self.path}: [{section}] {key}"
+    def _check(self, label, value, kind):
         if kind == NAME:
             if not isinstance(value, str) or not value:
                 raise RuleTableError(f"{label} must be {NAME}, not {value!r}")
@@ -129,35 +127,23 @@ class Rules:
             if not isinstance(value, list) or len(value) != 2:
                 raise RuleTableError(f"{label} must be {SPAN}, not {value!r}")
             for item in value:
-                self._length(label, item)
+                self._check(label, item, LENGTH)
             if value[1] <= value[0]:
                 raise RuleTableError(f"{label} must be {SPAN}, not {value!r}")
         elif kind == AREA:
             if not is_number(value) or value <= 0:
                 raise RuleTableError(f"{label} must be {AREA}, not {value!r}")
-        else:
-            self._length(label, value)
-
-    def _length(self, label, value):
-        if not is_number(value):
-            raise RuleTableError(f"{label} must be {LENGTH}, not {value!r}")
-        if value < 0:
+        elif self.to_units(value, label) < 0:
             raise RuleTableError(f"{label} = {value} um is negative")
-        self.to_units(value, label)
 
     # CONVERSION
     def to_units(self, value, what):
         """Length in um to database units, refused off the manufacturing grid."""
         if not is_number(value):
-            raise RuleTableError(f"{what}: {value!r} is not a length in um")
-        units = round(value / self.dbu)
-        if not math.isclose(units * self.dbu, value, rel_tol=1e-9, abs_tol=self.dbu * 1e-6) or units % self.grid:
-            raise RuleTableError(f"{what} = {value} um is off the {self.grid_um * 1000:g} nm grid")
-        return units
-
-    def on_grid(self, units, what):
+            raise RuleTableError(f"{what} must be {LENGTH}, not {value!r}")
+        units = self._whole_units(value, what)
         if units % self.grid:
-            raise RuleTableError(f"{what} = {units * self.dbu:.6g} um is off the {self.grid_um * 1000:g} nm grid")
+            raise RuleTableError(f"{what} = {value} um is off the {self.grid_um * 1000:g} nm grid")
         return units
 
     def snap(self, units):

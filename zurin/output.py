@@ -1,0 +1,30 @@
+import os
+import tempfile
+from pathlib import Path
+
+
+class OutputError(Exception):
+    pass
+
+
+def replace_together(writers):
+    """Write every output under a temporary name, then move them all into place, so a failed run leaves none."""
+    written = {}
+    path = None
+    try:
+        for path, write in writers.items():
+            path = Path(path)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=path.suffix)
+            os.close(handle)
+            written[path] = temporary
+            write(temporary)
+            os.chmod(temporary, 0o644)
+        for path, temporary in written.items():
+            os.replace(temporary, path)
+    except (OSError, RuntimeError) as error:
+        raise OutputError(f"cannot write {path}: {error}") from error
+    finally:
+        for temporary in written.values():
+            if os.path.exists(temporary):
+                os.remove(temporary)
