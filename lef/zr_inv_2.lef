@@ -17,9 +17,9 @@ MACRO zr_inv_2
       ANTENNAGATEAREA 0.4368 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.46 1.6 0.62 2.42 ;
-        RECT 0.095 2.42 0.865 2.68 ;
-        RECT 0.46 2.68 0.62 3.5 ;
+        RECT 0.64 1.6 0.8 2.6 ;
+        RECT 0.095 2.6 0.865 2.86 ;
+        RECT 0.64 2.86 0.8 3.5 ;
     END
   END A
   PIN Y
@@ -28,9 +28,9 @@ MACRO zr_inv_2
     ANTENNADIFFAREA 0.8904 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.58 1.28 2.42 ;
-        RECT 1.12 2.42 2.305 2.68 ;
-        RECT 1.12 2.68 1.28 4.36 ;
+        RECT 1.12 0.58 1.28 2.6 ;
+        RECT 1.12 2.6 2.305 2.86 ;
+        RECT 1.12 2.86 1.28 4.36 ;
     END
   END Y
   PIN VDD

@@ -74,8 +74,9 @@ def bar_layout(left, right):
     layout = db.Layout()
     layout.dbu = Rules().dbu
     cell = layout.create_cell("bar")
-    cell.shapes(layout.layer(*layers.METAL1)).insert(db.Box(left, 2420, right, 2680))
-    cell.shapes(layout.layer(*layers.METAL1_TEXT)).insert(db.Text("A", db.Trans((left + right) // 2, 2550)))
+    low, high = Row(Rules(), 1).pin_rows()
+    cell.shapes(layout.layer(*layers.METAL1)).insert(db.Box(left, low, right, high))
+    cell.shapes(layout.layer(*layers.METAL1_TEXT)).insert(db.Text("A", db.Trans((left + right) // 2, (low + high) // 2)))
     return layout, cell
 
 

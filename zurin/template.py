@@ -1,4 +1,5 @@
 from zurin import layers
+from zurin.draw import DrawingError
 
 
 class Row:
@@ -36,14 +37,24 @@ class Row:
         pitch = self.rules.template("metal2_track_pitch")
         return [offset + index * pitch for index in range(self.width // pitch) if offset + index * pitch < self.width]
 
+    def metal1_tracks(self):
+        offset = self.rules.template("metal1_track_offset")
+        pitch = self.rules.template("metal1_track_pitch")
+        return list(range(offset, self.height, pitch))
+
     def pin_bar(self, first_track, last_track):
         """x extent of a Metal1 bar that takes a Via1 on each track from first_track to last_track."""
         reach = self.rules.rule("V1.a") // 2 + self.rules.rule("V1.c1")
         return first_track - reach, last_track + reach
 
     def pin_rows(self):
-        centre = (self.pin_band[0] + self.pin_band[1]) // 2
-        return centre - self.pin_height // 2, centre + self.pin_height // 2
+        """y extent of a pin bar, centred on the one Metal1 track inside the pin band."""
+        low, high = self.pin_band
+        inside = [track for track in self.metal1_tracks() if low < track < high]
+        if len(inside) != 1:
+            raise DrawingError(f"pin band {self.rules.to_um(low)} to {self.rules.to_um(high)} um holds "
+                               f"{len(inside)} Metal1 tracks, not one")
+        return inside[0] - self.pin_height // 2, inside[0] + self.pin_height // 2
 
     def draw(self, drawing, solid=False):
         width = self.width

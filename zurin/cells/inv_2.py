@@ -42,8 +42,9 @@ def draw(drawing):
     for low, high in (nmos, pmos):
         rect(layers.ACTIV, activ_left, low, activ_right, high)
 
-    # GATES  one poly tree per side, contacted above the left source and joined on Metal1
-    gate_x = source_left
+    # GATES  one poly tree per side, joined on Metal1 by a leg on the second Metal2 track
+    tracks = row.metal2_tracks()
+    gate_x = tracks[1]
     n_contact_y = row.nmos[1] + rules.rule("Cnt.e") + half
     p_contact_y = row.pmos[0] - rules.rule("Cnt.e") - half
     for gate in gates:
@@ -69,8 +70,7 @@ def draw(drawing):
         low, high = drawing.contact_column(x, p_bottom, pmos[1] - enclosure)
         drawing.metal_over_contacts(x, low, row.height)
 
-    # PINS  bars in the band between the middle stripes
-    tracks = row.metal2_tracks()
+    # PINS  bars on the Metal1 track of the pin band
     bar_low, bar_high = row.pin_rows()
     left, right = row.pin_bar(tracks[0], tracks[1])
     drawing.pin("A", left, bar_low, right, bar_high)
