@@ -10,26 +10,45 @@ ifeq ($(strip $(CELLS)),)
 $(error the generator registry lists no cells)
 endif
 
-SOURCES := tech/rules.toml $(wildcard zurin/*.py zurin/cells/*.py)
+CORNERS := $(shell $(PYTHON) -m zurin.characterise --corners)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(PYTHON) -m zurin.characterise could not read the corners)
+endif
+
+LAYOUT_SOURCES := tech/rules.toml zurin/rules.py zurin/template.py zurin/draw.py zurin/layers.py zurin/build.py \
+	$(wildcard zurin/cells/*.py)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/zurin_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CHARACTERISED := $(CORNERS:%=build/characterise/%.json)
+LIBERTY := $(CORNERS:%=build/lib/zurin_%.lib)
+TYPICAL := build/lib/zurin_typ_1p20V_25C.lib
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
 .PHONY: all test clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(EXTRACTED) $(LEF)
+all: $(GDS) $(EXTRACTED) $(LEF) $(LIBERTY) $(VERILOG)
 
-build/gds/%.gds: $(SOURCES)
+build/gds/%.gds: $(LAYOUT_SOURCES)
 	$(PYTHON) -m zurin.build --out build/gds $*
 
 # signoff extract matches every listed cell at once
 $(EXTRACTED) &: $(GDS) $(wildcard schematics/*.spice)
 	signoff extract $(CONFIG)
 
-$(LEF) &: $(GDS)
+$(LEF) &: $(GDS) zurin/lef.py
 	$(PYTHON) -m zurin.lef --gds build/gds --out build/lef
+
+$(CHARACTERISED) &: $(EXTRACTED) zurin/characterise.py zurin/function.py signoff/zurin.limits.toml
+	$(PYTHON) -m zurin.characterise --extracted build/extracted --out build/characterise
+
+$(LIBERTY) &: $(CHARACTERISED) $(LEF) zurin/liberty.py
+	$(PYTHON) -m zurin.liberty --lef build/lef --out build/lib $(CHARACTERISED)
+
+$(VERILOG) &: $(TYPICAL) $(wildcard models/*.v) zurin/verilog.py
+	$(PYTHON) -m zurin.verilog --liberty $(TYPICAL) --models models --out build/verilog
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -38,3 +57,5 @@ test: all
 
 clean:
 	rm -rf build
+
+include block/block.mk

@@ -24,7 +24,7 @@ The vertical ring segments are half stripes (0.18 um) at each cell edge, so two 
    * - 1.95 to 2.31
      - ptap ring middle stripe, pSD 0.03 beyond it
    * - 2.31 to 2.79
-     - pin band, Metal1 pin bars
+     - pin band, holding the Metal1 track at 2.73 on which every pin bar is centred
    * - 2.55
      - NWell lower edge
    * - 2.79 to 3.15
@@ -45,7 +45,7 @@ Tracks
 
 Metal1 tracks run horizontally at an offset of 0.21 um and a pitch of 0.42 um, twelve per row, of which the outer two lie under the rails. Metal2 tracks run vertically at an offset of 0.24 um and a pitch of 0.48 um, on the site centres.
 
-Pins are on Metal1. Every signal pin is a horizontal bar, 0.26 um high, in the band between the two middle ring stripes. Each bar takes a legal Via1 (0.19 um, with 0.01 um enclosure and a 0.05 um end cap) on at least two Metal2 tracks. Gate and drain connections cross the middle stripes on Metal1, because GatPoly over the ring Activ would form a transistor.
+Pins are on Metal1. Every signal pin is a horizontal bar, 0.26 um high, centred on the Metal1 track at 2.73 um, the one track inside the band between the two middle ring stripes. In a flipped row the bar lands on the 2.31 um track. Each bar takes a legal Via1 (0.19 um, with 0.01 um enclosure and a 0.05 um end cap) on at least two Metal2 tracks. Every vertical Metal1 leg of a pin net is centred on a Metal2 track, so the router's access points lie on both grids. Gate and drain connections cross the middle stripes on Metal1, because GatPoly over the ring Activ would form a transistor.
 
 Cells
 -----
@@ -84,6 +84,66 @@ The areas are the figures ``CELL.area_um2`` of the sign-off run made by ``make t
 zr_tap carries a column of contacts on each tie with a Metal1 strap to its rail. Because it also ends a row, its NWell reaches 0.24 um and its ptap pSD 0.03 um past the cell boundary, which meets the kit's enclosure rules at the row end and overlaps the same layers of the neighbouring cell.
 
 The LEF views give each input its gate area and each output its drain area (ANTENNAGATEAREA and ANTENNADIFFAREA), measured from the layout by the LEF writer.
+
+Timing and power views
+----------------------
+
+The Liberty views lib/zurin_typ_1p20V_25C.lib and lib/zurin_slow_1p08V_125C.lib are written by zurin.liberty from our own ngspice characterisation (zurin.characterise) of the extracted netlists in build/extracted, the netlists that ``signoff extract`` writes. CI characterises afresh on every run, and signoff compares the committed views with the rebuilt ones.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Diodes
+     - Resistors, capacitors, HBT
+     - VDD
+     - Temperature
+   * - typ_1p20V_25C
+     - mos_tt
+     - dio_tt
+     - typical
+     - 1.20 V
+     - 25 C
+   * - slow_1p08V_125C
+     - mos_ss
+     - dio_ss
+     - typical
+     - 1.08 V
+     - 125 C
+
+Inputs are straight ramps. Delays are taken at 50% of VDD and slews between 20% and 80%, as in the kit Liberty, so a table slew of 0.06 ns is a full ramp of 0.1 ns. Every arc has a 5 by 5 table over input slews of 0.02, 0.06, 0.15, 0.35 and 0.8 ns and loads of 0.002, 0.008, 0.02, 0.05 and 0.12 pF. All 25 points of an arc run in one ngspice process, one thread each, with one process per arc and side state on as many workers as ``nproc`` gives. Where a side input can hold either level, each table point keeps the slowest side state, with the slew and energy of that state.
+
+- max_transition is 0.8 ns on every input and max_capacitance 0.12 pF on every output, the edges of the tables. zurin.liberty refuses a view where a limit lies past its table edge or where any table slew exceeds 0.8 ns.
+- Internal energy is the energy drawn from VDD over the transition, less the leakage of the start and end states, and less C VDD\ :sup:`2` of the load when the output rises. At 1 pF the supply gives 1.448 pJ on a rising output of zr_inv_2 at typ_1p20V_25C, against 1.44 pJ for C VDD\ :sup:`2` (tests/test_characterise.py).
+- Leakage is the static power from all sources in each input state, and cell_leakage_power is the mean over the states.
+- Pin capacitance is the charge drawn through the input over the swing, at 0.15 ns and 0.02 pF, the larger of all side states.
+
+The Verilog models in verilog/ are written by zurin.verilog from the hand-written models in models/ and the typical Liberty. Each specify delay is the cell_rise and cell_fall entry at an input slew of 0.06 ns and a load of 0.008 pF, about one inverter input and its wire.
+
+.. list-table:: zr_inv_2, from the Liberty views written by ``make``
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - A capacitance (fF)
+     - 6.08
+     - 5.86
+   * - rise and fall delay at 0.06 ns, 0.008 pF (ps)
+     - 48, 41
+     - 62, 53
+   * - rise and fall delay at 0.8 ns, 0.12 pF (ps)
+     - 542, 468
+     - 691, 605
+   * - largest output slew (ps)
+     - 393
+     - 501
+   * - leakage with A low and A high (pW)
+     - 68.5, 142.7
+     - 261.7, 800.2
+
+signoff arcs re-simulated one point of each table in the same run and found every delay and slew within 1.2% of the table (signoff 1.6c).
 
 Operating rules for the cells to come
 -------------------------------------

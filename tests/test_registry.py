@@ -36,3 +36,16 @@ def test_makefile_builds_every_registered_cell():
     assert result.returncode == 0, result.stderr
     built = re.findall(r"-m zurin\.build --out build/gds (\S+)$", result.stdout, re.MULTILINE)
     assert built == list(GENERATORS)
+
+
+def test_every_cell_has_a_model_and_committed_views():
+    for name in GENERATORS:
+        assert (ROOT / "models" / f"{name}.v").is_file(), name
+        assert (ROOT / "verilog" / f"{name}.v").is_file(), name
+        assert (ROOT / "lef" / f"{name}.lef").is_file(), name
+
+
+def test_every_output_has_a_function():
+    for name, generator in GENERATORS.items():
+        outputs = {pin for pin, direction in generator.PINS.items() if direction == "OUTPUT"}
+        assert set(getattr(generator, "FUNCTIONS", {})) == outputs, name

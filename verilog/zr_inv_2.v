@@ -1,3 +1,5 @@
+// Written by zurin.verilog from models/zr_inv_2.v and the typical Liberty, zurin_typ_1p20V_25C.lib; do not edit.
+// Each specify delay is the cell_rise and cell_fall entry at input slew 0.06 ns and load 0.008 pF.
 // Inverter, two fingers each side.
 `timescale 1ns/1ps
 module zr_inv_2 (A, Y);
@@ -5,4 +7,8 @@ module zr_inv_2 (A, Y);
   output Y;
 
   not (Y, A);
+
+  specify
+    (A => Y) = (0.048, 0.041);
+  endspecify
 endmodule

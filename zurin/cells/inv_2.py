@@ -5,6 +5,7 @@ from zurin.template import Row
 NAME = "zr_inv_2"
 LEF_CLASS = "CORE"
 PINS = {"A": "INPUT", "Y": "OUTPUT"}
+FUNCTIONS = {"Y": "!A"}
 SITES = 5
 NMOS_WIDTH = 0.74  # um, each finger
 PMOS_WIDTH = 0.94

@@ -1,0 +1,71 @@
+Routed test block
+=================
+
+The block ``chains`` holds eight chains of sixteen zr_inv_2, each from an input ``a[i]`` to an output ``y[i]``. It is the first block that we place and route with our own row cells, and it will grow into flagreg8 as the cluster cells are built. ``signoff run signoff/zurin.toml`` checks its GDS against the kit DRC and LVS in the routed check.
+
+``make`` builds the block after the cells, and every output goes to build/block/. The two short reports access.txt and timing.txt are committed in block/, and signoff compares them with the rebuilt ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Tool
+     - Writes
+   * - block/flow.tcl
+     - OpenROAD
+     - chains.odb, chains.def, chains.v (taps and fillers left out), chains.spef, chains.access
+   * - block/merge.py
+     - KLayout
+     - chains.gds
+   * - zurin.access
+     - Python
+     - access.txt
+   * - block/sta.tcl
+     - OpenSTA
+     - timing.txt
+
+Floorplan and routing
+---------------------
+
+The core has 8 rows of 132 ZurinSite sites, with a margin of 10 sites at the sides and one row height at the top and bottom. The site LEF is read before the cell LEFs, because the cells otherwise lose their site (ODB-0186). Metal1 and Metal2 tracks are made from the template entries of tech/rules.toml and counted from the core origin, so every placed cell sees its pins on the same tracks as in its own frame. The upper layers keep the pitches of the kit's technology LEF.
+
+zr_tap is placed at both ends of every row and as a tap every 20 um along each row (``tapcell -distance 10``, a checkerboard spacing). It must stay at the row ends, because the other cells stop their NWell and pSD at their edges and an open row end breaks NW.e, pSD.a and pSD.c1.
+
+VDD and VSS run on the Metal1 rails and are tied to vertical Metal4 straps (0.96 um wide, 20.16 um pitch), which are also the supply pins of the block. Signal pins are on Metal2 and Metal3 at the die edge. Gaps are filled with zr_fill_4 and zr_fill_1, so the block uses every row cell. Signals are routed on Metal2 to Metal5 with two threads (one on a single core) and the fixed seed 17, and the flow stops if the detailed router leaves any violation. Parasitics are extracted by OpenROAD with the RC rules of the IHP platform of the flow scripts (rcx_patterns.rules).
+
+Access points
+-------------
+
+After routing, the flow writes every access point that the router found on a cell pin, as an offset from the placed cell's origin in its placed orientation. The tracks repeat on every site and every row and are symmetric under the row flips, so a point that is on both grids in this frame is on both grids wherever the cell is placed. zurin.access counts, for each signal pin in the cell LEFs, the distinct points and those with x on a Metal2 track and y on a Metal1 track. It fails when a pin has fewer than two such points or none at all, or when the file is missing or holds a line that it cannot read.
+
+Note that the router keeps one set of points for each placement pattern (the two row orientations here), and the database interface that the flow reads does not say which set a point belongs to. The count is therefore taken over both orientations together. A pin with one on-grid point in each orientation would count two and pass.
+
+Timing
+------
+
+The chains hold no register, so block/chains.sdc times them port to port against a virtual clock of 4 ns, with 0.4 ns of input and output delay, zr_inv_2 as the input driver and 10 fF on each output. sta.tcl reads the Liberty views of both corners from build/lib, the routed netlist and the extracted parasitics, and stops if any signal net lacks parasitics. The report gives the worst path at each corner, followed by the full path with its slews and loads.
+
+Results
+-------
+
+The figures below come from ``make`` on this machine (OpenROAD 26Q2, two threads).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Instances
+     - 128 zr_inv_2, 46 zr_tap (16 at row ends), 64 zr_fill_4, 114 zr_fill_1
+   * - Utilisation
+     - 65% (inverters and taps over the core of 2554.7 um2)
+   * - Die
+     - 72.96 by 50.40 um
+   * - Detailed routing violations
+     - 0
+   * - Access points of zr_inv_2 A and Y, on both grids
+     - 6 of 6 and 14 of 14
+   * - Worst slack, typ_1p20V_25C and slow_1p08V_125C
+     - 2.778 ns and 2.506 ns, both on a[5] to y[5]
+
+A hand lookup of the typical and slow Liberty tables at the slew and load of the third stage of the worst path gives the stage delay that OpenSTA reports within 1% (tests/test_block.py).

@@ -1,0 +1,99 @@
+import pytest
+
+from zurin.access import MIN_ON_GRID, AccessError, count, failures, main, read_points, signal_pins
+from zurin.rules import ROOT, Rules
+
+CASES = ROOT / "tests" / "cases" / "access"
+LEF = CASES / "cells.lef"
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return Rules()
+
+
+def counts(name, rules):
+    rows, _ = count(CASES / name, [LEF], rules)
+    return {(master, pin): (total, on_grid) for master, pin, total, on_grid in rows}
+
+
+def run(name, tmp_path):
+    out = tmp_path / "access.txt"
+    status = main(["--points", str(CASES / name), "--lef", str(LEF), "--out", str(out)])
+    return status, out
+
+
+# READERS
+def test_signal_pins_leave_out_supplies():
+    assert signal_pins([LEF]) == [("zr_inv_2", "A"), ("zr_inv_2", "Y")]
+
+
+def test_repeated_points_count_once(rules):
+    assert counts("repeated.txt", rules)[("zr_inv_2", "A")] == (2, 2)
+
+
+def test_units_other_than_nm(rules):
+    assert counts("units_2000.txt", rules) == counts("repeated.txt", rules)
+
+
+# LIMIT
+def test_two_on_grid_passes(rules, tmp_path):
+    assert counts("two_on_grid.txt", rules)[("zr_inv_2", "A")] == (3, MIN_ON_GRID)
+    status, out = run("two_on_grid.txt", tmp_path)
+    assert status == 0
+    text = out.read_text()
+    assert text.startswith("# Written by zurin.access")
+    assert "zr_inv_2  A    3       2" in text
+
+
+def test_one_on_grid_fails(rules, tmp_path):
+    assert counts("one_on_grid.txt", rules)[("zr_inv_2", "A")] == (2, MIN_ON_GRID - 1)
+    status, out = run("one_on_grid.txt", tmp_path)
+    assert status == 1
+    assert not out.exists()
+
+
+def test_half_track_not_counted(rules, tmp_path):
+    found = counts("half_track.txt", rules)
+    assert found[("zr_inv_2", "A")] == (2, 1)
+    assert found[("zr_inv_2", "Y")] == (2, 1)
+    assert run("half_track.txt", tmp_path)[0] == 1
+
+
+def test_pin_with_no_entry_fails(rules, tmp_path):
+    rows, _ = count(CASES / "no_entry.txt", [LEF], rules)
+    assert failures(rows) == ["zr_inv_2 Y has no access point"]
+    assert run("no_entry.txt", tmp_path)[0] == 1
+
+
+# UNREADABLE INPUTS
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(AccessError, match="no access point file"):
+        read_points(CASES / "absent.txt")
+    assert run("absent.txt", tmp_path)[0] == 1
+
+
+def test_missing_lef_fails(tmp_path):
+    out = tmp_path / "access.txt"
+    status = main(["--points", str(CASES / "two_on_grid.txt"), "--lef", str(CASES / "absent.lef"), "--out", str(out)])
+    assert status == 1
+
+
+def test_garbled_line_fails(tmp_path):
+    with pytest.raises(AccessError, match=r"garbled.txt:4: cannot read"):
+        read_points(CASES / "garbled.txt")
+    assert run("garbled.txt", tmp_path)[0] == 1
+
+
+def test_no_units_fails(tmp_path):
+    with pytest.raises(AccessError, match="no units line"):
+        read_points(CASES / "no_units.txt")
+    assert run("no_units.txt", tmp_path)[0] == 1
+
+
+def test_failed_count_keeps_old_report(tmp_path):
+    out = tmp_path / "access.txt"
+    out.write_text("old\n")
+    status = main(["--points", str(CASES / "one_on_grid.txt"), "--lef", str(LEF), "--out", str(out)])
+    assert status == 1
+    assert out.read_text() == "old\n"

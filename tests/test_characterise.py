@@ -1,0 +1,128 @@
+from pathlib import Path
+
+import pytest
+
+from zurin import characterise
+from zurin.characterise import Arc, CharacterisationError, Corner, arcs_of, read_points, sweep, worst_side
+from zurin.function import Function, FunctionError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "characterise"
+NETLIST = ROOT / "build" / "extracted" / "zr_inv_2.spice"
+TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25)
+
+
+def needs_netlist():
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing: run make first")
+
+
+# FUNCTIONS
+@pytest.mark.parametrize("text, values, expected", [
+    ("!A", {"A": 1}, False),
+    ("!(A&B)", {"A": 1, "B": 1}, False),
+    ("A&B|C", {"A": 0, "B": 1, "C": 1}, True),
+    ("A|B&C", {"A": 0, "B": 1, "C": 0}, False),
+    ("A^B", {"A": 1, "B": 1}, False),
+])
+def test_function_values(text, values, expected):
+    assert Function(text)(values) == expected
+
+
+@pytest.mark.parametrize("text", ["A&", "(A|B", "A B", "", "A$B", "&A"])
+def test_garbled_function_is_refused(text):
+    with pytest.raises(FunctionError):
+        Function(text)
+
+
+def test_arcs_take_only_sensitising_side_states():
+    arcs = arcs_of("nand", ["A", "B"], {"Y": Function("!(A&B)")})
+    from_a = [arc for arc in arcs if arc.pin == "A"]
+    assert {arc.pin_edge: arc.output_edge for arc in from_a} == {"rise": "fall", "fall": "rise"}
+    assert all(arc.side == {"B": 1} for arc in from_a)
+    assert len(arcs) == 4
+
+
+# PARSING NGSPICE OUTPUT
+def test_complete_points_are_read():
+    points = read_points((CASES / "points_complete.txt").read_text(), 2, 2, "case")
+    assert points[1, 1]["delay"] == pytest.approx(4.8e-11)
+    assert points[0, 1]["supply"] == pytest.approx(-1.6e-14)
+
+
+@pytest.mark.parametrize("case", ["points_missing", "points_garbled", "measure_empty", "measure_missing",
+                                  "points_twice"])
+def test_bad_ngspice_output_fails(case):
+    with pytest.raises(CharacterisationError):
+        read_points((CASES / f"{case}.txt").read_text(), 2, 2, case)
+
+
+def test_empty_output_fails():
+    with pytest.raises(CharacterisationError):
+        read_points("", 2, 2, "nothing")
+
+
+def test_failed_measure_in_ngspice_fails_the_run(tmp_path, monkeypatch):
+    """A threshold above VDD can never be crossed, so ngspice prints a failed measure."""
+    needs_netlist()
+    monkeypatch.setattr(characterise, "SLEW_HIGH", 1.5)
+    arc = Arc("zr_inv_2", "Y", "A", "rise", "fall")
+    with pytest.raises(CharacterisationError, match="failed|not a number|lacks"):
+        sweep(arc, TYPICAL, NETLIST, tmp_path, slews=(0.06,), loads=(0.008,))
+
+
+def test_unread_measure_in_ngspice_fails_the_run(tmp_path, monkeypatch):
+    """A printed field that no measure wrote is an error, never a zero."""
+    needs_netlist()
+    monkeypatch.setattr(characterise, "FIELDS", characterise.FIELDS + ("unmeasured",))
+    arc = Arc("zr_inv_2", "Y", "A", "rise", "fall")
+    with pytest.raises(CharacterisationError):
+        sweep(arc, TYPICAL, NETLIST, tmp_path, slews=(0.06,), loads=(0.008,))
+
+
+# WORST SIDE STATE
+def point(delay, transition):
+    return {"delay": delay, "transition": transition, "energy": transition / 10}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_side_takes_the_slower_state_in_either_order(order):
+    slow = {"when": "B", "table": [[point(0.30, 0.21), point(0.50, 0.40)]]}
+    fast = {"when": "!B", "table": [[point(0.20, 0.25), point(0.55, 0.30)]]}
+    candidates = [slow, fast] if order == 0 else [fast, slow]
+    table = worst_side(candidates)
+    assert table[0][0]["delay"] == 0.30 and table[0][0]["transition"] == 0.21 and table[0][0]["when"] == "B"
+    assert table[0][1]["delay"] == 0.55 and table[0][1]["transition"] == 0.30 and table[0][1]["when"] == "!B"
+
+
+def test_worst_side_needs_a_state():
+    with pytest.raises(CharacterisationError):
+        worst_side([])
+
+
+# ENERGY AGAINST A HAND CALCULATION
+def test_large_load_energy_is_close_to_cv_squared(tmp_path):
+    """At 1 pF the supply gives C VDD^2 = 1.44 pJ on a rising output and next to nothing on a falling one."""
+    needs_netlist()
+    load = 1.0
+    cv2 = load * TYPICAL.vdd ** 2
+    rising = sweep(Arc("zr_inv_2", "Y", "A", "fall", "rise"), TYPICAL, NETLIST, tmp_path / "rise",
+                   slews=(0.06,), loads=(load,))[0][0]
+    falling = sweep(Arc("zr_inv_2", "Y", "A", "rise", "fall"), TYPICAL, NETLIST, tmp_path / "fall",
+                    slews=(0.06,), loads=(load,))[0][0]
+    assert 1.0 <= rising["supply_energy"] / cv2 <= 1.08
+    assert abs(rising["energy"]) < 0.05 * cv2
+    assert abs(falling["supply_energy"]) < 0.05 * cv2
+    assert abs(falling["energy"]) < 0.05 * cv2
+
+
+def test_corners_come_from_the_limits():
+    names = [corner.name for corner in characterise.corners()]
+    assert names == ["typ_1p20V_25C", "slow_1p08V_125C"]
+
+
+def test_unknown_process_is_refused(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "odd"\nprocess = "fs"\nvdd = 1.2\ntemp = 25\n')
+    with pytest.raises(CharacterisationError, match="fs"):
+        characterise.corners(limits)

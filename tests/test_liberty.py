@@ -1,0 +1,169 @@
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from zurin import liberty
+from zurin.cells import GENERATORS
+from zurin.liberty import LibertyError, check_limits, parse, read, table
+from zurin.verilog import SPECIFY_LOAD, SPECIFY_SLEW
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "liberty"
+TYPICAL = ROOT / "lib" / "zurin_typ_1p20V_25C.lib"
+SLOW = ROOT / "lib" / "zurin_slow_1p08V_125C.lib"
+
+
+def run_tool(module, *args):
+    return subprocess.run([sys.executable, "-m", module, *map(str, args)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+
+
+# LIMITS AT THE TABLE EDGES
+def test_limits_at_the_edges_pass():
+    assert check_limits(read(CASES / "limits_at_edges.lib")) == []
+
+
+@pytest.mark.parametrize("case, words", [
+    ("max_capacitance_past_edge", "max_capacitance 0.1201"),
+    ("table_past_max_capacitance", "max_capacitance 0.12"),
+    ("max_transition_past_edge", "max_transition 0.8001"),
+    ("transition_past_limit", "reaches 0.8001"),
+    ("max_capacitance_missing", "no max_capacitance"),
+])
+def test_limit_just_past_an_edge_fails(case, words):
+    errors = check_limits(read(CASES / f"{case}.lib"))
+    assert len(errors) == 1 and words in errors[0], errors
+
+
+def test_garbled_liberty_is_refused():
+    with pytest.raises(LibertyError):
+        read(CASES / "garbled.lib")
+
+
+def test_missing_liberty_is_refused(tmp_path):
+    with pytest.raises(LibertyError, match="cannot read"):
+        read(tmp_path / "none.lib")
+
+
+def test_text_without_library_is_refused():
+    with pytest.raises(LibertyError, match="library"):
+        parse("cell (x) { area : 1; }")
+
+
+@pytest.mark.parametrize("path", [TYPICAL, SLOW])
+def test_committed_views_keep_their_limits(path):
+    assert check_limits(read(path)) == []
+
+
+def test_committed_views_name_their_generator():
+    for path in (TYPICAL, SLOW):
+        assert path.read_text().startswith("/* Written by zurin.liberty")
+    for name in GENERATORS:
+        assert (ROOT / "verilog" / f"{name}.v").read_text().startswith("// Written by zurin.verilog")
+
+
+def test_every_cell_is_in_both_corners():
+    for path in (TYPICAL, SLOW):
+        cells = [cell.args[0] for cell in read(path).children("cell")]
+        assert cells == list(GENERATORS)
+
+
+def test_filler_and_tap_carry_area_and_power_pins_only():
+    library = read(TYPICAL)
+    for name in ("zr_tap", "zr_fill_1", "zr_fill_4"):
+        cell = library.child("cell", name)
+        assert cell.children("pin") == []
+        assert [pin.args[0] for pin in cell.children("pg_pin")] == ["VDD", "VSS"]
+
+
+# ENERGY DEFINITION
+def test_leakage_of_the_cell_is_the_mean_of_its_states():
+    cell = read(TYPICAL).child("cell", "zr_inv_2")
+    states = [float(group.get("value")) for group in cell.children("leakage_power")]
+    assert len(states) == 2 and states[0] != states[1]
+    assert float(cell.get("cell_leakage_power")) == pytest.approx(sum(states) / 2, rel=1e-5)
+
+
+# VERILOG DELAYS
+def specify_delays(path):
+    found = {}
+    for match in re.finditer(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);", Path(path).read_text()):
+        found[match.group(1), match.group(2)] = (float(match.group(3)), float(match.group(4)))
+    return found
+
+
+def test_specify_delay_is_the_named_table_entry():
+    """The rise delay is cell_rise and the fall delay cell_fall at the slew and load named in the file."""
+    text = (ROOT / "verilog" / "zr_inv_2.v").read_text()
+    assert f"input slew {SPECIFY_SLEW} ns and load {SPECIFY_LOAD} pF" in text
+    rise, fall = specify_delays(ROOT / "verilog" / "zr_inv_2.v")["A", "Y"]
+    timing = read(TYPICAL).child("cell", "zr_inv_2").child("pin", "Y").children("timing")[0]
+    entries = {}
+    for kind in ("cell_rise", "cell_fall"):
+        index_1, index_2, rows = table(timing.children(kind)[0], kind)
+        entries[kind] = rows[index_1.index(SPECIFY_SLEW)][index_2.index(SPECIFY_LOAD)]
+    assert entries["cell_rise"] != pytest.approx(entries["cell_fall"], abs=0.001)
+    assert rise == pytest.approx(entries["cell_rise"], abs=0.0005)
+    assert fall == pytest.approx(entries["cell_fall"], abs=0.0005)
+
+
+def test_verilog_writer_refuses_a_missing_model(tmp_path):
+    models = tmp_path / "models"
+    models.mkdir()
+    result = run_tool("zurin.verilog", "--liberty", TYPICAL, "--models", models, "--out", tmp_path / "out")
+    assert result.returncode == 1 and len(result.stderr.splitlines()) == 1
+    assert result.stderr.startswith("zurin.verilog: ") and "zr_inv_2.v" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_verilog_writer_refuses_a_table_without_the_entry(tmp_path):
+    text = TYPICAL.read_text().replace("0.06, ", "0.07, ")
+    changed = tmp_path / "typical.lib"
+    changed.write_text(text)
+    result = run_tool("zurin.verilog", "--liberty", changed, "--out", tmp_path / "out")
+    assert result.returncode == 1 and "no entry at slew 0.06" in result.stderr
+
+
+# WRITER
+def characterised(tmp_path):
+    source = ROOT / "build" / "characterise" / "typ_1p20V_25C.json"
+    if not source.is_file():
+        pytest.fail(f"{source} is missing: run make first")
+    return json.loads(source.read_text())
+
+
+def test_writer_refuses_a_cell_without_characterisation(tmp_path):
+    data = characterised(tmp_path)
+    del data["cells"]["zr_fill_4"]
+    source = tmp_path / "typ.json"
+    source.write_text(json.dumps(data))
+    result = run_tool("zurin.liberty", "--out", tmp_path / "lib", source)
+    assert result.returncode == 1 and "zr_fill_4" in result.stderr
+    assert not (tmp_path / "lib").exists()
+
+
+def test_writer_refuses_garbled_results(tmp_path):
+    source = tmp_path / "typ.json"
+    source.write_text('{"corner": {"name": "typ"')
+    result = run_tool("zurin.liberty", "--out", tmp_path / "lib", source)
+    assert result.returncode == 1 and result.stderr.startswith("zurin.liberty: cannot read")
+
+
+def test_writer_refuses_a_missing_figure(tmp_path):
+    data = characterised(tmp_path)
+    del data["cells"]["zr_inv_2"]["outputs"]["Y"]["arcs"]["A"]["rise"][2][3]["transition"]
+    source = tmp_path / "typ.json"
+    source.write_text(json.dumps(data))
+    result = run_tool("zurin.liberty", "--out", tmp_path / "lib", source)
+    assert result.returncode == 1 and "transition" in result.stderr
+
+
+def test_written_library_reads_back_within_its_limits(tmp_path):
+    data = characterised(tmp_path)
+    text = liberty.write_library(data, ROOT / "build" / "lef", "build/characterise/typ_1p20V_25C.json")
+    assert parse(text).child("cell", "zr_inv_2") is not None
+    assert check_limits(parse(text)) == []

@@ -1,0 +1,451 @@
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from itertools import product
+from pathlib import Path
+
+from zurin.cells import GENERATORS
+from zurin.function import Function, FunctionError
+from zurin.output import OutputError, replace_together
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "zurin.limits.toml"
+
+# TABLE GRID  input slew in ns (20 to 80 %), output load in pF
+SLEWS = (0.02, 0.06, 0.15, 0.35, 0.8)
+LOADS = (0.002, 0.008, 0.02, 0.05, 0.12)
+
+# THRESHOLDS  shares of VDD, as in the kit Liberty
+DELAY_THRESHOLD = 0.5
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+
+# TRANSIENT
+RAMP_START = 0.1  # ns
+SETTLE = 1.5  # ns after the ramp, plus SETTLE_PER_LOAD for each pF
+SETTLE_PER_LOAD = 40.0
+MAX_STEP = 0.002  # ns
+OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-12"
+
+# CORNER LIBRARIES  by process, as the kit's corner files name their sections
+SECTIONS = {
+    "tt": {"MOSlv": "mos_tt", "MOShv": "mos_tt", "RES": "res_typ", "CAP": "cap_typ", "HBT": "hbt_typ", "DIO": "dio_tt"},
+    "ss": {"MOSlv": "mos_ss", "MOShv": "mos_ss", "RES": "res_typ", "CAP": "cap_typ", "HBT": "hbt_typ", "DIO": "dio_ss"},
+}
+POWER = {"VDD": "vdd", "VSS": 0.0}
+POINT = re.compile(r"^zurin point (\d+) (\d+)((?: \w+=\S*)*)\s*$")
+STATE = re.compile(r"^zurin state (\d+) power=(\S*)\s*$")
+FIELDS = ("delay", "transition", "supply", "input", "start", "end")
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass
+class Arc:
+    cell: str
+    output: str
+    pin: str
+    pin_edge: str  # rise or fall at the input
+    output_edge: str
+    side: dict = field(default_factory=dict)
+
+    @property
+    def name(self):
+        side = "".join(f"_{name}{value}" for name, value in sorted(self.side.items()))
+        return f"{self.pin}_{self.pin_edge}_{self.output}{side}"
+
+    @property
+    def when(self):
+        return "&".join(name if value else f"!{name}" for name, value in sorted(self.side.items()))
+
+
+def corners(path=LIMITS):
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacterisationError(f"cannot read {path}: {error}") from error
+    found = []
+    for entry in limits.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CharacterisationError(f"{path}: corner {entry.get('name', '?')} lacks {error}") from error
+        if corner.process not in SECTIONS:
+            raise CharacterisationError(f"{path}: corner {corner.name} has process {corner.process}, "
+                                        f"which has no corner libraries here")
+        found.append(corner)
+    if not found:
+        raise CharacterisationError(f"{path} names no corner")
+    return found
+
+
+def cell_view(name):
+    """Inputs, outputs and functions of a registered cell; a cell without functions has no logic."""
+    generator = GENERATORS[name]
+    inputs = [pin for pin, direction in generator.PINS.items() if direction == "INPUT"]
+    outputs = [pin for pin, direction in generator.PINS.items() if direction == "OUTPUT"]
+    functions = {}
+    for output, text in getattr(generator, "FUNCTIONS", {}).items():
+        try:
+            function = Function(text)
+        except FunctionError as error:
+            raise CharacterisationError(f"{name}: {error}") from error
+        if output not in outputs:
+            raise CharacterisationError(f"{name}: function for {output}, which is no output")
+        stray = set(function.inputs) - set(inputs)
+        if stray:
+            raise CharacterisationError(f"{name}: function of {output} reads {', '.join(sorted(stray))}, which are no inputs")
+        functions[output] = function
+    if outputs and set(functions) != set(outputs):
+        raise CharacterisationError(f"{name}: outputs without a function: {', '.join(sorted(set(outputs) - set(functions)))}")
+    return inputs, outputs, functions
+
+
+def arcs_of(name, inputs, functions):
+    """Every input edge that moves an output, for every side state of the other inputs."""
+    found = []
+    for output, function in functions.items():
+        for pin in inputs:
+            others = [other for other in inputs if other != pin]
+            for values in product((0, 1), repeat=len(others)):
+                side = dict(zip(others, values))
+                low = function({**side, pin: 0})
+                high = function({**side, pin: 1})
+                if low == high:
+                    continue
+                for edge in ("rise", "fall"):
+                    rising = (edge == "rise") == high
+                    found.append(Arc(name, output, pin, edge, "rise" if rising else "fall", side))
+    return found
+
+
+def ports(netlist, name):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise CharacterisationError(f"cannot read {netlist}: {error}") from error
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
+    if match is None:
+        raise CharacterisationError(f"{netlist} has no subcircuit {name}")
+    return match.group(1).split()
+
+
+# DECKS
+def header(corner, netlist, title):
+    models = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    lines = [f"* {title}"]
+    lines += [f".lib {models}/corner{kind}.lib {section}" for kind, section in SECTIONS[corner.process].items()]
+    lines += [f".temp {corner.temp:g}", f'.include "{Path(netlist).resolve()}"', f".option {OPTIONS}"]
+    return lines
+
+
+def supplies(corner, names, suffix=""):
+    lines = []
+    for port in names:
+        if port.upper() in POWER:
+            level = corner.vdd if POWER[port.upper()] == "vdd" else 0.0
+            lines.append(f"v{port.lower()}{suffix} {port.lower()}{suffix} 0 {level:g}")
+    return lines
+
+
+def ramp(corner, edge, slew):
+    start = RAMP_START * 1e-9
+    length = slew / (SLEW_HIGH - SLEW_LOW) * 1e-9
+    low, high = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
+    return f"[ 0 {low:g} {start:.6e} {low:g} {start + length:.6e} {high:g} 1 {high:g} ]"
+
+
+def sweep_deck(arc, corner, netlist, names, slews, loads):
+    vdd = corner.vdd
+    lines = header(corner, netlist, f"{arc.cell} {arc.name} at {corner.name}")
+    lines.append(f"xdut {' '.join(port.lower() for port in names)} {arc.cell}")
+    lines += supplies(corner, names)
+    lines.append(f"vin {arc.pin.lower()} 0 pwl(0 0 1 0)")
+    for name, value in sorted(arc.side.items()):
+        lines.append(f"vside_{name.lower()} {name.lower()} 0 {vdd * value:g}")
+    lines.append(f"cload {arc.output.lower()} 0 1f")
+
+    trig = f"v({arc.pin.lower()}) val={vdd * DELAY_THRESHOLD:g} {arc.pin_edge}=1"
+    out = f"v({arc.output.lower()})"
+    first, last = (SLEW_LOW, SLEW_HIGH) if arc.output_edge == "rise" else (SLEW_HIGH, SLEW_LOW)
+    lines += [".control", "set num_threads=1"]
+    for row, slew in enumerate(slews):
+        for column, load in enumerate(loads):
+            stop = RAMP_START + slew / (SLEW_HIGH - SLEW_LOW) + SETTLE + SETTLE_PER_LOAD * load
+            lines += [
+                f"alter @vin[pwl] = {ramp(corner, arc.pin_edge, slew)}",
+                f"alter cload = {load * 1e-12:.6e}",
+                f"tran {MAX_STEP / 2:g}n {stop:.6g}n 0 {MAX_STEP:g}n",
+                f"meas tran delay trig {trig} targ {out} val={vdd * DELAY_THRESHOLD:g} {arc.output_edge}=1",
+                f"meas tran transition trig {out} val={vdd * first:g} {arc.output_edge}=1 "
+                f"targ {out} val={vdd * last:g} {arc.output_edge}=1",
+                f"meas tran supply integ i(vvdd) from=0 to={stop:.6g}n",
+                f"meas tran input integ i(vin) from=0 to={stop:.6g}n",
+                f"meas tran start find i(vvdd) at={RAMP_START / 2:g}n",
+                f"meas tran end find i(vvdd) at={stop - MAX_STEP:.6g}n",
+                f'echo "zurin point {row} {column} stop={stop:.6g} '
+                + " ".join(f"{name}=$&{name}" for name in FIELDS) + '"',
+                "destroy all",
+            ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakage_deck(cell, corner, netlist, names, inputs):
+    lines = header(corner, netlist, f"{cell} leakage at {corner.name}")
+    states = list(product((0, 1), repeat=len(inputs)))
+    power = []
+    for index, values in enumerate(states):
+        suffix = f"_{index}"
+        lines.append(f"xdut{suffix} {' '.join(port.lower() + suffix for port in names)} {cell}")
+        lines += supplies(corner, names, suffix)
+        terms = [f"{corner.vdd:g} * i(vvdd{suffix})"]
+        for pin, value in zip(inputs, values):
+            level = corner.vdd * value
+            lines.append(f"vin_{pin.lower()}{suffix} {pin.lower()}{suffix} 0 {level:g}")
+            terms.append(f"{level:g} * i(vin_{pin.lower()}{suffix})")
+        power.append(f"let power{index} = -({' + '.join(terms)})")
+    lines += [".control", "set num_threads=1", "op"] + power
+    lines += [f'echo "zurin state {index} power=$&power{index}"' for index in range(len(states))]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", states
+
+
+# RUNS
+def spiceinit(folder):
+    osdi = sorted(Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi").glob("*.osdi"))
+    if not osdi:
+        raise CharacterisationError("no compiled device models under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_ngspice(deck, folder):
+    """Run one deck in its own folder, one thread, and return its output; any ngspice error fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    spiceinit(folder)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), HOME=str(folder), PDK="ihp-sg13g2",
+                       OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=3600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise CharacterisationError(f"{folder}: ngspice did not run: {error}") from error
+    output = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(output)
+    if result.returncode != 0:
+        raise CharacterisationError(f"{folder}: ngspice exited {result.returncode}")
+    for line in output.splitlines():
+        if re.search(r"\berror\b|failed!|interrupted|Timestep too small|no such vector|singular", line, re.I):
+            raise CharacterisationError(f"{folder}: {line.strip()}")
+    return output
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise CharacterisationError(f"{where}: {text!r} is not a number") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise CharacterisationError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def read_points(output, rows, columns, where):
+    """The measures of every table point, exactly once each."""
+    points = {}
+    for line in output.splitlines():
+        if not line.startswith("zurin point"):
+            continue
+        match = POINT.match(line)
+        if match is None:
+            raise CharacterisationError(f"{where}: cannot read {line!r}")
+        key = (int(match.group(1)), int(match.group(2)))
+        if key in points:
+            raise CharacterisationError(f"{where}: point {key} printed twice")
+        values = dict(item.split("=", 1) for item in match.group(3).split())
+        missing = [name for name in ("stop",) + FIELDS if name not in values]
+        if missing:
+            raise CharacterisationError(f"{where}: point {key} lacks {', '.join(missing)}")
+        points[key] = {name: number(values[name], f"{where}: point {key} {name}") for name in ("stop",) + FIELDS}
+    expected = {(row, column) for row in range(rows) for column in range(columns)}
+    if set(points) != expected:
+        absent = sorted(expected - set(points))
+        raise CharacterisationError(f"{where}: no measures for points {absent}")
+    return points
+
+
+def read_states(output, count, where):
+    states = {}
+    for line in output.splitlines():
+        if not line.startswith("zurin state"):
+            continue
+        match = STATE.match(line)
+        if match is None:
+            raise CharacterisationError(f"{where}: cannot read {line!r}")
+        states[int(match.group(1))] = number(match.group(2), f"{where}: state {match.group(1)}")
+    if sorted(states) != list(range(count)):
+        raise CharacterisationError(f"{where}: leakage of {count} states expected, {len(states)} printed")
+    return [states[index] for index in range(count)]
+
+
+# FIGURES  ns, pF, pJ and pW
+def point_figures(point, arc, corner, load):
+    vdd = corner.vdd
+    stop = point["stop"] * 1e-9
+    supply = -vdd * point["supply"]
+    leakage = -vdd * (point["start"] * RAMP_START * 1e-9 + point["end"] * (stop - RAMP_START * 1e-9))
+    energy = supply - leakage
+    if arc.output_edge == "rise":
+        energy -= load * 1e-12 * vdd * vdd
+    return {
+        "delay": point["delay"] * 1e9,
+        "transition": point["transition"] * 1e9,
+        "energy": energy * 1e12,
+        "supply_energy": supply * 1e12,
+        "capacitance": abs(point["input"]) / vdd * 1e12,
+    }
+
+
+def sweep(arc, corner, netlist, folder, slews=SLEWS, loads=LOADS):
+    names = ports(netlist, arc.cell)
+    for pin in [arc.pin, arc.output, *arc.side]:
+        if pin not in names:
+            raise CharacterisationError(f"{netlist}: {arc.cell} has no port {pin}")
+    output = run_ngspice(sweep_deck(arc, corner, netlist, names, slews, loads), folder)
+    points = read_points(output, len(slews), len(loads), f"{arc.cell} {arc.name} at {corner.name}")
+    return [[point_figures(points[row, column], arc, corner, load) for column, load in enumerate(loads)]
+            for row in range(len(slews))]
+
+
+def worst_side(candidates):
+    """Per table point, the side state with the longest delay, and its slew and energy."""
+    if not candidates:
+        raise CharacterisationError("no side state to choose from")
+    rows = len(candidates[0]["table"])
+    columns = len(candidates[0]["table"][0])
+    table = []
+    for row in range(rows):
+        table.append([])
+        for column in range(columns):
+            slowest = max(candidates, key=lambda candidate: candidate["table"][row][column]["delay"])
+            table[row].append(dict(slowest["table"][row][column], when=slowest["when"]))
+    return table
+
+
+def characterise_cell(name, corner, netlist, folder, pool):
+    inputs, outputs, functions = cell_view(name)
+    result = {"inputs": inputs, "outputs": {}, "capacitance": {}, "leakage": []}
+    if not functions:
+        return result, []
+
+    arcs = arcs_of(name, inputs, functions)
+    futures = [pool.submit(sweep, arc, corner, netlist, Path(folder, arc.name)) for arc in arcs]
+    deck, states = leakage_deck(name, corner, netlist, ports(netlist, name), inputs)
+    leakage = pool.submit(run_ngspice, deck, Path(folder, "leakage"))
+    tables = [future.result() for future in futures]
+
+    middle = (len(SLEWS) // 2, len(LOADS) // 2)
+    for output, function in functions.items():
+        result["outputs"][output] = {"function": function.text, "arcs": {}}
+        for pin in inputs:
+            mine = [(arc, table) for arc, table in zip(arcs, tables) if arc.output == output and arc.pin == pin]
+            if not mine:
+                continue
+            senses = {(arc.pin_edge == arc.output_edge) for arc, _ in mine}
+            sense = "non_unate" if len(senses) == 2 else ("positive_unate" if senses == {True} else "negative_unate")
+            entry = {"sense": sense}
+            for edge in ("rise", "fall"):
+                candidates = [{"when": arc.when, "table": table} for arc, table in mine if arc.output_edge == edge]
+                entry[edge] = worst_side(candidates)
+            result["outputs"][output]["arcs"][pin] = entry
+
+    for arc, table in zip(arcs, tables):
+        figure = table[middle[0]][middle[1]]["capacitance"]
+        pins = result["capacitance"].setdefault(arc.pin, {"rise": 0.0, "fall": 0.0})
+        pins[arc.pin_edge] = max(pins[arc.pin_edge], figure)
+
+    powers = read_states(leakage.result(), len(states), f"{name} leakage at {corner.name}")
+    for values, power in zip(states, powers):
+        when = "&".join(pin if value else f"!{pin}" for pin, value in zip(inputs, values))
+        result["leakage"].append({"when": when, "power": power * 1e12})
+    return result, arcs
+
+
+def workers():
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
+
+
+def characterise(cells, corner_list, extracted, folder, progress=print):
+    results = {}
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        for corner in corner_list:
+            cells_out = {}
+            for name in cells:
+                netlist = Path(extracted, f"{name}.spice")
+                cell, arcs = characterise_cell(name, corner, netlist, Path(folder, corner.name, name), pool)
+                cells_out[name] = cell
+                points = len(arcs) * len(SLEWS) * len(LOADS)
+                progress(f"zurin.characterise: {name} at {corner.name}: {len(arcs)} arc runs, {points} table points, "
+                         f"{len(cell['leakage'])} leakage states")
+            results[corner.name] = {"corner": corner.__dict__, "slews": list(SLEWS), "loads": list(LOADS),
+                                    "thresholds": {"delay": DELAY_THRESHOLD, "slew": [SLEW_LOW, SLEW_HIGH]},
+                                    "cells": cells_out}
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="zurin.characterise")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--out", default="build/characterise")
+    parser.add_argument("--corners", action="store_true", help="print the corner names and stop")
+    parser.add_argument("cells", nargs="*")
+    arguments = parser.parse_args(argv)
+    try:
+        corner_list = corners(arguments.limits)
+        if arguments.corners:
+            print(" ".join(corner.name for corner in corner_list))
+            return 0
+        cells = arguments.cells or list(GENERATORS)
+        unknown = [name for name in cells if name not in GENERATORS]
+        if unknown:
+            raise CharacterisationError(f"no generator for {', '.join(unknown)}")
+        results = characterise(cells, corner_list, arguments.extracted, Path(arguments.out, "runs"))
+
+        def writer(data):
+            def write(path):
+                Path(path).write_text(json.dumps(data, indent=1) + "\n")
+            return write
+
+        replace_together({Path(arguments.out, f"{name}.json"): writer(data) for name, data in results.items()})
+    except (CharacterisationError, OutputError) as error:
+        print(f"zurin.characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

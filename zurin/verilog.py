@@ -1,0 +1,89 @@
+import argparse
+import sys
+from pathlib import Path
+
+from zurin.cells import GENERATORS
+from zurin.liberty import LibertyError, read, table
+from zurin.output import OutputError, replace_together
+
+# SPECIFY ENTRY  input slew in ns and load in pF, about one inverter input and its wire
+SPECIFY_SLEW = 0.06
+SPECIFY_LOAD = 0.008
+
+
+class VerilogError(Exception):
+    pass
+
+
+def entry(group, where):
+    index_1, index_2, rows = table(group, where)
+    if SPECIFY_SLEW not in index_1 or SPECIFY_LOAD not in index_2:
+        raise VerilogError(f"{where}: no entry at slew {SPECIFY_SLEW} ns and load {SPECIFY_LOAD} pF")
+    return rows[index_1.index(SPECIFY_SLEW)][index_2.index(SPECIFY_LOAD)]
+
+
+def delays(cell):
+    """(input, output, rise, fall) of every combinational arc, in ns."""
+    found = []
+    for pin in cell.children("pin"):
+        for timing in pin.children("timing"):
+            related = timing.get("related_pin")
+            where = f"{cell.args[0]}/{pin.args[0]} from {related}"
+            rise = [entry(group, f"{where} cell_rise") for group in timing.children("cell_rise")]
+            fall = [entry(group, f"{where} cell_fall") for group in timing.children("cell_fall")]
+            if len(rise) != 1 or len(fall) != 1:
+                raise VerilogError(f"{where}: one cell_rise and one cell_fall table expected")
+            found.append((related, pin.args[0], rise[0], fall[0]))
+    return found
+
+
+def with_delays(model, arcs, liberty_name, model_name):
+    if model.count("endmodule") != 1:
+        raise VerilogError(f"{model_name} must hold exactly one module")
+    lines = [f"// Written by zurin.verilog from {model_name} and the typical Liberty, {liberty_name}; do not edit."]
+    if arcs:
+        lines.append(f"// Each specify delay is the cell_rise and cell_fall entry at input slew {SPECIFY_SLEW} ns "
+                     f"and load {SPECIFY_LOAD} pF.")
+        block = ["  specify"]
+        block += [f"    ({pin} => {output}) = ({rise:.3f}, {fall:.3f});" for pin, output, rise, fall in arcs]
+        block += ["  endspecify"]
+        body, end = model.rsplit("endmodule", 1)
+        model = body.rstrip("\n") + "\n\n" + "\n".join(block) + "\nendmodule" + end
+    return "\n".join(lines) + "\n" + model
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="zurin.verilog")
+    parser.add_argument("--liberty", default="build/lib/zurin_typ_1p20V_25C.lib")
+    parser.add_argument("--models", default="models")
+    parser.add_argument("--out", default="build/verilog")
+    arguments = parser.parse_args(argv)
+    try:
+        library = read(arguments.liberty)
+        texts = {}
+        for name in GENERATORS:
+            source = Path(arguments.models, f"{name}.v")
+            try:
+                model = source.read_text()
+            except OSError as error:
+                raise VerilogError(f"cannot read {source}: {error}") from error
+            cell = library.child("cell", name)
+            if cell is None:
+                raise VerilogError(f"{arguments.liberty} has no cell {name}")
+            text = with_delays(model, delays(cell), Path(arguments.liberty).name, f"models/{name}.v")
+            texts[Path(arguments.out, f"{name}.v")] = text
+
+        def writer(text):
+            def write(path):
+                Path(path).write_text(text)
+            return write
+
+        replace_together({path: writer(text) for path, text in texts.items()})
+    except (VerilogError, LibertyError, OutputError) as error:
+        print(f"zurin.verilog: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

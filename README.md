@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` draws the layouts, extracts them and writes the LEF views into build/. `make test` runs the unit tests, then the sign-off run, then prints the list of open items, signoff/pending.
+`make` draws the layouts, extracts them, writes the LEF views, characterises both corners into the Liberty and Verilog views, and places and routes the test block, all into build/. `make test` runs the unit tests, then the sign-off run, then prints the list of open items, signoff/pending.
 
 ## Tools
 
@@ -19,7 +19,9 @@ The project needs these tools on PATH, with the IHP SG13G2 kit under `$PDK_ROOT`
 |---|---|
 | signoff | the project's sign-off: kit DRC and LVS, extraction, LEF, abutment, models and benches |
 | Python 3.11 with klayout and pytest | generators, LEF writer, unit tests (.ci/run installs both from requirements.txt) |
-| ngspice 45, Magic, Netgen, KLayout | called by signoff and by our own benches |
+| ngspice 45 | characterisation, our own benches, and signoff |
+| OpenROAD with OpenSTA | placement, routing, extraction and timing of the test block |
+| Magic, Netgen, KLayout | called by signoff, and KLayout for the routed GDS |
 | GNU Make 4.3 or newer | the build |
 
 The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, so the library is not signed off while that list holds a row.
@@ -28,10 +30,10 @@ The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed 
 
 The generator registry in zurin/cells/__init__.py is the one list of cells. The Makefile reads it through `python3 -m zurin.cells`, and a test fails when the cells of signoff/zurin.toml differ from it. A new cell touches these places:
 
-- a generator module in zurin/cells/ and its entry in the registry;
+- a generator module in zurin/cells/ and its entry in the registry, with the Liberty function of each output in FUNCTIONS;
 - a hand-written schematic, schematics/zr_NAME.spice;
-- a Verilog model, verilog/zr_NAME.v;
-- the committed LEF view, lef/zr_NAME.lef, copied from build/lef/ after `make`;
+- a hand-written Verilog model without delays, models/zr_NAME.v;
+- the committed views, copied from build/ after `make`: lef/zr_NAME.lef, lib/zurin_CORNER.lib and verilog/zr_NAME.v;
 - the cells list of signoff/zurin.toml, and a `[[cell]]` entry with a bench if the cell has no logic;
 - its row in signoff/pending, dropped once the cell passes, and its row in the cells table of doc/library.rst.
 
@@ -40,9 +42,11 @@ The generator registry in zurin/cells/__init__.py is the one list of cells. The 
 | Folder | Contents |
 |---|---|
 | tech/ | the rule table |
-| zurin/ | the Python package: row template, drawing primitives, cell generators, LEF writer, rule table checker |
+| zurin/ | the Python package: row template, drawing primitives, cell generators, LEF writer, rule table checker, characteriser, Liberty and Verilog writers, access point report |
 | schematics/ | one hand-written SPICE subcircuit per cell |
-| lef/, verilog/ | committed views |
+| models/ | hand-written Verilog models, to which zurin.verilog adds the specify delays |
+| lef/, lib/, verilog/ | committed views, each written by its generator |
+| block/ | the test block: netlist, constraints, OpenROAD and OpenSTA scripts, access point report |
 | benches/ | ngspice benches |
 | signoff/ | sign-off configuration, the locked specification limits, the open items |
 | tests/ | unit tests, with our own inputs in tests/cases/ |
