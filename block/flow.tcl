@@ -111,23 +111,6 @@ if {$violations != 0} {
 
 report_design_area
 
-# ACCESS POINTS
-# The router keeps each point as an offset from the placed cell's origin, in
-# the placed orientation. Block pins carry points too and are left out.
-set points [open $out/$design.access w]
-puts $points "# Access points of $design, written by block/flow.tcl"
-puts $points "units $dbu"
-foreach point [[ord::get_db_block] getAccessPoints] {
-  set pin [$point getMPin]
-  if {$pin eq "NULL"} {
-    continue
-  }
-  set term [$pin getMTerm]
-  lassign [$point getPoint] x y
-  puts $points [list [[$term getMaster] getName] [$term getName] $x $y [[$point getLayer] getName]]
-}
-close $points
-
 # OUTPUTS
 write_db $out/$design.odb
 write_def $out/$design.def
@@ -154,3 +137,52 @@ write_verilog -remove_cells $physical $out/$design.v
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(RCX_RULES)
 write_spef $out/$design.spef
+
+# ACCESS POINTS
+# The router keeps one set of points for each placement pattern of a master,
+# each as an offset from the placed cell's origin in its placed orientation,
+# but the database gives them only as one list. Each pattern's set is found by
+# clearing the patterns one at a time, last first, so this must come after
+# every output has been written.
+proc master_points {master} {
+  set found {}
+  foreach point [[ord::get_db_block] getAccessPoints] {
+    set pin [$point getMPin]
+    if {$pin eq "NULL" || [$pin getMaster] ne $master} {
+      continue
+    }
+    lassign [$point getPoint] x y
+    dict set found $point [list [[$pin getMTerm] getName] $x $y [[$point getLayer] getName]]
+  }
+  return $found
+}
+
+set patterns {}
+foreach inst [[ord::get_db_block] getInsts] {
+  if {[$inst getPinAccessIdx] >= 0} {
+    dict set patterns [[$inst getMaster] getName] [$inst getPinAccessIdx] [$inst getOrient]
+  }
+}
+
+set points [open $out/$design.access w]
+puts $points "# Access points of $design by placement pattern, written by block/flow.tcl"
+puts $points "units $dbu"
+dict for {name orients} $patterns {
+  set master [$db findMaster $name]
+  foreach index [lsort -integer -decreasing [dict keys $orients]] {
+    set before [master_points $master]
+    foreach term [$master getMTerms] {
+      foreach pin [$term getMPins] {
+        $pin clearPinAccess $index
+      }
+    }
+    set after [master_points $master]
+    dict for {point fields} $before {
+      if {![dict exists $after $point]} {
+        lassign $fields pin x y layer
+        puts $points [list $name $pin $index [dict get $orients $index] $x $y $layer]
+      }
+    }
+  }
+}
+close $points

@@ -36,9 +36,7 @@ VDD and VSS run on the Metal1 rails and are tied to vertical Metal4 straps (0.96
 Access points
 -------------
 
-After routing, the flow writes every access point that the router found on a cell pin, as an offset from the placed cell's origin in its placed orientation. The tracks repeat on every site and every row and are symmetric under the row flips, so a point that is on both grids in this frame is on both grids wherever the cell is placed. zurin.access counts, for each signal pin in the cell LEFs, the distinct points and those with x on a Metal2 track and y on a Metal1 track. It fails when a pin has fewer than two such points or none at all, or when the file is missing or holds a line that it cannot read.
-
-Note that the router keeps one set of points for each placement pattern (the two row orientations here), and the database interface that the flow reads does not say which set a point belongs to. The count is therefore taken over both orientations together. A pin with one on-grid point in each orientation would count two and pass.
+The router keeps one set of access points for each placement pattern of a master, here one for each row orientation (R0 and MX). After every other output is written, the flow finds each pattern's set by clearing the patterns one at a time, because the database interface gives all points as one list, and writes every point as an offset from the placed cell's origin in its placed orientation. zurin.access counts, for each signal pin in the cell LEFs and each pattern, the distinct points and those with x on a Metal2 track and y on a Metal1 track. It fails when a pin has fewer than two such points in any pattern, when a pin has no point at all, and when the file is missing or holds a line that it cannot read.
 
 Timing
 ------
@@ -63,9 +61,9 @@ The figures below come from ``make`` on this machine (OpenROAD 26Q2, two threads
      - 72.96 by 50.40 um
    * - Detailed routing violations
      - 0
-   * - Access points of zr_inv_2 A and Y, on both grids
-     - 6 of 6 and 14 of 14
+   * - Access points of zr_inv_2 A and Y on both grids, in each orientation
+     - 5 of 5 and 11 of 11
    * - Worst slack, typ_1p20V_25C and slow_1p08V_125C
-     - 2.778 ns and 2.506 ns, both on a[5] to y[5]
+     - 2.769 ns and 2.509 ns, both on a[5] to y[5]
 
 A hand lookup of the typical and slow Liberty tables at the slew and load of the third stage of the worst path gives the stage delay that OpenSTA reports within 1% (tests/test_block.py).

@@ -98,7 +98,7 @@ The findings M1 to M10 came from measuring the first landing: the first four cel
      - OpenROAD puts the access points on A of zr_inv_2 off the Metal1 grid (the bar at 2.42 to 2.68 um lies between the 2.31 and 2.73 um tracks), and the gate strap at x = 0.48 um sits on a Metal2 half track. In a block of 150 inverters at 0.80 utilisation, 10 A pins were reached by an off-track Metal2 wire that blocks two tracks.
      - major
      - Every pin bar is centred on a Metal1 track and every vertical Metal1 leg of a pin net on a Metal2 track.
-     - the access point report of the routed test block (all 6 points of A and all 14 of Y on both grids) and its tests with a pin one point short of the limit. Pending: the pin access checker from GDS and LEF.
+     - the access point report of the routed test block (in each row orientation, all 5 points of A and all 11 of Y on both grids) and its tests with a pin one point short of the limit. Pending: the pin access checker from GDS and LEF.
    * - M2
      - A routed row that does not end in zr_tap breaks NW.e, pSD.a and pSD.c1 at both ends, because the other cells stop their NWell and pSD at the cell edge. With tapcell -distance 20, two of five rows had no tap.
      - major

@@ -112,16 +112,16 @@ The Liberty views lib/zurin_typ_1p20V_25C.lib and lib/zurin_slow_1p08V_125C.lib 
      - 1.08 V
      - 125 C
 
-Inputs are straight ramps. Delays are taken at 50% of VDD and slews between 20% and 80%, as in the kit Liberty, so a table slew of 0.06 ns is a full ramp of 0.1 ns. Every arc has a 5 by 5 table over input slews of 0.02, 0.06, 0.15, 0.35 and 0.8 ns and loads of 0.002, 0.008, 0.02, 0.05 and 0.12 pF. All 25 points of an arc run in one ngspice process, one thread each, with one process per arc and side state on as many workers as ``nproc`` gives. Where a side input can hold either level, each table point keeps the slowest side state, with the slew and energy of that state.
+Inputs are straight ramps. Delays are taken at 50% of VDD and slews between 20% and 80%, as in the kit Liberty, so a table slew of 0.03 ns is a full ramp of 0.05 ns. Every arc has a 5 by 5 table over input slews of 0.008, 0.03, 0.1, 0.3 and 0.8 ns and loads of 0.002, 0.008, 0.02, 0.05 and 0.12 pF. All 25 points of an arc run in one ngspice process, one thread each, with one process per arc and side state on as many workers as ``nproc`` gives. Where a side input can hold either level, each table point keeps the slowest side state, with the slew and energy of that state.
 
 - max_transition is 0.8 ns on every input and max_capacitance 0.12 pF on every output, the edges of the tables. zurin.liberty refuses a view where a limit lies past its table edge or where any table slew exceeds 0.8 ns.
 - Internal energy is the energy drawn from VDD over the transition, less the leakage of the start and end states, and less C VDD\ :sup:`2` of the load when the output rises. At 1 pF the supply gives 1.448 pJ on a rising output of zr_inv_2 at typ_1p20V_25C, against 1.44 pJ for C VDD\ :sup:`2` (tests/test_characterise.py).
 - Leakage is the static power from all sources in each input state, and cell_leakage_power is the mean over the states.
-- Pin capacitance is the charge drawn through the input over the swing, at 0.15 ns and 0.02 pF, the larger of all side states.
+- Pin capacitance is the charge drawn through the input over the swing, at 0.1 ns and 0.02 pF, the larger of all side states.
 
-The Verilog models in verilog/ are written by zurin.verilog from the hand-written models in models/ and the typical Liberty. Each specify delay is the cell_rise and cell_fall entry at an input slew of 0.06 ns and a load of 0.008 pF, about one inverter input and its wire.
+The Verilog models in verilog/ are written by zurin.verilog from the hand-written models in models/ and the typical Liberty. Each specify delay is the cell_rise and cell_fall entry at an input slew of 0.03 ns and a load of 0.008 pF, about one inverter input and its wire.
 
-.. list-table:: zr_inv_2, from the Liberty views written by ``make``
+.. list-table:: zr_inv_2, from the Liberty views in lib/, written by ``make``
    :header-rows: 1
 
    * - Figure
@@ -130,9 +130,9 @@ The Verilog models in verilog/ are written by zurin.verilog from the hand-writte
    * - A capacitance (fF)
      - 6.08
      - 5.86
-   * - rise and fall delay at 0.06 ns, 0.008 pF (ps)
-     - 48, 41
-     - 62, 53
+   * - rise and fall delay at 0.03 ns, 0.008 pF (ps)
+     - 35, 29
+     - 49, 40
    * - rise and fall delay at 0.8 ns, 0.12 pF (ps)
      - 542, 468
      - 691, 605
@@ -143,7 +143,7 @@ The Verilog models in verilog/ are written by zurin.verilog from the hand-writte
      - 68.5, 142.7
      - 261.7, 800.2
 
-signoff arcs re-simulated one point of each table in the same run and found every delay and slew within 1.2% of the table (signoff 1.6c).
+In the sign-off run of ``make test`` (signoff 1.6c, check arcs), every re-simulated delay, at one grid point and three bends of each table, lies within 0.4% of the table and every slew within 0.9%. The rise plus fall energy at 0.008 ns and 0.002 pF lies within 0.1% at both corners.
 
 Operating rules for the cells to come
 -------------------------------------

@@ -34,13 +34,13 @@ library (zurin_slow_1p08V_125C) {
   lu_table_template (delay_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.06, 0.15, 0.35, 0.8");
+    index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
     index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
   }
   power_lut_template (energy_5x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.06, 0.15, 0.35, 0.8");
+    index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
     index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
   }
   cell (zr_inv_2) {
@@ -66,9 +66,9 @@ library (zurin_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00585887;
-      rise_capacitance : 0.00585854;
-      fall_capacitance : 0.00585921;
+      capacitance : 0.00585873;
+      rise_capacitance : 0.00585769;
+      fall_capacitance : 0.00585976;
       max_transition : 0.8;
     }
     pin (Y) {
@@ -82,46 +82,46 @@ library (zurin_slow_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_5x5) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8");
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.0279924, 0.0443334, 0.0757008, 0.152852, 0.332076", \
-            "0.0451445, 0.0618875, 0.0933378, 0.170817, 0.350303", \
-            "0.0696079, 0.0981725, 0.1342, 0.211626, 0.391333", \
-            "0.100739, 0.148842, 0.209841, 0.303465, 0.483027", \
+            "0.0232644, 0.039477, 0.0705888, 0.147526, 0.326638", \
+            "0.032334, 0.0485981, 0.0800635, 0.15734, 0.336644", \
+            "0.0576502, 0.079775, 0.111371, 0.188887, 0.368518", \
+            "0.0944276, 0.138313, 0.19371, 0.280435, 0.460048", \
             "0.140083, 0.216045, 0.31659, 0.472874, 0.690611" \
           );
         }
         rise_transition (delay_5x5) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8");
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.0185697, 0.0404826, 0.0844035, 0.194222, 0.450486", \
-            "0.0245288, 0.0417626, 0.0844048, 0.194223, 0.450485", \
-            "0.0453555, 0.0615263, 0.092402, 0.194224, 0.450485", \
-            "0.0789026, 0.106107, 0.140346, 0.215899, 0.450586", \
+            "0.018572, 0.0404935, 0.0844032, 0.194223, 0.450485", \
+            "0.0187153, 0.0404942, 0.0844037, 0.194221, 0.450485", \
+            "0.0347015, 0.0488043, 0.08574, 0.194223, 0.450486", \
+            "0.07146, 0.096045, 0.127466, 0.207555, 0.450486", \
             "0.133152, 0.179761, 0.237286, 0.324742, 0.501177" \
           );
         }
         cell_fall (delay_5x5) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8");
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.023508, 0.0351784, 0.057546, 0.112732, 0.241085", \
-            "0.0397605, 0.0534516, 0.0759393, 0.131328, 0.259814", \
-            "0.0619764, 0.0866953, 0.117521, 0.173358, 0.301929", \
-            "0.0905804, 0.1327, 0.185587, 0.26587, 0.395953", \
+            "0.0184605, 0.0299094, 0.0521104, 0.107183, 0.235489", \
+            "0.0280102, 0.039678, 0.0621294, 0.117388, 0.245781", \
+            "0.0510804, 0.070138, 0.0945539, 0.149963, 0.278518", \
+            "0.0847815, 0.123098, 0.171035, 0.243906, 0.372393", \
             "0.126124, 0.194189, 0.28257, 0.418202, 0.604843" \
           );
         }
         fall_transition (delay_5x5) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8");
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.0125774, 0.0272768, 0.0567993, 0.130626, 0.302928", \
-            "0.0202287, 0.0300381, 0.0568015, 0.130629, 0.302929", \
-            "0.0387698, 0.051071, 0.0693194, 0.131891, 0.302929", \
-            "0.0706023, 0.091922, 0.117951, 0.16348, 0.306913", \
+            "0.0125479, 0.0272903, 0.0567956, 0.13063, 0.302928", \
+            "0.0134565, 0.0272814, 0.056791, 0.13063, 0.302929", \
+            "0.0289912, 0.0387142, 0.0603657, 0.13063, 0.302929", \
+            "0.0634089, 0.0825784, 0.106313, 0.152975, 0.304015", \
             "0.124445, 0.16235, 0.207427, 0.273961, 0.379688" \
           );
         }
@@ -129,24 +129,24 @@ library (zurin_slow_1p08V_125C) {
       internal_power () {
         related_pin : "A";
         rise_power (energy_5x5) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8");
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.0055236, 0.00576458, 0.00592624, 0.00602626, 0.00607326", \
-            "0.0053421, 0.005518, 0.00571822, 0.00590917, 0.00602357", \
-            "0.00537354, 0.00542325, 0.00553793, 0.00573288, 0.00591337", \
-            "0.00571938, 0.00562285, 0.00558363, 0.00563516, 0.00578368", \
+            "0.0057515, 0.0059484, 0.0060377, 0.00608394, 0.00610243", \
+            "0.0054387, 0.00567451, 0.00586435, 0.00599828, 0.00606354", \
+            "0.00533515, 0.00543882, 0.00560534, 0.00581541, 0.00597063", \
+            "0.00561795, 0.00555278, 0.00554682, 0.00563583, 0.00580314", \
             "0.00681534, 0.00648428, 0.00619482, 0.00594492, 0.0058418" \
           );
         }
         fall_power (energy_5x5) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8");
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "-0.000938225, -0.000711167, -0.000584452, -0.000513385, -0.000481618", \
-            "-0.00116187, -0.000956187, -0.000759384, -0.000606326, -0.000525168", \
-            "-0.0011621, -0.00108696, -0.000940232, -0.000746251, -0.000603589", \
-            "-0.000799752, -0.000894134, -0.000917098, -0.000834545, -0.000692078", \
+            "-0.000728329, -0.000575783, -0.000511229, -0.00047986, -0.000466639", \
+            "-0.00103298, -0.000794441, -0.000635818, -0.000538142, -0.000492451", \
+            "-0.0011953, -0.00105456, -0.000866805, -0.000679279, -0.000563591", \
+            "-0.00090733, -0.000966926, -0.00095138, -0.00083295, -0.000679292", \
             "0.000357336, 2.2579e-05, -0.000277169, -0.000522783, -0.000606258" \
           );
         }

@@ -34,13 +34,13 @@ library (zurin_typ_1p20V_25C) {
   lu_table_template (delay_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.06, 0.15, 0.35, 0.8");
+    index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
     index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
   }
   power_lut_template (energy_5x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.06, 0.15, 0.35, 0.8");
+    index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
     index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
   }
   cell (zr_inv_2) {
@@ -66,9 +66,9 @@ library (zurin_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00607617;
-      rise_capacitance : 0.00607583;
-      fall_capacitance : 0.00607652;
+      capacitance : 0.00607626;
+      rise_capacitance : 0.00607533;
+      fall_capacitance : 0.0060772;
       max_transition : 0.8;
     }
     pin (Y) {
@@ -82,46 +82,46 @@ library (zurin_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_5x5) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8");
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.0205294, 0.0309058, 0.0510326, 0.100468, 0.215087", \
-            "0.0337503, 0.047807, 0.0680115, 0.117577, 0.232405", \
-            "0.0497078, 0.073744, 0.104718, 0.156656, 0.271505", \
-            "0.0694631, 0.107139, 0.157661, 0.237671, 0.359084", \
+            "0.0157216, 0.0261954, 0.0461918, 0.0954438, 0.209953", \
+            "0.0248029, 0.0350735, 0.0552146, 0.104732, 0.219425", \
+            "0.042034, 0.0610532, 0.0853877, 0.134869, 0.249749", \
+            "0.0654481, 0.100317, 0.146666, 0.219738, 0.337136", \
             "0.094611, 0.15044, 0.228155, 0.356571, 0.542098" \
           );
         }
         rise_transition (delay_5x5) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8");
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.0123231, 0.0260674, 0.0544922, 0.12558, 0.291483", \
-            "0.0218545, 0.031275, 0.0553365, 0.12558, 0.291483", \
-            "0.0382189, 0.0529778, 0.0726124, 0.129616, 0.291483", \
-            "0.0634764, 0.0880554, 0.11943, 0.170057, 0.302039", \
+            "0.011899, 0.0260679, 0.0544875, 0.125577, 0.291484", \
+            "0.0142489, 0.0262934, 0.0544876, 0.125577, 0.291484", \
+            "0.029889, 0.0415674, 0.0612759, 0.125713, 0.291482", \
+            "0.0578587, 0.0803441, 0.108935, 0.157794, 0.296599", \
             "0.105623, 0.143826, 0.195036, 0.275282, 0.393228" \
           );
         }
         cell_fall (delay_5x5) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8");
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.0175077, 0.0244952, 0.0379288, 0.0709744, 0.147735", \
-            "0.0294733, 0.0410913, 0.0559645, 0.0891092, 0.165967", \
-            "0.0442067, 0.0645895, 0.0903634, 0.130189, 0.207015", \
-            "0.0621816, 0.0952487, 0.138345, 0.205113, 0.298766", \
+            "0.0123929, 0.0193, 0.0326402, 0.0656005, 0.142317", \
+            "0.0212977, 0.0289447, 0.0424131, 0.0755097, 0.152305", \
+            "0.0371028, 0.0530403, 0.0731063, 0.107315, 0.18419", \
+            "0.0585994, 0.0889831, 0.128318, 0.189045, 0.275774", \
             "0.0834334, 0.134278, 0.202887, 0.312755, 0.467631" \
           );
         }
         fall_transition (delay_5x5) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8");
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.00851666, 0.0163986, 0.0341962, 0.0786898, 0.182562", \
-            "0.0173654, 0.0235854, 0.0365821, 0.078689, 0.182564", \
-            "0.0323928, 0.0431467, 0.0568723, 0.0872814, 0.182586", \
-            "0.0571234, 0.0757551, 0.0986521, 0.134019, 0.204237", \
+            "0.00754169, 0.0164361, 0.0341913, 0.0786939, 0.182563", \
+            "0.0107868, 0.0173484, 0.0341876, 0.0786934, 0.182562", \
+            "0.0246172, 0.0329656, 0.044394, 0.0804952, 0.18256", \
+            "0.0515406, 0.0684231, 0.0891568, 0.121675, 0.19609", \
             "0.099599, 0.13057, 0.169559, 0.228168, 0.310142" \
           );
         }
@@ -129,24 +129,24 @@ library (zurin_typ_1p20V_25C) {
       internal_power () {
         related_pin : "A";
         rise_power (energy_5x5) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8");
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.00677459, 0.00707242, 0.00732091, 0.00751043, 0.00760756", \
-            "0.00671624, 0.00682138, 0.00702799, 0.00730054, 0.00750675", \
-            "0.0070535, 0.00697737, 0.00697806, 0.00711333, 0.00733634", \
-            "0.00821526, 0.00786871, 0.00757407, 0.00734935, 0.00731832", \
+            "0.0070395, 0.00735503, 0.00753199, 0.00763151, 0.00767596", \
+            "0.00669626, 0.0069493, 0.00721399, 0.00745055, 0.00758596", \
+            "0.00683265, 0.00684801, 0.00694914, 0.00717694, 0.00741555", \
+            "0.00790086, 0.00761407, 0.00738568, 0.00724484, 0.00728832", \
             "0.0113532, 0.0105659, 0.00976246, 0.00887642, 0.00815587" \
           );
         }
         fall_power (energy_5x5) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8");
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "-0.00150384, -0.00118774, -0.000972895, -0.000838287, -0.000774886", \
-            "-0.00166069, -0.00148369, -0.00124202, -0.00100346, -0.000857947", \
-            "-0.00137459, -0.00142111, -0.00135856, -0.00117134, -0.000974875", \
-            "-0.000238541, -0.000590851, -0.000861379, -0.00101261, -0.000980706", \
+            "-0.00121771, -0.000960449, -0.000838034, -0.00077475, -0.000747515", \
+            "-0.00159838, -0.00130885, -0.00106274, -0.000886816, -0.000798018", \
+            "-0.00157448, -0.00151301, -0.00134811, -0.00110675, -0.000921069", \
+            "-0.000550544, -0.00083579, -0.00103186, -0.00109605, -0.00100536", \
             "0.00289836, 0.00207753, 0.0012382, 0.000369524, -0.000255093" \
           );
         }

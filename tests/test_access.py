@@ -14,7 +14,7 @@ def rules():
 
 def counts(name, rules):
     rows, _ = count(CASES / name, [LEF], rules)
-    return {(master, pin): (total, on_grid) for master, pin, total, on_grid in rows}
+    return {(master, pin, orientation): (total, on_grid) for master, pin, _, orientation, total, on_grid in rows}
 
 
 def run(name, tmp_path):
@@ -29,7 +29,7 @@ def test_signal_pins_leave_out_supplies():
 
 
 def test_repeated_points_count_once(rules):
-    assert counts("repeated.txt", rules)[("zr_inv_2", "A")] == (2, 2)
+    assert counts("repeated.txt", rules)[("zr_inv_2", "A", "R0")] == (2, 2)
 
 
 def test_units_other_than_nm(rules):
@@ -38,16 +38,16 @@ def test_units_other_than_nm(rules):
 
 # LIMIT
 def test_two_on_grid_passes(rules, tmp_path):
-    assert counts("two_on_grid.txt", rules)[("zr_inv_2", "A")] == (3, MIN_ON_GRID)
+    assert counts("two_on_grid.txt", rules)[("zr_inv_2", "A", "R0")] == (3, MIN_ON_GRID)
     status, out = run("two_on_grid.txt", tmp_path)
     assert status == 0
     text = out.read_text()
     assert text.startswith("# Written by zurin.access")
-    assert "zr_inv_2  A    3       2" in text
+    assert "zr_inv_2  A    0        R0           3       2" in text
 
 
 def test_one_on_grid_fails(rules, tmp_path):
-    assert counts("one_on_grid.txt", rules)[("zr_inv_2", "A")] == (2, MIN_ON_GRID - 1)
+    assert counts("one_on_grid.txt", rules)[("zr_inv_2", "A", "R0")] == (2, MIN_ON_GRID - 1)
     status, out = run("one_on_grid.txt", tmp_path)
     assert status == 1
     assert not out.exists()
@@ -55,15 +55,45 @@ def test_one_on_grid_fails(rules, tmp_path):
 
 def test_half_track_not_counted(rules, tmp_path):
     found = counts("half_track.txt", rules)
-    assert found[("zr_inv_2", "A")] == (2, 1)
-    assert found[("zr_inv_2", "Y")] == (2, 1)
+    assert found[("zr_inv_2", "A", "R0")] == (2, 1)
+    assert found[("zr_inv_2", "Y", "R0")] == (2, 1)
     assert run("half_track.txt", tmp_path)[0] == 1
 
 
 def test_pin_with_no_entry_fails(rules, tmp_path):
     rows, _ = count(CASES / "no_entry.txt", [LEF], rules)
-    assert failures(rows) == ["zr_inv_2 Y has no access point"]
+    assert failures(rows) == ["zr_inv_2 Y in pattern 0 (R0) has no access point"]
     assert run("no_entry.txt", tmp_path)[0] == 1
+
+
+# PATTERNS
+def test_each_orientation_counts_alone(rules, tmp_path):
+    found = counts("two_patterns.txt", rules)
+    assert found[("zr_inv_2", "A", "MX")] == (2, 2) and found[("zr_inv_2", "A", "R0")] == (2, 2)
+    assert run("two_patterns.txt", tmp_path)[0] == 0
+
+
+def test_one_on_grid_in_each_orientation_fails(rules, tmp_path):
+    """Merged over both orientations A would have two points on both grids."""
+    found = counts("one_on_grid_each_pattern.txt", rules)
+    assert found[("zr_inv_2", "A", "MX")] == (2, 1) and found[("zr_inv_2", "A", "R0")] == (2, 1)
+    assert run("one_on_grid_each_pattern.txt", tmp_path)[0] == 1
+
+
+def test_pin_missing_from_one_pattern_fails(rules, tmp_path):
+    rows, _ = count(CASES / "pin_missing_in_pattern.txt", [LEF], rules)
+    assert failures(rows) == ["zr_inv_2 Y in pattern 1 (R0) has no access point"]
+    assert run("pin_missing_in_pattern.txt", tmp_path)[0] == 1
+
+
+def test_unknown_orientation_fails():
+    with pytest.raises(AccessError, match=r"orientation_garbled.txt:5: cannot read"):
+        read_points(CASES / "orientation_garbled.txt")
+
+
+def test_master_without_points_fails(rules):
+    rows, _ = count(CASES / "two_patterns.txt", [LEF, CASES / "buffer.lef"], rules)
+    assert "zr_buf_x A has no access point" in failures(rows)
 
 
 # UNREADABLE INPUTS

@@ -126,3 +126,40 @@ def test_unknown_process_is_refused(tmp_path):
     limits.write_text('[[corner]]\nname = "odd"\nprocess = "fs"\nvdd = 1.2\ntemp = 25\n')
     with pytest.raises(CharacterisationError, match="fs"):
         characterise.corners(limits)
+
+
+# PIN CAPACITANCE
+def capacitance_table(value):
+    return [[{"capacitance": value}]]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pin_capacitance_takes_the_larger_side_state_in_either_order(order):
+    arcs = [Arc("nand", "Y", "A", "rise", "fall", {"B": 1}), Arc("nand", "Y", "A", "fall", "rise", {"B": 1}),
+            Arc("nand", "Z", "A", "rise", "rise", {"B": 0}), Arc("nand", "Z", "A", "fall", "fall", {"B": 0})]
+    tables = [capacitance_table(value) for value in (0.0061, 0.0052, 0.0058, 0.0064)]
+    if order:
+        arcs, tables = arcs[::-1], tables[::-1]
+    assert characterise.pin_capacitance(arcs, tables, (0, 0)) == {"A": {"rise": 0.0061, "fall": 0.0064}}
+
+
+def test_pin_capacitance_needs_both_edges():
+    with pytest.raises(CharacterisationError, match="fall"):
+        characterise.pin_capacitance([Arc("inv", "Y", "A", "rise", "fall")], [capacitance_table(0.006)], (0, 0))
+
+
+# LEAKAGE OUTPUT
+def test_leakage_states_are_read_in_order():
+    text = "zurin state 1 power=1.4e-10\nzurin state 0 power=6.8e-11\n"
+    assert characterise.read_states(text, 2, "case") == [6.8e-11, 1.4e-10]
+
+
+@pytest.mark.parametrize("text", [
+    "zurin state 0 power=6.8e-11\n",
+    "zurin state 0 power=6.8e-11\nzurin state 1 power=\n",
+    "zurin state 0 power=6.8e-11\nzurin state 1 power=1.4e-1.0\n",
+    "zurin state 0 power=6.8e-11\nzurin state one power=1.4e-10\n",
+])
+def test_missing_or_garbled_leakage_fails(text):
+    with pytest.raises(CharacterisationError):
+        characterise.read_states(text, 2, "case")

@@ -32,6 +32,7 @@ def test_limits_at_the_edges_pass():
     ("table_past_max_capacitance", "max_capacitance 0.12"),
     ("max_transition_past_edge", "max_transition 0.8001"),
     ("transition_past_limit", "reaches 0.8001"),
+    ("transition_past_limit_first", "reaches 0.8001"),
     ("max_capacitance_missing", "no max_capacitance"),
 ])
 def test_limit_just_past_an_edge_fails(case, words):
@@ -121,11 +122,11 @@ def test_verilog_writer_refuses_a_missing_model(tmp_path):
 
 
 def test_verilog_writer_refuses_a_table_without_the_entry(tmp_path):
-    text = TYPICAL.read_text().replace("0.06, ", "0.07, ")
+    text = TYPICAL.read_text().replace("0.03, ", "0.04, ")
     changed = tmp_path / "typical.lib"
     changed.write_text(text)
     result = run_tool("zurin.verilog", "--liberty", changed, "--out", tmp_path / "out")
-    assert result.returncode == 1 and "no entry at slew 0.06" in result.stderr
+    assert result.returncode == 1 and "no entry at slew 0.03" in result.stderr
 
 
 # WRITER

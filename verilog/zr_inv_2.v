@@ -1,5 +1,5 @@
 // Written by zurin.verilog from models/zr_inv_2.v and the typical Liberty, zurin_typ_1p20V_25C.lib; do not edit.
-// Each specify delay is the cell_rise and cell_fall entry at input slew 0.06 ns and load 0.008 pF.
+// Each specify delay is the cell_rise and cell_fall entry at input slew 0.03 ns and load 0.008 pF.
 // Inverter, two fingers each side.
 `timescale 1ns/1ps
 module zr_inv_2 (A, Y);
@@ -9,6 +9,6 @@ module zr_inv_2 (A, Y);
   not (Y, A);
 
   specify
-    (A => Y) = (0.048, 0.041);
+    (A => Y) = (0.035, 0.029);
   endspecify
 endmodule

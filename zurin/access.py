@@ -8,6 +8,7 @@ from zurin.output import OutputError, replace_together
 from zurin.rules import RULES_PATH, RuleTableError, Rules
 
 MIN_ON_GRID = 2
+ORIENTATIONS = {"R0", "R90", "R180", "R270", "MX", "MY", "MXR90", "MYR90"}
 SUPPLY_USES = {"POWER", "GROUND"}
 
 
@@ -17,7 +18,7 @@ class AccessError(Exception):
 
 # INPUTS
 def read_points(path):
-    """Distinct access points of each (master, pin), with the file's database units per um."""
+    """Distinct access points of each (master, pin, pattern, orientation), with the file's database units per um."""
     path = Path(path)
     if not path.is_file():
         raise AccessError(f"no access point file {path}")
@@ -32,10 +33,11 @@ def read_points(path):
                 raise AccessError(f"{path}:{number}: cannot read '{line}'")
             units = int(words[1])
             continue
-        if len(words) != 5 or not all(re.fullmatch(r"-?\d+", word) for word in words[2:4]):
+        if (len(words) != 7 or not words[2].isdigit() or words[3] not in ORIENTATIONS
+                or not all(re.fullmatch(r"-?\d+", word) for word in words[4:6])):
             raise AccessError(f"{path}:{number}: cannot read '{line}'")
-        master, pin, x, y, _layer = words
-        points.setdefault((master, pin), set()).add((int(x), int(y)))
+        master, pin, pattern, orientation, x, y, _layer = words
+        points.setdefault((master, pin, int(pattern), orientation), set()).add((int(x), int(y)))
     if units is None:
         raise AccessError(f"{path} has no units line")
     return units, points
@@ -100,34 +102,45 @@ class Grid:
 
 # COUNTS
 def count(points_path, lef_paths, rules):
+    """One row for each signal pin and placement pattern of its master: points, and those on both grids."""
     units, points = read_points(points_path)
     pins = signal_pins(lef_paths)
     if not pins:
         raise AccessError("the LEF files hold no signal pin")
+    patterns = {}
+    for master, _pin, pattern, orientation in points:
+        patterns.setdefault(master, set()).add((pattern, orientation))
     grid = Grid(rules)
     rows = []
     for master, pin in pins:
-        found = points.get((master, pin), set())
-        rows.append((master, pin, len(found), sum(grid.holds(point, units) for point in found)))
+        if master not in patterns:
+            rows.append((master, pin, "-", "-", 0, 0))
+            continue
+        for pattern, orientation in sorted(patterns[master]):
+            found = points.get((master, pin, pattern, orientation), set())
+            rows.append((master, pin, pattern, orientation, len(found),
+                         sum(grid.holds(point, units) for point in found)))
     return rows, grid
 
 
 def failures(rows):
     problems = []
-    for master, pin, total, on_grid in rows:
+    for master, pin, pattern, orientation, total, on_grid in rows:
+        where = f"{master} {pin}" if pattern == "-" else f"{master} {pin} in pattern {pattern} ({orientation})"
         if total == 0:
-            problems.append(f"{master} {pin} has no access point")
+            problems.append(f"{where} has no access point")
         elif on_grid < MIN_ON_GRID:
-            problems.append(f"{master} {pin} has {on_grid} access points on both grids, fewer than {MIN_ON_GRID}")
+            problems.append(f"{where} has {on_grid} access points on both grids, fewer than {MIN_ON_GRID}")
     return problems
 
 
 def report_text(rows, grid, source):
-    header = ("master", "pin", "points", "on_grid")
+    header = ("master", "pin", "pattern", "orientation", "points", "on_grid")
     widths = [max(len(str(row[column])) for row in [header, *rows]) for column in range(len(header))]
     lines = [
         f"# Written by zurin.access from {source}; do not edit.",
-        "# Points are offsets from the placed cell's origin in its placed orientation, and rows start on whole tracks.",
+        "# One row for each placement pattern. Points are offsets from the placed cell's origin in its placed",
+        "# orientation, and rows start on whole tracks.",
         f"# A point is on grid with {grid.describe()}.",
         "",
     ]

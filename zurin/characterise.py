@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "zurin.limits.toml"
 
 # TABLE GRID  input slew in ns (20 to 80 %), output load in pF
-SLEWS = (0.02, 0.06, 0.15, 0.35, 0.8)
+SLEWS = (0.008, 0.03, 0.1, 0.3, 0.8)
 LOADS = (0.002, 0.008, 0.02, 0.05, 0.12)
 
 # THRESHOLDS  shares of VDD, as in the kit Liberty
@@ -352,6 +352,19 @@ def worst_side(candidates):
     return table
 
 
+def pin_capacitance(arcs, tables, point):
+    """Rise and fall capacitance of each input at one table point, the largest over outputs and side states."""
+    found = {}
+    for arc, table in zip(arcs, tables):
+        figure = table[point[0]][point[1]]["capacitance"]
+        edges = found.setdefault(arc.pin, {})
+        edges[arc.pin_edge] = max(edges.get(arc.pin_edge, figure), figure)
+    for pin, edges in found.items():
+        if set(edges) != {"rise", "fall"}:
+            raise CharacterisationError(f"{pin} lacks a {'rise' if 'rise' not in edges else 'fall'} edge")
+    return found
+
+
 def characterise_cell(name, corner, netlist, folder, pool):
     inputs, outputs, functions = cell_view(name)
     result = {"inputs": inputs, "outputs": {}, "capacitance": {}, "leakage": []}
@@ -379,10 +392,7 @@ def characterise_cell(name, corner, netlist, folder, pool):
                 entry[edge] = worst_side(candidates)
             result["outputs"][output]["arcs"][pin] = entry
 
-    for arc, table in zip(arcs, tables):
-        figure = table[middle[0]][middle[1]]["capacitance"]
-        pins = result["capacitance"].setdefault(arc.pin, {"rise": 0.0, "fall": 0.0})
-        pins[arc.pin_edge] = max(pins[arc.pin_edge], figure)
+    result["capacitance"] = pin_capacitance(arcs, tables, middle)
 
     powers = read_states(leakage.result(), len(states), f"{name} leakage at {corner.name}")
     for values, power in zip(states, powers):

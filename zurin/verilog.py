@@ -7,7 +7,7 @@ from zurin.liberty import LibertyError, read, table
 from zurin.output import OutputError, replace_together
 
 # SPECIFY ENTRY  input slew in ns and load in pF, about one inverter input and its wire
-SPECIFY_SLEW = 0.06
+SPECIFY_SLEW = 0.03
 SPECIFY_LOAD = 0.008
 
 
