@@ -193,3 +193,33 @@ Probes in copies of the project, with the four cells built and signed off on eve
      - minor
      - None yet. The bench cannot tell an empty cell from one whose only device was dropped.
      - listed miss in the rails bench tests, and the row ``plan:miss:rails_garbled_netlist`` in signoff/pending
+
+Findings from the first Liberty views and the routed block
+----------------------------------------------------------
+
+Building the characteriser, the Liberty and Verilog writers and the routed test block changed three parts of the plan. Each finding below was repaired at its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With a first table slew of 0.02 ns, zr_inv_2 driving one inverter in the routed block gives slews of 14 ps, so OpenSTA extrapolated below every table on the worst path.
+     - major
+     - The slew index starts at 0.008 ns, below the fastest edge that a zr_inv_2 output gives at 2 fF.
+     - the block tests, which keep every slew and load of the worst path inside the table index at both corners
+   * - L2
+     - The router keeps one set of access points for each row orientation, and a count over the merged sets passes a pin that has one on-grid point in each orientation.
+     - major
+     - The flow writes the points of each placement pattern apart, and every pattern must give two points on both grids.
+     - the access report tests, with a case of one on-grid point in each orientation
+   * - L3
+     - The Verilog views were hand-written in verilog/, so the generator of the specify blocks would overwrite the only copy of each model.
+     - minor
+     - Hand-written models without delays live in models/. zurin.verilog writes verilog/ from them and the typical Liberty, and signoff compares the committed views with the rebuilt ones.
+     - signoff rebuilt, and the specify test of the Liberty tests

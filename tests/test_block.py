@@ -58,3 +58,14 @@ def test_every_corner_has_a_worst_path():
     text = TIMING.read_text() if TIMING.is_file() else ""
     for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
         assert re.search(rf"^{corner}\s+\S+\s+\S+\s+-?[\d.]+$", text, re.M), corner
+
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_worst_path_stays_inside_the_tables(corner):
+    """OpenSTA extrapolates outside a table, so every slew and load on the path must lie within its index."""
+    rows = stages(corner)
+    cell = read(ROOT / "build" / "lib" / f"zurin_{corner}.lib").child("cell", "zr_inv_2")
+    index_1, index_2, _ = table(cell.child("pin", "Y").children("timing")[0].children("cell_rise")[0], "cell_rise")
+    for load, slew, _, _, instance, _ in rows:
+        assert index_2[0] <= load <= index_2[-1], instance
+        assert index_1[0] <= slew <= index_1[-1], instance

@@ -163,3 +163,16 @@ def test_leakage_states_are_read_in_order():
 def test_missing_or_garbled_leakage_fails(text):
     with pytest.raises(CharacterisationError):
         characterise.read_states(text, 2, "case")
+
+
+# MISSING TOOLS
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CharacterisationError, match="did not run"):
+        characterise.run_ngspice("* empty\n.end\n", tmp_path / "run")
+
+
+def test_missing_device_models_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(CharacterisationError, match="compiled device models"):
+        characterise.run_ngspice("* empty\n.end\n", tmp_path / "run")

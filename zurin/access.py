@@ -4,7 +4,7 @@ import sys
 from fractions import Fraction
 from pathlib import Path
 
-from zurin.output import OutputError, replace_together
+from zurin.output import OutputError, write_texts
 from zurin.rules import RULES_PATH, RuleTableError, Rules
 
 MIN_ON_GRID = 2
@@ -162,7 +162,7 @@ def main(argv=None):
         # A failed count keeps the old report, because make deletes a target that its failed recipe changed.
         if not problems:
             text = report_text(rows, grid, args.points)
-            replace_together({args.out: lambda path: Path(path).write_text(text)})
+            write_texts({args.out: text})
     except (AccessError, RuleTableError, OutputError, OSError) as error:
         print(f"zurin.access: {error}", file=sys.stderr)
         return 1

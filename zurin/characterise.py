@@ -12,7 +12,7 @@ from pathlib import Path
 
 from zurin.cells import GENERATORS
 from zurin.function import Function, FunctionError
-from zurin.output import OutputError, replace_together
+from zurin.output import OutputError, write_texts
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "zurin.limits.toml"
@@ -247,8 +247,8 @@ def run_ngspice(deck, folder):
                        OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=3600)
-    except (OSError, subprocess.TimeoutExpired) as error:
+                                capture_output=True, text=True)
+    except OSError as error:
         raise CharacterisationError(f"{folder}: ngspice did not run: {error}") from error
     output = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(output)
@@ -444,13 +444,8 @@ def main(argv=None):
         if unknown:
             raise CharacterisationError(f"no generator for {', '.join(unknown)}")
         results = characterise(cells, corner_list, arguments.extracted, Path(arguments.out, "runs"))
-
-        def writer(data):
-            def write(path):
-                Path(path).write_text(json.dumps(data, indent=1) + "\n")
-            return write
-
-        replace_together({Path(arguments.out, f"{name}.json"): writer(data) for name, data in results.items()})
+        write_texts({Path(arguments.out, f"{name}.json"): json.dumps(data, indent=1) + "\n"
+                     for name, data in results.items()})
     except (CharacterisationError, OutputError) as error:
         print(f"zurin.characterise: {error}", file=sys.stderr)
         return 1

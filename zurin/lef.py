@@ -6,7 +6,7 @@ import klayout.db as db
 
 from zurin import layers
 from zurin.cells import GENERATORS
-from zurin.output import OutputError, replace_together
+from zurin.output import OutputError, write_texts
 from zurin.rules import RULES_PATH, RuleTableError, Rules
 
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
@@ -144,17 +144,12 @@ def site_lef(rules):
     return "\n".join(lines) + "\n"
 
 
-def write_files(texts):
-    replace_together({path: (lambda temporary, text=text: Path(temporary).write_text(text))
-                      for path, text in texts.items()})
-
-
 def write_cell_lef(name, gds_path, out_path, rules):
-    write_files({out_path: cell_lef(name, gds_path, rules)})
+    write_texts({out_path: cell_lef(name, gds_path, rules)})
 
 
 def write_site_lef(out_path, rules):
-    write_files({out_path: site_lef(rules)})
+    write_texts({out_path: site_lef(rules)})
 
 
 def main(argv=None):
@@ -170,7 +165,7 @@ def main(argv=None):
         texts = {out / "zurin_site.lef": site_lef(rules)}
         for name in args.cells or sorted(GENERATORS):
             texts[out / f"{name}.lef"] = cell_lef(name, Path(args.gds) / f"{name}.gds", rules)
-        write_files(texts)
+        write_texts(texts)
     except (LefError, OutputError, RuleTableError) as error:
         print(f"zurin.lef: {error}", file=sys.stderr)
         return 1

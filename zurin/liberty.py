@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from zurin.cells import GENERATORS
-from zurin.output import OutputError, replace_together
+from zurin.output import OutputError, write_texts
 
 FILLERS = {"CORE SPACER"}
 
@@ -389,13 +389,7 @@ def main(argv=None):
             if errors:
                 raise LibertyError(f"{source}: " + "; ".join(errors))
             texts[Path(arguments.out, f"zurin_{data['corner']['name']}.lib")] = text
-
-        def writer(text):
-            def write(path):
-                Path(path).write_text(text)
-            return write
-
-        replace_together({path: writer(text) for path, text in texts.items()})
+        write_texts(texts)
     except (LibertyError, OutputError) as error:
         print(f"zurin.liberty: {error}", file=sys.stderr)
         return 1

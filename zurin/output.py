@@ -28,3 +28,9 @@ def replace_together(writers):
         for temporary in written.values():
             if os.path.exists(temporary):
                 os.remove(temporary)
+
+
+def write_texts(texts):
+    """replace_together for files whose whole text is known."""
+    replace_together({path: (lambda temporary, text=text: Path(temporary).write_text(text))
+                      for path, text in texts.items()})

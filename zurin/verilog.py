@@ -4,7 +4,7 @@ from pathlib import Path
 
 from zurin.cells import GENERATORS
 from zurin.liberty import LibertyError, read, table
-from zurin.output import OutputError, replace_together
+from zurin.output import OutputError, write_texts
 
 # SPECIFY ENTRY  input slew in ns and load in pF, about one inverter input and its wire
 SPECIFY_SLEW = 0.03
@@ -72,13 +72,7 @@ def main(argv=None):
                 raise VerilogError(f"{arguments.liberty} has no cell {name}")
             text = with_delays(model, delays(cell), Path(arguments.liberty).name, f"models/{name}.v")
             texts[Path(arguments.out, f"{name}.v")] = text
-
-        def writer(text):
-            def write(path):
-                Path(path).write_text(text)
-            return write
-
-        replace_together({path: writer(text) for path, text in texts.items()})
+        write_texts(texts)
     except (VerilogError, LibertyError, OutputError) as error:
         print(f"zurin.verilog: {error}", file=sys.stderr)
         return 1
