@@ -176,3 +176,16 @@ def test_missing_device_models_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(CharacterisationError, match="compiled device models"):
         characterise.run_ngspice("* empty\n.end\n", tmp_path / "run")
+
+
+def test_missing_netlist_stops_the_whole_run(tmp_path):
+    with pytest.raises(CharacterisationError, match="cannot read"):
+        characterise.characterise(["zr_tap", "zr_inv_2"], [TYPICAL], tmp_path / "extracted", tmp_path / "runs",
+                                  progress=lambda line: None)
+
+
+def test_failed_run_in_the_pool_stops_the_whole_run(tmp_path, monkeypatch):
+    needs_netlist()
+    monkeypatch.setattr(characterise, "SLEW_HIGH", 1.5)
+    with pytest.raises(CharacterisationError, match="failed|not a number|lacks"):
+        characterise.characterise(["zr_inv_2"], [TYPICAL], NETLIST.parent, tmp_path / "runs", progress=lambda line: None)

@@ -38,7 +38,7 @@ SECTIONS = {
     "tt": {"MOSlv": "mos_tt", "MOShv": "mos_tt", "RES": "res_typ", "CAP": "cap_typ", "HBT": "hbt_typ", "DIO": "dio_tt"},
     "ss": {"MOSlv": "mos_ss", "MOShv": "mos_ss", "RES": "res_typ", "CAP": "cap_typ", "HBT": "hbt_typ", "DIO": "dio_ss"},
 }
-POWER = {"VDD": "vdd", "VSS": 0.0}
+SUPPLIES = ("VDD", "VSS")
 POINT = re.compile(r"^zurin point (\d+) (\d+)((?: \w+=\S*)*)\s*$")
 STATE = re.compile(r"^zurin state (\d+) power=(\S*)\s*$")
 FIELDS = ("delay", "transition", "supply", "input", "start", "end")
@@ -148,8 +148,12 @@ def ports(netlist, name):
 
 
 # DECKS
+def kit_ngspice(folder):
+    return Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice", folder)
+
+
 def header(corner, netlist, title):
-    models = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    models = kit_ngspice("models")
     lines = [f"* {title}"]
     lines += [f".lib {models}/corner{kind}.lib {section}" for kind, section in SECTIONS[corner.process].items()]
     lines += [f".temp {corner.temp:g}", f'.include "{Path(netlist).resolve()}"', f".option {OPTIONS}"]
@@ -157,12 +161,8 @@ def header(corner, netlist, title):
 
 
 def supplies(corner, names, suffix=""):
-    lines = []
-    for port in names:
-        if port.upper() in POWER:
-            level = corner.vdd if POWER[port.upper()] == "vdd" else 0.0
-            lines.append(f"v{port.lower()}{suffix} {port.lower()}{suffix} 0 {level:g}")
-    return lines
+    return [f"v{port.lower()}{suffix} {port.lower()}{suffix} 0 {corner.vdd if port.upper() == 'VDD' else 0:g}"
+            for port in names if port.upper() in SUPPLIES]
 
 
 def ramp(corner, edge, slew):
@@ -230,7 +230,7 @@ def leakage_deck(cell, corner, netlist, names, inputs):
 
 # RUNS
 def spiceinit(folder):
-    osdi = sorted(Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi").glob("*.osdi"))
+    osdi = sorted(kit_ngspice("osdi").glob("*.osdi"))
     if not osdi:
         raise CharacterisationError("no compiled device models under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + [f"osdi {path}" for path in osdi]
@@ -366,39 +366,42 @@ def pin_capacitance(arcs, tables, point):
 
 
 def characterise_cell(name, corner, netlist, folder, pool):
+    """Start every run of one cell at one corner, and return the step that waits for them and gives the figures."""
     inputs, outputs, functions = cell_view(name)
     result = {"inputs": inputs, "outputs": {}, "capacitance": {}, "leakage": []}
     if not functions:
-        return result, []
+        return lambda: (result, [])
 
     arcs = arcs_of(name, inputs, functions)
     futures = [pool.submit(sweep, arc, corner, netlist, Path(folder, arc.name)) for arc in arcs]
     deck, states = leakage_deck(name, corner, netlist, ports(netlist, name), inputs)
     leakage = pool.submit(run_ngspice, deck, Path(folder, "leakage"))
-    tables = [future.result() for future in futures]
 
-    middle = (len(SLEWS) // 2, len(LOADS) // 2)
-    for output, function in functions.items():
-        result["outputs"][output] = {"function": function.text, "arcs": {}}
-        for pin in inputs:
-            mine = [(arc, table) for arc, table in zip(arcs, tables) if arc.output == output and arc.pin == pin]
-            if not mine:
-                continue
-            senses = {(arc.pin_edge == arc.output_edge) for arc, _ in mine}
-            sense = "non_unate" if len(senses) == 2 else ("positive_unate" if senses == {True} else "negative_unate")
-            entry = {"sense": sense}
-            for edge in ("rise", "fall"):
-                candidates = [{"when": arc.when, "table": table} for arc, table in mine if arc.output_edge == edge]
-                entry[edge] = worst_side(candidates)
-            result["outputs"][output]["arcs"][pin] = entry
+    def finish():
+        tables = [future.result() for future in futures]
+        for output, function in functions.items():
+            result["outputs"][output] = {"function": function.text, "arcs": {}}
+            for pin in inputs:
+                mine = [(arc, table) for arc, table in zip(arcs, tables) if arc.output == output and arc.pin == pin]
+                if not mine:
+                    continue
+                senses = {(arc.pin_edge == arc.output_edge) for arc, _ in mine}
+                sense = "non_unate" if len(senses) == 2 else ("positive_unate" if senses == {True} else "negative_unate")
+                entry = {"sense": sense}
+                for edge in ("rise", "fall"):
+                    candidates = [{"when": arc.when, "table": table} for arc, table in mine if arc.output_edge == edge]
+                    entry[edge] = worst_side(candidates)
+                result["outputs"][output]["arcs"][pin] = entry
 
-    result["capacitance"] = pin_capacitance(arcs, tables, middle)
+        result["capacitance"] = pin_capacitance(arcs, tables, (len(SLEWS) // 2, len(LOADS) // 2))
 
-    powers = read_states(leakage.result(), len(states), f"{name} leakage at {corner.name}")
-    for values, power in zip(states, powers):
-        when = "&".join(pin if value else f"!{pin}" for pin, value in zip(inputs, values))
-        result["leakage"].append({"when": when, "power": power * 1e12})
-    return result, arcs
+        powers = read_states(leakage.result(), len(states), f"{name} leakage at {corner.name}")
+        for values, power in zip(states, powers):
+            when = "&".join(pin if value else f"!{pin}" for pin, value in zip(inputs, values))
+            result["leakage"].append({"when": when, "power": power * 1e12})
+        return result, arcs
+
+    return finish
 
 
 def workers():
@@ -409,20 +412,23 @@ def workers():
 
 
 def characterise(cells, corner_list, extracted, folder, progress=print):
-    results = {}
-    with ThreadPoolExecutor(max_workers=workers()) as pool:
-        for corner in corner_list:
-            cells_out = {}
-            for name in cells:
-                netlist = Path(extracted, f"{name}.spice")
-                cell, arcs = characterise_cell(name, corner, netlist, Path(folder, corner.name, name), pool)
-                cells_out[name] = cell
-                points = len(arcs) * len(SLEWS) * len(LOADS)
-                progress(f"zurin.characterise: {name} at {corner.name}: {len(arcs)} arc runs, {points} table points, "
-                         f"{len(cell['leakage'])} leakage states")
-            results[corner.name] = {"corner": corner.__dict__, "slews": list(SLEWS), "loads": list(LOADS),
-                                    "thresholds": {"delay": DELAY_THRESHOLD, "slew": [SLEW_LOW, SLEW_HIGH]},
-                                    "cells": cells_out}
+    """Every run of every cell and corner goes to one pool first, so the workers stay busy across cells."""
+    results = {corner.name: {"corner": corner.__dict__, "slews": list(SLEWS), "loads": list(LOADS),
+                             "thresholds": {"delay": DELAY_THRESHOLD, "slew": [SLEW_LOW, SLEW_HIGH]}, "cells": {}}
+               for corner in corner_list}
+    pool = ThreadPoolExecutor(max_workers=workers())
+    try:
+        started = [(corner, name, characterise_cell(name, corner, Path(extracted, f"{name}.spice"),
+                                                    Path(folder, corner.name, name), pool))
+                   for corner in corner_list for name in cells]
+        for corner, name, finish in started:
+            cell, arcs = finish()
+            results[corner.name]["cells"][name] = cell
+            points = len(arcs) * len(SLEWS) * len(LOADS)
+            progress(f"zurin.characterise: {name} at {corner.name}: {len(arcs)} arc runs, {points} table points, "
+                     f"{len(cell['leakage'])} leakage states")
+    finally:
+        pool.shutdown(cancel_futures=True)
     return results
 
 
