@@ -25,11 +25,12 @@ CHARACTERISED := $(CORNERS:%=build/characterise/%.json)
 LIBERTY := $(CORNERS:%=build/lib/zurin_%.lib)
 TYPICAL := build/lib/zurin_typ_1p20V_25C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
+MARGINS := build/margins/margins.txt
 
 .PHONY: all test clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(EXTRACTED) $(LEF) $(LIBERTY) $(VERILOG)
+all: $(GDS) $(EXTRACTED) $(LEF) $(LIBERTY) $(VERILOG) $(MARGINS)
 
 build/gds/%.gds: $(LAYOUT_SOURCES)
 	$(PYTHON) -m zurin.build --out build/gds $*
@@ -49,6 +50,9 @@ $(LIBERTY) &: $(CHARACTERISED) $(LEF) zurin/liberty.py
 
 $(VERILOG) &: $(TYPICAL) $(wildcard models/*.v) zurin/verilog.py
 	$(PYTHON) -m zurin.verilog --liberty $(TYPICAL) --models models --out build/verilog
+
+$(MARGINS): $(EXTRACTED) benches/margins.py zurin/characterise.py signoff/zurin.limits.toml
+	$(PYTHON) benches/margins.py build/extracted --out build/margins
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -11,6 +11,12 @@ BLOCK_LIBERTY := $(LIBERTY)
 BLOCK_THREADS := $(shell n=$$(nproc); echo $$(( n < 2 ? n : 2 )))
 BLOCK_ROUTED := $(addprefix $(BLOCK_DIR)/chains.,odb def v spef access)
 
+# Cells that OpenSTA may link as black boxes, since they have no Liberty view yet
+BLOCK_NO_LIBERTY := $(shell $(PYTHON) -m zurin.characterise --no-liberty)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(PYTHON) -m zurin.characterise could not list the cells without a Liberty view)
+endif
+
 # Site, track offsets and pitches, and rail width from the rule table
 BLOCK_TEMPLATE := $(shell $(PYTHON) -c 'from zurin.rules import Rules; r = Rules(); print(r.template("site"), *(f"{r.to_um(r.template(key)):g}" for key in ("metal1_track_offset", "metal1_track_pitch", "metal2_track_offset", "metal2_track_pitch", "rail_width")))')
 ifneq ($(.SHELLSTATUS),0)
@@ -38,5 +44,6 @@ $(BLOCK_DIR)/access.txt: zurin/access.py zurin/rules.py $(BLOCK_DIR)/chains.acce
 
 $(BLOCK_DIR)/timing.txt: block/sta.tcl block/chains.sdc $(BLOCK_DIR)/chains.v $(BLOCK_DIR)/chains.spef $(BLOCK_LIBERTY)
 	BLOCK_OUT=$(BLOCK_DIR) BLOCK_SDC=block/chains.sdc BLOCK_LIBERTY='$(BLOCK_LIBERTY)' \
+	BLOCK_NO_LIBERTY='$(BLOCK_NO_LIBERTY)' \
 	sta -no_init -no_splash -exit block/sta.tcl > $(BLOCK_DIR)/sta.log 2>&1 \
 	  || { tail -n 20 $(BLOCK_DIR)/sta.log; exit 1; }

@@ -1,8 +1,14 @@
-// Eight chains of sixteen inverters, the first routed block of the row cells.
+// Eight chains of sixteen inverters and one error-flagging cluster, the routed block of the row cells.
 
-module chains (a, y);
+module chains (a, y, clk, reset_b, d, q, err, pck);
   input [7:0] a;
   output [7:0] y;
+  input clk;
+  input reset_b;
+  input [7:0] d;
+  output [7:0] q;
+  output [7:0] err;
+  output pck;
 
   wire c0_1, c0_2, c0_3, c0_4, c0_5, c0_6, c0_7, c0_8, c0_9, c0_10, c0_11, c0_12, c0_13, c0_14, c0_15;
   wire c1_1, c1_2, c1_3, c1_4, c1_5, c1_6, c1_7, c1_8, c1_9, c1_10, c1_11, c1_12, c1_13, c1_14, c1_15;
@@ -156,4 +162,17 @@ module chains (a, y);
   zr_inv_2 u7_13 (.A(c7_13), .Y(c7_14));
   zr_inv_2 u7_14 (.A(c7_14), .Y(c7_15));
   zr_inv_2 u7_15 (.A(c7_15), .Y(y[7]));
+
+  // CLUSTER
+  wire ckl, ctl;
+
+  zr_eclk_1 clock (.CLK(clk), .CKL(ckl), .CTL(ctl), .PCK(pck));
+  zr_idff_1 register0 (.D(d[0]), .CLK(ckl), .CTL(ctl), .RESET_B(reset_b), .Q(q[0]), .ERR(err[0]));
+  zr_idff_1 register1 (.D(d[1]), .CLK(ckl), .CTL(ctl), .RESET_B(reset_b), .Q(q[1]), .ERR(err[1]));
+  zr_idff_1 register2 (.D(d[2]), .CLK(ckl), .CTL(ctl), .RESET_B(reset_b), .Q(q[2]), .ERR(err[2]));
+  zr_idff_1 register3 (.D(d[3]), .CLK(ckl), .CTL(ctl), .RESET_B(reset_b), .Q(q[3]), .ERR(err[3]));
+  zr_idff_1 register4 (.D(d[4]), .CLK(ckl), .CTL(ctl), .RESET_B(reset_b), .Q(q[4]), .ERR(err[4]));
+  zr_idff_1 register5 (.D(d[5]), .CLK(ckl), .CTL(ctl), .RESET_B(reset_b), .Q(q[5]), .ERR(err[5]));
+  zr_idff_1 register6 (.D(d[6]), .CLK(ckl), .CTL(ctl), .RESET_B(reset_b), .Q(q[6]), .ERR(err[6]));
+  zr_idff_1 register7 (.D(d[7]), .CLK(ckl), .CTL(ctl), .RESET_B(reset_b), .Q(q[7]), .ERR(err[7]));
 endmodule

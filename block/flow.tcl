@@ -37,12 +37,20 @@ proc database_units {value} {
 }
 
 # FLOORPLAN
+# The rows are made as long as the cells need at this utilisation, before taps, so the block grows
+# with its netlist.
 set rows 8
-set sites_per_row 132
+set utilisation 0.6
 set margin_sites 10
 set margin_rows 1
 set site_width [$site getWidth]
 set row_height [$site getHeight]
+set cell_area 0.0
+foreach inst [[ord::get_db_block] getInsts] {
+  set master [$inst getMaster]
+  set cell_area [expr {$cell_area + double([$master getWidth]) * [$master getHeight]}]
+}
+set sites_per_row [expr {int(ceil($cell_area / ($utilisation * $rows * $site_width * $row_height)))}]
 set core_x0 [expr {$margin_sites * $site_width}]
 set core_y0 [expr {$margin_rows * $row_height}]
 set core_x1 [expr {$core_x0 + $sites_per_row * $site_width}]

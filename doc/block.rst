@@ -1,7 +1,7 @@
 Routed test block
 =================
 
-The block ``chains`` holds eight chains of sixteen zr_inv_2, each from an input ``a[i]`` to an output ``y[i]``. It is the first block that we place and route with our own row cells, and it will grow into flagreg8 as the cluster cells are built. ``signoff run signoff/zurin.toml`` checks its GDS against the kit DRC and LVS in the routed check.
+The block ``chains`` holds eight chains of sixteen zr_inv_2, each from an input ``a[i]`` to an output ``y[i]``, and one cluster of zr_eclk_1 driving the CLK and CTL pins of eight zr_idff_1 (``register0`` to ``register7``) from the ports ``clk``, ``reset_b`` and ``d[7:0]``, with Q, ERR and PCK on ports. It is the block that we place and route with our own row cells, and it will grow into flagreg8 as the tree cells are built. ``signoff run signoff/zurin.toml`` checks its GDS against the kit DRC and LVS in the routed check.
 
 ``make`` builds the block after the cells, and every output goes to build/block/. The two short reports access.txt and timing.txt are committed in block/, and signoff compares them with the rebuilt ones.
 
@@ -27,7 +27,7 @@ The block ``chains`` holds eight chains of sixteen zr_inv_2, each from an input 
 Floorplan and routing
 ---------------------
 
-The core has 8 rows of 132 ZurinSite sites, with a margin of 10 sites at the sides and one row height at the top and bottom. The site LEF is read before the cell LEFs, because the cells otherwise lose their site (ODB-0186). Metal1 and Metal2 tracks are made from the template entries of tech/rules.toml and counted from the core origin, so every placed cell sees its pins on the same tracks as in its own frame. The upper layers keep the pitches of the kit's technology LEF.
+The core has 8 rows, each as long as the cell area needs at 60% utilisation before taps (189 ZurinSite sites with today's netlist), with a margin of 10 sites at the sides and one row height at the top and bottom. The site LEF is read before the cell LEFs, because the cells otherwise lose their site (ODB-0186). Metal1 and Metal2 tracks are made from the template entries of tech/rules.toml and counted from the core origin, so every placed cell sees its pins on the same tracks as in its own frame. The upper layers keep the pitches of the kit's technology LEF.
 
 zr_tap is placed at both ends of every row and as a tap every 20 um along each row (``tapcell -distance 10``, a checkerboard spacing). It must stay at the row ends, because the other cells stop their NWell and pSD at their edges and an open row end breaks NW.e, pSD.a and pSD.c1.
 
@@ -41,7 +41,9 @@ The router keeps one set of access points for each placement pattern of a master
 Timing
 ------
 
-The chains hold no register, so block/chains.sdc times them port to port against a virtual clock of 4 ns, with 0.4 ns of input and output delay, zr_inv_2 as the input driver and 10 fF on each output. sta.tcl reads the Liberty views of both corners from build/lib, the routed netlist and the extracted parasitics, and stops if any signal net lacks parasitics. The report gives the worst path at each corner, followed by the full path with its slews and loads.
+Nothing in the block is a timed register yet, so block/chains.sdc times it port to port against a virtual clock of 4 ns, with 0.4 ns of input and output delay, zr_inv_2 as the input driver and 10 fF on each output. The chains and the path from clk to pck through zr_eclk_1 are separate path groups. sta.tcl reads the Liberty views of both corners from build/lib, the routed netlist and the extracted parasitics, and stops if any signal net lacks parasitics. The report gives the worst path of each group at each corner, followed by the full paths with their slews and loads.
+
+zr_idff_1 has no Liberty view until the window bench characterises it, so OpenSTA links its instances as black boxes and times nothing into or out of them. sta.tcl stops on a black box of any other cell, and timing.txt lists the black boxes and the ports that start or end no timed path (d, reset_b, q and err).
 
 Results
 -------
@@ -54,16 +56,18 @@ The figures below come from ``make`` on this machine (OpenROAD 26Q2, two threads
    * - Figure
      - Value
    * - Instances
-     - 128 zr_inv_2, 46 zr_tap (16 at row ends), 64 zr_fill_4, 114 zr_fill_1
+     - 128 zr_inv_2, 8 zr_idff_1, 1 zr_eclk_1, 61 zr_tap (16 at row ends), 97 zr_fill_4, 158 zr_fill_1
    * - Utilisation
-     - 65% (inverters and taps over the core of 2554.7 um2)
+     - 64% (as OpenROAD reports it after placement)
    * - Die
-     - 72.96 by 50.40 um
+     - 100.32 by 50.40 um
    * - Detailed routing violations
      - 0
-   * - Access points of zr_inv_2 A and Y on both grids, in each orientation
-     - 5 of 5 and 11 of 11
-   * - Worst slack, typ_1p20V_25C and slow_1p08V_125C
-     - 2.769 ns and 2.509 ns, both on a[5] to y[5]
+   * - Access points on both grids, in each orientation
+     - zr_inv_2 A 5 of 5 and Y 11 of 11, zr_idff_1 at least 2 on D and 3 to 10 on its other pins, zr_eclk_1 5 to 10 on each pin (block/access.txt)
+   * - Worst slack of the chains, typ_1p20V_25C and slow_1p08V_125C
+     - 2.737 ns and 2.457 ns, both on a[0] to y[0]
+   * - Slack from clk to pck, typ_1p20V_25C and slow_1p08V_125C
+     - 2.514 ns and 2.072 ns
 
 A hand lookup of the typical and slow Liberty tables at the slew and load of the third stage of the worst path gives the stage delay that OpenSTA reports within 1% (tests/test_block.py).

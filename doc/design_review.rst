@@ -21,17 +21,17 @@ The plan was reviewed before any design work from the requirements and the plan 
      - The detector needs 0.55 to 1.1 ns from the D edge to a switched errn, so late edges in the window are cut off when CTL rises, and a late flag misses the trees if they precharge at the CKL fall. One-period STA on ERR passes all of it.
      - critical
      - The window ends t_det before CTL rises. zr_eclk_1 gets PCK, falling T_PC after CLK falls. The domino Liberty checks a rising input against the falling CLK.
-     - pending: window and tree benches with edges at the declared window end at ss, and OpenSTA on flagreg8.
+     - the tree margin of benches/margins.py on the extracted zr_idff_1 and zr_eclk_1 at both corners: the PCK fall comes 432 ps (tt) and 665 ps (ss) after ERR of the latest flagged edge reaches 90% plus the stand-in tree budget. Pending: the window and tree benches with edges at the declared window end at ss, and OpenSTA on flagreg8.
    * - DR3
      - A long-channel PMOS that puts the skewed inverter threshold just above Vtn gives no flag at tt, because the VVss peak lands level with the threshold.
      - critical
      - Size for 100 mV of margin both ways at tt and ss, skew from a wide NMOS, PMOS length up to 0.5 um. A flag counts at 90% of VDD, a false flag at 10%.
-     - pending: window bench at both corners and over 30 mismatch samples.
+     - the detection and quiet margins of benches/margins.py after extraction: 177 and 156 mV above the threshold in the window, 451 and 394 mV below it on a quiet edge (tt, ss). Pending: the window bench at both corners and over 30 mismatch samples.
    * - DR4
      - A rising D inside the window does not reach Q while CTL is low, so a latch model enabled by CLK alone fails the logic check on an in-window vector.
      - critical
      - An in-window edge reaches Q after CTL rises, and T_BK covers it plus setup at ss. Q is not judged while the window is open. The models enable the latch on CLK and CTL.
-     - pending: window bench row captured, and signoff logic on zr_idff_1 with in-window vectors not judged.
+     - the back margin of benches/margins.py after extraction: the CKL fall comes 557 ps (tt) and 906 ps (ss) after the latest flagged edge has reached Q plus the latch setup. Pending: the window bench row captured, and signoff logic on zr_idff_1 with in-window vectors not judged.
    * - DR5
      - A footless zr_dynor4c_1 has no legal state for its evaluate arc and draws over 100 uA with an input high in precharge.
      - major
@@ -46,7 +46,7 @@ The plan was reviewed before any design work from the requirements and the plan 
      - With the clock parked high, leakage raises ERR after 11.5 us at ss, and the set-dominant latch can then not be cleared.
      - major
      - The clock stops low, and its high phase never exceeds 1 us.
-     - pending: window bench row window_long_high.
+     - the long high phase of benches/margins.py after extraction: ERR stays at 0.1 mV at both corners with CLK high for 1 us. Pending: the window bench row window_long_high.
    * - DR8
      - Releasing RESET_B while the window is open moves Q through a VVss device, which is flagged, so the tree bench reads cleared as 0.
      - major
@@ -118,7 +118,7 @@ The findings M1 to M10 came from measuring the first landing: the first four cel
      - A falling D inside the window is detected only through the charge on Q. With a single 0.94 um storage PMOS and no load on Q, VVss peaked at 0.38 V at ss in a schematic run, below the 0.40 V threshold, and the edge was missed.
      - critical
      - The storage inverter PMOS is wide (2.82 um in three fingers in the run), so the flag never depends on the load the user puts on Q.
-     - pending: the margin script of zr_idff_1 with no load on Q at both corners, after extraction.
+     - the detection margin of benches/margins.py with no load on Q, after extraction: a falling D in the window lifts vvss 177 mV (tt) and 156 mV (ss) above the threshold, and ERR passes 90% of VDD. The storage PMOS is 2.80 um in four fingers.
    * - M6
      - Over 30 mismatch samples at tt the back of the window moved by up to about 50 ps, and two samples missed an edge 50 ps inside the nominal back guard band. A window end declared at the nominal band limit fails window_missed_mismatch.
      - major
@@ -128,7 +128,7 @@ The findings M1 to M10 came from measuring the first landing: the first four cel
      - In the schematic run at tt, VVss recovers below 50 mV only 40 ps before CTL falls. Extraction could push the recovery past T_FR, and on-time data would then be flagged.
      - major
      - T_FR is checked against clock-to-Q plus the footer recovery after extraction at both corners. The first delay stage is lengthened if needed, because the window has width to spare.
-     - pending: the margin script of zr_idff_1 after extraction.
+     - the front margin of benches/margins.py after extraction: CTL falls 129 ps (tt) and 212 ps (ss) after vvss is back under 50 mV.
    * - M8
      - Without a keeper the dynamic node of zr_dynor4_1 leaks far enough in 1 us of evaluate at fs (fast NMOS, slow PMOS, 1.08 V, 125 C) to flip Y in a schematic run. At tt and ss, the corners of the specification, the droop is only 42 mV, so no bench there shows why the keeper is needed.
      - major
@@ -223,3 +223,54 @@ Building the characteriser, the Liberty and Verilog writers and the routed test 
      - minor
      - Hand-written models without delays live in models/. zurin.verilog writes verilog/ from them and the typical Liberty, and signoff compares the committed views with the rebuilt ones.
      - signoff rebuilt, and the specify test of the Liberty tests
+
+Findings from drawing zr_idff_1 and zr_eclk_1
+---------------------------------------------
+
+Drawing the two cells, extracting them and running them in the margin bench changed the plan in the places below. Each change was reviewed the same way: the failing case was run where it could be, and the fix is covered by a check that fails without it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - With the plan's local clock inverter, the input tristate is clocked by CLK alone. With CLK and D high and RESET_B low, its 1.00 um NMOS stack holds sn low against the 0.30 um clear PMOS: on the schematic Q stays at VDD and 63 uA (tt) flows, so RESET_B does not clear as a Liberty clear says.
+     - critical
+     - The local clock is a NAND of CLK and RESET_B and an inverter, which closes the tristate during a clear, and an NMOS gated by RESET_B cuts the feedback stack.
+     - the clear bench of the sign-off run (benches/clear.sp, rows idff_clear_held, idff_clear_cleared and idff_clear_current) on the extracted netlist at both corners
+   * - I2
+     - The delay line of zr_eclk_1 with 0.15/0.30 um inverters was 1.6 times slower after extraction than on its schematic, because each delay node carried 1.4 to 1.5 fF of wiring and d4 3.5 fF. T_FR at ss grew from 1028 ps to 1658 ps in a margin run on the first extracted layout, and an edge in the middle of the window could no longer raise a full flag before CTL rose.
+     - critical
+     - Delay inverters of 0.30/0.20 um. The margins are judged only on extracted netlists, with the in-window edge in the middle of the detection window at the D pin.
+     - benches/margins.py on build/extracted, written by ``make`` and compared with the committed report by signoff rebuilt
+   * - I3
+     - CTL reached a 0.90 ns transition into 0.12 pF at ss, past the 0.8 ns max_transition of the library, and zurin.liberty refused the slow view.
+     - major
+     - Each NAND device of CTL is two fingers.
+     - the limit check of zurin.liberty, and signoff liberty and arcs on zr_eclk_1
+   * - I4
+     - With CLK next to CTL in the NAND stack, the falling CLK left the inner node floating at -0.19 V, and a subthreshold current of 12 to 23 nA charged it back over more than 5 ns, so the characteriser's leakage sample was taken on a cell still settling.
+     - minor
+     - d4 next to CTL and CLK next to VSS. The characteriser refuses a table point whose supply current at the stop time is above ten times the current before the edge plus 1 nA, and a generator may ask for a longer settling time (zr_eclk_1: 2.5 ns).
+     - the quiet-cell tests of the characteriser tests, and every characterisation run of ``make``
+   * - I5
+     - No internal net of zr_idff_1 can cross the middle ring stripes on GatPoly, and the pin band holds six pins of two tracks each, so a Metal1-only layout left no path for ckn, ckp, RESET_B, sn and vvss.
+     - major
+     - These five nets run on Metal2 inside the cell, away from the Metal2 above the pin bars, and the LEF gives that Metal2 and Via1 as obstructions. zr_eclk_1 joins its CLK legs by GatPoly in the gap between the middle stripes.
+     - signoff lef and routed on the test block with eight zr_idff_1 and one zr_eclk_1 (0 routing violations), and the access report, where every pin of both cells offers at least two points on both grids in every placement pattern
+   * - I6
+     - The LEF writer counted only gates reached through a pin's own Metal1, so RESET_B of zr_idff_1 (through Metal2) and CLK of zr_eclk_1 (through GatPoly) reported too little gate area.
+     - minor
+     - The writer follows the net through Via1 and Metal2 and through contacts and GatPoly.
+     - the antenna tests of the LEF tests, with a gate reached through Metal2 and one through GatPoly
+   * - I7
+     - zr_idff_1 takes 70.157 um2 inside its boundary against 52.6176 um2 for sg13g2_dfrbp_1, and the stretch row idff_area, which measures the bounding box, reads 79.0656 um2.
+     - minor
+     - None yet. The width is set by the pin band and the metal crossings of the middle stripes, not by the devices. A denser floorplan is left for later work.
+     - the stretch row idff_area, printed by every sign-off run, and the row plan:stretch:idff_area in signoff/pending
+

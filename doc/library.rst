@@ -45,7 +45,9 @@ Tracks
 
 Metal1 tracks run horizontally at an offset of 0.21 um and a pitch of 0.42 um, twelve per row, of which the outer two lie under the rails. Metal2 tracks run vertically at an offset of 0.24 um and a pitch of 0.48 um, on the site centres.
 
-Pins are on Metal1. Every signal pin is a horizontal bar, 0.26 um high, centred on the Metal1 track at 2.73 um, the one track inside the band between the two middle ring stripes. In a flipped row the bar lands on the 2.31 um track. Each bar takes a legal Via1 (0.19 um, with 0.01 um enclosure and a 0.05 um end cap) on at least two Metal2 tracks. Every vertical Metal1 leg of a pin net is centred on a Metal2 track, so the router's access points lie on both grids. Gate and drain connections cross the middle stripes on Metal1, because GatPoly over the ring Activ would form a transistor.
+Pins are on Metal1. Every signal pin is a horizontal bar, 0.26 um high, centred on the Metal1 track at 2.73 um, the one track inside the band between the two middle ring stripes. In a flipped row the bar lands on the 2.31 um track. Each bar takes a legal Via1 (0.19 um, with 0.01 um enclosure and a 0.05 um end cap) on at least two Metal2 tracks. Every vertical Metal1 leg of a pin net is centred on a Metal2 track, so the router's access points lie on both grids. Gate and drain connections cross the middle stripes on Metal1, because GatPoly over the ring Activ would form a transistor. GatPoly may run along the gap between the two middle stripes, under the pin bars. Where a cell needs more than the band allows, internal nets run on Metal2 away from the tracks above the pin bars, and the LEF gives that Metal2 and its Via1 as obstructions.
+
+Transistors are drawn by one primitive, a row of fingers on one Activ in the NMOS or PMOS band with its diffusion contacts and gate contacts. A finger narrower than 0.30 um cannot enclose a contact, so it gets a square of Activ around each contact, and its gates keep Gat.d (0.07 um) from that square.
 
 Cells
 -----
@@ -63,6 +65,16 @@ Cells
      - 5
      - 12.096
      - two NMOS fingers of 0.74/0.13 and two PMOS fingers of 0.94/0.13
+   * - zr_idff_1
+     - latch open while CLK and CTL are high, clear on RESET_B low, error detector on ERR
+     - 29
+     - 70.157
+     - 25, described in doc/idff.rst
+   * - zr_eclk_1
+     - CKL = CLK, CTL = !CLK, PCK = CLK, with shaped edges
+     - 33
+     - 79.834
+     - 36, described in doc/idff.rst
    * - zr_tap
      - well ties, row end cap
      - 1
@@ -79,7 +91,7 @@ Cells
      - 9.6768
      - none
 
-The areas are the figures ``CELL.area_um2`` of the sign-off run made by ``make test`` (signoff 1.6c, check lvs). zr_inv_2 takes 12.096 um2 against 7.2576 um2 for sg13g2_inv_2, 1.67 times as much. The difference comes from the guard rings and the taller row. The rings cost one site of width (two half stripes and their Activ spacing) and the row is 1.26 um taller than the kit's 3.78 um.
+The areas are the figures ``CELL.area_um2`` of the sign-off run made by ``make test`` (signoff 1.6c, check lvs). zr_inv_2 takes 12.096 um2 against 7.2576 um2 for sg13g2_inv_2, 1.67 times as much. zr_idff_1 takes 70.157 um2 against 52.6176 um2 for sg13g2_dfrbp_1, 1.33 times as much. The stretch row idff_area of the specification measures the bounding box of the layout, 79.0656 um2 with the rails and the NWell past the boundary, and is not met (row plan:stretch:idff_area in signoff/pending). Its width is set by the pin band, where each of six pins takes two Metal2 tracks, and by the metal crossings of the middle stripes. The difference comes from the guard rings and the taller row. The rings cost one site of width (two half stripes and their Activ spacing) and the row is 1.26 um taller than the kit's 3.78 um.
 
 zr_tap carries a column of contacts on each tie with a Metal1 strap to its rail. Because it also ends a row, its NWell reaches 0.24 um and its ptap pSD 0.03 um past the cell boundary, which meets the kit's enclosure rules at the row end and overlaps the same layers of the neighbouring cell.
 
@@ -145,10 +157,13 @@ The Verilog models in verilog/ are written by zurin.verilog from the hand-writte
 
 In the sign-off run of ``make test`` (signoff 1.6c, check arcs), every re-simulated delay, at one grid point and three bends of each table, lies within 0.4% of the table and every slew within 0.9%. The rise plus fall energy at 0.008 ns and 0.002 pF lies within 0.1% at both corners.
 
-Operating rules for the cells to come
--------------------------------------
+Operating rules of the error-flagging cells
+--------------------------------------------
 
-The error-flagging cells are not built yet. These rules bind them when they are, and each has a row in signoff/pending until a bench shows it.
+zr_idff_1 and zr_eclk_1 are built (doc/idff.rst). The OR trees and the error latch are not. These rules bind the cluster, and each has a row in signoff/pending until a bench shows it.
+
+- The clock stops low, and its high phase never exceeds 1 us.
+- RESET_B of zr_idff_1 and zr_errlat_1 changes only while CLK is low, because a Q transition inside the window is flagged like a data edge.
 
 - The RESET_B pulse of zr_errlat_1 starts after S has fallen, that is, after PCK has fallen and the trees are precharged, and it ends before the next CLK rise. The system reads Q just before the pulse. Set dominance protects an error only while S is high, so a clear that outlasts S would otherwise drop an error that arrived during the clear.
 - CLK has a minimum high phase of T_PC and a minimum low phase of T_PC plus the tree precharge time. A shorter low phase leaves PCK with no usable precharge, and a shorter high phase lets PCK fall and rise again in the middle of evaluate. Both minima go into the Liberty view of zr_eclk_1 as minimum pulse widths on CLK, and the tree bench runs at both limits.

@@ -153,6 +153,278 @@ library (zurin_typ_1p20V_25C) {
       }
     }
   }
+  cell (zr_eclk_1) {
+    area : 79.8336;
+    cell_leakage_power : 651.715;
+    leakage_power () {
+      when : "!CLK";
+      value : 604.392;
+    }
+    leakage_power () {
+      when : "CLK";
+      value : 699.038;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0152707;
+      rise_capacitance : 0.0152497;
+      fall_capacitance : 0.0152917;
+      max_transition : 0.8;
+    }
+    pin (CKL) {
+      direction : output;
+      function : "CLK";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
+          index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
+          values ( \
+            "0.0537901, 0.0662739, 0.087301, 0.137056, 0.25211", \
+            "0.0633378, 0.075774, 0.0968072, 0.146601, 0.261691", \
+            "0.0943948, 0.106709, 0.127671, 0.177548, 0.292834", \
+            "0.156175, 0.171216, 0.193154, 0.242951, 0.358234", \
+            "0.241119, 0.262093, 0.288658, 0.339654, 0.455185" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
+          index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
+          values ( \
+            "0.0174725, 0.0302465, 0.0574422, 0.127779, 0.294771", \
+            "0.0174809, 0.0302719, 0.0574503, 0.127787, 0.294777", \
+            "0.0181072, 0.0305782, 0.0575191, 0.127823, 0.294806", \
+            "0.0277778, 0.0379257, 0.061372, 0.12916, 0.295122", \
+            "0.0452567, 0.0557198, 0.0747047, 0.135652, 0.297915" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
+          index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
+          values ( \
+            "0.468469, 0.486936, 0.513872, 0.568975, 0.68763", \
+            "0.474754, 0.493222, 0.520157, 0.575259, 0.693914", \
+            "0.503221, 0.521688, 0.548623, 0.603725, 0.72238", \
+            "0.583922, 0.602391, 0.629325, 0.684427, 0.803082", \
+            "0.723339, 0.741788, 0.768711, 0.823802, 0.942454" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
+          index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
+          values ( \
+            "0.0322753, 0.0457605, 0.0708188, 0.134491, 0.289603", \
+            "0.0322892, 0.0457479, 0.0708205, 0.134494, 0.289602", \
+            "0.032297, 0.0457623, 0.0708216, 0.134493, 0.289603", \
+            "0.0322957, 0.0457542, 0.0708218, 0.134495, 0.289602", \
+            "0.0321901, 0.0456887, 0.0707693, 0.13446, 0.289595" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
+          index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
+          values ( \
+            "0.0136029, 0.0137098, 0.013794, 0.0138415, 0.0138594", \
+            "0.0134659, 0.0135639, 0.0136485, 0.0137028, 0.0137242", \
+            "0.0132658, 0.0133345, 0.0134106, 0.0134835, 0.0135274", \
+            "0.0134131, 0.0134374, 0.0134847, 0.0135505, 0.0136121", \
+            "0.0145547, 0.0144927, 0.0144818, 0.0145145, 0.0145696" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
+          index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
+          values ( \
+            "0.0189765, 0.0190175, 0.0190906, 0.0191797, 0.0192425", \
+            "0.0187688, 0.0188101, 0.018883, 0.0189721, 0.0190348", \
+            "0.0187323, 0.0187736, 0.0188466, 0.0189357, 0.0189983", \
+            "0.0190233, 0.0190646, 0.0191376, 0.0192266, 0.0192892", \
+            "0.0202748, 0.0203168, 0.0203901, 0.0204793, 0.0205418" \
+          );
+        }
+      }
+    }
+    pin (CTL) {
+      direction : output;
+      function : "!CLK";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
+          index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
+          values ( \
+            "0.0228902, 0.0334257, 0.0535981, 0.103209, 0.217781", \
+            "0.0316567, 0.0422159, 0.0625802, 0.112454, 0.227215", \
+            "0.0562836, 0.0711347, 0.0928156, 0.142655, 0.257606", \
+            "0.0942916, 0.121387, 0.161383, 0.229268, 0.345297", \
+            "0.148515, 0.191755, 0.25827, 0.3761, 0.556951" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
+          index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
+          values ( \
+            "0.0200198, 0.0345257, 0.0633577, 0.134766, 0.293939", \
+            "0.0205616, 0.0345395, 0.0633998, 0.134792, 0.292972", \
+            "0.036174, 0.0461491, 0.0682813, 0.134816, 0.292576", \
+            "0.0699047, 0.0884813, 0.114592, 0.163604, 0.295182", \
+            "0.12357, 0.156029, 0.202802, 0.280346, 0.354979" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
+          index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
+          values ( \
+            "0.459717, 0.487836, 0.530404, 0.604348, 0.727489", \
+            "0.467667, 0.495776, 0.538334, 0.612267, 0.735397", \
+            "0.492296, 0.520401, 0.562954, 0.636861, 0.75995", \
+            "0.535002, 0.5631, 0.605635, 0.679511, 0.802565", \
+            "0.58503, 0.613258, 0.655624, 0.728405, 0.850986" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
+          index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
+          values ( \
+            "0.0762467, 0.0951468, 0.124063, 0.176311, 0.292261", \
+            "0.0762491, 0.0951467, 0.124063, 0.176308, 0.292272", \
+            "0.076248, 0.0951468, 0.124062, 0.176314, 0.292284", \
+            "0.0762504, 0.0951502, 0.124066, 0.176301, 0.29228", \
+            "0.0752112, 0.0938923, 0.121849, 0.173749, 0.291065" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
+          index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
+          values ( \
+            "0.0190283, 0.0191156, 0.0192299, 0.0194931, 0.0197577", \
+            "0.0188137, 0.0189161, 0.0190696, 0.0193787, 0.0196641", \
+            "0.0187523, 0.0188062, 0.0189313, 0.0192523, 0.0195709", \
+            "0.01901, 0.0189982, 0.0190511, 0.0192874, 0.0195492", \
+            "0.020206, 0.0200632, 0.0199615, 0.0200108, 0.019973" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
+          index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
+          values ( \
+            "0.0134111, 0.0131909, 0.0130692, 0.0130539, 0.0131319", \
+            "0.0132751, 0.0130541, 0.0129317, 0.0129173, 0.0129922", \
+            "0.0130961, 0.0128745, 0.0127514, 0.012736, 0.012805", \
+            "0.0132781, 0.0130564, 0.012933, 0.0129189, 0.012989", \
+            "0.014498, 0.014294, 0.0141909, 0.0141967, 0.0142695" \
+          );
+        }
+      }
+    }
+    pin (PCK) {
+      direction : output;
+      function : "CLK";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
+          index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
+          values ( \
+            "0.051915, 0.0643813, 0.0852838, 0.134904, 0.249587", \
+            "0.0614741, 0.0738958, 0.094799, 0.144455, 0.259155", \
+            "0.0924402, 0.104777, 0.125638, 0.175381, 0.290194", \
+            "0.15289, 0.168222, 0.190247, 0.240096, 0.354773", \
+            "0.235536, 0.257136, 0.284126, 0.335206, 0.449499" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
+          index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
+          values ( \
+            "0.01657, 0.0292463, 0.0562951, 0.126622, 0.292362", \
+            "0.0165773, 0.0292718, 0.0562991, 0.126622, 0.292361", \
+            "0.0172245, 0.0295662, 0.0563915, 0.126639, 0.292364", \
+            "0.026353, 0.0366705, 0.0601928, 0.127863, 0.292653", \
+            "0.0425416, 0.0536404, 0.0729648, 0.133167, 0.294659" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
+          index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
+          values ( \
+            "0.618128, 0.636297, 0.66278, 0.717236, 0.835405", \
+            "0.624412, 0.642582, 0.669065, 0.72352, 0.84169", \
+            "0.652879, 0.67105, 0.697532, 0.751988, 0.870157", \
+            "0.733588, 0.751759, 0.778241, 0.832697, 0.950866", \
+            "0.871284, 0.889453, 0.915935, 0.970391, 1.08856" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
+          index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
+          values ( \
+            "0.0281321, 0.041929, 0.0671965, 0.131143, 0.286713", \
+            "0.0281248, 0.0419221, 0.0671956, 0.131142, 0.286713", \
+            "0.0281443, 0.0419084, 0.0671956, 0.131143, 0.286714", \
+            "0.0281343, 0.041916, 0.067194, 0.13114, 0.286714", \
+            "0.0281373, 0.0419282, 0.0671982, 0.131143, 0.286714" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
+          index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
+          values ( \
+            "0.0135959, 0.0136837, 0.0137524, 0.0137923, 0.0138094", \
+            "0.0134595, 0.0135395, 0.0136084, 0.0136542, 0.0136738", \
+            "0.0132619, 0.0133161, 0.0133781, 0.0134396, 0.0134782", \
+            "0.0134093, 0.0134252, 0.0134641, 0.0135219, 0.0135757", \
+            "0.0145645, 0.0145201, 0.0145177, 0.0145474, 0.0145964" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
+          index_2 ("0.002, 0.008, 0.02, 0.05, 0.12");
+          values ( \
+            "0.0189852, 0.0190351, 0.0191083, 0.0191809, 0.0192229", \
+            "0.0187775, 0.0188277, 0.0189008, 0.0189734, 0.0190153", \
+            "0.018741, 0.0187912, 0.0188643, 0.0189369, 0.0189788", \
+            "0.019032, 0.0190822, 0.0191553, 0.019228, 0.0192698", \
+            "0.020283, 0.0203331, 0.0204063, 0.0204789, 0.0205209" \
+          );
+        }
+      }
+    }
+  }
   cell (zr_tap) {
     area : 2.4192;
     dont_touch : true;

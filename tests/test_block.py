@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from zurin.cells import GENERATORS
+from zurin.characterise import liberty_cells
 from zurin.liberty import read, table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -10,13 +12,17 @@ TIMING = ROOT / "build" / "block" / "timing.txt"
 STAGE = re.compile(r"^\s*([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+([v^])\s+(\S+)/Y \((\w+)\)\s*$")
 
 
-def stages(corner):
-    """(load, slew, delay, edge, instance, cell) of every cell output on the worst path at corner."""
+def timing_text():
     if not TIMING.is_file():
         pytest.fail(f"{TIMING} is missing: run make first")
-    sections = TIMING.read_text().split("Startpoint:")
-    found = [section for section in sections if f"Corner: {corner}" in section]
-    assert len(found) == 1, f"{TIMING} has {len(found)} paths at {corner}"
+    return TIMING.read_text()
+
+
+def stages(corner):
+    """(load, slew, delay, edge, instance, cell) of every cell output on the worst chain path at corner."""
+    sections = timing_text().split("Startpoint:")
+    found = [section for section in sections if f"Corner: {corner}" in section and "Path Group: chains" in section]
+    assert len(found) == 1, f"{TIMING} has {len(found)} chain paths at {corner}"
     rows = []
     for line in found[0].splitlines():
         match = STAGE.match(line)
@@ -57,7 +63,22 @@ def test_stage_delay_matches_a_hand_lookup_of_the_liberty_table(corner):
 def test_every_corner_has_a_worst_path():
     text = TIMING.read_text() if TIMING.is_file() else ""
     for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
-        assert re.search(rf"^{corner}\s+\S+\s+\S+\s+-?[\d.]+$", text, re.M), corner
+        for group in ("chains", "cluster"):
+            assert re.search(rf"^{corner}\s+{group}\s+\S+\s+\S+\s+-?[\d.]+$", text, re.M), (corner, group)
+
+
+def test_block_uses_every_row_cell():
+    """The routed check needs every cell with signal pins in the block netlist."""
+    netlist = (ROOT / "block" / "chains.v").read_text()
+    used = set(re.findall(r"^\s*(zr_\w+)\s+\w+\s*\(", netlist, re.M))
+    assert used == {name for name, generator in GENERATORS.items() if generator.PINS}
+
+
+def test_cells_without_liberty_are_listed_as_untimed():
+    text = timing_text()
+    for name in set(GENERATORS) - set(liberty_cells()):
+        if GENERATORS[name].PINS:
+            assert re.search(rf"^  {name}: \S", text, re.M), name
 
 
 @pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])

@@ -31,6 +31,20 @@ def labels(layout, cell):
     return [shape.text for shape in shapes.each() if shape.is_text()]
 
 
+def sensitive(name):
+    return set(getattr(GENERATORS[name], "SENSITIVE", ()))
+
+
+def labels_off_metal(layout, cell, names):
+    """The names that have no label, or a label off Metal1."""
+    metal = region(layout, cell, layers.METAL1).merged()
+    found = {}
+    for text in labels(layout, cell):
+        probe = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
+        found.setdefault(text.string, []).append(not metal.interacting(probe).is_empty())
+    return sorted(name for name in names if not found.get(name) or not all(found[name]))
+
+
 def shape_dump(layout):
     dump = {}
     for cell in layout.each_cell():
@@ -112,7 +126,23 @@ def test_boundary_is_whole_sites(name, rules):
 def test_labels_match_declared_pins(name, rules):
     layout = build_cell(name, rules)
     found = sorted(text.string for text in labels(layout, layout.cell(name)))
-    assert found == sorted(set(GENERATORS[name].PINS) | POWER)
+    assert found == sorted(set(GENERATORS[name].PINS) | POWER | sensitive(name))
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_sensitive_labels_sit_on_metal1(name, rules):
+    assert not sensitive(name) & (set(GENERATORS[name].PINS) | POWER)
+    assert all(net == net.lower() for net in sensitive(name))
+    layout = build_cell(name, rules)
+    assert labels_off_metal(layout, layout.cell(name), sensitive(name)) == []
+
+
+def test_label_off_metal_is_found(rules):
+    layout, cell = bar_layout(95, 865)
+    assert labels_off_metal(layout, cell, {"A"}) == []
+    assert labels_off_metal(layout, cell, {"A", "sn"}) == ["sn"]
+    cell.shapes(layout.layer(*layers.METAL1_TEXT)).insert(db.Text("A", db.Trans(2000, 1000)))
+    assert labels_off_metal(layout, cell, {"A"}) == ["A"]
 
 
 def test_signal_cells_are_listed():
@@ -174,7 +204,7 @@ def test_database_unit_comes_from_the_table(tmp_path):
 
 
 @pytest.mark.parametrize("width, message", [(0.666, "NMOS_WIDTH = 0.666 um is off the 5 nm grid"),
-                                            (1.005, "NMOS_WIDTH = 1.005 um does not fit its 1 um band")])
+                                            (1.005, "zr_inv_2: nmos width 1.005 um does not fit its 1 um band")])
 def test_bad_device_width_fails_the_build(width, message, rules, monkeypatch):
     monkeypatch.setattr(inv_2, "NMOS_WIDTH", width)
     with pytest.raises((BuildError, DrawingError)) as error:

@@ -1,9 +1,13 @@
+from itertools import product
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from zurin import characterise
-from zurin.characterise import Arc, CharacterisationError, Corner, arcs_of, read_points, sweep, worst_side
+from zurin.characterise import (Arc, CharacterisationError, Corner, arcs_of, has_liberty, read_points, sweep,
+                                timing_sense, worst_side)
+from zurin.cells import GENERATORS
 from zurin.function import Function, FunctionError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,6 +45,74 @@ def test_arcs_take_only_sensitising_side_states():
     assert {arc.pin_edge: arc.output_edge for arc in from_a} == {"rise": "fall", "fall": "rise"}
     assert all(arc.side == {"B": 1} for arc in from_a)
     assert len(arcs) == 4
+    assert all(arc.shared == 1 for arc in arcs)
+
+
+def test_three_output_gate_gets_one_arc_per_output_with_its_sense():
+    functions = {"CKL": Function("CLK"), "CTL": Function("!CLK"), "PCK": Function("CLK")}
+    arcs = arcs_of("clock", ["CLK"], functions)
+    assert len(arcs) == 6
+    senses = {output: timing_sense([arc for arc in arcs if arc.output == output]) for output in functions}
+    assert senses == {"CKL": "positive_unate", "CTL": "negative_unate", "PCK": "positive_unate"}
+    assert all(arc.shared == 3 for arc in arcs)
+
+
+def test_xor_arc_is_non_unate():
+    assert timing_sense(arcs_of("xor", ["A", "B"], {"Y": Function("A^B")})[:4]) == "non_unate"
+
+
+# LIBERTY VIEW
+def generator(pins, functions=None):
+    fields = {"PINS": pins}
+    if functions is not None:
+        fields["FUNCTIONS"] = functions
+    return SimpleNamespace(**fields)
+
+
+def test_cell_with_outputs_and_no_functions_has_no_liberty_view():
+    assert not has_liberty(generator({"D": "INPUT", "Q": "OUTPUT"}))
+    assert has_liberty(generator({"A": "INPUT", "Y": "OUTPUT"}, {"Y": "!A"}))
+    assert has_liberty(generator({}))
+
+
+def test_cell_without_liberty_view_is_not_characterised(tmp_path, monkeypatch, capsys):
+    latch = generator({"D": "INPUT", "G": "INPUT", "Q": "OUTPUT"})
+    monkeypatch.setattr(characterise, "GENERATORS", {"zr_inv_2": characterise.GENERATORS["zr_inv_2"], "latch": latch})
+    assert characterise.main(["--no-liberty"]) == 0
+    assert capsys.readouterr().out.split() == ["latch"]
+    assert characterise.main(["--out", str(tmp_path), "latch"]) == 1
+    assert "latch" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())
+
+
+# TRANSIENT LENGTH
+def test_settling_time_comes_from_the_generator(monkeypatch):
+    monkeypatch.setattr(GENERATORS["zr_inv_2"], "SETTLE", 2.5, raising=False)
+    assert characterise.settle("zr_inv_2") == 2.5
+    monkeypatch.delattr(GENERATORS["zr_inv_2"], "SETTLE")
+    assert characterise.settle("zr_inv_2") == characterise.SETTLE
+    assert characterise.stop_time(0.3, 0.05, 2.5) - characterise.stop_time(0.3, 0.05) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("start, end, quiet", [
+    (2e-9, 21e-9, True), (2e-9, 21.01e-9, False), (-2e-9, -21.01e-9, False), (0.0, 1e-9, True), (0.0, 1.01e-9, False),
+])
+def test_stop_time_must_find_a_quiet_cell(start, end, quiet):
+    # ten times the current before the edge, plus 1 nA
+    point = {"start": start, "end": end}
+    if quiet:
+        characterise.check_quiet(point, "probe")
+    else:
+        with pytest.raises(CharacterisationError, match="probe: the cell still draws"):
+            characterise.check_quiet(point, "probe")
+
+
+def test_shared_energy_is_split_between_the_outputs():
+    point = {"stop": 3.0, "delay": 1e-10, "transition": 5e-11, "supply": -3e-14, "input": 1e-15, "start": 0, "end": 0}
+    alone = characterise.point_figures(point, Arc("clock", "CKL", "CLK", "fall", "fall"), TYPICAL, 0.002)
+    shared = characterise.point_figures(point, Arc("clock", "CKL", "CLK", "fall", "fall", shared=3), TYPICAL, 0.002)
+    assert shared["energy"] == pytest.approx(alone["energy"] / 3)
+    assert shared["supply_energy"] == alone["supply_energy"]
 
 
 # PARSING NGSPICE OUTPUT

@@ -1,4 +1,5 @@
 import random
+import types
 from pathlib import Path
 
 import klayout.db as db
@@ -126,3 +127,121 @@ def test_antenna_figures_are_read_per_pin():
     text = "\n".join(["PIN A", "ANTENNADIFFAREA 0.89 LAYER Metal1 ;", "END A",
                       "PIN Y", "ANTENNAGATEAREA 0.44 LAYER Metal1 ;", "END Y"])
     assert antenna_figures(text) == {"A": {"ANTENNADIFFAREA": 0.89}, "Y": {"ANTENNAGATEAREA": 0.44}}
+
+
+# HAND-DRAWN CELLS
+# Two sites with rails, pin A on a bar in the pin band and an inner strap free for the cases to label.
+HAND = "zr_hand"
+A_BAR = (95, 2600, 385, 2860)
+STRAP = (560, 1000, 720, 2000)
+
+
+def hand_gds(tmp_path, monkeypatch, rules, sensitive=(), texts=(), shapes=()):
+    generator = types.SimpleNamespace(NAME=HAND, LEF_CLASS="CORE", PINS={"A": "INPUT"}, SENSITIVE=sensitive)
+    monkeypatch.setitem(GENERATORS, HAND, generator)
+    layout = db.Layout()
+    layout.dbu = rules.dbu
+    cell = layout.create_cell(HAND)
+    drawn = [(layers.BOUNDARY, (0, 0, 960, 5040)), (layers.METAL1, (0, -220, 960, 220)),
+             (layers.METAL1, (0, 4820, 960, 5260)), (layers.METAL1, A_BAR), (layers.METAL1, STRAP)]
+    for spec, box in drawn + list(shapes):
+        cell.shapes(layout.layer(*spec)).insert(db.Box(*box))
+    for text, x, y in [("VSS", 480, 0), ("VDD", 480, 5040), ("A", 240, 2730)] + list(texts):
+        cell.shapes(layout.layer(*layers.METAL1_TEXT)).insert(db.Text(text, db.Trans(x, y)))
+    path = tmp_path / f"{HAND}.gds"
+    layout.write(str(path))
+    return path
+
+
+def hand_lef(tmp_path, monkeypatch, rules, **drawing):
+    out = tmp_path / f"{HAND}.lef"
+    write_cell_lef(HAND, hand_gds(tmp_path, monkeypatch, rules, **drawing), out, rules)
+    return out.read_text().splitlines()
+
+
+def block(lines, first, last="  END"):
+    start = lines.index(first)
+    return lines[start:lines.index(last, start) + 1]
+
+
+def test_sensitive_label_is_obstruction(rules, tmp_path, monkeypatch):
+    lines = hand_lef(tmp_path, monkeypatch, rules, sensitive=("sn",), texts=[("sn", 640, 1500)])
+    assert [line.split()[1] for line in lines if line.startswith("  PIN ")] == ["A", "VDD", "VSS"]
+    assert block(lines, "  OBS") == ["  OBS", "    LAYER Metal1 ;", "      RECT 0.56 1.0 0.72 2.0 ;", "  END"]
+
+
+@pytest.mark.parametrize("sensitive, texts, message", [
+    ((), [("sn", 640, 1500)], "labels sn that are neither pins nor declared sensitive nets"),
+    (("sn", "vvss"), [("sn", 640, 1500)], "has no label for vvss"),
+    (("sn",), [("sn", 640, 2100)], "label sn at 640,2100 is not on Metal1"),
+    (("sn",), [("sn", 200, 2700)], "sensitive label sn sits on the metal of a pin"),
+    (("A",), [], "A declared both as a pin and as a sensitive net"),
+], ids=["undeclared", "unlabelled", "off_metal", "on_pin", "pin_name"])
+def test_bad_sensitive_label_is_refused(sensitive, texts, message, rules, tmp_path, monkeypatch):
+    gds = hand_gds(tmp_path, monkeypatch, rules, sensitive=sensitive, texts=texts)
+    out = tmp_path / f"{HAND}.lef"
+    with pytest.raises(LefError, match=message):
+        write_cell_lef(HAND, gds, out, rules)
+    assert not out.exists()
+
+
+def test_metal2_and_via1_are_obstructions(rules, tmp_path, monkeypatch):
+    # two overlapping Metal2 pieces and a spur, merged and cut into rectangles bottom up
+    shapes = [(layers.METAL2, (540, 1100, 740, 1500)), (layers.METAL2, (540, 1400, 740, 1900)),
+              (layers.METAL2, (540, 1700, 900, 1900)), (layers.VIA1, (545, 1150, 735, 1340)),
+              (layers.VIA1, (545, 1650, 735, 1840))]
+    lines = hand_lef(tmp_path, monkeypatch, rules, shapes=shapes)
+    assert block(lines, "  OBS") == [
+        "  OBS",
+        "    LAYER Metal1 ;", "      RECT 0.56 1.0 0.72 2.0 ;",
+        "    LAYER Via1 ;", "      RECT 0.545 1.15 0.735 1.34 ;", "      RECT 0.545 1.65 0.735 1.84 ;",
+        "    LAYER Metal2 ;", "      RECT 0.54 1.1 0.74 1.7 ;", "      RECT 0.54 1.7 0.9 1.9 ;",
+        "  END"]
+    port = ["    PORT", "      LAYER Metal1 ;", "        RECT 0.095 2.6 0.385 2.86 ;", "    END", "  END A"]
+    assert block(lines, "  PIN A", "  END A")[-5:] == port
+
+
+@pytest.mark.parametrize("box", [(200, 2500, 400, 2900), (400, 4900, 600, 5100)], ids=["A", "VDD"])
+def test_metal2_under_a_pin_label_is_refused(box, rules, tmp_path, monkeypatch):
+    gds = hand_gds(tmp_path, monkeypatch, rules, shapes=[(layers.METAL2, box)])
+    out = tmp_path / f"{HAND}.lef"
+    with pytest.raises(LefError, match="is under Metal2, and pins on Metal2 are not supported"):
+        write_cell_lef(HAND, gds, out, rules)
+    assert not out.exists()
+
+
+def test_metal2_beside_a_pin_label_is_written(rules, tmp_path, monkeypatch):
+    lines = hand_lef(tmp_path, monkeypatch, rules, shapes=[(layers.METAL2, (250, 2500, 450, 2900))])
+    assert block(lines, "  OBS")[-3:] == ["    LAYER Metal2 ;", "      RECT 0.25 2.5 0.45 2.9 ;", "  END"]
+
+
+# ANTENNA THROUGH METAL2
+GATE_UNDER_STRAP = [(layers.ACTIV, (400, 400, 900, 700)), (layers.GATPOLY, (600, 300, 730, 1200)),
+                    (layers.GATPOLY, (560, 1000, 720, 1200)), (layers.CONT, (560, 1020, 720, 1180))]
+METAL2_LINK = [(layers.METAL1, (95, 2150, 305, 2860)), (layers.VIA1, (105, 2205, 295, 2395)),
+               (layers.METAL2, (60, 2200, 785, 2400)), (layers.METAL2, (540, 1400, 740, 2400)),
+               (layers.VIA1, (545, 1405, 735, 1595))]
+
+
+def test_antenna_gate_reached_through_metal2(rules, tmp_path, monkeypatch):
+    # a gate of 0.13 by 0.30 under the strap, which reaches pin A only through Via1 and Metal2
+    lines = hand_lef(tmp_path, monkeypatch, rules, shapes=GATE_UNDER_STRAP + METAL2_LINK)
+    figures = antenna_figures("\n".join(lines))
+    assert figures["A"] == {"ANTENNAGATEAREA": pytest.approx(0.13 * 0.30, abs=5e-5)}
+
+
+def test_antenna_gate_without_a_link_is_not_counted(rules, tmp_path, monkeypatch):
+    lines = hand_lef(tmp_path, monkeypatch, rules, shapes=GATE_UNDER_STRAP + METAL2_LINK[:4])
+    assert antenna_figures("\n".join(lines))["A"] == {}
+
+
+POLY_LINK = [(layers.METAL1, (95, 1900, 305, 2860)), (layers.GATPOLY, (60, 1900, 785, 2100)),
+             (layers.CONT, (120, 1920, 280, 2080)), (layers.CONT, (560, 1920, 720, 2080)),
+             (layers.METAL1, (560, 1900, 720, 2100))]
+
+
+def test_antenna_gate_reached_through_gatpoly(rules, tmp_path, monkeypatch):
+    # the strap reaches pin A through a GatPoly runner between two contacts
+    lines = hand_lef(tmp_path, monkeypatch, rules, shapes=GATE_UNDER_STRAP + POLY_LINK)
+    figures = antenna_figures("\n".join(lines))
+    assert figures["A"] == {"ANTENNAGATEAREA": pytest.approx(0.13 * 0.30, abs=5e-5)}

@@ -3,13 +3,15 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from zurin import liberty
+from zurin import characterise, liberty
 from zurin.cells import GENERATORS
+from zurin.characterise import liberty_cells
 from zurin.liberty import LibertyError, check_limits, parse, read, table
-from zurin.verilog import SPECIFY_LOAD, SPECIFY_SLEW
+from zurin.verilog import SPECIFY_LOAD, SPECIFY_SLEW, without_liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "liberty"
@@ -67,10 +69,10 @@ def test_committed_views_name_their_generator():
         assert (ROOT / "verilog" / f"{name}.v").read_text().startswith("// Written by zurin.verilog")
 
 
-def test_every_cell_is_in_both_corners():
+def test_every_cell_with_a_liberty_view_is_in_both_corners():
     for path in (TYPICAL, SLOW):
         cells = [cell.args[0] for cell in read(path).children("cell")]
-        assert cells == list(GENERATORS)
+        assert cells == liberty_cells()
 
 
 def test_filler_and_tap_carry_area_and_power_pins_only():
@@ -110,6 +112,15 @@ def test_specify_delay_is_the_named_table_entry():
     assert entries["cell_rise"] != pytest.approx(entries["cell_fall"], abs=0.001)
     assert rise == pytest.approx(entries["cell_rise"], abs=0.0005)
     assert fall == pytest.approx(entries["cell_fall"], abs=0.0005)
+
+
+def test_model_without_liberty_is_copied_without_delays():
+    model = (ROOT / "models" / "zr_inv_2.v").read_text()
+    text = without_liberty(model, "zr_inv_2", "models/zr_inv_2.v")
+    first, second = text.splitlines()[:2]
+    assert first.startswith("// Written by zurin.verilog from models/zr_inv_2.v")
+    assert "no Liberty view" in second
+    assert text.endswith(model) and "endspecify" not in text
 
 
 def test_verilog_writer_refuses_a_missing_model(tmp_path):
@@ -161,6 +172,33 @@ def test_writer_refuses_a_missing_figure(tmp_path):
     source.write_text(json.dumps(data))
     result = run_tool("zurin.liberty", "--out", tmp_path / "lib", source)
     assert result.returncode == 1 and "transition" in result.stderr
+
+
+def fake_table(delay, transition):
+    return [[{"delay": delay * (1 + row + column), "transition": transition * (1 + row), "energy": 0.002}
+             for column in range(2)] for row in range(2)]
+
+
+def test_cell_without_liberty_view_is_left_out_of_the_text(tmp_path, monkeypatch):
+    inverter = SimpleNamespace(PINS={"A": "INPUT", "Y": "OUTPUT"}, FUNCTIONS={"Y": "!A"}, LEF_CLASS="CORE")
+    latch = SimpleNamespace(PINS={"D": "INPUT", "G": "INPUT", "Q": "OUTPUT"}, LEF_CLASS="CORE")
+    generators = {"zr_fake_inv": inverter, "zr_fake_latch": latch}
+    monkeypatch.setattr(characterise, "GENERATORS", generators)
+    monkeypatch.setattr(liberty, "GENERATORS", generators)
+    for name in generators:
+        (tmp_path / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE 2.4 BY 5.04 ;\nEND {name}\n")
+    arc = {"sense": "negative_unate", "rise": fake_table(0.02, 0.03), "fall": fake_table(0.015, 0.02)}
+    inverter_figures = {"inputs": ["A"], "outputs": {"Y": {"function": "!A", "arcs": {"A": arc}}},
+                        "capacitance": {"A": {"rise": 0.006, "fall": 0.0058}},
+                        "leakage": [{"when": "!A", "power": 68.0}, {"when": "A", "power": 142.0}]}
+    data = {"corner": {"name": "typ", "process": "tt", "vdd": 1.2, "temp": 25}, "slews": [0.01, 0.1],
+            "loads": [0.002, 0.02], "thresholds": {"delay": 0.5, "slew": [0.2, 0.8]},
+            "cells": {"zr_fake_inv": inverter_figures}}
+    text = liberty.write_library(data, tmp_path, "fake.json")
+    library = parse(text)
+    assert [cell.args[0] for cell in library.children("cell")] == ["zr_fake_inv"]
+    assert "zr_fake_latch" not in text
+    assert check_limits(library) == []
 
 
 def test_written_library_reads_back_within_its_limits(tmp_path):

@@ -45,7 +45,8 @@ def test_every_cell_has_a_model_and_committed_views():
         assert (ROOT / "lef" / f"{name}.lef").is_file(), name
 
 
-def test_every_output_has_a_function():
+def test_functions_cover_every_output_or_none():
+    """A cell without FUNCTIONS has no Liberty view yet, and one with FUNCTIONS must give them all."""
     for name, generator in GENERATORS.items():
         outputs = {pin for pin, direction in generator.PINS.items() if direction == "OUTPUT"}
-        assert set(getattr(generator, "FUNCTIONS", {})) == outputs, name
+        assert set(getattr(generator, "FUNCTIONS", {})) in (outputs, set()), name

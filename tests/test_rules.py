@@ -136,7 +136,7 @@ def test_missing_entry_names_section_and_key():
 
 def test_area_rule_is_not_a_length():
     rules = Rules(RULES_PATH)
-    assert rules.kit_areas == {"M1.d": 0.09}
+    assert rules.kit_areas == {"M1.d": 0.09, "M2.d": 0.144}
     with pytest.raises(RuleTableError, match="M1.d"):
         rules.rule("M1.d")
 

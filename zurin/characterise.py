@@ -28,8 +28,13 @@ SLEW_HIGH = 0.8
 
 # TRANSIENT
 RAMP_START = 0.1  # ns
-SETTLE = 1.5  # ns after the ramp, plus SETTLE_PER_LOAD for each pF
+SETTLE = 1.5  # ns after the ramp, plus SETTLE_PER_LOAD for each pF; a generator may ask for more
 SETTLE_PER_LOAD = 40.0
+
+# The leakage sample at the stop time must see a quiet cell. A supply current above QUIET_RATIO times
+# the one before the edge, plus QUIET_FLOOR, means that a delay inside the cell is still running.
+QUIET_RATIO = 10.0
+QUIET_FLOOR = 1e-9  # A
 MAX_STEP = 0.002  # ns
 OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-12"
 
@@ -64,6 +69,7 @@ class Arc:
     pin_edge: str  # rise or fall at the input
     output_edge: str
     side: dict = field(default_factory=dict)
+    shared: int = 1  # outputs moved by the same input edge, which share the cell's energy
 
     @property
     def name(self):
@@ -94,6 +100,17 @@ def corners(path=LIMITS):
     if not found:
         raise CharacterisationError(f"{path} names no corner")
     return found
+
+
+def has_liberty(generator):
+    """The characteriser models combinational logic only. A cell with outputs but no FUNCTIONS (a latch,
+    a window detector) gets no Liberty view until its own modelling is written."""
+    outputs = [pin for pin, direction in generator.PINS.items() if direction == "OUTPUT"]
+    return not outputs or bool(getattr(generator, "FUNCTIONS", None))
+
+
+def liberty_cells():
+    return [name for name, generator in GENERATORS.items() if has_liberty(generator)]
 
 
 def cell_view(name):
@@ -130,10 +147,19 @@ def arcs_of(name, inputs, functions):
                 high = function({**side, pin: 1})
                 if low == high:
                     continue
+                shared = sum(other({**side, pin: 0}) != other({**side, pin: 1}) for other in functions.values())
                 for edge in ("rise", "fall"):
                     rising = (edge == "rise") == high
-                    found.append(Arc(name, output, pin, edge, "rise" if rising else "fall", side))
+                    found.append(Arc(name, output, pin, edge, "rise" if rising else "fall", side, shared))
     return found
+
+
+def timing_sense(arcs):
+    """Liberty timing_sense of the arcs from one input to one output."""
+    senses = {arc.pin_edge == arc.output_edge for arc in arcs}
+    if len(senses) == 2:
+        return "non_unate"
+    return "positive_unate" if senses == {True} else "negative_unate"
 
 
 def ports(netlist, name):
@@ -172,6 +198,23 @@ def ramp(corner, edge, slew):
     return f"[ 0 {low:g} {start:.6e} {low:g} {start + length:.6e} {high:g} 1 {high:g} ]"
 
 
+def settle(cell):
+    return getattr(GENERATORS[cell], "SETTLE", SETTLE) if cell in GENERATORS else SETTLE
+
+
+def stop_time(slew, load, settling=SETTLE):
+    """End of the transient in ns for one table point."""
+    return RAMP_START + slew / (SLEW_HIGH - SLEW_LOW) + settling + SETTLE_PER_LOAD * load
+
+
+def check_quiet(point, where):
+    """The supply current at the stop time must be back near the static current before the edge."""
+    if abs(point["end"]) > QUIET_RATIO * abs(point["start"]) + QUIET_FLOOR:
+        raise CharacterisationError(f"{where}: the cell still draws {abs(point['end']) * 1e9:.3g} nA at the stop "
+                                    f"time, against {abs(point['start']) * 1e9:.3g} nA before the edge, so its "
+                                    f"settling time is too short")
+
+
 def sweep_deck(arc, corner, netlist, names, slews, loads):
     vdd = corner.vdd
     lines = header(corner, netlist, f"{arc.cell} {arc.name} at {corner.name}")
@@ -188,7 +231,7 @@ def sweep_deck(arc, corner, netlist, names, slews, loads):
     lines += [".control", "set num_threads=1"]
     for row, slew in enumerate(slews):
         for column, load in enumerate(loads):
-            stop = RAMP_START + slew / (SLEW_HIGH - SLEW_LOW) + SETTLE + SETTLE_PER_LOAD * load
+            stop = stop_time(slew, load, settle(arc.cell))
             lines += [
                 f"alter @vin[pwl] = {ramp(corner, arc.pin_edge, slew)}",
                 f"alter cload = {load * 1e-12:.6e}",
@@ -317,10 +360,13 @@ def point_figures(point, arc, corner, load):
     energy = supply - leakage
     if arc.output_edge == "rise":
         energy -= load * 1e-12 * vdd * vdd
+
+    # Outputs that switch together split the cell's energy, so a power report that adds up their arcs
+    # counts it once.
     return {
         "delay": point["delay"] * 1e9,
         "transition": point["transition"] * 1e9,
-        "energy": energy * 1e12,
+        "energy": energy / arc.shared * 1e12,
         "supply_energy": supply * 1e12,
         "capacitance": abs(point["input"]) / vdd * 1e12,
     }
@@ -332,7 +378,10 @@ def sweep(arc, corner, netlist, folder, slews=SLEWS, loads=LOADS):
         if pin not in names:
             raise CharacterisationError(f"{netlist}: {arc.cell} has no port {pin}")
     output = run_ngspice(sweep_deck(arc, corner, netlist, names, slews, loads), folder)
-    points = read_points(output, len(slews), len(loads), f"{arc.cell} {arc.name} at {corner.name}")
+    where = f"{arc.cell} {arc.name} at {corner.name}"
+    points = read_points(output, len(slews), len(loads), where)
+    for key, point in sorted(points.items()):
+        check_quiet(point, f"{where}, point {key}")
     return [[point_figures(points[row, column], arc, corner, load) for column, load in enumerate(loads)]
             for row in range(len(slews))]
 
@@ -385,9 +434,7 @@ def characterise_cell(name, corner, netlist, folder, pool):
                 mine = [(arc, table) for arc, table in zip(arcs, tables) if arc.output == output and arc.pin == pin]
                 if not mine:
                     continue
-                senses = {(arc.pin_edge == arc.output_edge) for arc, _ in mine}
-                sense = "non_unate" if len(senses) == 2 else ("positive_unate" if senses == {True} else "negative_unate")
-                entry = {"sense": sense}
+                entry = {"sense": timing_sense([arc for arc, _ in mine])}
                 for edge in ("rise", "fall"):
                     candidates = [{"when": arc.when, "table": table} for arc, table in mine if arc.output_edge == edge]
                     entry[edge] = worst_side(candidates)
@@ -438,6 +485,7 @@ def main(argv=None):
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--out", default="build/characterise")
     parser.add_argument("--corners", action="store_true", help="print the corner names and stop")
+    parser.add_argument("--no-liberty", action="store_true", help="print the cells that have no Liberty view and stop")
     parser.add_argument("cells", nargs="*")
     arguments = parser.parse_args(argv)
     try:
@@ -445,10 +493,20 @@ def main(argv=None):
         if arguments.corners:
             print(" ".join(corner.name for corner in corner_list))
             return 0
-        cells = arguments.cells or list(GENERATORS)
+        modelled = liberty_cells()
+        if arguments.no_liberty:
+            print(" ".join(name for name in GENERATORS if name not in modelled))
+            return 0
+        cells = arguments.cells or modelled
         unknown = [name for name in cells if name not in GENERATORS]
         if unknown:
             raise CharacterisationError(f"no generator for {', '.join(unknown)}")
+        unmodelled = [name for name in cells if name not in modelled]
+        if unmodelled:
+            raise CharacterisationError(f"{', '.join(unmodelled)}: outputs without FUNCTIONS, so no Liberty view yet")
+        for name in GENERATORS:
+            if name not in modelled:
+                print(f"zurin.characterise: {name} has outputs without FUNCTIONS and gets no Liberty view yet")
         results = characterise(cells, corner_list, arguments.extracted, Path(arguments.out, "runs"))
         write_texts({Path(arguments.out, f"{name}.json"): json.dumps(data, indent=1) + "\n"
                      for name, data in results.items()})

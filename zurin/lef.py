@@ -10,6 +10,7 @@ from zurin.output import OutputError, write_texts
 from zurin.rules import RULES_PATH, RuleTableError, Rules
 
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
+WIRING = {"Metal1": layers.METAL1, "Via1": layers.VIA1, "Metal2": layers.METAL2}  # LEF name, GDS layer
 
 
 class LefError(Exception):
@@ -21,12 +22,12 @@ def um(value, rules):
     return text + "0" if text.endswith(".") else text
 
 
-def rectangles(region, where):
+def rectangles(region, layer, where):
     boxes = []
     for polygon in region.decompose_trapezoids_to_region().each():
         box = polygon.bbox()
         if db.Polygon(box).area() != polygon.area():
-            raise LefError(f"{where}: non-rectangular Metal1 piece {polygon}")
+            raise LefError(f"{where}: non-rectangular {layer} piece {polygon}")
         boxes.append(box)
     return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
 
@@ -49,18 +50,35 @@ def read_cell(gds_path, name):
     def region(spec):
         return db.Region(cell.begin_shapes_rec(layout.layer(*spec))).merged()
 
-    metal = region(layers.METAL1)
+    wiring = {layer: region(spec) for layer, spec in WIRING.items()}
     devices = {"poly": region(layers.GATPOLY), "activ": region(layers.ACTIV), "cont": region(layers.CONT)}
     labels = {}
     for shape in cell.shapes(layout.layer(*layers.METAL1_TEXT)).each():
         if shape.is_text():
             text = shape.text
             labels.setdefault(text.string, []).append(db.Point(text.x, text.y))
-    return layout.dbu, boundary.bbox(), metal, labels, devices
+    return layout.dbu, boundary.bbox(), wiring, labels, devices
+
+
+def net_metal1(shapes, wiring, devices):
+    """Every Metal1 piece joined to the given pieces inside the cell, through Via1 and Metal2 or through
+    contacts and GatPoly."""
+    metal1 = wiring["Metal1"]
+    poly_contacts = devices["cont"] & devices["poly"]
+    found = metal1.interacting(shapes)
+    while True:
+        metal2 = wiring["Metal2"].interacting(wiring["Via1"].interacting(found))
+        poly = devices["poly"].interacting(poly_contacts.interacting(found))
+        grown = found + metal1.interacting(wiring["Via1"].interacting(metal2))
+        grown += metal1.interacting(poly_contacts.interacting(poly))
+        grown.merge()
+        if grown.area() == found.area():
+            return found
+        found = grown
 
 
 def antenna_areas(shapes, devices, dbu):
-    """Gate area and drain area in um2 that a pin's Metal1 reaches through its contacts."""
+    """Gate area and drain area in um2 that a pin's net reaches through its contacts."""
     contacts = devices["cont"] & shapes
     poly = devices["poly"].interacting(contacts)
     gate = poly & devices["activ"]
@@ -68,11 +86,14 @@ def antenna_areas(shapes, devices, dbu):
     return gate.area() * dbu**2, diffusion.area() * dbu**2
 
 
+def probe(point):
+    return db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+
+
 def pin_shapes(metal, points, name, where):
     pieces = db.Region()
     for point in points:
-        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        touched = metal.interacting(probe)
+        touched = metal.interacting(probe(point))
         if touched.is_empty():
             raise LefError(f"{where}: label {name} at {point} is not on Metal1")
         pieces += touched
@@ -83,19 +104,36 @@ def write_macro(name, gds_path, rules):
     if name not in GENERATORS:
         raise LefError(f"no generator for cell {name}")
     generator = GENERATORS[name]
-    dbu, box, metal, labels, devices = read_cell(gds_path, name)
+    dbu, box, wiring, labels, devices = read_cell(gds_path, name)
     if abs(dbu - rules.dbu) > 1e-12:
         raise LefError(f"{gds_path}: database unit {dbu} um, the rule table has {rules.dbu} um")
     site = rules.template("site")
-    expected = set(generator.PINS) | set(POWER)
-    if set(labels) != expected:
-        raise LefError(f"{gds_path}: {name} has labels {sorted(labels)} but pins {sorted(expected)}")
+    metal = wiring["Metal1"]
+
+    # LABELS  pins, power and the declared sensitive nets, nothing else
+    pins = list(generator.PINS) + list(POWER)
+    sensitive = list(getattr(generator, "SENSITIVE", ()))
+    both = sorted(set(pins) & set(sensitive))
+    if both:
+        raise LefError(f"{name}: {', '.join(both)} declared both as a pin and as a sensitive net")
+    unknown = sorted(set(labels) - set(pins) - set(sensitive))
+    if unknown:
+        raise LefError(f"{gds_path}: {name} has labels {', '.join(unknown)} that are neither pins nor "
+                       f"declared sensitive nets")
+    missing = sorted((set(pins) | set(sensitive)) - set(labels))
+    if missing:
+        raise LefError(f"{gds_path}: {name} has no label for {', '.join(missing)}")
+    for pin in pins:
+        for point in labels[pin]:
+            if not wiring["Metal2"].interacting(probe(point)).is_empty():
+                raise LefError(f"{gds_path}: label {pin} at {point} is under Metal2, and pins on Metal2 "
+                               f"are not supported")
 
     lines = [f"MACRO {name}", f"  CLASS {generator.LEF_CLASS} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {um(box.width(), rules)} BY {um(box.height(), rules)} ;", "  SYMMETRY X Y ;",
              f"  SITE {site} ;"]
     covered = db.Region()
-    for pin in list(generator.PINS) + ["VDD", "VSS"]:
+    for pin in pins:
         shapes = pin_shapes(metal, labels[pin], pin, gds_path)
         covered += shapes
         lines.append(f"  PIN {pin}")
@@ -103,18 +141,31 @@ def write_macro(name, gds_path, rules):
             lines += ["    DIRECTION INOUT ;", f"    USE {POWER[pin]} ;", "    SHAPE ABUTMENT ;"]
         else:
             lines += [f"    DIRECTION {generator.PINS[pin]} ;", "    USE SIGNAL ;"]
-            gate_area, diffusion_area = antenna_areas(shapes, devices, dbu)
+            gate_area, diffusion_area = antenna_areas(net_metal1(shapes, wiring, devices), devices, dbu)
             if gate_area:
                 lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {gate_area:.4f} LAYER Metal1 ;"]
             if diffusion_area:
                 lines.append(f"    ANTENNADIFFAREA {diffusion_area:.4f} LAYER Metal1 ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
-        lines += [f"        RECT {box_text(r, rules)} ;" for r in rectangles(shapes, gds_path)]
+        lines += [f"        RECT {box_text(r, rules)} ;" for r in rectangles(shapes, "Metal1", gds_path)]
         lines += ["    END", f"  END {pin}"]
-    rest = metal - covered
-    if not rest.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      RECT {box_text(r, rules)} ;" for r in rectangles(rest, gds_path)]
+
+    # SENSITIVE NETS  inner wiring, written under OBS
+    for net in sensitive:
+        shapes = pin_shapes(metal, labels[net], net, gds_path)
+        if not (shapes & covered).is_empty():
+            raise LefError(f"{gds_path}: sensitive label {net} sits on the metal of a pin")
+
+    # OBS
+    # Via1 is written as well, because the router can apply the adjacent-cut spacing (0.29 um with three
+    # cuts within 0.311 um) only to cuts it knows of.
+    obstructions = [("Metal1", metal - covered), ("Via1", wiring["Via1"]), ("Metal2", wiring["Metal2"])]
+    obstructions = [(layer, shapes) for layer, shapes in obstructions if not shapes.is_empty()]
+    if obstructions:
+        lines.append("  OBS")
+        for layer, shapes in obstructions:
+            lines.append(f"    LAYER {layer} ;")
+            lines += [f"      RECT {box_text(r, rules)} ;" for r in rectangles(shapes, layer, gds_path)]
         lines.append("  END")
     lines.append(f"END {name}")
     return lines

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from zurin.cells import GENERATORS
+from zurin.characterise import liberty_cells
 from zurin.output import OutputError, write_texts
 
 FILLERS = {"CORE SPACER"}
@@ -360,7 +361,7 @@ def write_library(data, lef_folder, source):
         f'    index_2 ("{", ".join(figure(load) for load in loads)}");',
         "  }",
     ]
-    for cell_name in GENERATORS:
+    for cell_name in liberty_cells():
         if cell_name not in data["cells"]:
             raise LibertyError(f"{source}: no characterisation of {cell_name}")
         write_cell(lines, cell_name, data["cells"][cell_name], cell_area(lef_folder, cell_name), slews, loads)

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from zurin.cells import GENERATORS
+from zurin.characterise import liberty_cells
 from zurin.liberty import LibertyError, read, table
 from zurin.output import OutputError, write_texts
 
@@ -37,6 +38,14 @@ def delays(cell):
     return found
 
 
+def without_liberty(model, name, model_name):
+    if model.count("endmodule") != 1:
+        raise VerilogError(f"{model_name} must hold exactly one module")
+    lines = [f"// Written by zurin.verilog from {model_name}; do not edit.",
+             f"// {name} has no Liberty view yet, so the model carries no specify delays."]
+    return "\n".join(lines) + "\n" + model
+
+
 def with_delays(model, arcs, liberty_name, model_name):
     if model.count("endmodule") != 1:
         raise VerilogError(f"{model_name} must hold exactly one module")
@@ -60,6 +69,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         library = read(arguments.liberty)
+        modelled = liberty_cells()
         texts = {}
         for name in GENERATORS:
             source = Path(arguments.models, f"{name}.v")
@@ -67,6 +77,9 @@ def main(argv=None):
                 model = source.read_text()
             except OSError as error:
                 raise VerilogError(f"cannot read {source}: {error}") from error
+            if name not in modelled:
+                texts[Path(arguments.out, f"{name}.v")] = without_liberty(model, name, f"models/{name}.v")
+                continue
             cell = library.child("cell", name)
             if cell is None:
                 raise VerilogError(f"{arguments.liberty} has no cell {name}")

@@ -1,6 +1,6 @@
-from zurin import layers
-from zurin.draw import DrawingError
+from zurin.draw import fingers
 from zurin.template import Row
+from zurin import layers
 
 NAME = "zr_inv_2"
 LEF_CLASS = "CORE"
@@ -13,63 +13,44 @@ PMOS_WIDTH = 0.94
 
 def draw(drawing):
     rules = drawing.rules
-    length = rules.rule("Gat.a")
     nmos_width = rules.to_units(NMOS_WIDTH, "NMOS_WIDTH")
     pmos_width = rules.to_units(PMOS_WIDTH, "PMOS_WIDTH")
     row = Row(rules, SITES)
-    for label, width, band in (("NMOS_WIDTH", nmos_width, row.nmos), ("PMOS_WIDTH", pmos_width, row.pmos)):
-        if width > band[1] - band[0]:
-            raise DrawingError(f"{NAME}: {label} = {rules.to_um(width):.6g} um does not fit its "
-                               f"{rules.to_um(band[1] - band[0]):.6g} um band")
     row.draw(drawing)
     row.draw_pmos_implant(drawing)
     rect = drawing.rect
-    contact = rules.rule("Cnt.a")
-    half = contact // 2
-    enclosure = rules.rule("Cnt.c")
-    poly_enclosure = rules.rule("Cnt.d")
-    end_cap = rules.rule("Gat.c")
+    half = rules.rule("Cnt.a") // 2
     cap = rules.rule("M1.c1")
+    space = rules.rule("M1.b")
 
-    # FINGERS  source, gate, drain, gate, source, mirrored about the centre
-    centre = row.width // 2
-    activ_left = row.inner_left
-    activ_right = row.width - activ_left
-    source_left = activ_left + enclosure + half
-    source_right = row.width - source_left
-    gates = [rules.snap((source_left + centre - length) // 2), rules.snap((source_right + centre - length) // 2)]
-    nmos = (row.nmos[0], row.nmos[0] + nmos_width)
-    pmos = (row.pmos[1] - pmos_width, row.pmos[1])
-    for low, high in (nmos, pmos):
-        rect(layers.ACTIV, activ_left, low, activ_right, high)
-
-    # GATES  one poly tree per side, joined on Metal1 by a leg on the second Metal2 track
+    # FINGERS  source, gate, drain, gate, source, mirrored about the centre, gates joined on the second Metal2 track
     tracks = row.metal2_tracks()
     gate_x = tracks[1]
-    n_contact_y = row.nmos[1] + rules.rule("Cnt.e") + half
-    p_contact_y = row.pmos[0] - rules.rule("Cnt.e") - half
-    for gate in gates:
-        rect(layers.GATPOLY, gate, nmos[0] - end_cap, gate + length, n_contact_y + half + poly_enclosure)
-        rect(layers.GATPOLY, gate, p_contact_y - half - poly_enclosure, gate + length, pmos[1] + end_cap)
-    for y in (n_contact_y, p_contact_y):
-        rect(layers.GATPOLY, gate_x - half - poly_enclosure, y - half - poly_enclosure, gates[1] + length, y + half + poly_enclosure)
-        drawing.contact(gate_x, y)
-    rect(layers.METAL1, gate_x - half, n_contact_y - half - cap, gate_x + half, p_contact_y + half + cap)
+    centre = row.width // 2
+    source_left = row.inner_left + rules.rule("Cnt.c") + half
+    columns = [source_left, centre, row.width - source_left]
+    heads = [((0, 1), gate_x)]
+    n_head = row.nmos[1] + rules.rule("Cnt.e") + half
+    p_head = row.pmos[0] - rules.rule("Cnt.e") - half
+
+    # sources stop short of the gate leg where it leaves the head
+    n_top = n_head - half - cap - space - cap
+    p_bottom = p_head + half + cap + space + cap
+    nmos = fingers(drawing, "nmos", row.nmos, nmos_width, columns, heads=heads,
+                   spans={0: (0, n_top), 2: (0, n_top)})
+    pmos = fingers(drawing, "pmos", row.pmos, pmos_width, columns, heads=heads,
+                   spans={0: (p_bottom, row.height), 2: (p_bottom, row.height)})
+
+    # GATE LEG
+    rect(layers.METAL1, gate_x - half, nmos.head_y - half - cap, gate_x + half, pmos.head_y + half + cap)
 
     # DRAIN  both sides joined by one strap
-    n_low, n_high = drawing.contact_column(centre, nmos[0] + enclosure, nmos[1] - enclosure)
-    p_low, p_high = drawing.contact_column(centre, pmos[0] + enclosure, pmos[1] - enclosure)
-    rect(layers.METAL1, centre - half, n_low - cap, centre + half, p_high + cap)
+    rect(layers.METAL1, centre - half, nmos.spans[1][0] - cap, centre + half, pmos.spans[1][1] + cap)
 
-    # SOURCES  contacts kept clear of the gate straps, then strapped to the rails
-    space = rules.rule("M1.b")
-    n_top = min(n_contact_y - half - cap - space - cap, nmos[1] - enclosure)
-    p_bottom = max(p_contact_y + half + cap + space + cap, pmos[0] + enclosure)
-    for x in (source_left, source_right):
-        low, high = drawing.contact_column(x, nmos[0] + enclosure, n_top)
-        drawing.metal_over_contacts(x, 0, high)
-        low, high = drawing.contact_column(x, p_bottom, pmos[1] - enclosure)
-        drawing.metal_over_contacts(x, low, row.height)
+    # SOURCES  strapped to the rails
+    for index in (0, 2):
+        drawing.metal_over_contacts(columns[index], 0, nmos.spans[index][1])
+        drawing.metal_over_contacts(columns[index], pmos.spans[index][0], row.height)
 
     # PINS  bars on the Metal1 track of the pin band
     bar_low, bar_high = row.pin_rows()

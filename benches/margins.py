@@ -1,0 +1,703 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+# The bench runs straight from the work tree, where the package is not installed.
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from zurin.characterise import (CharacterisationError, LIMITS, corners, header, number, ports,  # noqa: E402
+                                run_ngspice, workers)
+
+IDFF = "zr_idff_1"
+ECLK = "zr_eclk_1"
+PORTS = {IDFF: ["D", "CLK", "CTL", "RESET_B", "Q", "ERR", "VDD", "VSS"],
+         ECLK: ["CLK", "CKL", "CTL", "PCK", "VDD", "VSS"]}
+PROBED = ("vvss", "sn", "errn")  # internal nets of zr_idff_1 that the decks read
+
+# CLUSTER
+REGISTERS = 8
+DOMINO_PINS = 3
+WIRE = 50.0  # um of Metal2 on each of CKL, CTL and PCK
+TECH_LEF = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
+
+# CLOCK AND DATA  ns
+PERIOD = 5.0
+HALF = 2.5
+RAMP = 0.05  # CLK and D, 0 to 100 %
+START = 0.2  # first CLK rise begins
+ON_TIME = 0.5  # on-time data changes this long before the CLK rise, and after the CKL fall
+SETTLE = 0.4  # a single-cycle run ends this long after the later of the CKL and PCK falls
+LONG_HIGH = 1000.0
+FRONT_TAIL = 0.2  # the vvss recovery is searched this far past the CTL rise
+GUARD = 0.2  # the specification's widest guard band: an edge this long after the CTL fall must flag
+
+# TRANSIENT  ns
+STEP = 0.01
+MAX_STEP = 0.02
+LONG_MAX_STEP = 2.0
+
+# Looser than the characteriser's tolerances, which take 2.2 times as long and move the margins by less
+# than 5 ps and 5 mV. noopiter goes straight to gmin stepping, which finds the operating point of the
+# latches in half the iterations.
+OPTIONS = "reltol=1e-3 chgtol=1e-14 noopiter"
+
+# SEARCHES
+EDGE_STEPS = 6
+SETUP_STEPS = 6
+SETUP_SPAN = 0.3  # ns either side of the CKL fall of the clock run
+AGREE = 1e-4  # ns between a step that ngspice ran and the bisection, which sees its times to 6 digits
+
+# LIMITS
+FLAG = 0.9  # of VDD
+FALSE_FLAG = 0.1
+DETECTION_MIN = 0.100  # V
+QUIET_MIN = 0.100
+RECOVERED = 0.050  # V on vvss
+
+# Two tree levels and the error latch set, in ns from ERR at 90 % to the PCK fall. The figures are the
+# design review's (DR2) and stand in until the tree cells can be simulated.
+TREE_BUDGET = {"typ_1p20V_25C": 0.110, "slow_1p08V_125C": 0.190}
+
+EDGES = ("rise", "fall")
+EDGE_FIGURES = ["clk_rise", "clk_fall", "ctl_fall", "ctl_rise", "ckl_fall", "pck_fall", "d_edge", "err_peak",
+                "vvss_peak", "q_end"]
+CLOCK_FIGURES = ["clk_fall1", "ckl_fall0", "ckl_fall1", "pck_fall1", "q_rise", "q_fall"] \
+    + [f"{name}{cycle}" for name in ("clk_rise", "ctl_fall", "ctl_rise", "quiet") for cycle in (1, 2, 3)] \
+    + [f"{name}{cycle}" for name in ("ckl_rise", "front") for cycle in (1, 2)]
+LONG_FIGURES = [f"err_{group}{index}" for group in ("low", "high") for index in range(REGISTERS // 2)]
+RESULT = re.compile(r"^zurin margins((?: \w+=\S+)+)\s*$")
+
+
+class MarginError(Exception):
+    pass
+
+
+@dataclass
+class Cells:
+    idff: Path
+    eclk: Path
+
+
+@dataclass
+class Margin:
+    name: str
+    corner: str
+    label: str  # margin or peak
+    value: float
+    unit: str
+    relation: str  # ">=", ">" or "<"
+    limit: float
+    figures: list = field(default_factory=list)  # (name, value, unit)
+
+    @property
+    def met(self):
+        if self.relation == ">=":
+            return self.value >= self.limit
+        if self.relation == ">":
+            return self.value > self.limit
+        return self.value < self.limit
+
+    def line(self):
+        text = f"{self.name} {self.corner} {self.label}={value_text(self.value, self.unit)} " \
+               f"limit{self.relation}{value_text(self.limit, self.unit)} {'met' if self.met else 'missed'}"
+        return " ".join([text] + [f"{name}={value_text(value, unit)}" for name, value, unit in self.figures])
+
+
+def value_text(value, unit):
+    return f"{value:.1f}{unit}"
+
+
+# INPUTS
+def netlists(folder):
+    cells = Cells(Path(folder, f"{IDFF}.spice"), Path(folder, f"{ECLK}.spice"))
+    for name, path in ((IDFF, cells.idff), (ECLK, cells.eclk)):
+        if not path.is_file():
+            raise MarginError(f"{path} is missing")
+        try:
+            found = ports(path, name)
+        except CharacterisationError as error:
+            raise MarginError(str(error)) from error
+        if [port.upper() for port in found] != PORTS[name]:
+            raise MarginError(f"{path}: {name} has ports {' '.join(found)}, expected {' '.join(PORTS[name])}")
+    body = subcircuit_body(cells.idff, IDFF)
+    for net in PROBED:
+        if not re.search(rf"(?<![\w.]){net}(?![\w.])", body, re.I):
+            raise MarginError(f"{cells.idff}: {IDFF} has no net {net}")
+    return cells
+
+
+def subcircuit_body(path, name):
+    text = path.read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b", text, re.M | re.I | re.S)
+    if match is None:
+        raise MarginError(f"{path}: {name} has no .ends")
+    return match.group(0)
+
+
+def wire_capacitance(lef, length):
+    """Farads of a Metal2 wire of the given length in um, from the area and edge terms of the technology LEF."""
+    try:
+        text = Path(lef).read_text()
+    except OSError as error:
+        raise MarginError(f"cannot read {lef}: {error}") from error
+    match = re.search(r"^\s*LAYER\s+Metal2\s*$(.*?)^\s*END\s+Metal2\b", text, re.M | re.S)
+    if match is None:
+        raise MarginError(f"{lef} has no LAYER Metal2")
+    values = {}
+    for key, pattern in (("width", r"^\s*WIDTH\s+(\S+)\s*;"),
+                         ("area", r"^\s*CAPACITANCE\s+CPERSQDIST\s+(\S+)\s*;"),
+                         ("edge", r"^\s*EDGECAPACITANCE\s+(\S+)\s*;")):
+        found = re.findall(pattern, match.group(1), re.M)
+        if len(found) != 1:
+            raise MarginError(f"{lef}: Metal2 has {len(found)} {key} entries")
+        try:
+            values[key] = number(found[0], f"{lef}: Metal2 {key}")
+        except CharacterisationError as error:
+            raise MarginError(str(error)) from error
+        if values[key] <= 0:
+            raise MarginError(f"{lef}: Metal2 {key} is not positive")
+    picofarads = length * (values["width"] * values["area"] + 2 * values["edge"])
+    return picofarads * 1e-12
+
+
+def tech_lef():
+    return Path(os.environ.get("PDK_ROOT", "/nonexistent"), TECH_LEF)
+
+
+# DECKS
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g}n {level:.6g}" for time, level in points) + ")"
+
+
+def step_wave(corner, start, edges):
+    """Levels that start at `start` and change at each 50 % time in `edges`, with RAMP edges."""
+    level = corner.vdd if start else 0.0
+    points = [(0.0, level)]
+    for moment in edges:
+        points += [(moment - RAMP / 2, level)]
+        level = corner.vdd - level
+        points += [(moment + RAMP / 2, level)]
+    return pwl(points)
+
+
+def clock_wave(corner, high=HALF, period=PERIOD):
+    vdd = corner.vdd
+    return f"pulse(0 {vdd:g} {START:g}n {RAMP:g}n {RAMP:g}n {high - RAMP:g}n {period:g}n)"
+
+
+def rise_time(cycle=0):
+    return START + RAMP / 2 + PERIOD * cycle
+
+
+def cluster(corner, cells, wire, title, data, clock, dut_ctl="ctl"):
+    vdd = corner.vdd
+    lines = header(corner, cells.idff, title) + [f'.include "{cells.eclk.resolve()}"', f".option {OPTIONS}"]
+    lines += [f"vvdd vdd 0 {vdd:g}", f"vclk clk 0 {clock}", f"vd d 0 {data}",
+              f"xclk clk ckl ctl pck vdd 0 {ECLK}"]
+    if dut_ctl != "ctl":
+        lines.append(f"vctl_dut {dut_ctl} 0 {vdd:g}")
+    lines.append(f"xdut d ckl {dut_ctl} vdd q err vdd 0 {IDFF}")
+    for index in range(1, REGISTERS):
+        lines += [f"vd{index} d{index} 0 {vdd * (index % 2):g}",
+                  f"xload{index} d{index} ckl ctl vdd q{index} err{index} vdd 0 {IDFF}"]
+
+    # Each ERR drives one input of a first-level domino gate, 0.80/0.13 NMOS.
+    for index, net in enumerate(["err"] + [f"err{index}" for index in range(1, REGISTERS)]):
+        lines.append(f"xtree{index} 0 {net} 0 0 sg13_lv_nmos w=0.80u l=0.13u ng=1")
+
+    lines += [f"cwire_ckl ckl 0 {wire:.6e}", f"cwire_ctl ctl 0 {wire:.6e}", f"cwire_pck pck 0 {wire:.6e}"]
+    for index in range(DOMINO_PINS):
+        lines += [f"xfoot{index} 0 pck 0 0 sg13_lv_nmos w=2.00u l=0.13u ng=2",
+                  f"xprecharge{index} vdd pck vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1"]
+    return lines
+
+
+def transient(stop, max_step=MAX_STEP):
+    return f"tran {STEP:g}n {stop:.6g}n 0 {max_step:g}n"
+
+
+def echo(names):
+    return 'echo "zurin margins ' + " ".join(f"{name}=$&{name}" for name in names) + '"'
+
+
+def threshold_deck(corner, cells):
+    vdd = corner.vdd
+    lines = header(corner, cells.idff, f"{IDFF} detector threshold at {corner.name}")
+    lines += [f"vvdd vdd 0 {vdd:g}", f"vreset reset_b 0 {vdd:g}", "vd d 0 0", "vclk clk 0 0", "vctl ctl 0 0",
+              f"xdut d clk ctl reset_b q err vdd 0 {IDFF}"]
+
+    # ngspice names the nodes of a flattened instance by their path, so this source drives vvss inside the
+    # cell. CLK and CTL are low, which leaves the latch closed and the footer off.
+    lines += ["vforce xdut.vvss 0 0",
+              ".control", "set num_threads=1",
+              f"dc vforce 0 {vdd:g} 0.001",
+              f"meas dc threshold when v(xdut.errn)={vdd / 2:g} fall=1",
+              echo(["threshold"]), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def clock_deck(corner, cells, wire):
+    """Four cycles: settle, on-time rise, on-time fall, D constant low."""
+    vdd = corner.vdd
+    half = vdd / 2
+    data = step_wave(corner, 0, [rise_time(1) - ON_TIME, rise_time(2) - ON_TIME])
+    stop = rise_time(3) + HALF + 0.7
+    lines = cluster(corner, cells, wire, f"{ECLK} and {IDFF} cycles at {corner.name}", data,
+                    clock_wave(corner))
+    lines += [".control", "set num_threads=1", transient(stop)]
+    names = []
+    for cycle in (1, 2, 3):
+        count = cycle + 1
+        lines += [f"meas tran clk_rise{cycle} when v(clk)={half:g} rise={count}",
+                  f"meas tran ctl_fall{cycle} when v(ctl)={half:g} fall={count}",
+                  f"meas tran ctl_rise{cycle} when v(ctl)={half:g} rise={count}",
+                  f"meas tran quiet{cycle} max v(xdut.vvss) from=$&ctl_fall{cycle} to=$&ctl_rise{cycle}"]
+        names += [f"clk_rise{cycle}", f"ctl_fall{cycle}", f"ctl_rise{cycle}", f"quiet{cycle}"]
+    lines += [f"meas tran clk_fall1 when v(clk)={half:g} fall=2",
+              f"meas tran ckl_fall0 when v(ckl)={half:g} fall=1",
+              f"meas tran ckl_fall1 when v(ckl)={half:g} fall=2",
+              f"meas tran pck_fall1 when v(pck)={half:g} fall=2"]
+    names += ["clk_fall1", "ckl_fall0", "ckl_fall1", "pck_fall1"]
+
+    # The last drop below RECOVERED is searched past the CTL rise, so that a vvss still floating above it
+    # when the window opens shows as a late recovery, never as a missing one.
+    for cycle, edge in ((1, "rise"), (2, "fall")):
+        lines += [f"meas tran ckl_rise{cycle} when v(ckl)={half:g} rise={cycle + 1}",
+                  f"meas tran q_{edge} when v(q)={half:g} {edge}=1 from=$&ckl_rise{cycle}",
+                  f"let front_end{cycle} = ctl_rise{cycle} + {FRONT_TAIL * 1e-9:g}",
+                  f"meas tran front_peak{cycle} max v(xdut.vvss) from=$&clk_rise{cycle} to=$&front_end{cycle}",
+                  f"if front_peak{cycle} > {RECOVERED:g}",
+                  f"  meas tran front{cycle} when v(xdut.vvss)={RECOVERED:g} fall=LAST "
+                  f"from=$&clk_rise{cycle} to=$&front_end{cycle}",
+                  "else",
+                  f"  let front{cycle} = clk_rise{cycle}",
+                  "end"]
+        names += [f"ckl_rise{cycle}", f"q_{edge}", f"front{cycle}"]
+    lines += [echo(names), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def search_deck(corner, cells, wire, edge, tail, window, early, late, steps, first=None):
+    """D edges of one polarity, each in its own cycle that ends `tail` ns after the CLK fall.
+
+    The edge at `first` ns after the CLK rise is run as given, then `steps` bisection steps between `early`
+    and `late` follow in the same ngspice process, so that the cluster is read and expanded only once.
+    A step holds when ERR passes FLAG with the window, and when Q keeps the new value without it.
+
+    With the window, sn_cross and q_cross are the last crossings to the new value, which for an edge inside
+    the window come after CTL rises. Without it the DUT sees CTL high, and they are the first crossings
+    after the D edge, because near the setup limit a kept value can hover at mid-rail before it resolves.
+    """
+    vdd = corner.vdd
+    half = vdd / 2
+    rise = edge == "rise"
+    old, new = (0.0, vdd) if rise else (vdd, 0.0)
+    clock_rise = rise_time()
+    stop = clock_rise + HALF + tail
+    lines = cluster(corner, cells, wire, f"{IDFF} D {edge} {'in the window' if window else 'with CTL high'} "
+                    f"at {corner.name}", f"pwl(0 {old:g} 1 {old:g})", clock_wave(corner, period=2 * stop),
+                    "ctl" if window else "ctl_high")
+    which = "LAST" if window else "1 from=$&d_edge"
+    holds = f"err_peak > {FLAG * vdd:g}" if window else f"q_end {'>' if rise else '<'} {half:g}"
+    point = [f"let edge_start = $moment - {RAMP / 2 * 1e-9:g}",
+             f"let edge_end = $moment + {RAMP / 2 * 1e-9:g}",
+             f"alter @vd[pwl] = [ 0 {old:g} $&edge_start {old:g} $&edge_end {new:g} ]",
+             transient(stop),
+             f"meas tran clk_rise when v(clk)={half:g} rise=1",
+             f"meas tran clk_fall when v(clk)={half:g} fall=1",
+             f"meas tran ctl_fall when v(ctl)={half:g} fall=1",
+             f"meas tran ctl_rise when v(ctl)={half:g} rise=1",
+             f"meas tran ckl_fall when v(ckl)={half:g} fall=1",
+             f"meas tran pck_fall when v(pck)={half:g} fall=1",
+             f"meas tran d_edge when v(d)={half:g} cross=1",
+             f"meas tran err_peak max v(err) from=$&d_edge to={stop:.6g}n",
+             "meas tran vvss_peak max v(xdut.vvss) from=$&ctl_fall to=$&ctl_rise",
+             f"meas tran q_end find v(q) at={stop - MAX_STEP:.6g}n",
+             'echo "zurin margins point=$moment ' + " ".join(f"{name}=$&{name}" for name in EDGE_FIGURES) + '"',
+             f"if err_peak > {FLAG * vdd:g}",
+             f"  meas tran err_flag when v(err)={FLAG * vdd:g} rise=1 from=$&d_edge",
+             f"  meas tran errn_fall when v(xdut.errn)={half:g} fall=1 from=$&d_edge",
+             "  " + echo(["err_flag", "errn_fall"]),
+             "end",
+             f"if q_end {'>' if rise else '<'} {half:g}",
+             f"  meas tran sn_cross when v(xdut.sn)={half:g} {'fall' if rise else 'rise'}={which}",
+             f"  meas tran q_cross when v(q)={half:g} {edge}={which}",
+             "  " + echo(["sn_cross", "q_cross"]),
+             "end"]
+    seconds = [f"{(clock_rise + moment) * 1e-9:.9e}" for moment in (early, late)]
+    lines += [".control", "set num_threads=1", f"set early = {seconds[0]}", f"set late = {seconds[1]}"]
+    if first is not None:
+        lines += [f"set moment = {(clock_rise + first) * 1e-9:.9e}"] + point + ["destroy all"]
+
+    # Variables keep the range across plots; vectors die with each destroy.
+    if steps:
+        lines += [f"repeat {steps}", "let next = ($early + $late) / 2", 'set moment = "$&next"'] + point
+        lines += [f"if {holds}", '  set early = "$moment"', "else", '  set late = "$moment"', "end",
+                  "destroy all", "end"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def long_deck(corner, cells, wire):
+    stop = rise_time() + LONG_HIGH + 0.2
+    lines = cluster(corner, cells, wire, f"{IDFF} high phase of {LONG_HIGH:g} ns at {corner.name}",
+                    "0", clock_wave(corner, high=LONG_HIGH, period=2 * stop))
+    outputs = ["err"] + [f"err{index}" for index in range(1, REGISTERS)]
+    low = [net for index, net in enumerate(outputs) if index % 2 == 0]
+    high = [net for index, net in enumerate(outputs) if index % 2 == 1]
+    lines += [".control", "set num_threads=1", transient(stop, LONG_MAX_STEP),
+              f"meas tran clk_rise when v(clk)={corner.vdd / 2:g} rise=1",
+              f"meas tran clk_fall when v(clk)={corner.vdd / 2:g} fall=1"]
+    for group, nets in (("low", low), ("high", high)):
+        lines += [f"meas tran err_{group}{index} max v({net}) from=$&clk_rise to=$&clk_fall"
+                  for index, net in enumerate(nets)]
+    lines += [echo(LONG_FIGURES), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# RESULTS
+def read_result(output, where):
+    """Every figure the deck printed, each exactly once."""
+    found = {}
+    for line in output.splitlines():
+        if not line.startswith("zurin margins"):
+            continue
+        match = RESULT.match(line)
+        if match is None:
+            raise MarginError(f"{where}: cannot read {line.strip()!r}")
+        for item in match.group(1).split():
+            name, text = item.split("=", 1)
+            if name in found:
+                raise MarginError(f"{where}: {name} printed twice")
+            try:
+                found[name] = number(text, f"{where}: {name}")
+            except CharacterisationError as error:
+                raise MarginError(str(error)) from error
+    return found
+
+
+def read_points(output, where):
+    """The figures of each D edge in the order ngspice ran them; a point= line opens the next edge."""
+    points = []
+    for line in output.splitlines():
+        if not line.startswith("zurin margins"):
+            continue
+        match = RESULT.match(line)
+        if match is None:
+            raise MarginError(f"{where}: cannot read {line.strip()!r}")
+        items = [item.split("=", 1) for item in match.group(1).split()]
+        if items[0][0] == "point":
+            points.append({})
+        elif not points:
+            raise MarginError(f"{where}: figures before the first point: {line.strip()!r}")
+        for name, text in items:
+            if name in points[-1]:
+                raise MarginError(f"{where}: {name} printed twice for one point")
+            try:
+                points[-1][name] = number(text, f"{where}: {name}")
+            except CharacterisationError as error:
+                raise MarginError(str(error)) from error
+    return points
+
+
+def require(result, names, where):
+    missing = [name for name in names if name not in result]
+    if missing:
+        raise MarginError(f"{where}: no result for {', '.join(missing)}")
+    return result
+
+
+def simulate(deck, folder, names, where):
+    try:
+        output = run_ngspice(deck, folder)
+    except CharacterisationError as error:
+        raise MarginError(str(error)) from error
+    return require(read_result(output, where), names, where)
+
+
+# SEARCH
+def bisect(test, early, late, steps, what, early_result=None):
+    """Latest point of [early, late] at which test(point) holds, for a test that holds early and fails late.
+
+    test returns (holds, figures). An end of the range is run only when no step has shown its side,
+    so a search costs `steps` runs and at most one more.
+    """
+    if early_result is not None and not early_result[0]:
+        raise MarginError(f"{what} fails at the start of the range ({early:.3f} ns)")
+    low, high = early, late
+    low_figures = early_result[1] if early_result is not None else None
+    held, failed = early_result is not None, False
+    for _ in range(steps):
+        middle = (low + high) / 2
+        holds, figures = test(middle)
+        if holds:
+            low, low_figures, held = middle, figures, True
+        else:
+            high, failed = middle, True
+    if not held:
+        holds, low_figures = test(early)
+        if not holds:
+            raise MarginError(f"{what} fails over the whole range from {early:.3f} ns")
+    if not failed and test(late)[0]:
+        raise MarginError(f"{what} still holds at the end of the range ({late:.3f} ns)")
+    return low, low_figures
+
+
+# JUDGEMENT  V and ns in, mV and ps out
+def detection(corner, threshold, peaks):
+    margin = min(peaks.values()) - threshold
+    return Margin("detection", corner, "margin", margin * 1e3, "mV", ">=", DETECTION_MIN * 1e3,
+                  [("threshold", threshold * 1e3, "mV")]
+                  + [(f"vvss_{edge}", value * 1e3, "mV") for edge, value in peaks.items()])
+
+
+def flagged(corner, vdd, peaks):
+    return Margin("flag", corner, "peak", min(peaks.values()) * 1e3, "mV", ">", FLAG * vdd * 1e3,
+                  [(f"err_{edge}", value * 1e3, "mV") for edge, value in peaks.items()])
+
+
+def quiet(corner, threshold, peaks):
+    margin = threshold - max(peaks.values())
+    return Margin("quiet", corner, "margin", margin * 1e3, "mV", ">=", QUIET_MIN * 1e3,
+                  [("threshold", threshold * 1e3, "mV")]
+                  + [(f"vvss_{name}", value * 1e3, "mV") for name, value in peaks.items()])
+
+
+def front(corner, recoveries, t_fr, clock_to_q):
+    """Per on-time capture, vvss recovery and CTL fall, both after the CLK rise of that cycle."""
+    margins = {edge: t_fr[edge] - recoveries[edge] for edge in recoveries}
+    return Margin("front", corner, "margin", min(margins.values()) * 1e3, "ps", ">", 0.0,
+                  [(f"recovery_{edge}", value * 1e3, "ps") for edge, value in recoveries.items()]
+                  + [("t_fr", min(t_fr.values()) * 1e3, "ps")]
+                  + [(f"clock_to_q_{edge}", value * 1e3, "ps") for edge, value in clock_to_q.items()])
+
+
+def back(corner, late, setups, t_bk):
+    """The sn and the Q crossing of the latest flagged edge, each with its own setup, against the CKL fall."""
+    margins = {}
+    for edge, figures in late.items():
+        ready = max(figures["sn_cross"] + setups[edge]["sn"], figures["q_cross"] + setups[edge]["q"])
+        margins[edge] = figures["ckl_fall"] - ready
+    return Margin("back", corner, "margin", min(margins.values()) * 1e3, "ps", ">", 0.0,
+                  [(f"margin_{edge}", value * 1e3, "ps") for edge, value in margins.items()]
+                  + [(f"setup_{node}_{edge}", setups[edge][node] * 1e3, "ps") for edge in late for node in ("sn", "q")]
+                  + [(f"q_after_ctl_{edge}", (figures["q_cross"] - figures["ctl_rise"]) * 1e3, "ps")
+                     for edge, figures in late.items()]
+                  + [("t_bk", t_bk * 1e3, "ps")])
+
+
+def tree(corner, late, budget, t_pc, t_det):
+    margins = {edge: figures["pck_fall"] - (figures["err_flag"] + budget) for edge, figures in late.items()}
+    return Margin("tree", corner, "margin", min(margins.values()) * 1e3, "ps", ">", 0.0,
+                  [(f"margin_{edge}", value * 1e3, "ps") for edge, value in margins.items()]
+                  + [("budget", budget * 1e3, "ps"), ("t_pc", t_pc * 1e3, "ps")]
+                  + [(f"t_det_{edge}", value * 1e3, "ps") for edge, value in t_det.items()])
+
+
+def long_high(corner, vdd, peaks):
+    return Margin("long_high", corner, "peak", max(peaks.values()) * 1e3, "mV", "<", FALSE_FLAG * vdd * 1e3,
+                  [(f"err_{name}", value * 1e3, "mV") for name, value in peaks.items()])
+
+
+def judge(corner, threshold, clock, chains, setups, long):
+    """Every margin of one corner. Figures come in seconds from ngspice, setups in ns."""
+    ns = 1e9
+    middles = {edge: chains[edge][0] for edge in EDGES}
+    lates = {edge: {name: value * ns for name, value in chains[edge][1].items()} for edge in EDGES}
+    cycles = {"rise": 1, "fall": 2}
+    after_rise = {edge: {name: (clock[f"{name}{cycle}"] - clock[f"clk_rise{cycle}"]) * ns
+                         for name in ("front", "ctl_fall", "ckl_rise")}
+                  for edge, cycle in cycles.items()}
+    if corner.name not in TREE_BUDGET:
+        raise MarginError(f"no tree budget for corner {corner.name}")
+    return [
+        detection(corner.name, threshold, {edge: middles[edge]["vvss_peak"] for edge in EDGES}),
+        flagged(corner.name, corner.vdd, {edge: middles[edge]["err_peak"] for edge in EDGES}),
+        quiet(corner.name, threshold, {"after_rise": clock["quiet1"], "after_fall": clock["quiet2"],
+                                       "constant": clock["quiet3"]}),
+        front(corner.name, {edge: after_rise[edge]["front"] for edge in EDGES},
+              {edge: after_rise[edge]["ctl_fall"] for edge in EDGES},
+              {edge: (clock[f"q_{edge}"] - clock[f"clk_rise{cycles[edge]}"]) * ns - after_rise[edge]["ckl_rise"]
+               for edge in EDGES}),
+        back(corner.name, lates, setups, (clock["ckl_fall1"] - clock["clk_fall1"]) * ns),
+        tree(corner.name, lates, TREE_BUDGET[corner.name], (clock["pck_fall1"] - clock["clk_fall1"]) * ns,
+             {edge: (middles[edge]["errn_fall"] - middles[edge]["d_edge"]) * ns for edge in EDGES}),
+        long_high(corner.name, corner.vdd, long),
+    ]
+
+
+# RUNS
+class Bench:
+    def __init__(self, cells, wire, out):
+        self.cells = cells
+        self.wire = wire
+        self.out = Path(out)
+
+    def run(self, deck, corner, name, names, where):
+        return simulate(deck, self.out / corner.name / name, names, where)
+
+    def threshold(self, corner):
+        return self.run(threshold_deck(corner, self.cells), corner, "threshold", ["threshold"],
+                        f"threshold at {corner.name}")["threshold"]
+
+    def clock(self, corner):
+        result = self.run(clock_deck(corner, self.cells, self.wire), corner, "clock", CLOCK_FIGURES,
+                          f"clock run at {corner.name}")
+        on_time(result, corner)
+        return result
+
+    def search(self, corner, clock, edge, window, name, early, late, steps, first=None):
+        tail = (max(clock["ckl_fall1"], clock["pck_fall1"]) - clock["clk_fall1"]) * 1e9 + SETTLE
+        where = f"D {edge} {name} at {corner.name}"
+        deck = search_deck(corner, self.cells, self.wire, edge, tail, window, early, late, steps, first)
+        try:
+            output = run_ngspice(deck, self.out / corner.name / f"{edge}_{name}")
+        except CharacterisationError as error:
+            raise MarginError(str(error)) from error
+        points = read_points(output, where)
+        if len(points) != steps + (first is not None):
+            raise MarginError(f"{where}: {steps + (first is not None)} points expected, {len(points)} printed")
+        return [require(point, ["point"] + EDGE_FIGURES, where) for point in points]
+
+    def replay(self, points, single, holds, what):
+        """A test for bisect that takes each step from the points ngspice ran, in order, and runs any other
+        point alone; a step that ngspice placed elsewhere than the bisection asks fails."""
+        queue = list(points)
+
+        def test(moment):
+            if queue:
+                point = queue.pop(0)
+                if abs(point["point"] * 1e9 - (rise_time() + moment)) > AGREE:
+                    raise MarginError(f"{what}: ngspice ran {point['point'] * 1e9 - rise_time():.4f} ns "
+                                      f"where the bisection asks for {moment:.4f} ns")
+            else:
+                point = single(moment)
+            return holds(point), point
+
+        return test
+
+    def long(self, corner):
+        result = self.run(long_deck(corner, self.cells, self.wire), corner, "long_high", LONG_FIGURES,
+                          f"long high phase at {corner.name}")
+        return {f"d_{group}": max(result[f"err_{group}{index}"] for index in range(REGISTERS // 2))
+                for group in ("low", "high")}
+
+    def latest_flag(self, corner, edge, clock):
+        """The latest edge that still raises a full flag, then the edge in the middle of the window that it
+        closes at the D pin, halfway from the CTL fall."""
+        opening = (clock["ctl_fall1"] - clock["clk_rise1"]) * 1e9
+        what = f"the full flag of D {edge} at {corner.name}"
+        points = self.search(corner, clock, edge, True, "late", opening + GUARD, HALF, EDGE_STEPS,
+                             opening + GUARD)
+
+        def single(moment, name="late_end"):
+            return self.search(corner, clock, edge, True, name, moment, moment, 0, moment)[0]
+
+        test = self.replay(points[1:], single, lambda point: flag_of(point, corner), what)
+        _, late = bisect(test, opening + GUARD, HALF, EDGE_STEPS, what, (flag_of(points[0], corner), points[0]))
+        middle = single((opening + late["d_edge"] * 1e9 - rise_time()) / 2, "middle")
+        if not flag_of(middle, corner):
+            raise MarginError(f"{what} in the middle of the window gives no full flag")
+        require(middle, ["errn_fall"], f"{what} in the middle of the window")
+        if not kept(late, edge, corner):
+            raise MarginError(f"latest {what} ({late['d_edge'] * 1e9 - rise_time():.3f} ns) is not captured")
+        require(late, ["err_flag", "sn_cross", "q_cross"], f"latest {what}")
+        return middle, late
+
+    def setup(self, corner, edge, clock):
+        """Shortest time from the sn and the Q crossing to the CKL fall at which a new D is kept, CTL high."""
+        ckl_fall = (clock["ckl_fall1"] - clock["clk_rise1"]) * 1e9
+        early, late = ckl_fall - SETUP_SPAN, ckl_fall + SETUP_SPAN
+        what = f"capture of D {edge} with CTL high at {corner.name}"
+        points = self.search(corner, clock, edge, False, "setup", early, late, SETUP_STEPS)
+
+        def single(moment):
+            return self.search(corner, clock, edge, False, "setup_end", moment, moment, 0, moment)[0]
+
+        test = self.replay(points, single, lambda point: kept(point, edge, corner), what)
+        _, result = bisect(test, early, late, SETUP_STEPS, what)
+        require(result, ["sn_cross", "q_cross"], what)
+        return {node: (result["ckl_fall"] - result[f"{node}_cross"]) * 1e9 for node in ("sn", "q")}
+
+
+def on_time(clock, corner):
+    """The on-time data changes must come while the latch is closed, or Q follows them early."""
+    for cycle in (0, 1):
+        change = rise_time(cycle + 1) - ON_TIME
+        closing = clock[f"ckl_fall{cycle}"] * 1e9
+        if closing >= change:
+            raise MarginError(f"clock run at {corner.name}: CKL falls at {closing:.3f} ns, after the on-time "
+                              f"data change at {change:.3f} ns")
+
+
+def flag_of(result, corner):
+    return result["err_peak"] > FLAG * corner.vdd
+
+
+def kept(result, edge, corner):
+    return (result["q_end"] > corner.vdd / 2) == (edge == "rise")
+
+
+def measure(corner_list, cells, wire, out, pool):
+    """Clock runs first, because every search is placed from their edges; the searches are the longest chains."""
+    bench = Bench(cells, wire, out)
+    clocks = {corner.name: pool.submit(bench.clock, corner) for corner in corner_list}
+    thresholds = {corner.name: pool.submit(bench.threshold, corner) for corner in corner_list}
+    chains, setups = {}, {}
+    for corner in corner_list:
+        clock = clocks[corner.name].result()
+        for edge in EDGES:
+            chains[corner.name, edge] = pool.submit(bench.latest_flag, corner, edge, clock)
+            setups[corner.name, edge] = pool.submit(bench.setup, corner, edge, clock)
+    longs = {corner.name: pool.submit(bench.long, corner) for corner in corner_list}
+    margins = []
+    for corner in corner_list:
+        margins += judge(corner, thresholds[corner.name].result(), clocks[corner.name].result(),
+                         {edge: chains[corner.name, edge].result() for edge in EDGES},
+                         {edge: setups[corner.name, edge].result() for edge in EDGES},
+                         longs[corner.name].result())
+    return margins
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="margins", description="detector and clock margins of one cluster")
+    parser.add_argument("netlists", help="folder with zr_idff_1.spice and zr_eclk_1.spice")
+    parser.add_argument("--out", default="build/margins")
+    parser.add_argument("--limits", default=str(LIMITS))
+    arguments = parser.parse_args(argv)
+    begin = time.monotonic()
+    count = workers()
+    pool = ThreadPoolExecutor(max_workers=count)
+    try:
+        cells = netlists(arguments.netlists)
+        wire = wire_capacitance(tech_lef(), WIRE)
+        corner_list = corners(arguments.limits)
+        margins = measure(corner_list, cells, wire, Path(arguments.out, "runs"), pool)
+    except (MarginError, CharacterisationError) as error:
+        print(f"margins: {error}", file=sys.stderr)
+        return 1
+    finally:
+        pool.shutdown(cancel_futures=True)
+    missed = sum(not margin.met for margin in margins)
+    lines = [f"# Written by benches/margins.py from {arguments.netlists}; do not edit.",
+             f"netlists {arguments.netlists} wire={wire * 1e15:.3f}fF"]
+    lines += [margin.line() for margin in margins]
+    lines.append(f"summary margins={len(margins)} missed={missed}")
+    text = "\n".join(lines) + "\n"
+    Path(arguments.out).mkdir(parents=True, exist_ok=True)
+    Path(arguments.out, "margins.txt").write_text(text)
+    print(text, end="")
+    print(f"margins: {time.monotonic() - begin:.0f} s with {count} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,221 @@
+from zurin import layers
+from zurin.draw import fingers
+from zurin.template import Row
+
+NAME = "zr_idff_1"
+LEF_CLASS = "CORE"
+PINS = {"D": "INPUT", "CLK": "INPUT", "CTL": "INPUT", "RESET_B": "INPUT", "Q": "OUTPUT", "ERR": "OUTPUT"}
+SENSITIVE = ("sn", "vvss", "errn")
+SITES = 29
+
+# DEVICE WIDTHS  um per finger
+CLOCK_NMOS = 0.45  # local clock NAND
+CLOCK_PMOS = 0.30
+BUFFER_NMOS = 0.30  # local clock inverter
+BUFFER_PMOS = 0.45
+INPUT_NMOS = 1.00  # tristate and storage inverter, on the virtual ground
+INPUT_PMOS = 0.70  # tristate, and each of the four storage PMOS fingers
+FEEDBACK = 0.15
+CLEAR_PMOS = 0.30
+FOOTER = 1.00
+SKEW_NMOS = 1.00
+SKEW_PMOS = 0.15
+SKEW_LENGTH = 0.50
+ERROR_NMOS = 0.45
+ERROR_PMOS = 0.94
+
+# FLOORPLAN  x of diffusion columns, gate contacts and wires, in um
+CLOCK = [0.54, 1.20, 2.16]
+BUFFER = [2.67, 3.18]
+INPUT = [3.69, 4.71, 5.37, 6.00]
+STORAGE = [5.37, 6.00, 6.51, 7.02, 7.53]
+FEEDBACK_N = [6.765, 7.335, 8.235, 9.395]
+FEEDBACK_P = [7.53, 8.10, 8.67]
+CLEAR = [8.67, 9.18]
+FOOTER_N = [9.93, 10.71, 11.70]
+SKEW_P = [10.71, 11.70]
+ERROR = [12.21, 13.20]
+
+# LANES  y of Metal2 runs, in um
+LANE_CKP = 1.73  # on the NMOS gate contacts
+LANE_CKN = 2.19
+LANE_SN = 3.37  # on the PMOS gate contacts
+LANE_RESET = 3.80
+LANE_VVSS = 1.05
+HOP = 2.19  # Metal1 hops below the pin bars
+Q_HOP = 3.78  # Metal1 joining the storage drains below the PMOS contacts
+
+
+def draw(drawing):
+    rules = drawing.rules
+    row = Row(rules, SITES)
+    row.draw(drawing)
+    row.draw_pmos_implant(drawing)
+
+    def u(value):
+        return rules.to_units(round(value, 3), "zr_idff_1 floorplan")
+
+    def us(values):
+        return [u(value) for value in values]
+
+    half = rules.rule("Cnt.a") // 2
+    cap = rules.rule("M1.c1")
+    width = rules.rule("M1.a") // 2
+    via_cap = rules.rule("V1.a") // 2 + rules.rule("V1.c1")  # Metal1 beyond a via centre, along a leg
+    via_side = rules.rule("V1.a") // 2 + rules.rule("V1.c")
+    metal2 = rules.rule("Mn.a") // 2
+
+    def vertical(x, low, high):
+        drawing.rect(layers.METAL1, x - width, low, x + width, high)
+
+    def horizontal(y, left, right):
+        drawing.rect(layers.METAL1, left - width, y - width, right + width, y + width)
+
+    def lane(y, left, right):
+        end = rules.rule("V1.a") // 2 + rules.rule("M2.c1")
+        drawing.rect(layers.METAL2, left - end, y - metal2, right + end, y + metal2)
+
+    def bars(kind, band, width_um, columns, **options):
+        return fingers(drawing, kind, band, u(width_um), us(columns), **options)
+
+    n_head = row.nmos[1] + rules.rule("Cnt.e") + half
+    p_head = row.pmos[0] - rules.rule("Cnt.e") - half
+    head_low, head_high = n_head - half - cap, p_head + half + cap
+
+    def leg(x):
+        """Metal1 from an NMOS gate contact to the PMOS gate contact above it."""
+        vertical(x, head_low, head_high)
+
+    def rail_strap(x, span, side):
+        low, high = span
+        if side == "VSS":
+            drawing.metal_over_contacts(x, 0, high)
+        else:
+            drawing.metal_over_contacts(x, low, row.height)
+
+    bar_low, bar_high = row.pin_rows()
+
+    def pin(name, first_track, last_track):
+        left, right = row.pin_bar(u(first_track), u(last_track))
+        drawing.pin(name, left, bar_low, right, bar_high)
+
+    # LOCAL CLOCK  NAND of CLK and RESET_B, then an inverter
+    heads = [((0,), u(0.72)), ((1,), u(1.68))]
+    nand_n = bars("nmos", row.nmos, CLOCK_NMOS, CLOCK, shared=(1,), heads=heads)
+    nand_p = bars("pmos", row.pmos, CLOCK_PMOS, CLOCK, heads=heads)
+    buffer_n = bars("nmos", row.nmos, BUFFER_NMOS, BUFFER, heads=[((0,), u(2.80))])
+    buffer_p = bars("pmos", row.pmos, BUFFER_PMOS, BUFFER, heads=[((0,), u(2.80))])
+    rail_strap(u(0.54), nand_n.spans[0], "VSS")
+    rail_strap(u(2.67), buffer_n.spans[0], "VSS")
+    for x, span in ((0.54, nand_p.spans[0]), (2.16, nand_p.spans[2]), (2.67, buffer_p.spans[0])):
+        rail_strap(u(x), span, "VDD")
+
+    leg(u(0.72))  # RESET_B
+    vertical(u(0.72), head_high - cap, u(LANE_RESET) + via_cap)
+    drawing.via1(u(0.72), u(LANE_RESET))
+    pin("RESET_B", 0.24, 0.72)
+    leg(u(1.68))
+    pin("CLK", 1.68, 2.16)
+
+    # ckn from the NAND drains to the inverter gate and the ckn lane
+    vertical(u(2.16), nand_n.spans[2][0] - cap, n_head + width)
+    horizontal(n_head, u(2.16), u(2.80))
+    leg(u(2.80))
+    vertical(u(1.20), u(2.95) - via_cap, nand_p.spans[1][1] + cap)
+    drawing.via1(u(1.20), u(2.95))
+    drawing.rect(layers.METAL2, u(1.20) - metal2, u(LANE_CKN), u(1.20) + metal2, u(2.95))
+    drawing.via1(u(2.80), u(LANE_CKN))
+
+    # ckp drains straight across, onto the ckp lane
+    vertical(u(3.18), buffer_n.spans[1][0] - cap, buffer_p.spans[1][1] + cap)
+    drawing.via1(u(3.18), u(LANE_CKP))
+
+    # INPUT TRISTATE AND STORAGE NMOS
+    input_n = bars("nmos", row.nmos, INPUT_NMOS, INPUT, shared=(1,),
+                   heads=[((0,), u(4.38)), ((1,), u(5.04)), ((2,), u(6.51))])
+    vertical(u(3.69), input_n.spans[0][0] - cap, u(LANE_SN))  # sn
+    drawing.via1(u(4.38), u(LANE_CKP))
+    drawing.rect(layers.METAL1, u(4.38) - via_side, u(1.445), u(4.38) + via_side, u(LANE_CKP))  # Metal1 area
+    drawing.via1(u(5.37), u(LANE_VVSS))
+    drawing.metal_over_contacts(u(5.37), *input_n.spans[2])
+
+    # TRISTATE AND STORAGE PMOS  one gate contact for the four storage fingers
+    storage = us(STORAGE)
+    q_top = u(Q_HOP) + width
+    high_spans = {index: (q_top + rules.rule("M1.b") + cap, row.height) for index in (2, 4)}
+    input_p = bars("pmos", row.pmos, INPUT_PMOS, INPUT[:2] + STORAGE, shared=(1,),
+                   heads=[((0,), u(4.08)), ((1,), u(5.04)), ((2, 3, 4, 5), u(6.51))],
+                   spans={index + 2: span for index, span in high_spans.items()})
+    drawing.via1(u(3.69), u(LANE_SN))
+    vertical(u(3.69), u(LANE_SN) - via_cap, input_p.spans[0][1] + cap)
+    vertical(u(4.08), u(LANE_CKN) - via_cap, head_high)  # ckn
+    drawing.via1(u(4.08), u(LANE_CKN))
+    for index in (2, 4, 6):
+        rail_strap(storage[index - 2], input_p.spans[index], "VDD")
+
+    # D
+    leg(u(5.04))
+    pin("D", 4.56, 5.04)
+
+    # Q  storage drains, pin bar on the first drain
+    vertical(u(6.00), input_n.spans[3][0] - cap, input_p.spans[3][1] + cap)
+    vertical(u(7.02), u(Q_HOP) - width, input_p.spans[5][1] + cap)
+    horizontal(u(Q_HOP), u(6.00), u(7.77))
+    pin("Q", 5.52, 6.00)
+
+    # sn to the storage gates
+    leg(u(6.51))
+    drawing.via1(u(6.51), u(LANE_SN))
+
+    # FEEDBACK AND CLEAR
+    feedback_n = bars("nmos", row.nmos, FEEDBACK, FEEDBACK_N, shared=(1, 2),
+                      heads=[((0,), u(7.11)), ((1,), u(7.77)), ((2,), u(9.04))])
+    feedback_p = bars("pmos", row.pmos, FEEDBACK, FEEDBACK_P, shared=(1,), spans={0: None, 2: None},
+                      heads=[((0,), u(7.77)), ((1,), u(8.25))])
+    clear_p = bars("pmos", row.pmos, CLEAR_PMOS, CLEAR, heads=[((0,), u(9.04))])
+    vertical(u(6.765), feedback_n.spans[0][0] - cap, n_head + width)  # sn
+    drawing.rect(layers.METAL1, u(6.51) - width, head_low, u(6.765) + width, n_head + width)
+    rail_strap(u(9.395), feedback_n.spans[3], "VSS")
+    rail_strap(u(9.18), clear_p.spans[1], "VDD")
+    vertical(u(7.11), head_low, u(LANE_CKN) + via_cap)  # ckn
+    drawing.via1(u(7.11), u(LANE_CKN))
+    vertical(u(7.77), head_low, u(Q_HOP) + width)  # Q
+    vertical(u(8.25), u(LANE_CKP) - via_cap, head_high)  # ckp
+    drawing.via1(u(8.25), u(LANE_CKP))
+    vertical(u(8.67), u(LANE_SN) - via_cap, clear_p.spans[0][1] + cap)  # sn
+    drawing.via1(u(8.67), u(LANE_SN))
+    vertical(u(9.04), head_low, u(LANE_RESET) + via_cap)  # RESET_B
+    drawing.via1(u(9.04), u(LANE_RESET))
+
+    # DETECTOR  footer, skewed inverter, error inverter
+    footer = bars("nmos", row.nmos, FOOTER, FOOTER_N, heads=[((0,), u(10.32)), ((1,), u(11.205))])
+    skew = bars("pmos", row.pmos, SKEW_PMOS, SKEW_P, length=u(SKEW_LENGTH), heads=[((0,), u(11.205))])
+    error_n = bars("nmos", row.nmos, ERROR_NMOS, ERROR, heads=[((0,), u(12.705))])
+    error_p = bars("pmos", row.pmos, ERROR_PMOS, ERROR, heads=[((0,), u(12.705))])
+    drawing.metal_over_contacts(u(9.93), *footer.spans[0])  # vvss
+    drawing.via1(u(9.93), u(LANE_VVSS))
+    rail_strap(u(10.71), footer.spans[1], "VSS")
+    rail_strap(u(10.71), skew.spans[0], "VDD")
+    rail_strap(u(12.21), error_n.spans[0], "VSS")
+    rail_strap(u(12.21), error_p.spans[0], "VDD")
+    vertical(u(10.32), head_low, bar_high)
+    pin("CTL", 10.32, 10.80)
+    leg(u(11.205))  # vvss
+    drawing.via1(u(11.205), n_head)
+    drawing.rect(layers.METAL2, u(11.205) - metal2, u(LANE_VVSS), u(11.205) + metal2, n_head)
+    vertical(u(11.70), footer.spans[2][0] - cap, skew.spans[1][1] + cap)  # errn
+    horizontal(u(HOP), u(11.70), u(12.705))
+    leg(u(12.705))
+    vertical(u(13.20), error_n.spans[1][0] - cap, error_p.spans[1][1] + cap)
+    pin("ERR", 13.20, 13.68)
+
+    # METAL2 LANES
+    lane(u(LANE_CKN), u(1.20), u(7.11))
+    lane(u(LANE_CKP), u(3.18), u(8.25))
+    lane(u(LANE_SN), u(3.69), u(8.67))
+    lane(u(LANE_RESET), u(0.72), u(9.04))
+    lane(u(LANE_VVSS), u(5.37), u(11.205))
+
+    # SENSITIVE NODES
+    for name, x, y in (("sn", 3.69, 2.19), ("vvss", 5.37, 0.80), ("errn", 11.70, 2.19)):
+        drawing.label(name, u(x), u(y))
