@@ -261,3 +261,16 @@ def test_failed_run_in_the_pool_stops_the_whole_run(tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "SLEW_HIGH", 1.5)
     with pytest.raises(CharacterisationError, match="failed|not a number|lacks"):
         characterise.characterise(["zr_inv_2"], [TYPICAL], NETLIST.parent, tmp_path / "runs", progress=lambda line: None)
+
+
+@pytest.mark.parametrize("case, quiet", [("points_complete.txt", True), ("points_still_switching.txt", False)])
+def test_sweep_refuses_a_point_whose_cell_still_switches(case, quiet, tmp_path, monkeypatch):
+    netlist = tmp_path / "zr_inv_2.spice"
+    netlist.write_text(".subckt zr_inv_2 A Y VDD VSS\n.ends zr_inv_2\n")
+    monkeypatch.setattr(characterise, "run_ngspice", lambda deck, folder: (CASES / case).read_text())
+    arc = Arc("zr_inv_2", "Y", "A", "rise", "fall")
+    if quiet:
+        assert len(sweep(arc, TYPICAL, netlist, tmp_path, slews=(0.01, 0.1), loads=(0.002, 0.01))) == 2
+    else:
+        with pytest.raises(CharacterisationError, match=r"point \(1, 1\): the cell still draws 2.1 nA"):
+            sweep(arc, TYPICAL, netlist, tmp_path, slews=(0.01, 0.1), loads=(0.002, 0.01))
