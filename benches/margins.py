@@ -364,47 +364,45 @@ def long_deck(corner, cells, wire):
 
 
 # RESULTS
-def read_result(output, where):
-    """Every figure the deck printed, each exactly once."""
-    found = {}
+def result_items(output, where):
+    """The name and text pairs of each result line, one list a line."""
     for line in output.splitlines():
         if not line.startswith("zurin margins"):
             continue
         match = RESULT.match(line)
         if match is None:
             raise MarginError(f"{where}: cannot read {line.strip()!r}")
-        for item in match.group(1).split():
-            name, text = item.split("=", 1)
-            if name in found:
-                raise MarginError(f"{where}: {name} printed twice")
-            try:
-                found[name] = number(text, f"{where}: {name}")
-            except CharacterisationError as error:
-                raise MarginError(str(error)) from error
+        yield line.strip(), [item.split("=", 1) for item in match.group(1).split()]
+
+
+def add_figure(found, name, text, where, repeated):
+    if name in found:
+        raise MarginError(f"{where}: {name} printed twice{repeated}")
+    try:
+        found[name] = number(text, f"{where}: {name}")
+    except CharacterisationError as error:
+        raise MarginError(str(error)) from error
+
+
+def read_result(output, where):
+    """Every figure the deck printed, each exactly once."""
+    found = {}
+    for _, items in result_items(output, where):
+        for name, text in items:
+            add_figure(found, name, text, where, "")
     return found
 
 
 def read_points(output, where):
     """The figures of each D edge in the order ngspice ran them; a point= line opens the next edge."""
     points = []
-    for line in output.splitlines():
-        if not line.startswith("zurin margins"):
-            continue
-        match = RESULT.match(line)
-        if match is None:
-            raise MarginError(f"{where}: cannot read {line.strip()!r}")
-        items = [item.split("=", 1) for item in match.group(1).split()]
+    for line, items in result_items(output, where):
         if items[0][0] == "point":
             points.append({})
         elif not points:
-            raise MarginError(f"{where}: figures before the first point: {line.strip()!r}")
+            raise MarginError(f"{where}: figures before the first point: {line!r}")
         for name, text in items:
-            if name in points[-1]:
-                raise MarginError(f"{where}: {name} printed twice for one point")
-            try:
-                points[-1][name] = number(text, f"{where}: {name}")
-            except CharacterisationError as error:
-                raise MarginError(str(error)) from error
+            add_figure(points[-1], name, text, where, " for one point")
     return points
 
 

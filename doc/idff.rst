@@ -83,7 +83,7 @@ Margins after extraction
 
 benches/margins.py simulates one cluster: zr_eclk_1 driving eight zr_idff_1 on CKL and CTL and three domino clock pins on PCK, each clock net with 50 um of Metal2 (4.651 fF, from the Metal2 width, area and edge capacitance of the kit's technology LEF). The domino pins are stand-in gate loads (a 2.00 um foot in two fingers and a 0.50 um precharge PMOS) until zr_dynor4_1 exists, and each ERR drives a 0.80 um NMOS gate. Q is unloaded. The clock is 5 ns with 50% duty. The in-window edges sit in the middle of the detection window at the D pin, halfway between the CTL fall and the latest edge that still raises a full flag.
 
-The figures below are from benches/margins.txt, written by ``make`` (benches/margins.py on build/extracted) and compared with the rebuilt report by signoff's rebuilt check.
+The figures below are from benches/margins.txt, written by ``make`` (benches/margins.py on build/extracted) and compared with the rebuilt report by signoff's rebuilt check. The same script on the committed schematics (``python3 benches/margins.py schematics``) meets every margin as well, with T_FR of 421 ps at tt and 645 ps at ss, so extraction adds 27% and 31% to it.
 
 .. list-table:: Clock delays after extraction (ps)
    :header-rows: 1

@@ -211,16 +211,21 @@ def draw(drawing):
 
     lane_low = lane - wire // 2
 
-    # CKL INVERTER  gates joined over the drain, head contact on the ckln leg
-    heads = [((0, 1), ckln_leg)]
-    nmos = fingers(drawing, "nmos", row.nmos, ckl_nmos, ckl_columns, length=length, heads=heads,
-                   spans={0: n_supply, 2: n_supply})
-    pmos = fingers(drawing, "pmos", row.pmos, ckl_pmos, ckl_columns, length=length, heads=heads,
-                   spans={0: p_supply, 2: p_supply})
-    supplies(nmos, pmos, (0, 2), (0, 2))
-    rect(layers.METAL1, ckl - half, nmos.spans[1][0] - cap, ckl + half, pmos.spans[1][1] + cap)
-    drawing.pin("CKL", ckl_bar[0], bar_low, ckl_bar[1], bar_high)
-    leg(ckln_leg, lane_low)
+    def output_inverter(pin, columns, nmos_width, pmos_width, input_leg, bar):
+        """Two fingers a side with the gates joined over the drain and the head contact on the input leg."""
+        heads = [((0, 1), input_leg)]
+        nmos = fingers(drawing, "nmos", row.nmos, nmos_width, columns, length=length, heads=heads,
+                       spans={0: n_supply, 2: n_supply})
+        pmos = fingers(drawing, "pmos", row.pmos, pmos_width, columns, length=length, heads=heads,
+                       spans={0: p_supply, 2: p_supply})
+        supplies(nmos, pmos, (0, 2), (0, 2))
+        drain = columns[1]
+        rect(layers.METAL1, drain - half, nmos.spans[1][0] - cap, drain + half, pmos.spans[1][1] + cap)
+        drawing.pin(pin, bar[0], bar_low, bar[1], bar_high)
+        leg(input_leg, lane_low)
+
+    # CKL INVERTER
+    output_inverter("CKL", ckl_columns, ckl_nmos, ckl_pmos, ckln_leg, ckl_bar)
 
     # CKL NOR  VDD, CLK, lp, d4, ckln on top, VSS, CLK, ckln, d4, VSS below
     nmos = fingers(drawing, "nmos", row.nmos, ckl_nor_nmos, ckl_nor, length=length,
@@ -306,15 +311,7 @@ def draw(drawing):
     leg(clk_c, leg_low)
 
     # PCK INVERTER
-    heads = [((0, 1), pckn_leg)]
-    nmos = fingers(drawing, "nmos", row.nmos, pck_nmos, pck_columns, length=length, heads=heads,
-                   spans={0: n_supply, 2: n_supply})
-    pmos = fingers(drawing, "pmos", row.pmos, pck_pmos, pck_columns, length=length, heads=heads,
-                   spans={0: p_supply, 2: p_supply})
-    supplies(nmos, pmos, (0, 2), (0, 2))
-    rect(layers.METAL1, pck - half, nmos.spans[1][0] - cap, pck + half, pmos.spans[1][1] + cap)
-    drawing.pin("PCK", pck_bar[0], bar_low, pck_bar[1], bar_high)
-    leg(pckn_leg, lane_low)
+    output_inverter("PCK", pck_columns, pck_nmos, pck_pmos, pckn_leg, pck_bar)
 
     # CLK RUN  GatPoly from the first CLK leg to the last, contacted under each
     rect(layers.GATPOLY, clk_a - poly_pad, tunnel - poly_pad, clk_c + poly_pad, tunnel + poly_pad)
