@@ -127,7 +127,8 @@ The Liberty views lib/zurin_typ_1p20V_25C.lib and lib/zurin_slow_1p08V_125C.lib 
 Inputs are straight ramps. Delays are taken at 50% of VDD and slews between 20% and 80%, as in the kit Liberty, so a table slew of 0.03 ns is a full ramp of 0.05 ns. Every arc has a 5 by 5 table over input slews of 0.008, 0.03, 0.1, 0.3 and 0.8 ns and loads of 0.002, 0.008, 0.02, 0.05 and 0.12 pF. All 25 points of an arc run in one ngspice process, one thread each, with one process per arc and side state on as many workers as ``nproc`` gives. Where a side input can hold either level, each table point keeps the slowest side state, with the slew and energy of that state.
 
 - max_transition is 0.8 ns on every input and max_capacitance 0.12 pF on every output, the edges of the tables. zurin.liberty refuses a view where a limit lies past its table edge or where any table slew exceeds 0.8 ns.
-- Internal energy is the energy drawn from VDD over the transition, less the leakage of the start and end states, and less C VDD\ :sup:`2` of the load when the output rises. At 1 pF the supply gives 1.448 pJ on a rising output of zr_inv_2 at typ_1p20V_25C, against 1.44 pJ for C VDD\ :sup:`2` (tests/test_characterise.py).
+- Each transient runs 1.5 ns past the input ramp plus 40 ns for each pF of load, or longer where a cell asks for it (zr_eclk_1, whose delay line switches for about 2 ns after a fast CLK rise at ss, takes 2.5 ns). The characteriser refuses a table point whose supply current at the stop time is more than ten times the current before the edge plus 1 nA, because the leakage taken there would be that of a cell still switching.
+- Internal energy is the energy drawn from VDD over the transition, less the leakage of the start and end states, and less C VDD\ :sup:`2` of the load when the output rises. Where one input edge moves several outputs (CLK of zr_eclk_1 moves all three), the energy is split evenly between their arcs, so a power report that adds the arcs counts it once. At 1 pF the supply gives 1.448 pJ on a rising output of zr_inv_2 at typ_1p20V_25C, against 1.44 pJ for C VDD\ :sup:`2` (tests/test_characterise.py).
 - Leakage is the static power from all sources in each input state, and cell_leakage_power is the mean over the states.
 - Pin capacitance is the charge drawn through the input over the swing, at 0.1 ns and 0.02 pF, the larger of all side states.
 
@@ -155,7 +156,7 @@ The Verilog models in verilog/ are written by zurin.verilog from the hand-writte
      - 68.5, 142.7
      - 261.7, 800.2
 
-In the sign-off run of ``make test`` (signoff 1.6c, check arcs), every re-simulated delay, at one grid point and three bends of each table, lies within 0.4% of the table and every slew within 0.9%. The rise plus fall energy at 0.008 ns and 0.002 pF lies within 0.1% at both corners.
+In the sign-off run of ``make test`` (signoff 1.6c, check arcs), every re-simulated delay of zr_inv_2, at one grid point and three bends of each table, lies within 0.4% of the table and every slew within 0.9%. The rise plus fall energy at 0.008 ns and 0.002 pF lies within 0.1% at both corners. For zr_eclk_1 the falling CKL and PCK arcs at their re-simulated points lie 1.3% to 2.0% below ngspice, and every other delay and slew within 0.5%.
 
 Operating rules of the error-flagging cells
 --------------------------------------------
