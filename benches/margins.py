@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import re
 import sys
 import time
@@ -13,20 +12,19 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from zurin.characterise import (CharacterisationError, LIMITS, corners, header, number, ports,  # noqa: E402
-                                run_ngspice, workers)
+from zurin.cells import GENERATORS  # noqa: E402
+from zurin.characterise import (CharacterisationError, LIMITS, corners, header, kit_path, number,  # noqa: E402
+                                ports, run_ngspice, workers)
 
 IDFF = "zr_idff_1"
 ECLK = "zr_eclk_1"
-PORTS = {IDFF: ["D", "CLK", "CTL", "RESET_B", "Q", "ERR", "VDD", "VSS"],
-         ECLK: ["CLK", "CKL", "CTL", "PCK", "VDD", "VSS"]}
-PROBED = ("vvss", "sn", "errn")  # internal nets of zr_idff_1 that the decks read
+PORTS = {name: list(GENERATORS[name].PINS) + ["VDD", "VSS"] for name in (IDFF, ECLK)}
+PROBED = GENERATORS[IDFF].SENSITIVE  # the decks read sn, vvss and errn
 
 # CLUSTER
 REGISTERS = 8
 DOMINO_PINS = 3
 WIRE = 50.0  # um of Metal2 on each of CKL, CTL and PCK
-TECH_LEF = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
 
 # CLOCK AND DATA  ns
 PERIOD = 5.0
@@ -169,7 +167,7 @@ def wire_capacitance(lef, length):
 
 
 def tech_lef():
-    return Path(os.environ.get("PDK_ROOT", "/nonexistent"), TECH_LEF)
+    return kit_path("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
 
 
 # DECKS

@@ -87,10 +87,9 @@ def test_cell_without_liberty_view_is_not_characterised(tmp_path, monkeypatch, c
 
 # TRANSIENT LENGTH
 def test_settling_time_comes_from_the_generator(monkeypatch):
+    assert characterise.settle("zr_inv_2") == characterise.SETTLE
     monkeypatch.setattr(GENERATORS["zr_inv_2"], "SETTLE", 2.5, raising=False)
     assert characterise.settle("zr_inv_2") == 2.5
-    monkeypatch.delattr(GENERATORS["zr_inv_2"], "SETTLE")
-    assert characterise.settle("zr_inv_2") == characterise.SETTLE
     assert characterise.stop_time(0.3, 0.05, 2.5) - characterise.stop_time(0.3, 0.05) == pytest.approx(1.0)
 
 

@@ -174,8 +174,12 @@ def ports(netlist, name):
 
 
 # DECKS
+def kit_path(*parts):
+    return Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", *parts)
+
+
 def kit_ngspice(folder):
-    return Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice", folder)
+    return kit_path("libs.tech", "ngspice", folder)
 
 
 def header(corner, netlist, title):

@@ -91,6 +91,12 @@ class Fingers:
         return (left + right) // 2
 
 
+def gate_between(rules, left_column, right_column, length):
+    """Left and right edge of a gate centred between two diffusion columns, on the grid."""
+    left = rules.snap((left_column + right_column - length) // 2)
+    return left, left + length
+
+
 def fingers(drawing, kind, band, width, columns, length=None, shared=(), heads=(), spans=None):
     """One row of fingers on a single Activ, against the outer edge of its band.
 
@@ -127,10 +133,8 @@ def fingers(drawing, kind, band, width, columns, length=None, shared=(), heads=(
     head_y = band[1] + rules.rule("Cnt.e") + half if nmos else band[0] - rules.rule("Cnt.e") - half
 
     # GATES  centred between their diffusions
-    gates = []
-    for index, gate_length in enumerate(lengths):
-        left = rules.snap((columns[index] + columns[index + 1] - gate_length) // 2)
-        gates.append((left, left + gate_length))
+    gates = [gate_between(rules, columns[index], columns[index + 1], gate_length)
+             for index, gate_length in enumerate(lengths)]
     narrow = width < contact + 2 * enclosure
     for index, (left, right) in enumerate(gates):
         for column, edge in ((index, left), (index + 1, right)):

@@ -1,5 +1,5 @@
 from zurin import layers
-from zurin.draw import DrawingError, fingers
+from zurin.draw import DrawingError, fingers, gate_between
 from zurin.template import Row
 
 NAME = "zr_eclk_1"
@@ -24,12 +24,6 @@ PCK_NOR_PMOS_WIDTH = 0.94
 PCK_NMOS_WIDTH = 0.50
 PCK_PMOS_WIDTH = 0.94
 LENGTH = 0.13  # every device outside the delay line
-
-
-def gate_edges(rules, left_column, right_column, length):
-    """Gate between two diffusion columns, placed as fingers() places it."""
-    left = rules.snap((left_column + right_column - length) // 2)
-    return left, left + length
 
 
 def link_gate(drawing, row, index, x):
@@ -173,8 +167,8 @@ def draw(drawing):
         raise DrawingError(f"{name}: the second gate of a delay pair has no room for its head contact")
 
     pck_nor = [d6 + pair_gap + index * pitch for index in range(3)]
-    clk_c = track_from(gate_edges(rules, pck_nor[0], pck_nor[1], length)[1] + poly_space + poly_pad)
-    pckn_leg = max(clk_c + poly_pad, gate_edges(rules, pck_nor[1], pck_nor[2], length)[1]) + poly_space + poly_pad
+    clk_c = track_from(gate_between(rules, pck_nor[0], pck_nor[1], length)[1] + poly_space + poly_pad)
+    pckn_leg = max(clk_c + poly_pad, gate_between(rules, pck_nor[1], pck_nor[2], length)[1]) + poly_space + poly_pad
     pck = track_from(max(pck_nor[-1] + gap + pitch, pckn_leg + wire // 2 + space + reach))
     pck_columns = [pck - pitch, pck, pck + pitch]
     pck_bar = row.pin_bar(pck, pck + track_pitch)
