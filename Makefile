@@ -26,11 +26,14 @@ LIBERTY := $(CORNERS:%=build/lib/zurin_%.lib)
 TYPICAL := build/lib/zurin_typ_1p20V_25C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
 MARGINS := build/margins/margins.txt
+KIT_FLOP := build/compare/kit/sg13g2_dfrbp_1.spice
+CLOCK_TO_Q := build/compare/clock_to_q.txt
+WINDOW := build/window/window.txt
 
 .PHONY: all test clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(EXTRACTED) $(LEF) $(LIBERTY) $(VERILOG) $(MARGINS)
+all: $(GDS) $(EXTRACTED) $(LEF) $(LIBERTY) $(VERILOG) $(MARGINS) $(CLOCK_TO_Q) $(WINDOW)
 
 build/gds/%.gds: $(LAYOUT_SOURCES)
 	$(PYTHON) -m zurin.build --out build/gds $*
@@ -53,6 +56,16 @@ $(VERILOG) &: $(TYPICAL) $(wildcard models/*.v) zurin/verilog.py
 
 $(MARGINS): $(EXTRACTED) benches/margins.py zurin/characterise.py signoff/zurin.limits.toml
 	$(PYTHON) benches/margins.py build/extracted --out build/margins
+
+# The kit flip-flop is extracted beside our cells for the comparison only, never signed off as ours
+$(KIT_FLOP):
+	signoff extract $(CONFIG) sg13g2_dfrbp_1 --to build/compare/kit --out build/compare/signoff
+
+$(CLOCK_TO_Q): $(EXTRACTED) $(KIT_FLOP) benches/kit_compare.py benches/margins.py zurin/characterise.py signoff/zurin.limits.toml
+	$(PYTHON) benches/kit_compare.py build/extracted --kit $(KIT_FLOP) --out build/compare
+
+$(WINDOW): $(EXTRACTED) benches/window_edges.py benches/margins.py zurin/characterise.py signoff/zurin.limits.toml
+	$(PYTHON) benches/window_edges.py build/extracted --out build/window
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -13,13 +13,13 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from zurin.cells import GENERATORS  # noqa: E402
-from zurin.characterise import (CharacterisationError, LIMITS, corners, header, kit_path, number,  # noqa: E402
-                                ports, run_ngspice, workers)
+from zurin.characterise import (CharacterisationError, LIMITS, LOADS, SLEW_HIGH, SLEW_LOW, SLEWS,  # noqa: E402
+                                corners, header, kit_path, number, ports, run_ngspice, workers)
 
 IDFF = "zr_idff_1"
 ECLK = "zr_eclk_1"
 PORTS = {name: list(GENERATORS[name].PINS) + ["VDD", "VSS"] for name in (IDFF, ECLK)}
-PROBED = GENERATORS[IDFF].SENSITIVE  # the decks read sn, vvss and errn
+PROBED = ("sn", "vvss", "errn")  # read by the decks; qi is checked with the output stage
 
 # CLUSTER
 REGISTERS = 8
@@ -36,6 +36,7 @@ SETTLE = 0.4  # a single-cycle run ends this long after the later of the CKL and
 LONG_HIGH = 1000.0
 FRONT_TAIL = 0.2  # the vvss recovery is searched this far past the CTL rise
 GUARD = 0.2  # the specification's widest guard band: an edge this long after the CTL fall must flag
+CTL_START = 0.1  # of VDD, where the CTL rise is taken to begin
 
 # TRANSIENT  ns
 STEP = 0.01
@@ -52,6 +53,23 @@ EDGE_STEPS = 6
 SETUP_STEPS = 6
 SETUP_SPAN = 0.3  # ns either side of the CKL fall of the clock run
 AGREE = 1e-4  # ns between a step that ngspice ran and the bisection, which sees its times to 6 digits
+LOAD_AGREE = 1e-18  # F
+
+# Q LOAD  pF
+Q_LOADS = (0.0, 0.005, 0.01, 0.02, 0.05, 0.08, 0.12)
+Q_LOAD_TOP = 0.2  # slow corner only; from the last grid load that is 80 fF, 2.5 fF after the bisection
+Q_LOAD_STEPS = 5
+Q_LOAD_TAIL = 2.0  # ns past the second CLK fall, for a Q fall that stalls in the window while Q is on vvss
+SLOW = "ss"  # process of the corner whose Q transition sets the largest load
+MAX_TRANSITION = SLEWS[-1]  # ns, default_max_transition of the Liberty views
+MAX_CAPACITANCE = LOADS[-1]  # pF, the last load of the Liberty tables
+
+# OUTPUT STAGE
+STAGE_SETTLE = 0.5  # ns after the sn ramp
+MOS = re.compile(r"^sg13_(lv|hv)_(n|p)mos$", re.I)
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+SCALES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15}
 
 # LIMITS
 FLAG = 0.9  # of VDD
@@ -71,6 +89,8 @@ CLOCK_FIGURES = ["clk_fall1", "ckl_fall0", "ckl_fall1", "pck_fall1", "q_rise", "
     + [f"{name}{cycle}" for name in ("clk_rise", "ctl_fall", "ctl_rise", "quiet") for cycle in (1, 2, 3)] \
     + [f"{name}{cycle}" for name in ("ckl_rise", "front") for cycle in (1, 2)]
 LONG_FIGURES = [f"err_{group}{index}" for group in ("low", "high") for index in range(REGISTERS // 2)]
+LOAD_FIGURES = ["load"] + [f"{name}{index}" for name in ("err", "q_rise", "q_fall") for index in range(REGISTERS)]
+WINDOW_FIGURES = ["ctl_fall", "ctl_rise", "d_edge", "q_middle", "q_late", "sn_middle", "supply"]
 RESULT = re.compile(r"^zurin margins((?: \w+=\S+)+)\s*$")
 
 
@@ -109,6 +129,25 @@ class Margin:
         return " ".join([text] + [f"{name}={value_text(value, unit)}" for name, value, unit in self.figures])
 
 
+@dataclass
+class Record:
+    """A report line of figures without a limit."""
+    name: str
+    corner: str
+    figures: list  # (name, text)
+
+    def line(self):
+        return " ".join([self.name, self.corner] + [f"{name}={text}" for name, text in self.figures])
+
+
+@dataclass
+class Stage:
+    names: list  # devices with the gate on sn and a diffusion on Q
+    devices: list  # their netlist statements
+    wiring: dict  # farads of the wiring capacitors on sn, qi and q
+    capacitors: int  # wiring capacitors in the whole cell
+
+
 def value_text(value, unit):
     return f"{value:.1f}{unit}"
 
@@ -138,6 +177,62 @@ def subcircuit_body(path, name):
     if match is None:
         raise MarginError(f"{path}: {name} has no .ends")
     return match.group(0)
+
+
+def statements(body):
+    """Statements of a subcircuit body, continuations joined, comments dropped."""
+    found = []
+    for line in body.splitlines():
+        line = re.split(r"\s[$;]", line.strip())[0]
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and found:
+            found[-1] += " " + line[1:].strip()
+        else:
+            found.append(line)
+    return found
+
+
+def spice_value(text, where):
+    match = SPICE_NUMBER.match(text)
+    if match is None:
+        raise MarginError(f"{where}: {text!r} is not a value")
+    return float(match.group(1)) * SCALES[(match.group(2) or "").lower()]
+
+
+def output_stage(path):
+    """The devices that drive Q from sn, and the wiring capacitance on sn, qi and Q, of the zr_idff_1 netlist."""
+    devices, capacitors, names = [], [], set()
+    for statement in statements(subcircuit_body(path, IDFF)):
+        tokens = statement.split()
+        positional = [token for token in tokens if "=" not in token]
+        kind = tokens[0][0].lower()
+        if kind in "xm" and len(positional) == 6 and MOS.match(positional[5]):
+            nodes = [node.lower() for node in positional[1:5]]
+            devices.append((positional[0], nodes, MOS.match(positional[5]).group(2).lower(), statement))
+            names.update(nodes)
+        elif kind == "c":
+            if len(positional) != 4:
+                raise MarginError(f"{path}: cannot read {statement!r}")
+            first, second = positional[1].lower(), positional[2].lower()
+            capacitors.append((first, second, spice_value(positional[3], f"{path}: {positional[0]}")))
+            names.update((first, second))
+    if "qi" not in names:
+        raise MarginError(f"{path}: {IDFF} has no net qi, so Q has no output stage of its own to measure")
+
+    stage = [device for device in devices if device[1][1] == "sn" and "q" in (device[1][0], device[1][2])]
+    if not stage:
+        raise MarginError(f"{path}: no device of {IDFF} has its gate on sn and a diffusion on Q")
+    for name, (drain, _, source, bulk), _, _ in stage:
+        other = source if drain == "q" else drain
+        if other not in ("vdd", "vss") or bulk not in ("vdd", "vss"):
+            raise MarginError(f"{path}: {name} drives Q from {other} with its bulk on {bulk}, "
+                              f"so Q has no output stage of its own")
+    if {device[2] for device in stage} != {"n", "p"}:
+        raise MarginError(f"{path}: the devices that drive Q from sn are not an inverter")
+    wiring = {net: sum(value for first, second, value in capacitors if net in (first, second) and first != second)
+              for net in ("sn", "qi", "q")}
+    return Stage([device[0] for device in stage], [device[3] for device in stage], wiring, len(capacitors))
 
 
 def wire_capacitance(lef, length):
@@ -195,20 +290,27 @@ def rise_time(cycle=0):
     return START + RAMP / 2 + PERIOD * cycle
 
 
-def cluster(corner, cells, wire, title, data, clock, dut_ctl="ctl"):
+def cluster(corner, cells, wire, title, data, clock, dut_ctl="ctl", shared_data=False, dut_supply=False):
+    """With shared_data every register takes D, otherwise the others hold alternate levels. With dut_supply
+    the register under test has its own VDD source, vvdd_dut."""
     vdd = corner.vdd
     lines = header(corner, cells.idff, title) + [f'.include "{cells.eclk.resolve()}"', f".option {OPTIONS}"]
     lines += [f"vvdd vdd 0 {vdd:g}", f"vclk clk 0 {clock}", f"vd d 0 {data}",
               f"xclk clk ckl ctl pck vdd 0 {ECLK}"]
     if dut_ctl != "ctl":
         lines.append(f"vctl_dut {dut_ctl} 0 {vdd:g}")
-    lines.append(f"xdut d ckl {dut_ctl} vdd q err vdd 0 {IDFF}")
+    supply = "vdd"
+    if dut_supply:
+        supply = "vdd_dut"
+        lines.append(f"vvdd_dut vdd_dut 0 {vdd:g}")
+    lines.append(f"xdut d ckl {dut_ctl} vdd q err {supply} 0 {IDFF}")
     for index in range(1, REGISTERS):
-        lines += [f"vd{index} d{index} 0 {vdd * (index % 2):g}",
-                  f"xload{index} d{index} ckl ctl vdd q{index} err{index} vdd 0 {IDFF}"]
+        if not shared_data:
+            lines.append(f"vd{index} d{index} 0 {vdd * (index % 2):g}")
+        lines.append(f"xload{index} {'d' if shared_data else f'd{index}'} ckl ctl vdd q{index} err{index} vdd 0 {IDFF}")
 
     # Each ERR drives one input of a first-level domino gate, 0.80/0.13 NMOS.
-    for index, net in enumerate(["err"] + [f"err{index}" for index in range(1, REGISTERS)]):
+    for index, net in enumerate(nets("err")):
         lines.append(f"xtree{index} 0 {net} 0 0 sg13_lv_nmos w=0.80u l=0.13u ng=1")
 
     lines += [f"cwire_ckl ckl 0 {wire:.6e}", f"cwire_ctl ctl 0 {wire:.6e}", f"cwire_pck pck 0 {wire:.6e}"]
@@ -216,6 +318,11 @@ def cluster(corner, cells, wire, title, data, clock, dut_ctl="ctl"):
         lines += [f"xfoot{index} 0 pck 0 0 sg13_lv_nmos w=2.00u l=0.13u ng=2",
                   f"xprecharge{index} vdd pck vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1"]
     return lines
+
+
+def nets(pin):
+    """The nets of one register pin across the cluster, the register under test first."""
+    return [pin] + [f"{pin}{index}" for index in range(1, REGISTERS)]
 
 
 def transient(stop, max_step=MAX_STEP):
@@ -361,6 +468,105 @@ def long_deck(corner, cells, wire):
     return "\n".join(lines) + "\n"
 
 
+def load_point(corner, load, start, stop):
+    """One transient with `load` (a value or a variable) on every Q, with the figures of every register.
+
+    The second CTL rise is measured so that a run which stops with the window still open fails.
+    """
+    vdd = corner.vdd
+    half = vdd / 2
+    low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
+    lines = [f"alter c{net} = {load}" for net in nets("q")]
+    lines += [transient(stop),
+              f"meas tran ckl_rise1 when v(ckl)={half:g} rise=2",
+              f"meas tran ckl_rise2 when v(ckl)={half:g} rise=3",
+              f"meas tran ctl_rise2 when v(ctl)={half:g} rise=3"]
+    for index, (q, err) in enumerate(zip(nets("q"), nets("err"))):
+        lines += [f"meas tran err{index} max v({err}) from={start:.6g}n to={stop:.6g}n",
+                  f"meas tran rise_low{index} when v({q})={low:g} rise=1 from=$&ckl_rise1",
+                  f"meas tran rise_high{index} when v({q})={high:g} rise=1 from=$&ckl_rise1",
+                  f"meas tran fall_high{index} when v({q})={high:g} fall=1 from=$&ckl_rise2",
+                  f"meas tran fall_low{index} when v({q})={low:g} fall=1 from=$&ckl_rise2",
+                  f"let q_rise{index} = rise_high{index} - rise_low{index}",
+                  f"let q_fall{index} = fall_low{index} - fall_high{index}"]
+    lines.append("let slowest = q_rise0")
+    for name in [f"{edge}{index}" for index in range(REGISTERS) for edge in ("q_rise", "q_fall")][1:]:
+        lines += [f"if {name} > slowest", f"  let slowest = {name}", "end"]
+    lines.append(f'echo "zurin margins load={load} ' + " ".join(f"{name}=$&{name}" for name in LOAD_FIGURES[1:]) + '"')
+    return lines
+
+
+def load_deck(corner, cells, wire, loads, steps=0):
+    """Every register takes on-time data with the same capacitor on Q, one load after the other.
+
+    With `steps`, the loads run in ascending order until the first whose slower Q transition passes
+    MAX_TRANSITION, and that many bisection steps between it and the load before it follow.
+    """
+    start = rise_time(1) - ON_TIME - RAMP / 2
+    stop = rise_time(2) + HALF + Q_LOAD_TAIL
+    data = step_wave(corner, 0, [rise_time(1) - ON_TIME, rise_time(2) - ON_TIME])
+    lines = cluster(corner, cells, wire, f"{IDFF} Q load sweep at {corner.name}", data, clock_wave(corner),
+                    shared_data=True)
+    lines += [f"c{net} {net} 0 0" for net in nets("q")]
+    limit = f"{MAX_TRANSITION * 1e-9:g}"
+    lines += [".control", "set num_threads=1", "set early = -1", "set late = -1"]
+    for load in loads:
+        farads = f"{load * 1e-12:.6e}"
+        lines += load_point(corner, farads, start, stop)
+        if steps:
+            lines += ["if $late < 0", f"  if slowest > {limit}", f"    set late = {farads}", "  else",
+                      f"    set early = {farads}", "  end", "end"]
+        lines.append("destroy all")
+    if steps:
+        point = load_point(corner, "$load", start, stop)
+        lines += ["if $early >= 0", "  if $late > 0", f"    repeat {steps}", "      let next = ($early + $late) / 2",
+                  '      set load = "$&next"']
+        lines += ["      " + line for line in point]
+        lines += [f"      if slowest > {limit}", '        set late = "$load"', "      else",
+                  '        set early = "$load"', "      end", "      destroy all", "    end", "  end", "end"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def window_deck(corner, cells, wire, moment, tail):
+    """A rising D `moment` ns after the CLK rise, inside the window, with the register under test on its own
+    supply. sn rests at the vvss level until CTL rises, so the output stage sees a mid-level input."""
+    vdd = corner.vdd
+    half = vdd / 2
+    clock_rise = rise_time()
+    stop = clock_rise + HALF + tail
+    lines = cluster(corner, cells, wire, f"{IDFF} D rise in the window at {corner.name}",
+                    step_wave(corner, 0, [clock_rise + moment]), clock_wave(corner, period=2 * stop),
+                    dut_supply=True)
+    lines += [".control", "set num_threads=1", transient(stop),
+              f"meas tran ctl_fall when v(ctl)={half:g} fall=1",
+              f"meas tran ctl_rise when v(ctl)={half:g} rise=1",
+              f"meas tran ctl_start when v(ctl)={CTL_START * vdd:g} rise=1",
+              f"meas tran d_edge when v(d)={half:g} rise=1",
+              "let middle = (ctl_fall + ctl_rise) / 2",
+              "meas tran q_middle find v(q) at=$&middle",
+              "meas tran sn_middle find v(xdut.sn) at=$&middle",
+              "meas tran q_late find v(q) at=$&ctl_start",
+              "meas tran supply avg i(vvdd_dut) from=$&ctl_fall to=$&ctl_rise",
+              echo(WINDOW_FIGURES), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def stage_deck(corner, cells, stage):
+    """The output stage devices alone, sn ramped from 0 to VDD and Q left to follow."""
+    vdd = corner.vdd
+    stop = START + RAMP + STAGE_SETTLE
+    lines = header(corner, cells.idff, f"{IDFF} output stage gate charge at {corner.name}")
+    lines += [".subckt zurin_output_stage sn q vdd vss"] + stage.devices + [".ends zurin_output_stage"]
+    lines += [f"vvdd vdd 0 {vdd:g}", f"vsn sn 0 {pwl([(0.0, 0.0), (START, 0.0), (START + RAMP, vdd)])}",
+              "xstage sn q vdd 0 zurin_output_stage",
+              ".control", "set num_threads=1", f"tran {STEP / 10:g}n {stop:.6g}n 0 {STEP / 10:g}n",
+              f"meas tran charge integ i(vsn) from=0 to={stop:.6g}n",
+              f"meas tran q_end find v(q) at={stop - STEP:.6g}n",
+              echo(["charge", "q_end"]), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 # RESULTS
 def result_items(output, where):
     """The name and text pairs of each result line, one list a line."""
@@ -391,11 +597,11 @@ def read_result(output, where):
     return found
 
 
-def read_points(output, where):
-    """The figures of each D edge in the order ngspice ran them; a point= line opens the next edge."""
+def read_points(output, where, opener="point"):
+    """The figures of each point in the order ngspice ran them; a line that starts with `opener` opens the next."""
     points = []
     for line, items in result_items(output, where):
-        if items[0][0] == "point":
+        if items[0][0] == opener:
             points.append({})
         elif not points:
             raise MarginError(f"{where}: figures before the first point: {line!r}")
@@ -503,6 +709,113 @@ def long_high(corner, vdd, peaks):
                   [(f"err_{name}", value * 1e3, "mV") for name, value in peaks.items()])
 
 
+# Q LOAD  V, s and F in; mV, ps and fF out
+def slower(point):
+    """The slower Q transition of the point, over both edges and every register."""
+    return max(point[f"{edge}{index}"] for edge in ("q_rise", "q_fall") for index in range(REGISTERS))
+
+
+def fits(point):
+    return slower(point) <= MAX_TRANSITION * 1e-9
+
+
+def same_load(found, asked):
+    return abs(found - asked) <= LOAD_AGREE
+
+
+def q_load(corner, vdd, point):
+    peak = max(point[f"err{index}"] for index in range(REGISTERS))
+    return Margin("q_load", corner, "peak", peak * 1e3, "mV", "<", FALSE_FLAG * vdd * 1e3,
+                  [("load", point["load"] * 1e15, "fF")]
+                  + [(edge, max(point[f"{edge}{index}"] for index in range(REGISTERS)) * 1e12, "ps")
+                     for edge in ("q_rise", "q_fall")])
+
+
+def ran_loads(points, loads, what):
+    if len(points) < len(loads):
+        raise MarginError(f"{what}: {len(loads)} loads expected, {len(points)} printed")
+    for load, point in zip(loads, points):
+        if not same_load(point["load"], load * 1e-12):
+            raise MarginError(f"{what}: ngspice ran {point['load'] * 1e15:.3f} fF where {load * 1e3:g} fF was asked")
+    return points[:len(loads)]
+
+
+def largest_load(corner, points, loads, steps):
+    """The largest Q load whose slower transition stays within MAX_TRANSITION, from `loads` in pF as ngspice ran
+    them and the bisection steps after them, and the failing load just above it."""
+    what = f"the largest Q load at {corner}"
+    ran = ran_loads(points, loads, what)
+    holds = [fits(point) for point in ran]
+    if not holds[0]:
+        raise MarginError(f"{what}: Q is slower than {MAX_TRANSITION * 1e3:g} ps already at {loads[0] * 1e3:g} fF")
+    figures = [("max_transition", MAX_TRANSITION * 1e3, "ps")]
+    if all(holds):
+        if len(points) != len(loads):
+            raise MarginError(f"{what}: bisection steps printed although the top load passes")
+        return Margin("q_load_max", corner, "at_least", loads[-1] * 1e3, "fF", ">=", MAX_CAPACITANCE * 1e3,
+                      [("transition", slower(ran[-1]) * 1e12, "ps")] + figures)
+
+    first = holds.index(False)
+    queue = list(points[len(loads):])
+    if len(queue) != steps:
+        raise MarginError(f"{what}: {steps} bisection steps expected, {len(queue)} printed")
+
+    def test(load):
+        if queue:
+            point = queue.pop(0)
+            if not same_load(point["load"], load * 1e-12):
+                raise MarginError(f"{what}: ngspice ran {point['load'] * 1e15:.3f} fF where the bisection asks "
+                                  f"for {load * 1e3:.3f} fF")
+        elif same_load(load * 1e-12, loads[first] * 1e-12):
+            point = ran[first]
+        else:
+            raise MarginError(f"{what}: no run at {load * 1e3:.3f} fF")
+        return fits(point), point
+
+    _, largest = bisect(test, loads[first - 1], loads[first], steps, what, (True, ran[first - 1]))
+    above = min((point for point in points if point["load"] > largest["load"] and not fits(point)),
+                key=lambda point: point["load"])
+    return Margin("q_load_max", corner, "load", largest["load"] * 1e15, "fF", ">=", MAX_CAPACITANCE * 1e3,
+                  [("transition", slower(largest) * 1e12, "ps"), ("above", above["load"] * 1e15, "fF"),
+                   ("transition_above", slower(above) * 1e12, "ps")] + figures)
+
+
+def load_margins(corner, vdd, points, slow):
+    """A line for every load that ran, in order of load, and at the slow corner the largest load."""
+    if slow:
+        found = [largest_load(corner, points, Q_LOADS + (Q_LOAD_TOP,), Q_LOAD_STEPS)]
+    else:
+        found = []
+        if len(ran_loads(points, Q_LOADS, f"the Q load sweep at {corner}")) != len(points):
+            raise MarginError(f"the Q load sweep at {corner}: {len(points)} loads printed, {len(Q_LOADS)} expected")
+    return [q_load(corner, vdd, point) for point in sorted(points, key=lambda point: point["load"])] + found
+
+
+# RECORDS
+def window_rise(corner, result):
+    """Q and the supply current of the register under test while sn rests at the vvss level."""
+    return Record("window_rise", corner, [
+        ("d_after_ctl", value_text((result["d_edge"] - result["ctl_fall"]) * 1e12, "ps")),
+        ("sn_middle", value_text(result["sn_middle"] * 1e3, "mV")),
+        ("q_middle", value_text(result["q_middle"] * 1e3, "mV")),
+        ("q_late", value_text(result["q_late"] * 1e3, "mV")),
+        ("supply", value_text(-result["supply"] * 1e6, "uA")),
+    ])
+
+
+def stage_record(corner, vdd, result, stage):
+    """Gate charge of the output stage over the sn swing, and the wiring capacitance on its nets."""
+    where = f"output stage at {corner}"
+    if result["q_end"] > FALSE_FLAG * vdd:
+        raise MarginError(f"{where}: Q is still at {result['q_end'] * 1e3:.1f} mV with sn at VDD")
+    gate = -result["charge"] / vdd
+    if gate <= 0:
+        raise MarginError(f"{where}: sn took a charge of {result['charge']:.3e} C on its rise")
+    return Record("output_stage", corner, [("gate", f"{gate * 1e15:.3f}fF")]
+                  + [(f"wire_{net}", f"{stage.wiring[net] * 1e15:.3f}fF") for net in ("sn", "qi", "q")]
+                  + [("capacitors", str(stage.capacitors)), ("devices", ",".join(stage.names))])
+
+
 def judge(corner, threshold, clock, chains, setups, long):
     """Every margin of one corner. Figures come in seconds from ngspice, setups in ns."""
     ns = 1e9
@@ -551,9 +864,8 @@ class Bench:
         return result
 
     def search(self, corner, clock, edge, window, name, early, late, steps, first=None):
-        tail = (max(clock["ckl_fall1"], clock["pck_fall1"]) - clock["clk_fall1"]) * 1e9 + SETTLE
         where = f"D {edge} {name} at {corner.name}"
-        deck = search_deck(corner, self.cells, self.wire, edge, tail, window, early, late, steps, first)
+        deck = search_deck(corner, self.cells, self.wire, edge, tail(clock), window, early, late, steps, first)
         try:
             output = run_ngspice(deck, self.out / corner.name / f"{edge}_{name}")
         except CharacterisationError as error:
@@ -579,6 +891,26 @@ class Bench:
             return holds(point), point
 
         return test
+
+    def loads(self, corner, slow):
+        loads = Q_LOADS + ((Q_LOAD_TOP,) if slow else ())
+        where = f"Q load sweep at {corner.name}"
+        deck = load_deck(corner, self.cells, self.wire, loads, Q_LOAD_STEPS if slow else 0)
+        try:
+            output = run_ngspice(deck, self.out / corner.name / "q_load")
+        except CharacterisationError as error:
+            raise MarginError(str(error)) from error
+        return [require(point, LOAD_FIGURES, where) for point in read_points(output, where, "load")]
+
+    def window(self, corner, clock):
+        """A rising D one guard band after the CTL fall, so that sn rests at the vvss level for most of the window."""
+        moment = (clock["ctl_fall1"] - clock["clk_rise1"]) * 1e9 + GUARD
+        return self.run(window_deck(corner, self.cells, self.wire, moment, tail(clock)), corner, "window_rise",
+                        WINDOW_FIGURES, f"D rise in the window at {corner.name}")
+
+    def stage(self, corner, stage):
+        return self.run(stage_deck(corner, self.cells, stage), corner, "output_stage", ["charge", "q_end"],
+                        f"output stage at {corner.name}")
 
     def long(self, corner):
         result = self.run(long_deck(corner, self.cells, self.wire), corner, "long_high", LONG_FIGURES,
@@ -624,6 +956,18 @@ class Bench:
         return {node: (result["ckl_fall"] - result[f"{node}_cross"]) * 1e9 for node in ("sn", "q")}
 
 
+def tail(clock):
+    """ns from the CLK fall to the end of a single-cycle run."""
+    return (max(clock["ckl_fall1"], clock["pck_fall1"]) - clock["clk_fall1"]) * 1e9 + SETTLE
+
+
+def slow_corner(corner_list):
+    found = [corner for corner in corner_list if corner.process == SLOW]
+    if len(found) != 1:
+        raise MarginError(f"{len(found)} corners of process {SLOW}; the largest Q load is found at exactly one")
+    return found[0]
+
+
 def on_time(clock, corner):
     """The on-time data changes must come while the latch is closed, or Q follows them early."""
     for cycle in (0, 1):
@@ -642,29 +986,43 @@ def kept(result, edge, corner):
     return (result["q_end"] > corner.vdd / 2) == (edge == "rise")
 
 
-def measure(corner_list, cells, wire, out, pool):
-    """Clock runs first, because every search is placed from their edges; the searches are the longest chains."""
+def measure(corner_list, cells, wire, out, pool, stage):
+    """The slow corner's load sweep is the longest run and goes first, then the clock runs that place every
+    search, then the other sweeps, so that the short runs come last."""
     bench = Bench(cells, wire, out)
+    slow = slow_corner(corner_list)
+    sweeps = {slow.name: pool.submit(bench.loads, slow, True)}
     clocks = {corner.name: pool.submit(bench.clock, corner) for corner in corner_list}
     thresholds = {corner.name: pool.submit(bench.threshold, corner) for corner in corner_list}
-    chains, setups = {}, {}
+    for corner in corner_list:
+        if corner is not slow:
+            sweeps[corner.name] = pool.submit(bench.loads, corner, False)
+    chains, setups, windows = {}, {}, {}
     for corner in corner_list:
         clock = clocks[corner.name].result()
         for edge in EDGES:
             chains[corner.name, edge] = pool.submit(bench.latest_flag, corner, edge, clock)
             setups[corner.name, edge] = pool.submit(bench.setup, corner, edge, clock)
+        windows[corner.name] = pool.submit(bench.window, corner, clock)
     longs = {corner.name: pool.submit(bench.long, corner) for corner in corner_list}
+    stages = {corner.name: pool.submit(bench.stage, corner, stage) for corner in corner_list}
+
     margins = []
     for corner in corner_list:
         margins += judge(corner, thresholds[corner.name].result(), clocks[corner.name].result(),
                          {edge: chains[corner.name, edge].result() for edge in EDGES},
                          {edge: setups[corner.name, edge].result() for edge in EDGES},
                          longs[corner.name].result())
-    return margins
+    for corner in corner_list:
+        margins += load_margins(corner.name, corner.vdd, sweeps[corner.name].result(), corner is slow)
+    records = [window_rise(corner.name, windows[corner.name].result()) for corner in corner_list]
+    records += [stage_record(corner.name, corner.vdd, stages[corner.name].result(), stage)
+                for corner in corner_list]
+    return margins, records
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="margins", description="detector and clock margins of one cluster")
+    parser = argparse.ArgumentParser(prog="margins", description="detector, clock and Q load margins of one cluster")
     parser.add_argument("netlists", help="folder with zr_idff_1.spice and zr_eclk_1.spice")
     parser.add_argument("--out", default="build/margins")
     parser.add_argument("--limits", default=str(LIMITS))
@@ -674,9 +1032,10 @@ def main(argv=None):
     pool = ThreadPoolExecutor(max_workers=count)
     try:
         cells = netlists(arguments.netlists)
+        stage = output_stage(cells.idff)
         wire = wire_capacitance(tech_lef(), WIRE)
         corner_list = corners(arguments.limits)
-        margins = measure(corner_list, cells, wire, Path(arguments.out, "runs"), pool)
+        margins, records = measure(corner_list, cells, wire, Path(arguments.out, "runs"), pool, stage)
     except (MarginError, CharacterisationError) as error:
         print(f"margins: {error}", file=sys.stderr)
         return 1
@@ -685,7 +1044,7 @@ def main(argv=None):
     missed = sum(not margin.met for margin in margins)
     lines = [f"# Written by benches/margins.py from {arguments.netlists}; do not edit.",
              f"netlists {arguments.netlists} wire={wire * 1e15:.3f}fF"]
-    lines += [margin.line() for margin in margins]
+    lines += [margin.line() for margin in margins] + [record.line() for record in records]
     lines.append(f"summary margins={len(margins)} missed={missed}")
     text = "\n".join(lines) + "\n"
     Path(arguments.out).mkdir(parents=True, exist_ok=True)

@@ -274,3 +274,78 @@ Drawing the two cells, extracting them and running them in the margin bench chan
      - None yet. The width is set by the pin band and the metal crossings of the middle stripes, not by the devices. A denser floorplan is left for later work.
      - the stretch row idff_area, printed by every sign-off run, and the row plan:stretch:idff_area in signoff/pending
 
+
+Findings from isolating Q of zr_idff_1
+--------------------------------------
+
+Runs on the extracted cluster found M11 to M13 and M15, and one review of the change that they ask for found R3-1 to R3-5 before it was made. The change was then made and run: Q is driven by an output stage on VSS, the storage inverter drives an internal node qi with a gate capacitor on VSS, the input tristate PMOS and the local clock are wider, and the NAND of CLK and RESET_B stays in the register. The change itself was reviewed once more on its schematic (R4 rows). Figures are from the reports that ``make`` writes on build/extracted and that signoff's rebuilt check compares with the committed copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M11
+     - On-time data raised a false flag when Q carried an ordinary load. The storage inverter drove Q from vvss, so a falling Q still moving when CTL fell charged vvss: ERR peaked at 0.71 V (tt, 28 fF) and 0.84 V (ss, 30 fF).
+     - critical
+     - Q is driven by an output inverter on VSS from sn. The storage inverter drives qi, which carries a 1.00/0.35 um gate capacitor on VSS for the falling-D flag. The largest Q load comes from the Q transition at ss.
+     - the q_load lines of benches/margins.txt: with on-time data in all eight registers and 0 to 200 fF on every Q, ERR stays at 1.3 mV or less at both corners
+   * - M12
+     - Clock-to-Q from the CLK input of zr_eclk_1 was 1.94 to 2.19 times that of sg13g2_dfrbp_1 at 4 fF.
+     - major
+     - Local clock NAND NMOS 0.70 um, local inverter 0.60/0.94 um, tristate PMOS 0.94 um. The goal of 1.5 is not reached.
+     - benches/clock_to_q.txt (benches/kit_compare.py): worst ratio 2.265 on the first drawn cell, 1.980 now, and the row plan:goal:idff_clock_to_q in signoff/pending
+   * - M13
+     - After extraction the back guard band of a rising D at ss was close to its 200 ps limit, and over 30 mismatch samples at tt edges near the nominal back band were missed or falsely flagged.
+     - major
+     - The change must not narrow the window or widen that band. The declared window end follows M6 in the window bench.
+     - benches/window.txt (benches/window_edges.py): common window 1603.2 to 1673.4 ps (tt) and 992.9 to 1120.7 ps (ss), back band of a rising D at ss 189.8 to 192.6 ps, one bisection step wider. Pending: the window bench over 30 samples (plan:review:M13).
+   * - M15
+     - The latch closes after CKL falls, T_BK after the CLK fall, so hold measured from the user's CLK rise is the high time plus that, and a short path into zr_idff_1 fails without added delay.
+     - minor
+     - The datasheet states the capture point against the CLK pin of zr_eclk_1 at both corners, with the consequence for short paths.
+     - the capture lines of benches/window.txt and the datasheet in doc/idff.rst. Pending: hold in the Liberty view, and OpenSTA on flagreg8 (plan:review:M15).
+   * - R3-1
+     - Clocks made from CLK alone in zr_eclk_1, with RESET_B low across a running high phase and D high: the tristate NMOS stack beats the 0.30 um clear PMOS, about 63 uA flows and the fight charges vvss and flags.
+     - critical
+     - The NAND of CLK and RESET_B stays in zr_idff_1, so the clear never depends on zr_eclk_1. No device went in series with the tristate NMOS.
+     - benches/clear.sp, now also three running cycles with D high and the window opened (rows idff_clear_cleared, idff_clear_current and idff_clear_quiet): at most 6.1 nA (tt) and 9.3 nA (ss), ERR under 0.1% of VDD. The same deck on a schematic with the plan's local inverter reads Q at VDD, 62.7 uA and ERR at VDD.
+   * - R3-2
+     - The output stage loads the storage node, so a falling D in the window could be detected later, vvss could recover later after an on-time rising D, and during an in-window rising D the storage node rests at the vvss level and the new stage conducts through both devices.
+     - major
+     - Measured and stated. Q is valid only after CTL rises plus completion.
+     - benches/margins.txt: t_det of a falling D 480.5 to 437.8 ps (tt) and 816.4 to 739.2 ps (ss), front margin 129.4 to 118.4 ps and 212.4 to 198.3 ps, and the lines window_rise and output_stage (Q, supply current and input capacitance)
+   * - R3-3
+     - Two clock nets per register, routed apart, would leave half the tristate open while their closing edges are skewed, and hold would depend on polarity and routing.
+     - major
+     - One clock pin and the local clock stay in the register.
+     - the LEF and the routed block (one CLK pin per zr_idff_1)
+   * - R3-4
+     - Once Q is isolated, ERR no longer depends on the Q load, so a sweep judged on ERR finds no failing load.
+     - major
+     - ERR under 10% of VDD stays as the proof of isolation, and the largest Q load is the largest whose transition at ss stays within the library's max_transition, with the failing load just above it shown.
+     - the q_load and q_load_max lines of benches/margins.txt: the largest Q load is 147.5 fF (Q falls in 799.0 ps at ss), and 150 fF gives 812.0 ps against the 0.8 ns max_transition
+   * - R3-5
+     - A strike on a clock net shared by eight registers opens all eight closed latches, and a new internal storage node has less capacitance than Q had.
+     - major
+     - qi is declared in SENSITIVE and labelled. The critical charge study strikes the clock outputs of zr_eclk_1 in the cluster netlist and qi in both states.
+     - pending: the critical charge study (plan:review:R3-5)
+   * - R4-1
+     - On the schematic, rising clock-to-Q from CKL got slower at every Q load with the 1.40 um output PMOS in place of the 2.80 um storage PMOS: 186.1 against 169.7 ps at 4 fF and 452.6 against 307.8 ps at 120 fF (tt). Four output fingers bring rising Q back but slow falling Q, because the tristate PMOS pair must then drive a larger sn.
+     - major
+     - None in the size of the output stage. The local clock was made faster instead, which makes both edges faster than on the first drawn cell at the compared loads after extraction. Rising Q above about 25 fF stays slower, and the largest Q load follows from the Q transition.
+     - benches/clock_to_q.txt at 4 and 23.4 fF (rising Q 378.4 to 346.2 ps and 408.4 to 404.3 ps at tt), the q_load lines of benches/margins.txt, and the row plan:goal:idff_clock_to_q
+   * - R4-2
+     - For a late falling D the node that completes after CTL rises is now qi, not sn or Q. At the CTL rise qi is still at 0.888 V (tt) and 0.780 V (ss), while the back margin of benches/margins.py reads only sn and Q, so that margin grew from 399.3 to 623.1 ps (tt, schematic) with no real gain. No capture fails, because CKL falls 341 and 544 ps after the CTL rise.
+     - minor
+     - None yet. The back margin must read the last qi crossing for a falling D, with its own setup search.
+     - pending: plan:review:R4-2
+   * - R4-3
+     - A falling D that arrives as borrowed data well before CTL falls is flagged in full, because sn rises slowly through the tristate PMOS pair and qi empties into vvss after the footer has opened. On the schematic ERR reaches VDD for an edge 181 ps before the CTL fall at tt. The change moved the 10% onset about 20 ps earlier, and the rest was there before.
+     - minor
+     - The window opening is measured for each polarity, and the window bench must place its borrowed falling edges before that onset.
+     - the front edges of benches/window.txt for each polarity (falling D: first 10% edge 316.9 ps after the CLK rise at tt, against the CTL fall at 534.1 ps). Pending: the window bench (plan:review:R4-3).

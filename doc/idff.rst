@@ -6,7 +6,11 @@ zr_idff_1 is the flip-flop of the iRazor paper (iRazor: Current-Based Error Dete
 zr_idff_1
 ---------
 
-The latch is transparent while CLK is high. The input tristate drives the storage node sn, the storage inverter drives Q from sn, and a clocked feedback stage holds sn while the latch is closed. The NMOS sources of the input tristate and of the storage inverter sit on the virtual ground vvss, which the footer grounds while CTL is high. While CTL is low, vvss floats, a data edge charges it, and the skewed inverter pulls errn low. One more inverter drives ERR high for the first tree level.
+The latch is transparent while CLK is high. The input tristate drives the storage node sn, the storage inverter drives the internal node qi from sn, and a clocked feedback stage driven by qi holds sn while the latch is closed. The NMOS sources of the input tristate and of the storage inverter sit on the virtual ground vvss, which the footer grounds while CTL is high. While CTL is low, vvss floats, a data edge charges it, and the skewed inverter pulls errn low. One more inverter drives ERR high for the first tree level.
+
+Q has an output inverter of its own, on VSS, with its input on sn. No charge from the load on Q can reach vvss, so the flag does not depend on what the user connects to Q. The first drawn cell drove Q from the storage inverter, and a falling Q that was still moving when CTL fell emptied its load into vvss: on the extracted cluster with on-time data, ERR reached 0.71 V at tt with 28 fF on Q (design review, M11).
+
+A falling D inside the window is detected through the charge that qi pushes into vvss through the storage NMOS. qi carries a fixed gate capacitor for that (an NMOS of 1.00/0.35 um with source, drain and body on VSS), because the same charge from a wide storage PMOS would load sn and slow the latch. With the capacitor, the storage PMOS is a single 0.70 um finger.
 
 The local clock is a NAND of CLK and RESET_B followed by an inverter (ckn and ckp). RESET_B low therefore closes the input tristate, the clear PMOS pulls sn high, and an NMOS in the feedback stack cuts the feedback, so Q clears whatever CLK and D do and no static path remains. The plan's local inverter clocked the tristate on CLK alone, and with CLK and D high its 1.00 um NMOS stack held sn low against the 0.30 um clear PMOS (see the design review, I1).
 
@@ -17,18 +21,24 @@ The local clock is a NAND of CLK and RESET_B followed by an inverter (ckn and ck
      - NMOS
      - PMOS
    * - local clock NAND (CLK, RESET_B)
-     - 0.45/0.13, two in series
+     - 0.70/0.13, two in series
      - 0.30/0.13, two in parallel
    * - local clock inverter (ckn to ckp)
-     - 0.30/0.13
-     - 0.45/0.13
+     - 0.60/0.13
+     - 0.94/0.13
    * - input tristate (D, clocked)
      - 1.00/0.13, two in series on vvss
-     - 0.70/0.13, two in series
-   * - storage inverter (sn to Q)
+     - 0.94/0.13, two in series
+   * - storage inverter (sn to qi)
      - 1.00/0.13 on vvss
-     - 0.70/0.13, four fingers
-   * - feedback (Q, clocked, RESET_B)
+     - 0.70/0.13
+   * - charge on qi
+     - 1.00/0.35, gate capacitor on VSS
+     -
+   * - output stage (sn to Q)
+     - 0.70/0.13 on VSS
+     - 0.70/0.13, two fingers
+   * - feedback (qi, clocked, RESET_B)
      - 0.15/0.13, three in series
      - 0.15/0.13, two in series
    * - clear
@@ -44,7 +54,7 @@ The local clock is a NAND of CLK and RESET_B followed by an inverter (ckn and ck
      - 0.45/0.13
      - 0.94/0.13
 
-The storage PMOS is 2.80 um in four fingers. The plan's run used 2.82 um in three fingers of 0.94 um. Four fingers of 0.70 um leave free Activ below the fingers for the Metal1 that joins the two Q drains. The width is what matters, because a falling D inside the window is detected only through the charge that Q pushes into vvss (design review, M5), and the margin run below has no load on Q.
+The first drawn cell had 25 devices, with a storage PMOS of 2.80 um in four fingers driving Q. The sizes above came from sizing runs of the schematic cluster, whose decks are not kept in the repository. In those runs a storage PMOS of two 0.70 um fingers without the capacitor left 75 mV of falling-D margin at ss (vvss 0.479 V against the 0.404 V threshold) and ERR reached only 0.64 V, so that edge was not flagged. The capacitor restores the margin with less load on sn than the wide PMOS had. The tristate PMOS grew from 0.70 to 0.94 um, and the local clock from a 0.45 um NAND stack and a 0.30/0.45 um inverter to the sizes above, after the clock-to-Q comparison below showed where the time went.
 
 zr_eclk_1
 ---------
@@ -66,22 +76,22 @@ Both cells are drawn on the row template with the transistor primitive of zurin/
      - Area (um2)
      - Pins
    * - zr_idff_1
-     - 29
-     - 70.157
+     - 34
+     - 82.253
      - D, CLK, CTL, RESET_B, Q, ERR
    * - zr_eclk_1
      - 33
      - 79.834
      - CLK, CKL, CTL, PCK
 
-Every N-P connection of the row crosses the two middle ring stripes on Metal1, and each of the six pins of zr_idff_1 takes two Metal2 tracks of the pin band, so the band and not the devices sets the width. zr_idff_1 carries five internal nets on Metal2 (ckn, ckp, RESET_B, sn and vvss), which its LEF gives as obstructions. zr_eclk_1 joins its three CLK legs by a GatPoly run in the gap between the middle stripes and needs no Metal2.
+Every N-P connection of the row crosses the two middle ring stripes on Metal1, and each of the six pins of zr_idff_1 takes two Metal2 tracks of the pin band. The output stage and the charge gate on qi sit at the right end of the row, after the error inverter, which cost five sites. sn reaches the output stage on its Metal2 lane (3.7 to 14.6 um) and qi reaches the charge gate on a lane of its own under the pin bars. zr_idff_1 carries six internal nets on Metal2 (ckn, ckp, RESET_B, sn, qi and vvss), which its LEF gives as obstructions. zr_eclk_1 joins its three CLK legs by a GatPoly run in the gap between the middle stripes and needs no Metal2.
 
-The sensitive nodes of zr_idff_1 are labelled on Metal1 in the top cell, for the hardening deck and the critical charge study: sn (the storage node), vvss and errn. Q, the other storage node, is a pin and carries its pin label.
+The sensitive nodes of zr_idff_1 are labelled on Metal1 in the top cell, for the hardening deck and the critical charge study: sn and qi (the two storage nodes), vvss and errn.
 
 Margins after extraction
 ------------------------
 
-benches/margins.py simulates one cluster: zr_eclk_1 driving eight zr_idff_1 on CKL and CTL and three domino clock pins on PCK, each clock net with 50 um of Metal2 (4.651 fF, from the Metal2 width, area and edge capacitance of the kit's technology LEF). The domino pins are stand-in gate loads (a 2.00 um foot in two fingers and a 0.50 um precharge PMOS) until zr_dynor4_1 exists, and each ERR drives a 0.80 um NMOS gate. Q is unloaded. The clock is 5 ns with 50% duty. The in-window edges sit in the middle of the detection window at the D pin, halfway between the CTL fall and the latest edge that still raises a full flag.
+benches/margins.py simulates one cluster: zr_eclk_1 driving eight zr_idff_1 on CKL and CTL and three domino clock pins on PCK, each clock net with 50 um of Metal2 (4.651 fF, from the Metal2 width, area and edge capacitance of the kit's technology LEF). The domino pins are stand-in gate loads (a 2.00 um foot in two fingers and a 0.50 um precharge PMOS) until zr_dynor4_1 exists, and each ERR drives a 0.80 um NMOS gate. Q is unloaded except in the Q load sweep. The clock is 5 ns with 50% duty. The in-window edges sit in the middle of the detection window at the D pin, halfway between the CTL fall and the latest edge that still raises a full flag.
 
 The figures below are from benches/margins.txt, written by ``make`` (benches/margins.py on build/extracted) and compared with the rebuilt report by signoff's rebuilt check. The same script on the committed schematics (``python3 benches/margins.py schematics``) meets every margin as well, with T_FR of 421 ps at tt and 645 ps at ss, so extraction adds 27% and 31% to it.
 
@@ -92,20 +102,20 @@ The figures below are from benches/margins.txt, written by ``make`` (benches/mar
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - T_FR, CLK rise to CTL fall
-     - 534.0
-     - 845.3
+     - 534.8
+     - 846.6
    * - T_BK, CLK fall to CKL fall
-     - 518.0
-     - 837.9
+     - 523.4
+     - 846.3
    * - T_PC, CLK fall to PCK fall
-     - 668.8
+     - 668.9
      - 1083.9
    * - clock-to-Q from CKL, rising and falling Q
-     - 267.6, 288.1
-     - 440.6, 470.4
+     - 221.7, 229.0
+     - 362.4, 373.2
    * - t_det, D edge to errn, rising and falling D
-     - 347.5, 480.5
-     - 659.5, 816.4
+     - 359.0, 437.8
+     - 680.4, 739.2
 
 .. list-table:: Margins after extraction
    :header-rows: 1
@@ -116,32 +126,200 @@ The figures below are from benches/margins.txt, written by ``make`` (benches/mar
      - slow_1p08V_125C
    * - vvss peak in the window above the skewed inverter threshold (DR3, M5)
      - at least 100 mV
-     - 176.6 mV
-     - 156.0 mV
+     - 260.9 mV
+     - 169.0 mV
    * - threshold below the vvss bump of a quiet clock edge (DR3)
      - at least 100 mV
      - 451.2 mV
-     - 393.8 mV
+     - 396.5 mV
    * - CTL fall after vvss is back under 50 mV (M7)
      - positive
-     - 129.4 ps
-     - 212.4 ps
+     - 118.4 ps
+     - 198.3 ps
    * - CKL fall after the latest flagged edge completes, plus setup (DR4)
      - positive
-     - 556.7 ps
-     - 906.1 ps
+     - 563.1 ps
+     - 945.7 ps
    * - PCK fall after ERR reaches 90%, plus two tree levels and the latch set (DR2)
      - positive
-     - 432.2 ps
-     - 665.0 ps
+     - 414.4 ps
+     - 654.0 ps
    * - ERR with CLK held high for 1 us and no data edge (DR7)
      - below 10% of VDD
-     - 0.1 mV
-     - 0.1 mV
+     - 0.7 mV
+     - 0.7 mV
 
-Both in-window edges raise ERR past 90% of VDD at both corners. The skewed inverter threshold is 451.7 mV at tt and 403.6 mV at ss, and the vvss peaks are 720.3 and 628.2 mV (rising and falling D) at tt and 577.2 and 559.6 mV at ss. The tree budget of the DR2 margin (110 ps at tt, 190 ps at ss) is the design review's figure and stands in until the tree cells exist.
+Both in-window edges raise ERR past 90% of VDD at both corners. The skewed inverter threshold is 451.7 mV at tt and 403.6 mV at ss, and the vvss peaks are 712.6 and 745.0 mV (rising and falling D) at tt and 572.5 and 615.7 mV at ss. A rising D now sets the detection margin at both corners, because the charge gate on qi gives a falling D more charge than Q did. The tree budget of the DR2 margin (110 ps at tt, 190 ps at ss) is the design review's figure and stands in until the tree cells exist.
 
-The clear is a bench of the sign-off run (benches/clear.sp): with D high, a register that holds a one is cleared with CLK high and with CLK low. Q falls below 10% of VDD and the supply current stays at leakage (under 10 nA at both corners), against the rows idff_clear_held, idff_clear_cleared and idff_clear_current of signoff/zurin.toml.
+The Q load sweep puts the same capacitor on the Q of all eight registers, gives every register on-time data of both polarities, and steps the load from 0 to 120 fF at both corners and on to 200 fF at ss. ERR stays at 1.3 mV or less at every load and corner, so no load on Q reaches the detector. The largest load is therefore set by the Q transition against the library's max_transition of 0.8 ns at ss.
+
+.. list-table:: Q load (benches/margins.txt, lines q_load, q_load_max, window_rise and output_stage)
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - Q rise and fall (20 to 80%) at 120 fF
+     - 389.1, 397.7 ps
+     - 603.8, 657.4 ps
+   * - largest Q load, falling Q within 0.8 ns at ss
+     -
+     - 147.5 fF (799.0 ps)
+   * - the next load of the search
+     -
+     - 150 fF (812.0 ps, past the limit)
+   * - sn gate charge of the output stage over the swing
+     - 2.933 fF
+     - 2.799 fF
+   * - wiring capacitance on sn, qi and Q in the extracted netlist
+     - 5.255, 2.984, 0.641 fF
+     - same
+   * - rising D 200 ps into the window: sn, and Q in the middle of the window
+     - 762.4 mV, 8.8 mV
+     - 756.5 mV, 0.9 mV
+   * - supply current of that register while the window is open
+     - 5.9 uA
+     - 3.5 uA
+
+The maximum capacitance of Q is 147.5 fF, and the Liberty view of zr_idff_1 will state it from this bench. During an in-window rising D, sn rests about a threshold above vvss (0.76 V), so Q keeps its old value until CTL rises and the latch completes. Q is valid only after that, and the supply current of a few microamperes comes from qi, which sits between the rails while vvss is raised.
+
+The clear is a bench of the sign-off run (benches/clear.sp): with D high, a register that holds a one is cleared with CLK high, with CLK low, and over three running clock cycles with the window opened in each. Q falls below 10% of VDD, the supply current stays at leakage (6.1 nA at tt and 9.3 nA at ss, the largest of the three cases) and ERR stays under 0.1% of VDD, against the rows idff_clear_held, idff_clear_cleared, idff_clear_quiet and idff_clear_current of signoff/zurin.toml (``signoff sim signoff/zurin.toml clear`` on the extracted netlist). The local NAND of CLK and RESET_B stays in the register for this reason. With the plan's local inverter in its place, the same deck on the schematic reads Q at VDD, 62.7 uA of supply current and ERR at VDD over the running cycles (design review, R3-1).
+
+Detection window
+----------------
+
+benches/window_edges.py finds, on the same extracted cluster, the D edge times at which ERR first and last reaches 10% and 90% of VDD, by bisection with a fixed number of steps (3.9 ps at the front, 2.6 to 3.2 ps at the back). ``make`` writes the report, and signoff's rebuilt check compares it with benches/window.txt. The guard bands are the specification's window_guard_front and window_guard_back rows (at most 200 ps each). The window bench with its declared window and mismatch samples is still to come.
+
+.. list-table:: Window between the 90% edges, common to both polarities, and the widest guard band
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - window opening, latest 90% front edge after the CLK rise
+     - 418.5 ps
+     - 663.5 ps
+   * - window end, earliest 90% back edge
+     - 2091.9 ps
+     - 1784.2 ps
+   * - common window
+     - 1673.4 ps (66.9% of the half period)
+     - 1120.7 ps (44.8%)
+   * - back guard band, rising D
+     - 94.9 ps
+     - 192.6 ps
+
+The change of Q and of the local clock moved these figures as follows. The earlier values are benches/margins.py, benches/window_edges.py and benches/kit_compare.py run on the layout of the first drawn cell, extracted the same way.
+
+.. list-table:: First drawn cell against the present one, extracted
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - detection margin (mV)
+     - 176.6 to 260.9
+     - 156.0 to 169.0
+   * - t_det of a falling D (ps)
+     - 480.5 to 437.8
+     - 816.4 to 739.2
+   * - front margin, CTL fall after vvss recovery (ps)
+     - 129.4 to 118.4
+     - 212.4 to 198.3
+   * - common window (ps)
+     - 1603.2 to 1673.4
+     - 992.9 to 1120.7
+   * - back guard band, rising D (ps)
+     - 91.7 to 94.9
+     - 189.8 to 192.6
+
+The window is wider at both corners. The front margin fell by 11 and 14 ps, because qi now carries more charge into vvss after an on-time falling D, and it stays positive. The back guard band of a rising D at ss grew by 2.8 ps, about one bisection step, and stays 7.4 ps inside its limit. It is the figure to watch in the window bench over mismatch. The window common to both polarities of the first drawn cell had been put at 1634 ps (tt) and 1055 ps (ss) in the design review (M13). That figure took the window opening at the vvss recovery time, where an edge does not yet raise a full flag, and benches/window_edges.py opens it at the first edge that does.
+
+Setup and hold against the user's clock
+---------------------------------------
+
+The user clocks the cluster at the CLK pin of zr_eclk_1. The latch of zr_idff_1 is open from the CLK rise until its local clock closes, after CKL falls T_BK after the CLK fall, so the register takes data much later than a flip-flop would and must hold it just as long. The capture lines of benches/window.txt give the latest D edge that Q still takes at the end of the cycle, found by bisection (resolution 3.4 to 4.1 ps). The times below are measured from the CLK rise at the pin of zr_eclk_1, 5 ns clock with 50% duty.
+
+.. list-table:: D against the CLK pin of zr_eclk_1 (ps after the CLK rise)
+   :header-rows: 1
+
+   * - Limit
+     - D
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - captured without a flag (before the first 10% edge of the window)
+     - rising, falling
+     - 414.6, 316.9
+     - 655.7, 507.2
+   * - captured and flagged (inside the 90% edges)
+     - rising, falling
+     - 418.5 to 2148.8, 320.8 to 2091.9
+     - 663.5 to 1799.8, 515.0 to 1784.2
+   * - latest edge still captured
+     - rising, falling
+     - 3101.3, 2947.8
+     - 3482.4, 3238.2
+   * - hold: the next data must not reach D before
+     - both
+     - 2947.8
+     - 3238.2
+
+Data that arrives before the window opening is captured with no flag, so a path may borrow time past the CLK rise up to the first 10% edge of its polarity. Note that a falling D is flagged from 217 ps (tt) and 338 ps (ss) before the CTL fall, because qi empties into vvss after the footer has opened (design review, R4-3). An edge between the window end and the latest captured edge is captured without a flag, so a design using Zurin must make its data arrive before the window end at its margined corner.
+
+The hold limit is the capture point of a falling D, 448 ps (tt) and 738 ps (ss) after the CLK fall. A path launched by the same CLK rise must therefore take longer than 2.95 ns (tt) and 3.24 ns (ss) with a 5 ns clock, or the next data overwrites the captured value. Short paths into zr_idff_1 need delay cells, and the hold figure grows with the high time of the clock.
+
+Clock-to-Q beside sg13g2_dfrbp_1
+--------------------------------
+
+benches/kit_compare.py measures clock-to-Q from the CLK input of zr_eclk_1, through CKL, on the full extracted cluster, and runs sg13g2_dfrbp_1 extracted by ``signoff extract`` (Magic, the same parasitics as our cells) with the same load and ramps. CLK and D ramps are 96.6 ps from 0 to 100% of VDD, every Q carries the load, and D is set up 0.5 ns before the CLK rise. ``make`` writes the report and signoff's rebuilt check compares it with benches/clock_to_q.txt. The library's goal on the way to 1.11 is at most 1.5 times the kit flip-flop.
+
+.. list-table:: Clock-to-Q in ps, ratio to sg13g2_dfrbp_1 in parentheses (benches/clock_to_q.txt)
+   :header-rows: 1
+
+   * - Corner, load
+     - sg13g2_dfrbp_1, rising and falling Q
+     - zr_idff_1, rising Q
+     - zr_idff_1, falling Q
+   * - typ_1p20V_25C, 4 fF
+     - 187.8, 185.9
+     - 346.2 (1.84)
+     - 361.9 (1.95)
+   * - typ_1p20V_25C, 23.4 fF
+     - 242.6, 230.9
+     - 404.3 (1.67)
+     - 441.4 (1.91)
+   * - slow_1p08V_125C, 4 fF
+     - 286.6, 288.8
+     - 548.3 (1.91)
+     - 571.8 (1.98)
+   * - slow_1p08V_125C, 23.4 fF
+     - 372.3, 363.2
+     - 640.3 (1.72)
+     - 699.7 (1.93)
+
+.. list-table:: Where the time goes at typ_1p20V_25C, 4 fF (ps)
+   :header-rows: 1
+
+   * - Part
+     - Rising Q
+     - Falling Q
+   * - CLK to CKL in zr_eclk_1
+     - 105.5
+     - 105.5
+   * - CKL to the local clock edge that opens the tristate (ckp rising, ckn falling)
+     - 121.0
+     - 66.5
+   * - local clock edge to Q
+     - 119.7
+     - 189.9
+
+The goal is not met, and the row plan:goal:idff_clock_to_q in signoff/pending holds the figure. The same script on the layout of the first drawn cell gave 378.4 and 411.1 ps at tt and 4 fF and a worst ratio of 2.265 (slow corner, falling Q), so the change gained 8 to 12%. Three parts would close the rest:
+
+- The falling Q path charges sn through two 0.94 um PMOS in series, and sn runs 11 um on Metal2 to the output stage at the end of the row. An output stage beside the tristate, in a denser floorplan, shortens that wire.
+- The local clock (a NAND and an inverter) takes 121 ps to ckp on the extracted cell against 92 ps on the schematic, because ckn and ckp run on Metal2 lanes across half the cell.
+- CKL takes 105 ps from CLK because the shared inverter of zr_eclk_1 drives eight CLK pins and 50 um of wire.
+
+Moving the local inverter into zr_eclk_1 would save a stage but needs a second clock net to every register, whose skew leaves half the tristate open at the close (design review, R3-3), so it is not done.
 
 Still to come
 -------------

@@ -67,9 +67,9 @@ Cells
      - two NMOS fingers of 0.74/0.13 and two PMOS fingers of 0.94/0.13
    * - zr_idff_1
      - latch open while CLK and CTL are high, clear on RESET_B low, error detector on ERR
-     - 29
-     - 70.157
-     - 25, described in doc/idff.rst
+     - 34
+     - 82.253
+     - 27, described in doc/idff.rst
    * - zr_eclk_1
      - CKL = CLK, CTL = !CLK, PCK = CLK, with shaped edges
      - 33
@@ -91,7 +91,7 @@ Cells
      - 9.6768
      - none
 
-The areas are the figures ``CELL.area_um2`` of the sign-off run made by ``make test`` (signoff 1.6c, check lvs). zr_inv_2 takes 12.096 um2 against 7.2576 um2 for sg13g2_inv_2, 1.67 times as much. zr_idff_1 takes 70.157 um2 against 52.6176 um2 for sg13g2_dfrbp_1, 1.33 times as much. The stretch row idff_area of the specification measures the bounding box of the layout, 79.0656 um2 with the rails and the NWell past the boundary, and is not met (row plan:stretch:idff_area in signoff/pending). Its width is set by the pin band, where each of six pins takes two Metal2 tracks, and by the metal crossings of the middle stripes. The difference comes from the guard rings and the taller row. The rings cost one site of width (two half stripes and their Activ spacing) and the row is 1.26 um taller than the kit's 3.78 um.
+The areas are the figures ``CELL.area_um2`` of the sign-off run made by ``make test`` (signoff 1.6c, check lvs). zr_inv_2 takes 12.096 um2 against 7.2576 um2 for sg13g2_inv_2, 1.67 times as much. zr_idff_1 takes 82.253 um2 against 52.6176 um2 for sg13g2_dfrbp_1, 1.56 times as much. The stretch row idff_area of the specification measures the bounding box of the layout, with the rails and the NWell past the boundary, and is not met (row plan:stretch:idff_area in signoff/pending). Its width is set by the pin band, where each of six pins takes two Metal2 tracks, by the metal crossings of the middle stripes, and by the output stage and the charge gate on qi, which were added at the end of the row (five sites). The difference comes from the guard rings and the taller row. The rings cost one site of width (two half stripes and their Activ spacing) and the row is 1.26 um taller than the kit's 3.78 um.
 
 zr_tap carries a column of contacts on each tie with a Metal1 strap to its rail. Because it also ends a row, its NWell reaches 0.24 um and its ptap pSD 0.03 um past the cell boundary, which meets the kit's enclosure rules at the row end and overlaps the same layers of the neighbouring cell.
 
@@ -126,7 +126,7 @@ The Liberty views lib/zurin_typ_1p20V_25C.lib and lib/zurin_slow_1p08V_125C.lib 
 
 Inputs are straight ramps. Delays are taken at 50% of VDD and slews between 20% and 80%, as in the kit Liberty, so a table slew of 0.03 ns is a full ramp of 0.05 ns. Every arc has a 5 by 5 table over input slews of 0.008, 0.03, 0.1, 0.3 and 0.8 ns and loads of 0.002, 0.008, 0.02, 0.05 and 0.12 pF. All 25 points of an arc run in one ngspice process, one thread each, with one process per arc and side state on as many workers as ``nproc`` gives. Where a side input can hold either level, each table point keeps the slowest side state, with the slew and energy of that state.
 
-- max_transition is 0.8 ns on every input and max_capacitance 0.12 pF on every output, the edges of the tables. zurin.liberty refuses a view where a limit lies past its table edge or where any table slew exceeds 0.8 ns.
+- max_transition is 0.8 ns on every input and max_capacitance 0.12 pF on every output, the edges of the tables. zurin.liberty refuses a view where a limit lies past its table edge or where any table slew exceeds 0.8 ns. The largest load on Q of zr_idff_1 comes from its own bench instead, 147.5 fF at ss (doc/idff.rst), and its Liberty view is still to come.
 - Each transient runs 1.5 ns past the input ramp plus 40 ns for each pF of load, or longer where a cell asks for it (zr_eclk_1, whose delay line switches for about 2 ns after a fast CLK rise at ss, takes 2.5 ns). The characteriser refuses a table point whose supply current at the stop time is more than ten times the current before the edge plus 1 nA, because the leakage taken there would be that of a cell still switching.
 - Internal energy is the energy drawn from VDD over the transition, less the leakage of the start and end states, and less C VDD\ :sup:`2` of the load when the output rises. Where one input edge moves several outputs (CLK of zr_eclk_1 moves all three), the energy is split evenly between their arcs, so a power report that adds the arcs counts it once. At 1 pF the supply gives 1.448 pJ on a rising output of zr_inv_2 at typ_1p20V_25C, against 1.44 pJ for C VDD\ :sup:`2` (tests/test_characterise.py).
 - Leakage is the static power from all sources in each input state, and cell_leakage_power is the mean over the states.

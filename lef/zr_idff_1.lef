@@ -7,14 +7,14 @@ MACRO zr_idff_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN zr_idff_1 0 0 ;
-  SIZE 13.92 BY 5.04 ;
+  SIZE 16.32 BY 5.04 ;
   SYMMETRY X Y ;
   SITE ZurinSite ;
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2210 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2522 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.96 1.6 5.12 2.6 ;
@@ -26,7 +26,7 @@ MACRO zr_idff_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0975 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1300 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.6 1.6 1.76 2.6 ;
@@ -49,7 +49,7 @@ MACRO zr_idff_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1885 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.64 1.6 0.8 2.6 ;
@@ -61,18 +61,12 @@ MACRO zr_idff_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0390 LAYER Metal1 ;
-    ANTENNADIFFAREA 0.9740 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.6230 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.92 0.54 6.08 2.6 ;
-        RECT 7.69 1.6 7.85 3.7 ;
-        RECT 5.375 2.6 6.145 2.86 ;
-        RECT 5.92 2.86 6.08 3.7 ;
-        RECT 5.92 3.7 7.85 3.86 ;
-        RECT 5.92 3.86 6.08 4.48 ;
-        RECT 6.94 3.86 7.1 4.48 ;
+        RECT 15.04 0.56 15.2 2.6 ;
+        RECT 14.975 2.6 15.745 2.86 ;
+        RECT 15.04 2.86 15.2 4.48 ;
     END
   END Q
   PIN ERR
@@ -92,16 +86,17 @@ MACRO zr_idff_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
+        RECT 2.59 3.76 2.75 4.82 ;
+        RECT 5.29 3.76 5.45 4.82 ;
         RECT 12.13 3.76 12.29 4.82 ;
-        RECT 5.29 3.88 5.45 4.82 ;
-        RECT 6.43 4.145 6.59 4.82 ;
-        RECT 7.45 4.145 7.61 4.82 ;
-        RECT 2.59 4.175 2.75 4.82 ;
+        RECT 14.36 3.88 14.52 4.82 ;
+        RECT 15.55 3.88 15.71 4.82 ;
         RECT 0.46 4.25 0.62 4.82 ;
         RECT 2.08 4.25 2.24 4.82 ;
+        RECT 7.45 4.25 7.61 4.82 ;
         RECT 9.1 4.25 9.26 4.82 ;
         RECT 10.63 4.25 10.79 4.82 ;
-        RECT 0.0 4.82 13.92 5.26 ;
+        RECT 0.0 4.82 16.32 5.26 ;
     END
   END VDD
   PIN VSS
@@ -110,23 +105,26 @@ MACRO zr_idff_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.0 -0.22 13.92 0.22 ;
-        RECT 0.46 0.22 0.62 0.865 ;
-        RECT 2.59 0.22 2.75 0.79 ;
+        RECT 0.0 -0.22 16.32 0.22 ;
+        RECT 0.46 0.22 0.62 1.16 ;
+        RECT 2.59 0.22 2.75 0.94 ;
         RECT 9.315 0.22 9.475 0.79 ;
         RECT 10.63 0.22 10.79 1.48 ;
         RECT 12.13 0.22 12.29 0.865 ;
+        RECT 13.63 0.22 13.79 1.48 ;
+        RECT 14.36 0.22 14.52 1.24 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 3.1 0.53 3.26 1.585 ;
       RECT 6.685 0.53 6.845 1.6 ;
       RECT 3.61 0.54 3.77 3.225 ;
       RECT 5.29 0.54 5.45 0.905 ;
+      RECT 5.92 0.54 6.08 3.7 ;
       RECT 9.85 0.54 10.01 0.905 ;
       RECT 11.62 0.54 11.78 2.11 ;
-      RECT 2.08 0.605 2.24 1.65 ;
+      RECT 2.08 0.56 2.24 1.65 ;
+      RECT 3.1 0.68 3.26 1.585 ;
       RECT 5.265 0.905 5.475 1.195 ;
       RECT 9.825 0.905 10.035 1.195 ;
       RECT 5.29 1.195 5.45 1.48 ;
@@ -135,33 +133,42 @@ MACRO zr_idff_1
       RECT 3.075 1.585 3.285 1.875 ;
       RECT 8.145 1.585 8.355 1.875 ;
       RECT 11.1 1.585 11.31 1.875 ;
+      RECT 14.475 1.585 14.795 1.875 ;
       RECT 2.72 1.6 2.88 1.65 ;
       RECT 6.43 1.6 6.845 1.81 ;
       RECT 7.03 1.6 7.19 2.045 ;
+      RECT 7.69 1.6 7.85 2.045 ;
       RECT 8.96 1.6 9.12 3.655 ;
       RECT 12.625 1.6 12.785 2.11 ;
+      RECT 13.995 1.6 14.155 2.045 ;
       RECT 2.08 1.65 2.88 1.81 ;
       RECT 2.72 1.81 2.88 2.045 ;
       RECT 6.43 1.81 6.59 3.225 ;
-      RECT 3.1 1.875 3.26 4.435 ;
+      RECT 3.1 1.875 3.26 4.36 ;
       RECT 8.17 1.875 8.33 3.5 ;
       RECT 11.125 1.875 11.285 3.5 ;
       RECT 2.695 2.045 2.905 2.335 ;
       RECT 3.975 2.045 4.185 2.335 ;
       RECT 7.005 2.045 7.215 2.335 ;
+      RECT 7.665 2.045 7.875 2.335 ;
+      RECT 13.97 2.045 14.18 2.335 ;
       RECT 11.62 2.11 12.785 2.27 ;
       RECT 11.62 2.27 11.78 4.51 ;
       RECT 12.625 2.27 12.785 3.5 ;
       RECT 2.72 2.335 2.88 3.5 ;
       RECT 4.0 2.335 4.16 3.5 ;
+      RECT 7.69 2.335 7.85 3.7 ;
       RECT 1.095 2.805 1.305 3.095 ;
       RECT 1.12 3.095 1.28 4.51 ;
       RECT 3.585 3.225 3.795 3.515 ;
       RECT 6.405 3.225 6.615 3.515 ;
       RECT 8.565 3.225 8.775 3.515 ;
-      RECT 3.61 3.515 3.77 4.48 ;
+      RECT 14.475 3.225 14.795 3.515 ;
+      RECT 3.61 3.515 3.77 4.36 ;
       RECT 8.59 3.515 8.75 4.51 ;
       RECT 8.935 3.655 9.145 3.945 ;
+      RECT 5.92 3.7 7.85 3.86 ;
+      RECT 5.92 3.86 6.08 4.48 ;
     LAYER Via1 ;
       RECT 5.275 0.955 5.465 1.145 ;
       RECT 9.835 0.955 10.025 1.145 ;
@@ -169,13 +176,17 @@ MACRO zr_idff_1
       RECT 4.285 1.635 4.475 1.825 ;
       RECT 8.155 1.635 8.345 1.825 ;
       RECT 11.11 1.635 11.3 1.825 ;
+      RECT 14.485 1.635 14.675 1.825 ;
       RECT 2.705 2.095 2.895 2.285 ;
       RECT 3.985 2.095 4.175 2.285 ;
       RECT 7.015 2.095 7.205 2.285 ;
+      RECT 7.675 2.095 7.865 2.285 ;
+      RECT 13.98 2.095 14.17 2.285 ;
       RECT 1.105 2.855 1.295 3.045 ;
       RECT 3.595 3.275 3.785 3.465 ;
       RECT 6.415 3.275 6.605 3.465 ;
       RECT 8.575 3.275 8.765 3.465 ;
+      RECT 14.485 3.275 14.675 3.465 ;
       RECT 0.625 3.705 0.815 3.895 ;
       RECT 8.945 3.705 9.135 3.895 ;
     LAYER Metal2 ;
@@ -183,10 +194,13 @@ MACRO zr_idff_1
       RECT 11.105 1.15 11.305 1.63 ;
       RECT 3.035 1.63 8.395 1.83 ;
       RECT 11.06 1.63 11.35 1.83 ;
+      RECT 14.435 1.63 14.725 1.83 ;
+      RECT 14.48 1.83 14.68 3.27 ;
       RECT 1.055 2.09 7.255 2.29 ;
+      RECT 7.625 2.09 14.22 2.29 ;
       RECT 1.1 2.29 1.3 2.85 ;
       RECT 1.055 2.85 1.345 3.05 ;
-      RECT 3.545 3.27 8.815 3.47 ;
+      RECT 3.545 3.27 14.725 3.47 ;
       RECT 0.575 3.7 9.185 3.9 ;
   END
 END zr_idff_1

@@ -12,8 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "margins"
 SCHEMATICS = ROOT / "schematics"
 TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25)
-LINE = re.compile(r"^(\w+) (\S+) (margin|peak)=(-?\d+\.\d)(mV|ps) limit(>=|>|<)(-?\d+\.\d)(mV|ps) (met|missed)"
-                  r"( \w+=-?\d+\.\d(mV|ps))*$")
+SLOW = Corner("slow_1p08V_125C", "ss", 1.08, 125)
+LINE = re.compile(r"^(\w+) (\S+) (margin|peak|load|at_least)=(-?\d+\.\d)(mV|ps|fF) limit(>=|>|<)(-?\d+\.\d)(mV|ps|fF) "
+                  r"(met|missed)( \w+=-?\d+\.\d(mV|ps|fF))*$")
+RECORD = re.compile(r"^(window_rise|output_stage) (\S+)( \w+=\S+)+$")
 
 
 def case(name):
@@ -334,12 +336,294 @@ def test_threshold_sweep_against_operating_points(tmp_path):
     assert threshold == pytest.approx(crossing, abs=0.0005)
 
 
+# Q LOAD
+GRID = margins.Q_LOADS + (margins.Q_LOAD_TOP,)
+
+
+def load_point(load, err=0.001, rise=0.3, fall=0.3):
+    """Figures of one load in pF, the same at every register; ERR in V, transitions in ns."""
+    point = {"load": load * 1e-12}
+    for index in range(margins.REGISTERS):
+        point.update({f"err{index}": err, f"q_rise{index}": rise * 1e-9, f"q_fall{index}": fall * 1e-9})
+    return point
+
+
+def swept(transition, edge="fall", loads=GRID, steps=margins.Q_LOAD_STEPS):
+    """The points that the slow corner's deck prints for a Q transition (ns) of the load (pF): every load, then
+    the bisection after the first load that is too slow."""
+    def run(load):
+        return load_point(load, **{edge: transition(load)})
+
+    points = [run(load) for load in loads]
+    holds = [transition(load) <= 0.8 for load in loads]
+    if all(holds) or not holds[0]:
+        return points
+    early, late = loads[holds.index(False) - 1], loads[holds.index(False)]
+    for _ in range(steps):
+        middle = (early + late) / 2
+        points.append(run(middle))
+        early, late = (middle, late) if transition(middle) <= 0.8 else (early, middle)
+    return points
+
+
+def test_limits_come_from_the_liberty_tables():
+    for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
+        text = (ROOT / "lib" / f"zurin_{corner}.lib").read_text()
+        assert float(re.search(r"default_max_transition : (\S+);", text).group(1)) == margins.MAX_TRANSITION
+        assert {float(value) for value in re.findall(r"max_capacitance : (\S+);", text)} == {margins.MAX_CAPACITANCE}
+
+
+def test_load_points_are_read_in_the_order_ngspice_ran_them():
+    points = read_points(case("load_slow.txt"), "case", "load")
+    assert [round(point["load"] * 1e15, 3) for point in points] == [0, 5, 10, 20, 50, 80, 120, 200, 160, 140, 150,
+                                                                    145, 147.5]
+    assert points[6]["q_fall7"] * 1e12 == pytest.approx(653.23)
+
+
+def test_garbled_load_output_fails():
+    with pytest.raises(MarginError, match="err5"):
+        read_points(case("load_garbled.txt"), "case", "load")
+
+
+def test_load_sweep_missing_a_figure_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(margins, "run_ngspice", lambda deck, folder: case("load_missing.txt"))
+    with pytest.raises(MarginError, match="no result for q_fall7"):
+        margins.Bench(margins.netlists(SCHEMATICS), 0.0, tmp_path).loads(TYPICAL, False)
+
+
+@pytest.mark.parametrize("register", [0, 7])
+@pytest.mark.parametrize("peak, met", [(0.1199, True), (0.1201, False)])
+def test_q_load_takes_the_highest_err_of_every_register(register, peak, met):
+    point = load_point(0.05)
+    point[f"err{register}"] = peak
+    margin = margins.q_load("c", 1.2, point)
+    assert margin.met == met and margin.value == pytest.approx(peak * 1e3)
+
+
+@pytest.mark.parametrize("register", [0, 7])
+def test_q_load_reports_the_slowest_register(register):
+    point = load_point(0.05, rise=0.2, fall=0.25)
+    point[f"q_rise{register}"] = 0.21e-9
+    point[f"q_fall{register}"] = 0.27e-9
+    margin = margins.q_load("c", 1.2, point)
+    assert margin.line() == "q_load c peak=1.0mV limit<120.0mV met load=50.0fF q_rise=210.0ps q_fall=270.0ps"
+
+
+@pytest.mark.parametrize("rise, fall, fits", [(0.7999, 0.5, True), (0.5, 0.7999, True),
+                                              (0.8001, 0.5, False), (0.5, 0.8001, False)])
+def test_slower_of_rise_and_fall_against_max_transition(rise, fall, fits):
+    point = load_point(0.1, rise=rise, fall=fall)
+    assert margins.slower(point) == pytest.approx(max(rise, fall) * 1e-9)
+    assert margins.fits(point) == fits
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_largest_load_bisects_after_the_first_slow_load(edge):
+    """5.2 ns/pF passes 0.8 ns at 153.8 fF: steps at 160 (slow), 140, 150, 155 (slow) and 152.5 fF."""
+    margin = margins.largest_load("s", swept(lambda load: 5.2 * load, edge), GRID, margins.Q_LOAD_STEPS)
+    assert margin.line() == ("q_load_max s load=152.5fF limit>=120.0fF met transition=793.0ps above=155.0fF "
+                             "transition_above=806.0ps max_transition=800.0ps")
+
+
+@pytest.mark.parametrize("crossing", [0.1212, 0.1337, 0.1476, 0.1524, 0.1663, 0.1987])
+def test_largest_load_is_the_last_passing_step_whatever_the_order(crossing):
+    margin = margins.largest_load("s", swept(lambda load: 0.8 * load / crossing), GRID, margins.Q_LOAD_STEPS)
+    figures = {name: value for name, value, _ in margin.figures}
+    assert margin.value <= crossing * 1e3 < figures["above"]
+    assert figures["above"] - margin.value == pytest.approx(80 / 2 ** margins.Q_LOAD_STEPS)
+
+
+@pytest.mark.parametrize("crossing, label, value, met", [
+    (0.1201, "load", 120.0, True),  # 0.12 pF is just fast enough, every step above is not
+    (0.1199, "load", 118.75, False),  # 0.12 pF is just too slow, bisected down from it
+    (0.2001, "at_least", 200.0, True),  # even the top load passes
+    (0.1999, "load", 197.5, True),  # the top load is just too slow
+])
+def test_largest_load_just_inside_and_past(crossing, label, value, met):
+    margin = margins.largest_load("s", swept(lambda load: 0.8 * load / crossing), GRID, margins.Q_LOAD_STEPS)
+    assert (margin.label, margin.met) == (label, met) and margin.value == pytest.approx(value)
+
+
+def test_top_load_that_passes_says_at_least():
+    margin = margins.largest_load("s", swept(lambda load: 3.9 * load), GRID, margins.Q_LOAD_STEPS)
+    assert margin.line() == ("q_load_max s at_least=200.0fF limit>=120.0fF met transition=780.0ps "
+                             "max_transition=800.0ps")
+
+
+def test_largest_load_from_a_recorded_slow_sweep():
+    points = read_points(case("load_slow.txt"), "case", "load")
+    points = [require(point, margins.LOAD_FIGURES, "case") for point in points]
+    found = margins.load_margins("slow_1p08V_125C", 1.08, points, True)
+    assert [margin.name for margin in found] == ["q_load"] * 13 + ["q_load_max"]
+    assert [margin.figures[0][1] for margin in found[:-1]] == pytest.approx(
+        [0, 5, 10, 20, 50, 80, 120, 140, 145, 147.5, 150, 160, 200])
+    assert found[-1].line() == ("q_load_max slow_1p08V_125C load=147.5fF limit>=120.0fF met transition=796.4ps "
+                                "above=150.0fF transition_above=809.4ps max_transition=800.0ps")
+    assert all(margin.met for margin in found)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda points: points[:-1], "5 bisection steps expected, 4 printed"),
+    (lambda points: points + points[-1:], "5 bisection steps expected, 6 printed"),
+    (lambda points: points[:8] + [load_point(0.161, fall=0.9)] + points[9:], "where the bisection asks"),
+    (lambda points: points[:3] + [load_point(0.021)] + points[4:], "ran 21.000 fF where 20 fF was asked"),
+    (lambda points: points[:5], "8 loads expected, 5 printed"),
+])
+def test_broken_load_search_fails(change, message):
+    with pytest.raises(MarginError, match=message):
+        margins.largest_load("s", change(swept(lambda load: 5.2 * load)), GRID, margins.Q_LOAD_STEPS)
+
+
+def test_load_search_without_a_fast_enough_load_fails():
+    with pytest.raises(MarginError, match="already at 0 fF"):
+        margins.largest_load("s", swept(lambda load: 0.81 + load), GRID, margins.Q_LOAD_STEPS)
+
+
+def test_bisection_steps_after_a_passing_top_load_fail():
+    points = swept(lambda load: 3.9 * load) + [load_point(0.16)]
+    with pytest.raises(MarginError, match="although the top load passes"):
+        margins.largest_load("s", points, GRID, margins.Q_LOAD_STEPS)
+
+
+def test_typical_sweep_takes_exactly_the_grid():
+    points = [load_point(load) for load in reversed(margins.Q_LOADS)]
+    with pytest.raises(MarginError, match="ngspice ran 120.000 fF where 0 fF was asked"):
+        margins.load_margins("t", 1.2, points, False)
+    points = [load_point(load) for load in margins.Q_LOADS]
+    assert len(margins.load_margins("t", 1.2, points, False)) == len(margins.Q_LOADS)
+    with pytest.raises(MarginError, match="8 loads printed"):
+        margins.load_margins("t", 1.2, points + [load_point(0.2)], False)
+
+
+@pytest.mark.parametrize("processes", [("tt",), ("tt", "ss", "ss")])
+def test_slow_corner_must_be_single(processes):
+    with pytest.raises(MarginError, match="exactly one"):
+        margins.slow_corner([Corner(f"c{index}", process, 1.0, 25) for index, process in enumerate(processes)])
+
+
+def test_load_deck_loads_every_register_and_bisects_at_the_slow_corner():
+    cells = margins.netlists(SCHEMATICS)
+    deck = margins.load_deck(SLOW, cells, 1e-15, GRID, margins.Q_LOAD_STEPS)
+    for index in range(1, margins.REGISTERS):
+        assert f"xload{index} d ckl ctl vdd q{index} err{index} vdd 0 zr_idff_1" in deck
+        assert f"\ncq{index} q{index} 0 0\n" in deck
+    assert "\nvd1 " not in deck and deck.count("alter cq7 = ") == len(GRID) + 1
+    assert "repeat 5" in deck and "if slowest > 8e-10" in deck
+    assert "repeat" not in margins.load_deck(TYPICAL, cells, 1e-15, margins.Q_LOADS)
+
+
+# D RISE IN THE WINDOW
+def test_window_record_against_the_run():
+    result = require(read_result(case("window.txt"), "case"), margins.WINDOW_FIGURES, "case")
+    assert margins.window_rise("typ_1p20V_25C", result).line() == (
+        "window_rise typ_1p20V_25C d_after_ctl=200.4ps sn_middle=767.3mV q_middle=7.9mV q_late=11.4mV supply=5.3uA")
+
+
+def test_window_deck_gives_the_register_under_test_its_own_supply():
+    deck = margins.window_deck(TYPICAL, margins.netlists(SCHEMATICS), 1e-15, 0.85, 0.7)
+    assert "\nvvdd_dut vdd_dut 0 1.2\n" in deck
+    assert "\nxdut d ckl ctl vdd q err vdd_dut 0 zr_idff_1\n" in deck
+    assert "xload7 d7 ckl ctl vdd q7 err7 vdd 0 zr_idff_1" in deck
+    assert "avg i(vvdd_dut) from=$&ctl_fall to=$&ctl_rise" in deck
+
+
+@pytest.mark.parametrize("output, message", [(case("window_missing.txt"), "no result for q_late"),
+                                             (None, "failed!")])
+def test_window_figure_not_measured_fails(monkeypatch, tmp_path, output, message):
+    def run(deck, folder):
+        if output is None:
+            raise CharacterisationError(f"{folder}: meas tran q_late find v(q) at=$&ctl_start failed!")
+        return output
+
+    monkeypatch.setattr(margins, "run_ngspice", run)
+    clock = read_result(case("clock.txt"), "clock")
+    with pytest.raises(MarginError, match=message):
+        margins.Bench(margins.netlists(SCHEMATICS), 0.0, tmp_path).window(TYPICAL, clock)
+
+
+# OUTPUT STAGE
+def test_output_stage_of_the_schematic():
+    stage = margins.output_stage(SCHEMATICS / "zr_idff_1.spice")
+    assert stage.names == ["XMNO", "XMPO0", "XMPO1"]
+    assert stage.wiring == {"sn": 0, "qi": 0, "q": 0} and stage.capacitors == 0
+
+
+def test_wiring_capacitance_against_hand_sums():
+    """sn: Cw1, Cw2, Cw3 and Cw7 (continued); qi: Cw3 and Cw5; Q: Cw1 and Cw6; Cw4 touches none."""
+    stage = margins.output_stage(CASES / "idff_stage_extracted.spice")
+    assert stage.names == ["X6", "X17", "X22"] and stage.capacitors == 7
+    assert {net: value * 1e15 for net, value in stage.wiring.items()} == pytest.approx(
+        {"sn": 0.1 + 0.2 + 0.3 + 0.6, "qi": 0.3 + 0.4, "q": 0.1 + 0.5})
+
+
+@pytest.mark.parametrize("name, message", [
+    ("idff_old_extracted.spice", "has no net qi, so Q has no output stage of its own"),
+    ("idff_q_on_vvss.spice", "XMNO drives Q from vvss"),
+    ("idff_bad_capacitor.spice", "Cw5: '4e-1.6' is not a value"),
+])
+def test_netlist_without_an_output_stage_fails(name, message):
+    with pytest.raises(MarginError, match=message):
+        margins.output_stage(CASES / name)
+
+
+@pytest.mark.parametrize("text, value", [("5.5432e-16", 5.5432e-16), ("0.3f", 3e-16), ("0.5fF", 5e-16),
+                                         ("2meg", 2e6), ("1.5M", 1.5e-3), (".2p", 2e-13), ("47", 47.0)])
+def test_spice_values(text, value):
+    assert margins.spice_value(text, "case") == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["4e-1.6", "f", "1e-16x2", ""])
+def test_garbled_spice_value_fails(text):
+    with pytest.raises(MarginError, match="is not a value"):
+        margins.spice_value(text, "case")
+
+
+def test_old_netlist_stops_the_script_before_any_run(monkeypatch, tmp_path, capsys):
+    runs = []
+    monkeypatch.setattr(margins, "run_ngspice", lambda deck, folder: runs.append(folder))
+    folder = netlist_folder(tmp_path, "idff_old_extracted.spice")
+    assert margins.main([str(folder), "--out", str(tmp_path / "out")]) == 1
+    error = capsys.readouterr().err.strip()
+    assert len(error.splitlines()) == 1 and "no net qi" in error
+    assert runs == []
+
+
+@pytest.mark.parametrize("charge, q_end, message", [(-4.8e-15, 0.1081, "still at 108.1 mV"),
+                                                    (1e-16, 0.001, "took a charge of 1.000e-16 C")])
+def test_stage_run_that_makes_no_sense_fails(charge, q_end, message):
+    stage = margins.output_stage(SCHEMATICS / "zr_idff_1.spice")
+    with pytest.raises(MarginError, match=message):
+        margins.stage_record("s", 1.08, {"charge": charge, "q_end": q_end}, stage)
+
+
+def test_stage_record_line():
+    stage = margins.output_stage(CASES / "idff_stage_extracted.spice")
+    record = margins.stage_record("c", 1.2, {"charge": -4.8e-15, "q_end": 0.0001}, stage)
+    assert record.line() == ("output_stage c gate=4.000fF wire_sn=1.200fF wire_qi=0.700fF wire_q=0.600fF "
+                             "capacitors=7 devices=X6,X17,X22")
+
+
+def test_gate_charge_against_oxide_capacitance(tmp_path):
+    """sg13g2_moslv_parm.lib: toxo 2.2404 nm (NMOS) and 1.9704 nm (PMOS), epsroxo 3.9. The output stage is one
+    0.70/0.13 NMOS and two 0.70/0.13 PMOS. Over a full sn swing the channel charge comes to less than Cox W L
+    (it starts at the threshold), and the overlaps and the Miller charge of the Q swing add to it."""
+    epsilon = 3.9 * 8.854e-12
+    hand = (epsilon / 2.2404e-9 * 0.70 + epsilon / 1.9704e-9 * 1.40) * 0.13e-12 * 1e15  # fF
+    assert hand == pytest.approx(4.592, abs=0.001)
+    cells = margins.netlists(SCHEMATICS)
+    stage = margins.output_stage(cells.idff)
+    output = run_ngspice(margins.stage_deck(TYPICAL, cells, stage), tmp_path)
+    result = require(read_result(output, "stage"), ["charge", "q_end"], "stage")
+    gate = -result["charge"] / TYPICAL.vdd * 1e15
+    assert 0.7 * hand < gate < 1.4 * hand
+
+
 # COMMITTED REPORT
 def report_margins(text):
     """Margin lines of a report as (name, corner, met)."""
     found = []
     for line in text.splitlines():
-        if line.startswith(("#", "netlists ", "summary ")):
+        if line.startswith(("#", "netlists ", "summary ")) or RECORD.match(line):
             continue
         match = LINE.match(line)
         assert match, line
@@ -353,14 +637,28 @@ def missing_rows(text, pending):
                   if not met and f"plan:margin:{name}" not in rows)
 
 
+CLUSTER_MARGINS = {"detection", "flag", "quiet", "front", "back", "tree", "long_high"}
+BOTH = {"typ_1p20V_25C", "slow_1p08V_125C"}
+
+
 def test_committed_report_covers_both_corners_after_extraction():
     text = (ROOT / "benches" / "margins.txt").read_text()
     assert "netlists build/extracted " in text
-    names = {(name, corner) for name, corner, _ in report_margins(text)}
-    corners = {corner for _, corner in names}
-    assert corners == {"typ_1p20V_25C", "slow_1p08V_125C"}
-    assert {name for name, _ in names} == {"detection", "flag", "quiet", "front", "back", "tree", "long_high"}
+    names = {(name, corner) for name, corner, _ in report_margins(text) if name in CLUSTER_MARGINS}
+    assert {corner for _, corner in names} == BOTH
+    assert {name for name, _ in names} == CLUSTER_MARGINS
     assert len(names) == 14
+
+
+def test_committed_report_has_the_q_load_and_output_stage_lines():
+    text = (ROOT / "benches" / "margins.txt").read_text()
+    found = report_margins(text)
+    loads = [corner for name, corner, _ in found if name == "q_load"]
+    assert all(loads.count(corner) >= len(margins.Q_LOADS) for corner in BOTH)
+    assert [corner for name, corner, _ in found if name == "q_load_max"] == ["slow_1p08V_125C"]
+    records = [RECORD.match(line).group(1, 2) for line in text.splitlines() if RECORD.match(line)]
+    assert sorted(records) == sorted((name, corner) for name in ("window_rise", "output_stage") for corner in BOTH)
+    assert "left out" not in text
 
 
 def test_every_missed_margin_has_a_pending_row():

@@ -5,16 +5,21 @@ from zurin.template import Row
 NAME = "zr_idff_1"
 LEF_CLASS = "CORE"
 PINS = {"D": "INPUT", "CLK": "INPUT", "CTL": "INPUT", "RESET_B": "INPUT", "Q": "OUTPUT", "ERR": "OUTPUT"}
-SENSITIVE = ("sn", "vvss", "errn")
-SITES = 29
+SENSITIVE = ("sn", "qi", "vvss", "errn")
+SITES = 34
 
 # DEVICE WIDTHS  um per finger
-CLOCK_NMOS = 0.45  # local clock NAND
+CLOCK_NMOS = 0.70  # local clock NAND
 CLOCK_PMOS = 0.30
-BUFFER_NMOS = 0.30  # local clock inverter
-BUFFER_PMOS = 0.45
+BUFFER_NMOS = 0.60  # local clock inverter
+BUFFER_PMOS = 0.94
 INPUT_NMOS = 1.00  # tristate and storage inverter, on the virtual ground
-INPUT_PMOS = 0.70  # tristate, and each of the four storage PMOS fingers
+INPUT_PMOS = 0.94  # tristate
+STORAGE_PMOS = 0.70
+CHARGE_NMOS = 1.00  # gate capacitor on qi
+CHARGE_LENGTH = 0.35
+OUTPUT_NMOS = 0.70
+OUTPUT_PMOS = 0.70  # two fingers
 FEEDBACK = 0.15
 CLEAR_PMOS = 0.30
 FOOTER = 1.00
@@ -28,13 +33,16 @@ ERROR_PMOS = 0.94
 CLOCK = [0.54, 1.20, 2.16]
 BUFFER = [2.67, 3.18]
 INPUT = [3.69, 4.71, 5.37, 6.00]
-STORAGE = [5.37, 6.00, 6.51, 7.02, 7.53]
+STORAGE = [5.37, 6.00]
 FEEDBACK_N = [6.765, 7.335, 8.235, 9.395]
 FEEDBACK_P = [7.53, 8.10, 8.67]
 CLEAR = [8.67, 9.18]
 FOOTER_N = [9.93, 10.71, 11.70]
 SKEW_P = [10.71, 11.70]
 ERROR = [12.21, 13.20]
+CHARGE = [13.71, 14.44]
+OUTPUT_N = [14.44, 15.12]
+OUTPUT_P = [14.44, 15.12, 15.63]
 
 # LANES  y of Metal2 runs, in um
 LANE_CKP = 1.73  # on the NMOS gate contacts
@@ -42,8 +50,10 @@ LANE_CKN = 2.19
 LANE_SN = 3.37  # on the PMOS gate contacts
 LANE_RESET = 3.80
 LANE_VVSS = 1.05
+LANE_QI = 2.19  # from the feedback gates to the charge gate, past the detector
 HOP = 2.19  # Metal1 hops below the pin bars
-Q_HOP = 3.78  # Metal1 joining the storage drains below the PMOS contacts
+QI_HOP = 3.78  # Metal1 from the storage drains to the feedback gates, below the PMOS contacts
+OUTPUT_HEAD = 14.58  # sn gate contacts of the output stage, clear of the charge gate
 
 
 def draw(drawing):
@@ -139,29 +149,22 @@ def draw(drawing):
     drawing.via1(u(5.37), u(LANE_VVSS))
     drawing.metal_over_contacts(u(5.37), *input_n.spans[2])
 
-    # TRISTATE AND STORAGE PMOS  one gate contact for the four storage fingers
-    storage = us(STORAGE)
-    q_top = u(Q_HOP) + width
-    high_spans = {index: (q_top + rules.rule("M1.b") + cap, row.height) for index in (2, 4)}
-    input_p = bars("pmos", row.pmos, INPUT_PMOS, INPUT[:2] + STORAGE, shared=(1,),
-                   heads=[((0,), u(4.08)), ((1,), u(5.04)), ((2, 3, 4, 5), u(6.51))],
-                   spans={index + 2: span for index, span in high_spans.items()})
+    # TRISTATE AND STORAGE PMOS
+    input_p = bars("pmos", row.pmos, INPUT_PMOS, INPUT[:3], shared=(1,), heads=[((0,), u(4.08)), ((1,), u(5.04))])
+    storage_p = bars("pmos", row.pmos, STORAGE_PMOS, STORAGE, spans={0: None}, heads=[((0,), u(6.51))])
     drawing.via1(u(3.69), u(LANE_SN))
     vertical(u(3.69), u(LANE_SN) - via_cap, input_p.spans[0][1] + cap)
     vertical(u(4.08), u(LANE_CKN) - via_cap, head_high)  # ckn
     drawing.via1(u(4.08), u(LANE_CKN))
-    for index in (2, 4, 6):
-        rail_strap(storage[index - 2], input_p.spans[index], "VDD")
+    rail_strap(u(5.37), input_p.spans[2], "VDD")
 
     # D
     leg(u(5.04))
     pin("D", 4.56, 5.04)
 
-    # Q  storage drains, pin bar on the first drain
-    vertical(u(6.00), input_n.spans[3][0] - cap, input_p.spans[3][1] + cap)
-    vertical(u(7.02), u(Q_HOP) - width, input_p.spans[5][1] + cap)
-    horizontal(u(Q_HOP), u(6.00), u(7.77))
-    pin("Q", 5.52, 6.00)
+    # qi  storage drains to the feedback gates
+    vertical(u(6.00), input_n.spans[3][0] - cap, storage_p.spans[1][1] + cap)
+    horizontal(u(QI_HOP), u(6.00), u(7.77))
 
     # sn to the storage gates
     leg(u(6.51))
@@ -170,16 +173,18 @@ def draw(drawing):
     # FEEDBACK AND CLEAR
     feedback_n = bars("nmos", row.nmos, FEEDBACK, FEEDBACK_N, shared=(1, 2),
                       heads=[((0,), u(7.11)), ((1,), u(7.77)), ((2,), u(9.04))])
-    feedback_p = bars("pmos", row.pmos, FEEDBACK, FEEDBACK_P, shared=(1,), spans={0: None, 2: None},
+    feedback_p = bars("pmos", row.pmos, FEEDBACK, FEEDBACK_P, shared=(1,), spans={2: None},
                       heads=[((0,), u(7.77)), ((1,), u(8.25))])
     clear_p = bars("pmos", row.pmos, CLEAR_PMOS, CLEAR, heads=[((0,), u(9.04))])
     vertical(u(6.765), feedback_n.spans[0][0] - cap, n_head + width)  # sn
     drawing.rect(layers.METAL1, u(6.51) - width, head_low, u(6.765) + width, n_head + width)
     rail_strap(u(9.395), feedback_n.spans[3], "VSS")
+    rail_strap(u(7.53), feedback_p.spans[0], "VDD")
     rail_strap(u(9.18), clear_p.spans[1], "VDD")
     vertical(u(7.11), head_low, u(LANE_CKN) + via_cap)  # ckn
     drawing.via1(u(7.11), u(LANE_CKN))
-    vertical(u(7.77), head_low, u(Q_HOP) + width)  # Q
+    vertical(u(7.77), head_low, u(QI_HOP) + width)  # qi
+    drawing.via1(u(7.77), u(LANE_QI))
     vertical(u(8.25), u(LANE_CKP) - via_cap, head_high)  # ckp
     drawing.via1(u(8.25), u(LANE_CKP))
     vertical(u(8.67), u(LANE_SN) - via_cap, clear_p.spans[0][1] + cap)  # sn
@@ -209,13 +214,36 @@ def draw(drawing):
     vertical(u(13.20), error_n.spans[1][0] - cap, error_p.spans[1][1] + cap)
     pin("ERR", 13.20, 13.68)
 
+    # CHARGE GATE ON qi  contacts on the shared VSS diffusion end low, clear of the sn via of the output stage
+    charge = bars("nmos", row.nmos, CHARGE_NMOS, CHARGE, length=u(CHARGE_LENGTH), heads=[((0,), u(14.075))],
+                  spans={1: (row.nmos[0], u(1.30))})
+    rail_strap(u(13.71), charge.spans[0], "VSS")
+    rail_strap(u(14.44), charge.spans[1], "VSS")
+    vertical(u(14.075), head_low, u(LANE_QI) + via_cap)
+    drawing.via1(u(14.075), u(LANE_QI))
+
+    # OUTPUT STAGE  sn from its lane down a Metal2 drop to the NMOS gate
+    heads = [((0,), u(OUTPUT_HEAD))]
+    output_n = bars("nmos", row.nmos, OUTPUT_NMOS, OUTPUT_N, spans={0: None}, heads=heads)
+    output_p = bars("pmos", row.pmos, OUTPUT_PMOS, OUTPUT_P, heads=[((0, 1), u(OUTPUT_HEAD))])
+    rail_strap(u(14.44), output_p.spans[0], "VDD")
+    rail_strap(u(15.63), output_p.spans[2], "VDD")
+    for y in (n_head, u(LANE_SN)):
+        drawing.via1(u(OUTPUT_HEAD), y)
+        drawing.rect(layers.METAL1, u(OUTPUT_HEAD) - via_side, y - via_cap, u(OUTPUT_HEAD + 0.11) + via_side,
+                     y + via_cap)  # Metal1 area
+    drawing.rect(layers.METAL2, u(OUTPUT_HEAD) - metal2, n_head, u(OUTPUT_HEAD) + metal2, u(LANE_SN))
+    vertical(u(15.12), output_n.spans[1][0] - cap, output_p.spans[1][1] + cap)
+    pin("Q", 15.12, 15.60)
+
     # METAL2 LANES
     lane(u(LANE_CKN), u(1.20), u(7.11))
     lane(u(LANE_CKP), u(3.18), u(8.25))
-    lane(u(LANE_SN), u(3.69), u(8.67))
+    lane(u(LANE_SN), u(3.69), u(OUTPUT_HEAD))
     lane(u(LANE_RESET), u(0.72), u(9.04))
     lane(u(LANE_VVSS), u(5.37), u(11.205))
+    lane(u(LANE_QI), u(7.77), u(14.075))
 
     # SENSITIVE NODES
-    for name, x, y in (("sn", 3.69, 2.19), ("vvss", 5.37, 0.80), ("errn", 11.70, 2.19)):
+    for name, x, y in (("sn", 3.69, 2.19), ("qi", 6.00, 2.19), ("vvss", 5.37, 0.80), ("errn", 11.70, 2.19)):
         drawing.label(name, u(x), u(y))

@@ -1,0 +1,5 @@
+[[spec]]
+name = "window_guard_front"
+figure = "window.guard_front_ps"
+max = 200
+unit = "ps"

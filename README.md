@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` draws the layouts, extracts them, writes the LEF views, characterises both corners into the Liberty and Verilog views, measures the detector and clock margins of one cluster (benches/margins.py), and places and routes the test block, all into build/. `make test` runs the unit tests, then the sign-off run, then prints the list of open items, signoff/pending.
+`make` draws the layouts, extracts them, writes the LEF views, characterises both corners into the Liberty and Verilog views, measures the detector and clock margins of one cluster (benches/margins.py), its detection window edges (benches/window_edges.py) and its clock-to-Q beside the kit's sg13g2_dfrbp_1 (benches/kit_compare.py), and places and routes the test block, all into build/. `make test` runs the unit tests, then the sign-off run, then prints the list of open items, signoff/pending.
 
 ## Tools
 
@@ -47,7 +47,7 @@ The generator registry in zurin/cells/__init__.py is the one list of cells. The 
 | models/ | hand-written Verilog models, to which zurin.verilog adds the specify delays |
 | lef/, lib/, verilog/ | committed views, each written by its generator |
 | block/ | the test block: netlist, constraints, OpenROAD and OpenSTA scripts, access point report |
-| benches/ | ngspice benches, the cluster margin script and its committed report |
+| benches/ | ngspice benches, the cluster margin, window edge and kit comparison scripts, and their committed reports |
 | signoff/ | sign-off configuration, the locked specification limits, the open items |
 | tests/ | unit tests, with our own inputs in tests/cases/ |
 | doc/ | the datasheet and the design review table |
