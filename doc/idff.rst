@@ -327,3 +327,5 @@ Still to come
 - The window bench with its declared window and guard bands, and the Liberty view of zr_idff_1 (next issue).
 - The tree bench, once zr_dynor4_1, zr_dynor4c_1 and zr_errlat_1 exist, which replaces the stand-in tree budget.
 - OpenSTA on flagreg8 through the domino checks.
+- A denser floorplan of zr_idff_1 with the output stage beside the tristate, toward the clock-to-Q goal.
+- The critical charge study, which strikes qi in both states and the clock outputs of zr_eclk_1 in the cluster.
