@@ -83,6 +83,7 @@ RECOVERED = 0.050  # V on vvss
 TREE_BUDGET = {"typ_1p20V_25C": 0.110, "slow_1p08V_125C": 0.190}
 
 EDGES = ("rise", "fall")
+SETUP_NODES = ("sn", "q")  # each with a setup of its own to the CKL fall
 EDGE_FIGURES = ["clk_rise", "clk_fall", "ctl_fall", "ctl_rise", "ckl_fall", "pck_fall", "d_edge", "err_peak",
                 "vvss_peak", "q_end"]
 CLOCK_FIGURES = ["clk_fall1", "ckl_fall0", "ckl_fall1", "pck_fall1", "q_rise", "q_fall"] \
@@ -397,8 +398,9 @@ def search_deck(corner, cells, wire, edge, tail, window, early, late, steps, fir
     and `late` follow in the same ngspice process, so that the cluster is read and expanded only once.
     A step holds when ERR passes FLAG with the window, and when Q keeps the new value without it.
 
-    With the window, sn_cross and q_cross are the last crossings to the new value, which for an edge inside
-    the window come after CTL rises. Without it the DUT sees CTL high, and they are the first crossings
+    With the window, sn_cross, qi_cross and q_cross are the last crossings to the new value, which for an edge
+    inside the window come after CTL rises. qi is not read without the window, because near the setup limit it
+    can settle after the end of the run. Without it the DUT sees CTL high, and they are the first crossings
     after the D edge, because near the setup limit a kept value can hover at mid-rail before it resolves.
     """
     vdd = corner.vdd
@@ -435,8 +437,10 @@ def search_deck(corner, cells, wire, edge, tail, window, early, late, steps, fir
              f"if q_end {'>' if rise else '<'} {half:g}",
              f"  meas tran sn_cross when v(xdut.sn)={half:g} {'fall' if rise else 'rise'}={which}",
              f"  meas tran q_cross when v(q)={half:g} {edge}={which}",
-             "  " + echo(["sn_cross", "q_cross"]),
-             "end"]
+             "  " + echo(["sn_cross", "q_cross"])]
+    if window:
+        point += [f"  meas tran qi_cross when v(xdut.qi)={half:g} {edge}=LAST", "  " + echo(["qi_cross"])]
+    point.append("end")
     seconds = [f"{(clock_rise + moment) * 1e-9:.9e}" for moment in (early, late)]
     lines += [".control", "set num_threads=1", f"set early = {seconds[0]}", f"set late = {seconds[1]}"]
     if first is not None:
@@ -683,14 +687,21 @@ def front(corner, recoveries, t_fr, clock_to_q):
 
 
 def back(corner, late, setups, t_bk):
-    """The sn and the Q crossing of the latest flagged edge, each with its own setup, against the CKL fall."""
+    """The sn and Q crossings of the latest flagged edge, each with its own setup, and the qi crossing, all against
+    the CKL fall.
+
+    qi settles last after a late falling D, because it empties into vvss only once CTL rises. It has no setup
+    of its own, so it must simply have crossed before CKL falls.
+    """
     margins = {}
     for edge, figures in late.items():
-        ready = max(figures["sn_cross"] + setups[edge]["sn"], figures["q_cross"] + setups[edge]["q"])
+        ready = max([figures[f"{node}_cross"] + setups[edge][node] for node in SETUP_NODES] + [figures["qi_cross"]])
         margins[edge] = figures["ckl_fall"] - ready
     return Margin("back", corner, "margin", min(margins.values()) * 1e3, "ps", ">", 0.0,
                   [(f"margin_{edge}", value * 1e3, "ps") for edge, value in margins.items()]
-                  + [(f"setup_{node}_{edge}", setups[edge][node] * 1e3, "ps") for edge in late for node in ("sn", "q")]
+                  + [(f"setup_{node}_{edge}", setups[edge][node] * 1e3, "ps") for edge in late for node in SETUP_NODES]
+                  + [(f"qi_after_ctl_{edge}", (figures["qi_cross"] - figures["ctl_rise"]) * 1e3, "ps")
+                     for edge, figures in late.items()]
                   + [(f"q_after_ctl_{edge}", (figures["q_cross"] - figures["ctl_rise"]) * 1e3, "ps")
                      for edge, figures in late.items()]
                   + [("t_bk", t_bk * 1e3, "ps")])
@@ -937,7 +948,7 @@ class Bench:
         require(middle, ["errn_fall"], f"{what} in the middle of the window")
         if not kept(late, edge, corner):
             raise MarginError(f"latest {what} ({late['d_edge'] * 1e9 - rise_time():.3f} ns) is not captured")
-        require(late, ["err_flag", "sn_cross", "q_cross"], f"latest {what}")
+        require(late, ["err_flag", "sn_cross", "qi_cross", "q_cross"], f"latest {what}")
         return middle, late
 
     def setup(self, corner, edge, clock):
@@ -952,8 +963,8 @@ class Bench:
 
         test = self.replay(points, single, lambda point: kept(point, edge, corner), what)
         _, result = bisect(test, early, late, SETUP_STEPS, what)
-        require(result, ["sn_cross", "q_cross"], what)
-        return {node: (result["ckl_fall"] - result[f"{node}_cross"]) * 1e9 for node in ("sn", "q")}
+        require(result, [f"{node}_cross" for node in SETUP_NODES], what)
+        return {node: (result["ckl_fall"] - result[f"{node}_cross"]) * 1e9 for node in SETUP_NODES}
 
 
 def tail(clock):

@@ -23,7 +23,7 @@ LEVELS = {"10": FALSE_FLAG, "90": FLAG}  # ERR peak as a share of VDD
 # SEARCH RANGES  ns from the CLK rise
 FRONT_BEFORE = 0.6  # before the CTL fall of the clock run
 FRONT_AFTER = 0.4  # after it, where the back range begins
-STEPS = {"front": 8, "back": 9}  # 3.9 ps on the 1 ns front range, 2.6 to 3.2 ps on the back range
+STEPS = {"front": 10, "back": 12}  # 1.0 ps on the 1 ns front range, 0.3 to 0.4 ps on the back range
 CAPTURE_AFTER = 1.5  # after the CLK fall, where the capture range ends
 CAPTURE_STEPS = 9  # 3.4 to 4.1 ps
 AGREE = 1e-4  # ns between a step that ngspice ran and the bisection, which sees its times to 6 digits

@@ -303,7 +303,7 @@ Runs on the extracted cluster found M11 to M13 and M15, and one review of the ch
      - After extraction the back guard band of a rising D at ss was close to its 200 ps limit, and over 30 mismatch samples at tt edges near the nominal back band were missed or falsely flagged.
      - major
      - The change must not narrow the window or widen that band. The declared window end follows M6 in the window bench.
-     - benches/window.txt (benches/window_edges.py): common window 1603.2 to 1673.4 ps (tt) and 992.9 to 1120.7 ps (ss), back band of a rising D at ss 189.8 to 192.6 ps, one bisection step wider. Pending: the window bench over 30 samples (plan:review:M13).
+     - benches/window.txt (benches/window_edges.py): common window 1606.5 to 1676.7 ps (tt) and 997.4 to 1122.0 ps (ss). The back band of a rising D at ss grew from 189.8 to 193.5 ps, which the fix did not achieve. Pending: the window bench over 30 samples (plan:review:M13).
    * - M15
      - The latch closes after CKL falls, T_BK after the CLK fall, so hold measured from the user's CLK rise is the high time plus that, and a short path into zr_idff_1 fails without added delay.
      - minor
@@ -342,10 +342,10 @@ Runs on the extracted cluster found M11 to M13 and M15, and one review of the ch
    * - R4-2
      - For a late falling D the node that completes after CTL rises is now qi, not sn or Q. At the CTL rise qi is still at 0.888 V (tt) and 0.780 V (ss), while the back margin of benches/margins.py reads only sn and Q, so that margin grew from 399.3 to 623.1 ps (tt, schematic) with no real gain. No capture fails, because CKL falls 341 and 544 ps after the CTL rise.
      - minor
-     - None yet. The back margin must read the last qi crossing for a falling D, with its own setup search.
-     - pending: plan:review:R4-2
+     - The back margin reads the last qi crossing of the latest flagged edge of both polarities, and qi must have crossed before CKL falls. qi gets no setup of its own, because near the capture limit it settles after the end of the setup run.
+     - the back lines of benches/margins.txt: 346.8 ps (tt) and 565.5 ps (ss), set by qi after a rising D (qi_after_ctl_rise 123.0 and 203.2 ps), where the margin without qi was 563.1 and 945.7 ps, and the qi case of the back tests
    * - R4-3
      - A falling D that arrives as borrowed data well before CTL falls is flagged in full, because sn rises slowly through the tristate PMOS pair and qi empties into vvss after the footer has opened. On the schematic ERR reaches VDD for an edge 181 ps before the CTL fall at tt. The change moved the 10% onset about 20 ps earlier, and the rest was there before.
      - minor
      - The window opening is measured for each polarity, and the window bench must place its borrowed falling edges before that onset.
-     - the front edges of benches/window.txt for each polarity (falling D: first 10% edge 316.9 ps after the CLK rise at tt, against the CTL fall at 534.1 ps). Pending: the window bench (plan:review:R4-3).
+     - the front edges of benches/window.txt for each polarity (falling D: first 10% edge 315.0 ps after the CLK rise at tt, against the CTL fall at 534.1 ps). Pending: the window bench (plan:review:R4-3).

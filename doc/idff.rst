@@ -136,10 +136,10 @@ The figures below are from benches/margins.txt, written by ``make`` (benches/mar
      - positive
      - 118.4 ps
      - 198.3 ps
-   * - CKL fall after the latest flagged edge completes, plus setup (DR4)
+   * - CKL fall after the latest flagged edge completes, plus setup (DR4, R4-2)
      - positive
-     - 563.1 ps
-     - 945.7 ps
+     - 346.8 ps
+     - 565.5 ps
    * - PCK fall after ERR reaches 90%, plus two tree levels and the latch set (DR2)
      - positive
      - 414.4 ps
@@ -149,7 +149,7 @@ The figures below are from benches/margins.txt, written by ``make`` (benches/mar
      - 0.7 mV
      - 0.7 mV
 
-Both in-window edges raise ERR past 90% of VDD at both corners. The skewed inverter threshold is 451.7 mV at tt and 403.6 mV at ss, and the vvss peaks are 712.6 and 745.0 mV (rising and falling D) at tt and 572.5 and 615.7 mV at ss. A rising D now sets the detection margin at both corners, because the charge gate on qi gives a falling D more charge than Q did. The tree budget of the DR2 margin (110 ps at tt, 190 ps at ss) is the design review's figure and stands in until the tree cells exist.
+Both in-window edges raise ERR past 90% of VDD at both corners. The skewed inverter threshold is 451.7 mV at tt and 403.6 mV at ss, and the vvss peaks are 712.6 and 745.0 mV (rising and falling D) at tt and 572.5 and 615.7 mV at ss. A rising D now sets the detection margin at both corners, because the charge gate on qi gives a falling D more charge than Q did. The back margin takes the sn and Q crossings of the latest flagged edge, each with its setup to the CKL fall, and the last qi crossing, which has no setup credit. qi settles last for both polarities, 123 ps (tt) and 203 ps (ss) after CTL rises for a rising D, because it is charged through the single 0.70 um storage PMOS into the charge gate. The tree budget of the DR2 margin (110 ps at tt, 190 ps at ss) is the design review's figure and stands in until the tree cells exist.
 
 The Q load sweep puts the same capacitor on the Q of all eight registers, gives every register on-time data of both polarities, and steps the load from 0 to 120 fF at both corners and on to 200 fF at ss. ERR stays at 1.3 mV or less at every load and corner, so no load on Q reaches the detector. The largest load is therefore set by the Q transition against the library's max_transition of 0.8 ns at ss.
 
@@ -188,7 +188,7 @@ The clear is a bench of the sign-off run (benches/clear.sp): with D high, a regi
 Detection window
 ----------------
 
-benches/window_edges.py finds, on the same extracted cluster, the D edge times at which ERR first and last reaches 10% and 90% of VDD, by bisection with a fixed number of steps (3.9 ps at the front, 2.6 to 3.2 ps at the back). ``make`` writes the report, and signoff's rebuilt check compares it with benches/window.txt. The guard bands are the specification's window_guard_front and window_guard_back rows (at most 200 ps each). The window bench with its declared window and mismatch samples is still to come.
+benches/window_edges.py finds, on the same extracted cluster, the D edge times at which ERR first and last reaches 10% and 90% of VDD, by bisection with a fixed number of steps (1.0 ps at the front, 0.3 to 0.4 ps at the back). ``make`` writes the report, and signoff's rebuilt check compares it with benches/window.txt. The guard bands are the specification's window_guard_front and window_guard_back rows (at most 200 ps each). The window bench with its declared window and mismatch samples is still to come.
 
 .. list-table:: Window between the 90% edges, common to both polarities, and the widest guard band
    :header-rows: 1
@@ -197,17 +197,17 @@ benches/window_edges.py finds, on the same extracted cluster, the D edge times a
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - window opening, latest 90% front edge after the CLK rise
-     - 418.5 ps
-     - 663.5 ps
+     - 415.6 ps
+     - 662.5 ps
    * - window end, earliest 90% back edge
-     - 2091.9 ps
-     - 1784.2 ps
+     - 2092.3 ps
+     - 1784.5 ps
    * - common window
-     - 1673.4 ps (66.9% of the half period)
-     - 1120.7 ps (44.8%)
+     - 1676.7 ps (67.1% of the half period)
+     - 1122.0 ps (44.9%)
    * - back guard band, rising D
-     - 94.9 ps
-     - 192.6 ps
+     - 92.5 ps
+     - 193.5 ps
 
 The change of Q and of the local clock moved these figures as follows. The earlier values are benches/margins.py, benches/window_edges.py and benches/kit_compare.py run on the layout of the first drawn cell, extracted the same way.
 
@@ -227,13 +227,13 @@ The change of Q and of the local clock moved these figures as follows. The earli
      - 129.4 to 118.4
      - 212.4 to 198.3
    * - common window (ps)
-     - 1603.2 to 1673.4
-     - 992.9 to 1120.7
+     - 1606.5 to 1676.7
+     - 997.4 to 1122.0
    * - back guard band, rising D (ps)
-     - 91.7 to 94.9
-     - 189.8 to 192.6
+     - 91.7 to 92.5
+     - 189.8 to 193.5
 
-The window is wider at both corners. The front margin fell by 11 and 14 ps, because qi now carries more charge into vvss after an on-time falling D, and it stays positive. The back guard band of a rising D at ss grew by 2.8 ps, about one bisection step, and stays 7.4 ps inside its limit. It is the figure to watch in the window bench over mismatch. The window common to both polarities of the first drawn cell had been put at 1634 ps (tt) and 1055 ps (ss) in the design review (M13). That figure took the window opening at the vvss recovery time, where an edge does not yet raise a full flag, and benches/window_edges.py opens it at the first edge that does.
+The window is wider at both corners. The front margin fell by 11 and 14 ps, because qi now carries more charge into vvss after an on-time falling D, and it stays positive. The back guard band of a rising D at ss grew by 3.7 ps and stays 6.5 ps inside its limit. That is against the aim of the change, which was to leave the band as it was. Runs of the same script on copies of the extracted netlist with the storage PMOS doubled or the tristate PMOS back at 0.70 um left the band at 193.2 and 193.5 ps, so the growth comes from the larger load on sn (the output stage and the longer sn lane), which a denser floorplan would reduce. It is the figure to watch in the window bench over mismatch. The window common to both polarities of the first drawn cell had been put at 1634 ps (tt) and 1055 ps (ss) in the design review (M13). That figure took the window opening at the vvss recovery time, where an edge does not yet raise a full flag, and benches/window_edges.py opens it at the first edge that does.
 
 Setup and hold against the user's clock
 ---------------------------------------
@@ -249,24 +249,24 @@ The user clocks the cluster at the CLK pin of zr_eclk_1. The latch of zr_idff_1 
      - slow_1p08V_125C
    * - captured without a flag (before the first 10% edge of the window)
      - rising, falling
-     - 414.6, 316.9
-     - 655.7, 507.2
+     - 412.6, 315.0
+     - 652.7, 504.3
    * - captured and flagged (inside the 90% edges)
      - rising, falling
-     - 418.5 to 2148.8, 320.8 to 2091.9
-     - 663.5 to 1799.8, 515.0 to 1784.2
+     - 415.6 to 2151.6, 317.9 to 2092.3
+     - 662.5 to 1799.8, 513.1 to 1784.5
    * - latest edge still captured
      - rising, falling
-     - 3101.3, 2947.8
-     - 3482.4, 3238.2
+     - 3101.5, 2949.0
+     - 3482.6, 3238.6
    * - hold: the next data must not reach D before
      - both
-     - 2947.8
-     - 3238.2
+     - 2949.0
+     - 3238.6
 
-Data that arrives before the window opening is captured with no flag, so a path may borrow time past the CLK rise up to the first 10% edge of its polarity. Note that a falling D is flagged from 217 ps (tt) and 338 ps (ss) before the CTL fall, because qi empties into vvss after the footer has opened (design review, R4-3). An edge between the window end and the latest captured edge is captured without a flag, so a design using Zurin must make its data arrive before the window end at its margined corner.
+Data that arrives before the window opening is captured with no flag, so a path may borrow time past the CLK rise up to the first 10% edge of its polarity. Note that a falling D is flagged from 219 ps (tt) and 341 ps (ss) before the CTL fall, because qi empties into vvss after the footer has opened (design review, R4-3). An edge between the window end and the latest captured edge is captured without a flag, so a design using Zurin must make its data arrive before the window end at its margined corner.
 
-The hold limit is the capture point of a falling D, 448 ps (tt) and 738 ps (ss) after the CLK fall. A path launched by the same CLK rise must therefore take longer than 2.95 ns (tt) and 3.24 ns (ss) with a 5 ns clock, or the next data overwrites the captured value. Short paths into zr_idff_1 need delay cells, and the hold figure grows with the high time of the clock.
+The hold limit is the capture point of a falling D, 449 ps (tt) and 739 ps (ss) after the CLK fall. A path launched by the same CLK rise must therefore take longer than 2.95 ns (tt) and 3.24 ns (ss) with a 5 ns clock, or the next data overwrites the captured value. Short paths into zr_idff_1 need delay cells, and the hold figure grows with the high time of the clock.
 
 Clock-to-Q beside sg13g2_dfrbp_1
 --------------------------------

@@ -235,8 +235,9 @@ def test_zero_timing_margin_is_missed():
     assert front.value == 0.0 and not front.met
 
 
-def late_figures(sn_cross, q_cross=0.0, err_flag=0.0):
+def late_figures(sn_cross, q_cross=0.0, err_flag=0.0, qi_cross=0.0):
     return {"ckl_fall": 3.0, "ctl_rise": 2.6, "pck_fall": 3.2, "sn_cross": sn_cross, "q_cross": q_cross,
+            "qi_cross": qi_cross,
             "err_flag": err_flag}
 
 
@@ -257,6 +258,18 @@ def test_back_takes_the_later_of_sn_and_q(q_cross, met, order):
     setups = {"rise": {"sn": 0.05, "q": -0.1}, "fall": {"sn": 0.05, "q": -0.1}}
     margin = margins.back("c", late, setups, 0.5)
     assert margin.met == met and margin.value == pytest.approx(0.1 if met else -0.1)
+
+
+@pytest.mark.parametrize("qi_cross, met", [(2.9999, True), (3.0001, False)])
+@pytest.mark.parametrize("order", [0, 1])
+def test_back_takes_qi_when_it_settles_last(qi_cross, met, order):
+    """After a late falling D, sn and Q are early and qi, which empties into vvss once CTL rises, sets the margin."""
+    late = orders(late_figures(2.5, 2.6, qi_cross=qi_cross), late_figures(2.5, 2.6, qi_cross=2.7))[order]
+    setups = {"rise": {"sn": 0.05, "q": -0.1}, "fall": {"sn": 0.05, "q": -0.1}}
+    margin = margins.back("c", late, setups, 0.5)
+    assert margin.met == met and margin.value == pytest.approx(0.1 if met else -0.1)
+    figures = {name: value for name, value, _ in margin.figures}
+    assert figures["qi_after_ctl_rise" if order == 0 else "qi_after_ctl_fall"] == pytest.approx((qi_cross - 2.6) * 1e3)
 
 
 @pytest.mark.parametrize("err_flag, met", [(3.0899, True), (3.0901, False)])
