@@ -147,6 +147,8 @@ class Stage:
     devices: list  # their netlist statements
     wiring: dict  # farads of the wiring capacitors on sn, qi and q
     capacitors: int  # wiring capacitors in the whole cell
+    charge_names: list = field(default_factory=list)  # gate capacitors on qi, every other terminal on VSS
+    charge_devices: list = field(default_factory=list)
 
 
 def value_text(value, unit):
@@ -231,9 +233,13 @@ def output_stage(path):
                               f"so Q has no output stage of its own")
     if {device[2] for device in stage} != {"n", "p"}:
         raise MarginError(f"{path}: the devices that drive Q from sn are not an inverter")
+    charge = [device for device in devices if device[1][1] == "qi" and {device[1][0], *device[1][2:]} == {"vss"}]
+    if not charge:
+        raise MarginError(f"{path}: no device of {IDFF} is a gate capacitor on qi with every other terminal on VSS")
     wiring = {net: sum(value for first, second, value in capacitors if net in (first, second) and first != second)
               for net in ("sn", "qi", "q")}
-    return Stage([device[0] for device in stage], [device[3] for device in stage], wiring, len(capacitors))
+    return Stage([device[0] for device in stage], [device[3] for device in stage], wiring, len(capacitors),
+                 [device[0] for device in charge], [device[3] for device in charge])
 
 
 def wire_capacitance(lef, length):
@@ -557,17 +563,21 @@ def window_deck(corner, cells, wire, moment, tail):
 
 
 def stage_deck(corner, cells, stage):
-    """The output stage devices alone, sn ramped from 0 to VDD and Q left to follow."""
+    """The output stage devices alone, sn ramped from 0 to VDD and Q left to follow, and beside them the gate
+    capacitor of qi with qi ramped the same way."""
     vdd = corner.vdd
     stop = START + RAMP + STAGE_SETTLE
+    ramp = pwl([(0.0, 0.0), (START, 0.0), (START + RAMP, vdd)])
     lines = header(corner, cells.idff, f"{IDFF} output stage gate charge at {corner.name}")
     lines += [".subckt zurin_output_stage sn q vdd vss"] + stage.devices + [".ends zurin_output_stage"]
-    lines += [f"vvdd vdd 0 {vdd:g}", f"vsn sn 0 {pwl([(0.0, 0.0), (START, 0.0), (START + RAMP, vdd)])}",
-              "xstage sn q vdd 0 zurin_output_stage",
+    lines += [".subckt zurin_charge_gate qi vss"] + stage.charge_devices + [".ends zurin_charge_gate"]
+    lines += [f"vvdd vdd 0 {vdd:g}", f"vsn sn 0 {ramp}", f"vqi qi 0 {ramp}",
+              "xstage sn q vdd 0 zurin_output_stage", "xcharge qi 0 zurin_charge_gate",
               ".control", "set num_threads=1", f"tran {STEP / 10:g}n {stop:.6g}n 0 {STEP / 10:g}n",
               f"meas tran charge integ i(vsn) from=0 to={stop:.6g}n",
+              f"meas tran charge_qi integ i(vqi) from=0 to={stop:.6g}n",
               f"meas tran q_end find v(q) at={stop - STEP:.6g}n",
-              echo(["charge", "q_end"]), "quit", ".endc", ".end"]
+              echo(["charge", "charge_qi", "q_end"]), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -822,9 +832,13 @@ def stage_record(corner, vdd, result, stage):
     gate = -result["charge"] / vdd
     if gate <= 0:
         raise MarginError(f"{where}: sn took a charge of {result['charge']:.3e} C on its rise")
-    return Record("output_stage", corner, [("gate", f"{gate * 1e15:.3f}fF")]
+    charge_gate = -result["charge_qi"] / vdd
+    if charge_gate <= 0:
+        raise MarginError(f"{where}: qi took a charge of {result['charge_qi']:.3e} C on its rise")
+    return Record("output_stage", corner, [("gate", f"{gate * 1e15:.3f}fF"),
+                                           ("charge_gate", f"{charge_gate * 1e15:.3f}fF")]
                   + [(f"wire_{net}", f"{stage.wiring[net] * 1e15:.3f}fF") for net in ("sn", "qi", "q")]
-                  + [("capacitors", str(stage.capacitors)), ("devices", ",".join(stage.names))])
+                  + [("capacitors", str(stage.capacitors)), ("devices", ",".join(stage.names + stage.charge_names))])
 
 
 def judge(corner, threshold, clock, chains, setups, long):
@@ -920,8 +934,8 @@ class Bench:
                         WINDOW_FIGURES, f"D rise in the window at {corner.name}")
 
     def stage(self, corner, stage):
-        return self.run(stage_deck(corner, self.cells, stage), corner, "output_stage", ["charge", "q_end"],
-                        f"output stage at {corner.name}")
+        return self.run(stage_deck(corner, self.cells, stage), corner, "output_stage",
+                        ["charge", "charge_qi", "q_end"], f"output stage at {corner.name}")
 
     def long(self, corner):
         result = self.run(long_deck(corner, self.cells, self.wire), corner, "long_high", LONG_FIGURES,

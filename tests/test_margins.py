@@ -557,14 +557,14 @@ def test_window_figure_not_measured_fails(monkeypatch, tmp_path, output, message
 # OUTPUT STAGE
 def test_output_stage_of_the_schematic():
     stage = margins.output_stage(SCHEMATICS / "zr_idff_1.spice")
-    assert stage.names == ["XMNO", "XMPO0", "XMPO1"]
+    assert stage.names == ["XMNO", "XMPO0", "XMPO1"] and stage.charge_names == ["XMCQ"]
     assert stage.wiring == {"sn": 0, "qi": 0, "q": 0} and stage.capacitors == 0
 
 
 def test_wiring_capacitance_against_hand_sums():
     """sn: Cw1, Cw2, Cw3 and Cw7 (continued); qi: Cw3 and Cw5; Q: Cw1 and Cw6; Cw4 touches none."""
     stage = margins.output_stage(CASES / "idff_stage_extracted.spice")
-    assert stage.names == ["X6", "X17", "X22"] and stage.capacitors == 7
+    assert stage.names == ["X6", "X17", "X22"] and stage.charge_names == ["X25"] and stage.capacitors == 7
     assert {net: value * 1e15 for net, value in stage.wiring.items()} == pytest.approx(
         {"sn": 0.1 + 0.2 + 0.3 + 0.6, "qi": 0.3 + 0.4, "q": 0.1 + 0.5})
 
@@ -573,6 +573,7 @@ def test_wiring_capacitance_against_hand_sums():
     ("idff_old_extracted.spice", "has no net qi, so Q has no output stage of its own"),
     ("idff_q_on_vvss.spice", "XMNO drives Q from vvss"),
     ("idff_bad_capacitor.spice", "Cw5: '4e-1.6' is not a value"),
+    ("idff_no_charge_gate.spice", "no device of zr_idff_1 is a gate capacitor on qi"),
 ])
 def test_netlist_without_an_output_stage_fails(name, message):
     with pytest.raises(MarginError, match=message):
@@ -601,19 +602,22 @@ def test_old_netlist_stops_the_script_before_any_run(monkeypatch, tmp_path, caps
     assert runs == []
 
 
-@pytest.mark.parametrize("charge, q_end, message", [(-4.8e-15, 0.1081, "still at 108.1 mV"),
-                                                    (1e-16, 0.001, "took a charge of 1.000e-16 C")])
-def test_stage_run_that_makes_no_sense_fails(charge, q_end, message):
+@pytest.mark.parametrize("charge, charge_qi, q_end, message", [
+    (-4.8e-15, -6e-15, 0.1081, "still at 108.1 mV"),
+    (1e-16, -6e-15, 0.001, "sn took a charge of 1.000e-16 C"),
+    (-4.8e-15, 2e-16, 0.001, "qi took a charge of 2.000e-16 C"),
+])
+def test_stage_run_that_makes_no_sense_fails(charge, charge_qi, q_end, message):
     stage = margins.output_stage(SCHEMATICS / "zr_idff_1.spice")
     with pytest.raises(MarginError, match=message):
-        margins.stage_record("s", 1.08, {"charge": charge, "q_end": q_end}, stage)
+        margins.stage_record("s", 1.08, {"charge": charge, "charge_qi": charge_qi, "q_end": q_end}, stage)
 
 
 def test_stage_record_line():
     stage = margins.output_stage(CASES / "idff_stage_extracted.spice")
-    record = margins.stage_record("c", 1.2, {"charge": -4.8e-15, "q_end": 0.0001}, stage)
-    assert record.line() == ("output_stage c gate=4.000fF wire_sn=1.200fF wire_qi=0.700fF wire_q=0.600fF "
-                             "capacitors=7 devices=X6,X17,X22")
+    record = margins.stage_record("c", 1.2, {"charge": -4.8e-15, "charge_qi": -6e-15, "q_end": 0.0001}, stage)
+    assert record.line() == ("output_stage c gate=4.000fF charge_gate=5.000fF wire_sn=1.200fF wire_qi=0.700fF "
+                             "wire_q=0.600fF capacitors=7 devices=X6,X17,X22,X25")
 
 
 def test_gate_charge_against_oxide_capacitance(tmp_path):
@@ -626,9 +630,16 @@ def test_gate_charge_against_oxide_capacitance(tmp_path):
     cells = margins.netlists(SCHEMATICS)
     stage = margins.output_stage(cells.idff)
     output = run_ngspice(margins.stage_deck(TYPICAL, cells, stage), tmp_path)
-    result = require(read_result(output, "stage"), ["charge", "q_end"], "stage")
+    result = require(read_result(output, "stage"), ["charge", "charge_qi", "q_end"], "stage")
     gate = -result["charge"] / TYPICAL.vdd * 1e15
     assert 0.7 * hand < gate < 1.4 * hand
+
+    # The gate capacitor on qi is one 1.00/0.35 NMOS. Its channel forms only above the threshold, so the charge
+    # over a full swing stays below Cox W L but well above half of it.
+    hand_qi = epsilon / 2.2404e-9 * 1.00 * 0.35e-12 * 1e15
+    assert hand_qi == pytest.approx(5.394, abs=0.001)
+    charge_gate = -result["charge_qi"] / TYPICAL.vdd * 1e15
+    assert 0.5 * hand_qi < charge_gate < hand_qi
 
 
 # COMMITTED REPORT
