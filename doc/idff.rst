@@ -184,7 +184,7 @@ The Q load sweep puts the same capacitor on the Q of all eight registers, gives 
      - 5.9 uA
      - 3.5 uA
 
-The gate charges are measured on the extracted devices alone, each gate ramped from 0 to VDD, so they leave out the drains and the feedback gates on the same nets. qi thus carries about 6.3 fF of wiring and capacitor at tt, where Q of the first drawn cell carried its load as well. The maximum capacitance of Q is 147.5 fF, and the Liberty view of zr_idff_1 will state it from this bench. During an in-window rising D, sn rests about a threshold above vvss (0.76 V), so Q keeps its old value until CTL rises and the latch completes. Q is valid only after that, and the supply current of a few microamperes comes from qi, which sits between the rails while vvss is raised.
+The gate charges are measured on the extracted devices alone, each gate ramped from 0 to VDD, so they leave out the drains and the feedback gates on the same nets. At tt, qi thus carries about 6.3 fF from its wiring and its capacitor alone, a fixed load that no load on Q can change. The maximum capacitance of Q is 147.5 fF, and the Liberty view of zr_idff_1 will state it from this bench. During an in-window rising D, sn rests about a threshold above vvss (0.76 V), so Q keeps its old value until CTL rises and the latch completes. Q is valid only after that, and the supply current of a few microamperes comes from qi, which sits between the rails while vvss is raised.
 
 The clear is a bench of the sign-off run (benches/clear.sp): with D high, a register that holds a one is cleared with CLK high, with CLK low, and over three running clock cycles with the window opened in each. Q falls below 10% of VDD, the supply current stays at leakage (6.1 nA at tt and 9.3 nA at ss, the largest of the three cases) and ERR stays under 0.1% of VDD, against the rows idff_clear_held, idff_clear_cleared, idff_clear_quiet and idff_clear_current of signoff/zurin.toml (``signoff sim signoff/zurin.toml clear`` on the extracted netlist). The local NAND of CLK and RESET_B stays in the register for this reason. With the plan's local inverter in its place, the same deck on the schematic reads Q at VDD, 62.7 uA of supply current and ERR at VDD over the running cycles (design review, R3-1).
 
