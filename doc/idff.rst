@@ -236,7 +236,7 @@ The change of Q and of the local clock moved these figures as follows. The earli
      - 91.7 to 92.5
      - 189.8 to 193.5
 
-The window is wider at both corners. The front margin fell by 11 and 14 ps, because qi now carries more charge into vvss after an on-time falling D, and it stays positive. The back guard band of a rising D at ss grew by 3.7 ps and stays 6.5 ps inside its limit. That is against the aim of the change, which was to leave the band as it was. Runs of the same script on copies of the extracted netlist with the storage PMOS doubled or the tristate PMOS back at 0.70 um left the band at 193.2 and 193.5 ps, so the growth comes from the larger load on sn (the output stage and the longer sn lane), which a denser floorplan would reduce. It is the figure to watch in the window bench over mismatch. The window common to both polarities of the first drawn cell had been put at 1634 ps (tt) and 1055 ps (ss) in the design review (M13). That figure took the window opening at the vvss recovery time, where an edge does not yet raise a full flag, and benches/window_edges.py opens it at the first edge that does.
+The window is wider at both corners. The front margin fell by 11 and 14 ps, because qi now carries more charge into vvss after an on-time falling D, and it stays positive. The back guard band of a rising D at ss grew by 3.7 ps and stays 6.5 ps inside its limit. That is against the aim of the change, which was to leave the band as it was. Runs of the same script on copies of the extracted netlist with one device or load changed at a time gave 193.2 ps with the storage PMOS doubled, 193.5 ps with the tristate PMOS back at 0.70 um, 193.5 ps with the wiring on sn cut by 45%, and 192.2 ps with the capacitor on qi narrowed to 0.60 um. The capacitor takes charge from vvss through the storage NMOS while qi is still low after a rising D, which explains about a third of the growth. We have not found the cause of the rest, and a narrower capacitor would cost falling-D margin and window width. It is the figure to watch in the window bench over mismatch. The window common to both polarities of the first drawn cell had been put at 1634 ps (tt) and 1055 ps (ss) in the design review (M13). That figure took the window opening at the vvss recovery time, where an edge does not yet raise a full flag, and benches/window_edges.py opens it at the first edge that does.
 
 Setup and hold against the user's clock
 ---------------------------------------
@@ -318,7 +318,7 @@ benches/kit_compare.py measures clock-to-Q from the CLK input of zr_eclk_1, thro
 
 The goal is not met, and the row plan:goal:idff_clock_to_q in signoff/pending holds the figure. The same script on the layout of the first drawn cell gave 378.4 and 411.1 ps at tt and 4 fF and a worst ratio of 2.265 (slow corner, falling Q), so the change gained 8 to 12%. Three parts would close the rest:
 
-- The falling Q path charges sn through two 0.94 um PMOS in series, and sn runs 11 um on Metal2 to the output stage at the end of the row. An output stage beside the tristate, in a denser floorplan, shortens that wire.
+- The falling Q path charges sn through two 0.94 um PMOS in series, and sn carries 5.3 fF of wiring, most of it on its Metal2 lane beside the RESET_B lane and out to the output stage at the end of the row. benches/kit_compare.py on a copy of the extracted netlist with 45% less wiring on sn gave a worst ratio of 1.83, so a denser floorplan with less sn wiring is the largest single step.
 - The local clock (a NAND and an inverter) takes 121 ps to ckp on the extracted cell against 92 ps on the schematic, because ckn and ckp run on Metal2 lanes across half the cell.
 - CKL takes 105 ps from CLK because the shared inverter of zr_eclk_1 drives eight CLK pins and 50 um of wire.
 
