@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +13,7 @@ if str(ROOT) not in sys.path:
 
 from benches import margins  # noqa: E402
 from benches.margins import ECLK, IDFF, Cells, MarginError, cluster, echo, pwl, read_result, require  # noqa: E402
-from zurin.characterise import (CharacterisationError, LIMITS, corners, header, ports, run_ngspice,  # noqa: E402
+from zurin.characterise import (CharacterisationError, LIMITS, corners, header, run_ngspice,  # noqa: E402
                                 workers)
 
 KIT = "sg13g2_dfrbp_1"
@@ -80,30 +79,14 @@ class Point:
 
 
 # INPUTS
-def checked(path, name, nets=()):
-    path = Path(path)
-    if not path.is_file():
-        raise CompareError(f"{path} is missing")
-    try:
-        found = ports(path, name)
-    except CharacterisationError as error:
-        raise CompareError(str(error)) from error
-    if [port.upper() for port in found] != PORTS[name]:
-        raise CompareError(f"{path}: {name} has ports {' '.join(found)}, expected {' '.join(PORTS[name])}")
-    if nets:
-        try:
-            body = margins.subcircuit_body(path, name)
-        except MarginError as error:
-            raise CompareError(str(error)) from error
-        for net in nets:
-            if not re.search(rf"(?<![\w.]){net}(?![\w.])", body, re.I):
-                raise CompareError(f"{path}: {name} has no net {net}")
-    return path
-
-
 def netlists(folder, kit):
-    cells = Cells(checked(Path(folder, f"{IDFF}.spice"), IDFF, PROBED), checked(Path(folder, f"{ECLK}.spice"), ECLK))
-    return cells, checked(kit, KIT)
+    """The register may be the first drawn one, without qi, so it is checked only for the nets probed here."""
+    try:
+        cells = Cells(margins.checked(Path(folder, f"{IDFF}.spice"), IDFF, PORTS[IDFF], PROBED),
+                      margins.checked(Path(folder, f"{ECLK}.spice"), ECLK, PORTS[ECLK]))
+        return cells, margins.checked(kit, KIT, PORTS[KIT])
+    except MarginError as error:
+        raise CompareError(str(error)) from error
 
 
 def view(path, name):
@@ -155,10 +138,8 @@ def measures(corner, split):
 def cluster_deck(corner, cells, wire, load):
     clock, data = sources(corner)
     lines = cluster(corner, cells, wire, f"{IDFF} clock to Q in a cluster, {load * 1e3:g} fF, at {corner.name}",
-                    data, clock)
+                    data, clock, q_load=load)
     lines.append(f".option {OPTIONS}")
-    outputs = ["q"] + [f"q{index}" for index in range(1, margins.REGISTERS)]
-    lines += [f"cload_{net} {net} 0 {load * 1e-12:.6e}" for net in outputs]
     return "\n".join(lines + measures(corner, True)) + "\n"
 
 

@@ -19,12 +19,13 @@ from zurin.characterise import (CharacterisationError, LIMITS, LOADS, SLEW_HIGH,
 IDFF = "zr_idff_1"
 ECLK = "zr_eclk_1"
 PORTS = {name: list(GENERATORS[name].PINS) + ["VDD", "VSS"] for name in (IDFF, ECLK)}
-PROBED = ("sn", "vvss", "errn")  # read by the decks; qi is checked with the output stage
+PROBED = GENERATORS[IDFF].SENSITIVE  # the decks read sn, qi, vvss and errn
 
 # CLUSTER
 REGISTERS = 8
 DOMINO_PINS = 3
 WIRE = 50.0  # um of Metal2 on each of CKL, CTL and PCK
+Q_LOAD = 0.1475  # pF on every Q, the largest load that the Q load sweep finds at ss (doc/idff.rst)
 
 # CLOCK AND DATA  ns
 PERIOD = 5.0
@@ -32,7 +33,7 @@ HALF = 2.5
 RAMP = 0.05  # CLK and D, 0 to 100 %
 START = 0.2  # first CLK rise begins
 ON_TIME = 0.5  # on-time data changes this long before the CLK rise, and after the CKL fall
-SETTLE = 0.4  # a single-cycle run ends this long after the later of the CKL and PCK falls
+SETTLE = 1.0  # a single-cycle run ends this long after the later of the CKL and PCK falls, for Q to settle under Q_LOAD at ss
 LONG_HIGH = 1000.0
 FRONT_TAIL = 0.2  # the vvss recovery is searched this far past the CTL rise
 GUARD = 0.2  # the specification's widest guard band: an edge this long after the CTL fall must flag
@@ -59,7 +60,7 @@ LOAD_AGREE = 1e-18  # F
 Q_LOADS = (0.0, 0.005, 0.01, 0.02, 0.05, 0.08, 0.12)
 Q_LOAD_TOP = 0.2  # slow corner only; from the last grid load that is 80 fF, 2.5 fF after the bisection
 Q_LOAD_STEPS = 5
-Q_LOAD_TAIL = 2.0  # ns past the second CLK fall, for a Q fall that stalls in the window while Q is on vvss
+Q_LOAD_TAIL = 2.0  # ns past the second CLK fall, so that a flag raised t_det after the CTL rise is still seen
 SLOW = "ss"  # process of the corner whose Q transition sets the largest load
 MAX_TRANSITION = SLEWS[-1]  # ns, default_max_transition of the Liberty views
 MAX_CAPACITANCE = LOADS[-1]  # pF, the last load of the Liberty tables
@@ -157,21 +158,27 @@ def value_text(value, unit):
 
 # INPUTS
 def netlists(folder):
-    cells = Cells(Path(folder, f"{IDFF}.spice"), Path(folder, f"{ECLK}.spice"))
-    for name, path in ((IDFF, cells.idff), (ECLK, cells.eclk)):
-        if not path.is_file():
-            raise MarginError(f"{path} is missing")
-        try:
-            found = ports(path, name)
-        except CharacterisationError as error:
-            raise MarginError(str(error)) from error
-        if [port.upper() for port in found] != PORTS[name]:
-            raise MarginError(f"{path}: {name} has ports {' '.join(found)}, expected {' '.join(PORTS[name])}")
-    body = subcircuit_body(cells.idff, IDFF)
-    for net in PROBED:
-        if not re.search(rf"(?<![\w.]){net}(?![\w.])", body, re.I):
-            raise MarginError(f"{cells.idff}: {IDFF} has no net {net}")
-    return cells
+    return Cells(checked(Path(folder, f"{IDFF}.spice"), IDFF, PORTS[IDFF], PROBED),
+                 checked(Path(folder, f"{ECLK}.spice"), ECLK, PORTS[ECLK]))
+
+
+def checked(path, name, expected, nets=()):
+    """A netlist whose subcircuit has exactly the expected ports, in order, and every net of `nets`."""
+    path = Path(path)
+    if not path.is_file():
+        raise MarginError(f"{path} is missing")
+    try:
+        found = ports(path, name)
+    except CharacterisationError as error:
+        raise MarginError(str(error)) from error
+    if [port.upper() for port in found] != expected:
+        raise MarginError(f"{path}: {name} has ports {' '.join(found)}, expected {' '.join(expected)}")
+    if nets:
+        body = subcircuit_body(path, name)
+        for net in nets:
+            if not re.search(rf"(?<![\w.]){net}(?![\w.])", body, re.I):
+                raise MarginError(f"{path}: {name} has no net {net}")
+    return path
 
 
 def subcircuit_body(path, name):
@@ -297,9 +304,11 @@ def rise_time(cycle=0):
     return START + RAMP / 2 + PERIOD * cycle
 
 
-def cluster(corner, cells, wire, title, data, clock, dut_ctl="ctl", shared_data=False, dut_supply=False):
+def cluster(corner, cells, wire, title, data, clock, dut_ctl="ctl", shared_data=False, dut_supply=False,
+            q_load=Q_LOAD):
     """With shared_data every register takes D, otherwise the others hold alternate levels. With dut_supply
-    the register under test has its own VDD source, vvdd_dut."""
+    the register under test has its own VDD source, vvdd_dut. Every Q carries q_load pF, and a bench that
+    sets its own Q loads passes None."""
     vdd = corner.vdd
     lines = header(corner, cells.idff, title) + [f'.include "{cells.eclk.resolve()}"', f".option {OPTIONS}"]
     lines += [f"vvdd vdd 0 {vdd:g}", f"vclk clk 0 {clock}", f"vd d 0 {data}",
@@ -321,6 +330,8 @@ def cluster(corner, cells, wire, title, data, clock, dut_ctl="ctl", shared_data=
         lines.append(f"xtree{index} 0 {net} 0 0 sg13_lv_nmos w=0.80u l=0.13u ng=1")
 
     lines += [f"cwire_ckl ckl 0 {wire:.6e}", f"cwire_ctl ctl 0 {wire:.6e}", f"cwire_pck pck 0 {wire:.6e}"]
+    if q_load is not None:
+        lines += [f"cq_{net} {net} 0 {q_load * 1e-12:.6e}" for net in nets("q")]
     for index in range(DOMINO_PINS):
         lines += [f"xfoot{index} 0 pck 0 0 sg13_lv_nmos w=2.00u l=0.13u ng=2",
                   f"xprecharge{index} vdd pck vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1"]
@@ -418,6 +429,10 @@ def search_deck(corner, cells, wire, edge, tail, window, early, late, steps, fir
     lines = cluster(corner, cells, wire, f"{IDFF} D {edge} {'in the window' if window else 'with CTL high'} "
                     f"at {corner.name}", f"pwl(0 {old:g} 1 {old:g})", clock_wave(corner, period=2 * stop),
                     "ctl" if window else "ctl_high")
+
+    # The operating point leaves Q high whatever D is, and under Q_LOAD a Q that falls at the first CKL rise
+    # would still be moving in the window. sn is set for Q at the old level of D.
+    lines.append(f".ic v(xdut.sn)={vdd - old:g}")
     which = "LAST" if window else "1 from=$&d_edge"
     holds = f"err_peak > {FLAG * vdd:g}" if window else f"q_end {'>' if rise else '<'} {half:g}"
     point = [f"let edge_start = $moment - {RAMP / 2 * 1e-9:g}",
@@ -516,7 +531,7 @@ def load_deck(corner, cells, wire, loads, steps=0):
     stop = rise_time(2) + HALF + Q_LOAD_TAIL
     data = step_wave(corner, 0, [rise_time(1) - ON_TIME, rise_time(2) - ON_TIME])
     lines = cluster(corner, cells, wire, f"{IDFF} Q load sweep at {corner.name}", data, clock_wave(corner),
-                    shared_data=True)
+                    shared_data=True, q_load=None)
     lines += [f"c{net} {net} 0 0" for net in nets("q")]
     limit = f"{MAX_TRANSITION * 1e-9:g}"
     lines += [".control", "set num_threads=1", "set early = -1", "set late = -1"]
@@ -548,6 +563,7 @@ def window_deck(corner, cells, wire, moment, tail):
     lines = cluster(corner, cells, wire, f"{IDFF} D rise in the window at {corner.name}",
                     step_wave(corner, 0, [clock_rise + moment]), clock_wave(corner, period=2 * stop),
                     dut_supply=True)
+    lines.append(f".ic v(xdut.sn)={vdd:g}")  # Q low, as D is before its edge
     lines += [".control", "set num_threads=1", transient(stop),
               f"meas tran ctl_fall when v(ctl)={half:g} fall=1",
               f"meas tran ctl_rise when v(ctl)={half:g} rise=1",

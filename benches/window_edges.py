@@ -13,7 +13,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches.margins import (FALSE_FLAG, FLAG, HALF, PERIOD, RAMP, WIRE, MarginError, clock_wave,  # noqa: E402
-                             cluster, echo, netlists, read_result, rise_time, tech_lef, transient,
+                             cluster, echo, netlists, read_result, require, rise_time, tech_lef, transient,
                              wire_capacitance)
 from zurin.characterise import CharacterisationError, LIMITS, corners, run_ngspice, workers  # noqa: E402
 
@@ -225,10 +225,7 @@ class Bench:
     def clock(self, corner):
         where = f"window clock run at {corner.name}"
         output = simulate(clock_deck(corner, self.cells, self.wire), self.out / corner.name / "clock")
-        result = read_result(output, where)
-        missing = [name for name in CLOCK_FIGURES if name not in result]
-        if missing:
-            raise MarginError(f"{where}: no result for {', '.join(missing)}")
+        result = require(read_result(output, where), CLOCK_FIGURES, where)
         return {name: (result[name] - result["clk_rise"]) * 1e9 for name in CLOCK_FIGURES[1:]}
 
     def run(self, search, folder, inner, outer, steps, fixed=()):

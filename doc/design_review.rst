@@ -278,7 +278,7 @@ Drawing the two cells, extracting them and running them in the margin bench chan
 Findings from isolating Q of zr_idff_1
 --------------------------------------
 
-Runs on the extracted cluster found M11 to M13 and M15, and one review of the change that they ask for found R3-1 to R3-5 before it was made. The change was then made and run: Q is driven by an output stage on VSS, the storage inverter drives an internal node qi with a gate capacitor on VSS, the input tristate PMOS and the local clock are wider, and the NAND of CLK and RESET_B stays in the register. The change itself was reviewed once more on its schematic (R4 rows). Figures are from the reports that ``make`` writes on build/extracted and that signoff's rebuilt check compares with the committed copies.
+Runs on the extracted cluster found M11 to M13 and M15, and one review of the change that they ask for found R3-1 to R3-5 before it was made. The change was then made and run: Q is driven by an output stage on VSS, the storage inverter drives an internal node qi with a gate capacitor on VSS, the input tristate PMOS and the local clock are wider, and the NAND of CLK and RESET_B stays in the register. The change itself was reviewed once more on its schematic (R4 rows), and a reading of the finished change found Q5-1 and Q5-2. Figures are from the reports that ``make`` writes on build/extracted and that signoff's rebuilt check compares with the committed copies.
 
 .. list-table::
    :header-rows: 1
@@ -303,7 +303,7 @@ Runs on the extracted cluster found M11 to M13 and M15, and one review of the ch
      - After extraction the back guard band of a rising D at ss was close to its 200 ps limit, and over 30 mismatch samples at tt edges near the nominal back band were missed or falsely flagged.
      - major
      - The change must not narrow the window or widen that band. The declared window end follows M6 in the window bench.
-     - benches/window.txt (benches/window_edges.py): common window 1606.5 to 1676.7 ps (tt) and 997.4 to 1122.0 ps (ss). The back band of a rising D at ss grew from 189.8 to 193.5 ps, which the fix did not achieve. Pending: the window bench over 30 samples (plan:review:M13).
+     - benches/window.txt (benches/window_edges.py), both with Q unloaded: common window 1606.5 to 1676.7 ps (tt) and 997.4 to 1122.0 ps (ss). The back band of a rising D at ss grew from 189.8 to 193.5 ps, which the fix did not achieve. With 147.5 fF on every Q, as the committed report runs now, it is 192.2 ps. Pending: the window bench over 30 samples (plan:review:M13).
    * - M15
      - The latch closes after CKL falls, T_BK after the CLK fall, so hold measured from the user's CLK rise is the high time plus that, and a short path into zr_idff_1 fails without added delay.
      - minor
@@ -313,12 +313,12 @@ Runs on the extracted cluster found M11 to M13 and M15, and one review of the ch
      - Clocks made from CLK alone in zr_eclk_1, with RESET_B low across a running high phase and D high: the tristate NMOS stack beats the 0.30 um clear PMOS, about 63 uA flows and the fight charges vvss and flags.
      - critical
      - The NAND of CLK and RESET_B stays in zr_idff_1, so the clear never depends on zr_eclk_1. No device went in series with the tristate NMOS.
-     - benches/clear.sp, now also three running cycles with D high and the window opened (rows idff_clear_cleared, idff_clear_current and idff_clear_quiet): at most 6.1 nA (tt) and 9.3 nA (ss), ERR under 0.1% of VDD. The same deck on a schematic with the plan's local inverter reads Q at VDD, 62.7 uA and ERR at VDD.
+     - benches/clear.sp, now also three running cycles with D high and the window opened (rows idff_clear_cleared, idff_clear_current and idff_clear_quiet), with 147.5 fF on each Q: at most 8.6 nA (tt) and 12.6 nA (ss), ERR under 0.1% of VDD. The same deck on a schematic with the plan's local inverter reads Q at VDD, 62.7 uA and ERR at VDD.
    * - R3-2
      - The output stage loads the storage node, so a falling D in the window could be detected later, vvss could recover later after an on-time rising D, and during an in-window rising D the storage node rests at the vvss level and the new stage conducts through both devices.
      - major
      - Measured and stated. Q is valid only after CTL rises plus completion.
-     - benches/margins.txt: t_det of a falling D 480.5 to 437.8 ps (tt) and 816.4 to 739.2 ps (ss), front margin 129.4 to 118.4 ps and 212.4 to 198.3 ps, and the lines window_rise and output_stage (Q, supply current and input capacitance)
+     - benches/margins.txt: t_det of a falling D 480.5 to 437.8 ps (tt) and 816.4 to 739.2 ps (ss) and front margin 129.4 to 118.4 ps and 212.4 to 198.3 ps, both with Q unloaded (commit 942321a), and the lines window_rise and output_stage (Q, supply current and input capacitance). With 147.5 fF on Q the front margin misses at tt (Q5-1).
    * - R3-3
      - Two clock nets per register, routed apart, would leave half the tristate open while their closing edges are skewed, and hold would depend on polarity and routing.
      - major
@@ -343,9 +343,19 @@ Runs on the extracted cluster found M11 to M13 and M15, and one review of the ch
      - For a late falling D the node that completes after CTL rises is now qi, not sn or Q. At the CTL rise qi is still at 0.888 V (tt) and 0.780 V (ss), while the back margin of benches/margins.py reads only sn and Q, so that margin grew from 399.3 to 623.1 ps (tt, schematic) with no real gain. No capture fails, because CKL falls 341 and 544 ps after the CTL rise.
      - minor
      - The back margin reads the last qi crossing of the latest flagged edge of both polarities, and qi must have crossed before CKL falls. qi gets no setup of its own, because near the capture limit it settles after the end of the setup run.
-     - the back lines of benches/margins.txt: 346.8 ps (tt) and 565.5 ps (ss), set by qi after a rising D (qi_after_ctl_rise 123.0 and 203.2 ps), where the margin without qi was 563.1 and 945.7 ps, and the qi case of the back tests
+     - the back lines of benches/margins.txt: 351.9 ps (tt) and 573.5 ps (ss) with 147.5 fF on Q, set by qi after a rising D (qi_after_ctl_rise 117.8 and 195.2 ps); with Q unloaded the margin was 346.8 and 565.5 ps with qi and 563.1 and 945.7 ps without it. The qi case of the back tests.
    * - R4-3
      - A falling D that arrives as borrowed data well before CTL falls is flagged in full, because sn rises slowly through the tristate PMOS pair and qi empties into vvss after the footer has opened. On the schematic ERR reaches VDD for an edge 181 ps before the CTL fall at tt. The change moved the 10% onset about 20 ps earlier, and the rest was there before.
      - minor
      - The window opening is measured for each polarity, and the window bench must place its borrowed falling edges before that onset.
      - the front edges of benches/window.txt for each polarity (falling D: first 10% edge 315.0 ps after the CLK rise at tt, against the CTL fall at 534.1 ps). Pending: the window bench (plan:review:R4-3).
+   * - Q5-1
+     - The cluster benches ran with Q unloaded, which hid a miss. With 147.5 fF on every Q (the largest load of the Q load sweep), an on-time rising Q takes 578 ps from CKL at tt and is still rising when CTL falls 535 ps after the CLK rise. Through the gate-drain capacitance of the output stage and the open tristate it holds vvss at about 49 mV, so vvss is not back under the 50 mV recovery level when the window opens. ERR does not move, and the quiet margin is 402 mV.
+     - major
+     - Every Q of the cluster in benches/margins.py and benches/window_edges.py carries 147.5 fF, except in the Q load sweep, and a single-cycle run lasts 1.0 ns past the later clock fall so that Q settles under that load. The miss is listed. A lower largest Q load or a later T_FR would restore the margin.
+     - the front line of benches/margins.txt (missed at tt, 214.2 ps at ss), and the row plan:margin:front in signoff/pending
+   * - Q5-2
+     - The search and window decks of benches/margins.py started from an operating point that leaves Q high whatever D is. Under load, a Q that fell at the first CKL rise was still falling inside the window, and the in-window record read Q at 0.41 V (ss) where the register holds 0.
+     - minor
+     - Those decks set sn for Q at the old level of D, as benches/window_edges.py already did.
+     - the window_rise lines of benches/margins.txt (Q at 3.6 mV at tt and -0.5 mV at ss in the middle of the window)

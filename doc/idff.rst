@@ -91,7 +91,7 @@ The sensitive nodes of zr_idff_1 are labelled on Metal1 in the top cell, for the
 Margins after extraction
 ------------------------
 
-benches/margins.py simulates one cluster: zr_eclk_1 driving eight zr_idff_1 on CKL and CTL and three domino clock pins on PCK, each clock net with 50 um of Metal2 (4.651 fF, from the Metal2 width, area and edge capacitance of the kit's technology LEF). The domino pins are stand-in gate loads (a 2.00 um foot in two fingers and a 0.50 um precharge PMOS) until zr_dynor4_1 exists, and each ERR drives a 0.80 um NMOS gate. Q is unloaded except in the Q load sweep. The clock is 5 ns with 50% duty. The in-window edges sit in the middle of the detection window at the D pin, halfway between the CTL fall and the latest edge that still raises a full flag.
+benches/margins.py simulates one cluster: zr_eclk_1 driving eight zr_idff_1 on CKL and CTL and three domino clock pins on PCK, each clock net with 50 um of Metal2 (4.651 fF, from the Metal2 width, area and edge capacitance of the kit's technology LEF). The domino pins are stand-in gate loads (a 2.00 um foot in two fingers and a 0.50 um precharge PMOS) until zr_dynor4_1 exists, and each ERR drives a 0.80 um NMOS gate. Every Q carries 147.5 fF, the largest load that the Q load sweep below allows, except in the sweep itself, which sets its own loads. The clock is 5 ns with 50% duty. The in-window edges sit in the middle of the detection window at the D pin, halfway between the CTL fall and the latest edge that still raises a full flag.
 
 The figures below are from benches/margins.txt, written by ``make`` (benches/margins.py on build/extracted) and compared with the rebuilt report by signoff's rebuilt check. The same script on the committed schematics (``python3 benches/margins.py schematics``) meets every margin as well, with T_FR of 421 ps at tt and 645 ps at ss, so extraction adds 27% and 31% to it.
 
@@ -111,11 +111,11 @@ The figures below are from benches/margins.txt, written by ``make`` (benches/mar
      - 668.9
      - 1083.9
    * - clock-to-Q from CKL, rising and falling Q
-     - 221.7, 229.0
-     - 362.4, 373.2
+     - 578.0, 643.4 (147.5 fF on Q)
+     - 920.9, 1052.9 (147.5 fF on Q)
    * - t_det, D edge to errn, rising and falling D
-     - 359.0, 437.8
-     - 680.4, 739.2
+     - 359.4, 427.2
+     - 681.5, 723.8
 
 .. list-table:: Margins after extraction
    :header-rows: 1
@@ -126,30 +126,32 @@ The figures below are from benches/margins.txt, written by ``make`` (benches/mar
      - slow_1p08V_125C
    * - vvss peak in the window above the skewed inverter threshold (DR3, M5)
      - at least 100 mV
-     - 260.9 mV
-     - 169.0 mV
+     - 260.6 mV
+     - 168.7 mV
    * - threshold below the vvss bump of a quiet clock edge (DR3)
      - at least 100 mV
-     - 451.2 mV
-     - 396.5 mV
+     - 402.4 mV
+     - 357.0 mV
    * - CTL fall after vvss is back under 50 mV (M7)
      - positive
-     - 118.4 ps
-     - 198.3 ps
+     - missed (vvss at 49 mV, see below)
+     - 214.2 ps
    * - CKL fall after the latest flagged edge completes, plus setup (DR4, R4-2)
      - positive
-     - 346.8 ps
-     - 565.5 ps
+     - 351.9 ps
+     - 573.5 ps
    * - PCK fall after ERR reaches 90%, plus two tree levels and the latch set (DR2)
      - positive
-     - 414.4 ps
-     - 654.0 ps
+     - 427.4 ps
+     - 628.1 ps
    * - ERR with CLK held high for 1 us and no data edge (DR7)
      - below 10% of VDD
      - 0.7 mV
      - 0.7 mV
 
-Both in-window edges raise ERR past 90% of VDD at both corners. The skewed inverter threshold is 451.7 mV at tt and 403.6 mV at ss, and the vvss peaks are 712.6 and 745.0 mV (rising and falling D) at tt and 572.5 and 615.7 mV at ss. A rising D now sets the detection margin at both corners, because the charge gate on qi gives a falling D more charge than Q did. The back margin takes the sn and Q crossings of the latest flagged edge, each with its setup to the CKL fall, and the last qi crossing, which has no setup credit. qi settles last for both polarities, 123 ps (tt) and 203 ps (ss) after CTL rises for a rising D, because it is charged through the single 0.70 um storage PMOS into the charge gate. The tree budget of the DR2 margin (110 ps at tt, 190 ps at ss) is the design review's figure and stands in until the tree cells exist.
+Both in-window edges raise ERR past 90% of VDD at both corners. The skewed inverter threshold is 451.7 mV at tt and 403.6 mV at ss, and the vvss peaks are 712.3 and 742.8 mV (rising and falling D) at tt and 572.2 and 612.3 mV at ss. A rising D now sets the detection margin at both corners, because the charge gate on qi gives a falling D more charge than Q did. The back margin takes the sn and Q crossings of the latest flagged edge, each with its setup to the CKL fall, and the last qi crossing, which has no setup credit. qi settles last for both polarities, 118 ps (tt) and 195 ps (ss) after CTL rises for a rising D, because it is charged through the single 0.70 um storage PMOS into the charge gate.
+
+The front margin is missed at tt with 147.5 fF on Q. Q then takes 578 ps from CKL to rise, so it is still rising when CTL falls 535 ps after the CLK rise, and through the gate-drain capacitance of the output stage it holds sn, and through the open tristate vvss, at about 49 mV. vvss therefore does not drop back under the 50 mV recovery level before the window opens, although it stays 402 mV below the skewed inverter threshold (the quiet margin) and ERR does not move. With Q unloaded the same margin was 118.4 ps at tt and 198.3 ps at ss. The row plan:margin:front in signoff/pending holds the miss. A lower largest Q load, or a later T_FR, would restore the margin. The tree budget of the DR2 margin (110 ps at tt, 190 ps at ss) is the design review's figure and stands in until the tree cells exist.
 
 The Q load sweep puts the same capacitor on the Q of all eight registers, gives every register on-time data of both polarities, and steps the load from 0 to 120 fF at both corners and on to 200 fF at ss. ERR stays at 1.3 mV or less at every load and corner, so no load on Q reaches the detector. The largest load is therefore set by the Q transition against the library's max_transition of 0.8 ns at ss.
 
@@ -178,20 +180,20 @@ The Q load sweep puts the same capacitor on the Q of all eight registers, gives 
      - 5.255, 2.984, 0.641 fF
      - same
    * - rising D 200 ps into the window: sn, and Q in the middle of the window
-     - 762.4 mV, 8.8 mV
-     - 756.5 mV, 0.9 mV
+     - 758.9 mV, 3.6 mV
+     - 754.5 mV, -0.5 mV
    * - supply current of that register while the window is open
-     - 5.9 uA
+     - 6.0 uA
      - 3.5 uA
 
 The gate charges are measured on the extracted devices alone, each gate ramped from 0 to VDD, so they leave out the drains and the feedback gates on the same nets. At tt, qi thus carries about 6.3 fF from its wiring and its capacitor alone, a fixed load that no load on Q can change. The maximum capacitance of Q is 147.5 fF, and the Liberty view of zr_idff_1 will state it from this bench. During an in-window rising D, sn rests about a threshold above vvss (0.76 V), so Q keeps its old value until CTL rises and the latch completes. Q is valid only after that, and the supply current of a few microamperes comes from qi, which sits between the rails while vvss is raised.
 
-The clear is a bench of the sign-off run (benches/clear.sp): with D high, a register that holds a one is cleared with CLK high, with CLK low, and over three running clock cycles with the window opened in each. Q falls below 10% of VDD, the supply current stays at leakage (6.1 nA at tt and 9.3 nA at ss, the largest of the three cases) and ERR stays under 0.1% of VDD, against the rows idff_clear_held, idff_clear_cleared, idff_clear_quiet and idff_clear_current of signoff/zurin.toml (``signoff sim signoff/zurin.toml clear`` on the extracted netlist). The local NAND of CLK and RESET_B stays in the register for this reason. With the plan's local inverter in its place, the same deck on the schematic reads Q at VDD, 62.7 uA of supply current and ERR at VDD over the running cycles (design review, R3-1).
+The clear is a bench of the sign-off run (benches/clear.sp): with D high, a register that holds a one is cleared with CLK high, with CLK low, and over three running clock cycles with the window opened in each. Q falls below 10% of VDD, the supply current stays at leakage (8.6 nA at tt and 12.6 nA at ss, the largest of the three cases, with 147.5 fF on each Q) and ERR stays under 0.1% of VDD, against the rows idff_clear_held, idff_clear_cleared, idff_clear_quiet and idff_clear_current of signoff/zurin.toml (``signoff sim signoff/zurin.toml clear`` on the extracted netlist). The local NAND of CLK and RESET_B stays in the register for this reason. With the plan's local inverter in its place, the same deck on the schematic reads Q at VDD, 62.7 uA of supply current and ERR at VDD over the running cycles (design review, R3-1).
 
 Detection window
 ----------------
 
-benches/window_edges.py finds, on the same extracted cluster, the D edge times at which ERR first and last reaches 10% and 90% of VDD, by bisection with a fixed number of steps (1.0 ps at the front, 0.3 to 0.4 ps at the back). ``make`` writes the report, and signoff's rebuilt check compares it with benches/window.txt. The guard bands are the specification's window_guard_front and window_guard_back rows (at most 200 ps each). The window bench with its declared window and mismatch samples is still to come.
+benches/window_edges.py finds, on the same extracted cluster, the D edge times at which ERR first and last reaches 10% and 90% of VDD, by bisection with a fixed number of steps (1.0 ps at the front, 0.3 to 0.4 ps at the back). ``make`` writes the report, and signoff's rebuilt check compares it with benches/window.txt. The guard bands are the specification's window_guard_front and window_guard_back rows (at most 200 ps each). Every Q carries 147.5 fF. The window bench with its declared window and mismatch samples is still to come.
 
 .. list-table:: Window between the 90% edges, common to both polarities, and the widest guard band
    :header-rows: 1
@@ -200,19 +202,19 @@ benches/window_edges.py finds, on the same extracted cluster, the D edge times a
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - window opening, latest 90% front edge after the CLK rise
-     - 415.6 ps
-     - 662.5 ps
+     - 422.4 ps
+     - 676.1 ps
    * - window end, earliest 90% back edge
-     - 2092.3 ps
-     - 1784.5 ps
+     - 2101.7 ps
+     - 1797.5 ps
    * - common window
-     - 1676.7 ps (67.1% of the half period)
-     - 1122.0 ps (44.9%)
+     - 1679.4 ps (67.2% of the half period)
+     - 1121.3 ps (44.9%)
    * - back guard band, rising D
      - 92.5 ps
-     - 193.5 ps
+     - 192.2 ps
 
-The change of Q and of the local clock moved these figures as follows. The earlier values are benches/margins.py, benches/window_edges.py and benches/kit_compare.py run on the layout of the first drawn cell, extracted the same way.
+The change of Q and of the local clock moved these figures as follows. Both columns have Q unloaded, as the first drawn cell was run: the earlier values are benches/margins.py and benches/window_edges.py run on the layout of the first drawn cell, extracted the same way, and the later ones are the committed reports of commit 942321a, before the benches put 147.5 fF on every Q.
 
 .. list-table:: First drawn cell against the present one, extracted
    :header-rows: 1
@@ -241,7 +243,7 @@ The window is wider at both corners. The front margin fell by 11 and 14 ps, beca
 Setup and hold against the user's clock
 ---------------------------------------
 
-The user clocks the cluster at the CLK pin of zr_eclk_1. The latch of zr_idff_1 is open from the CLK rise until its local clock closes, after CKL falls T_BK after the CLK fall, so the register takes data much later than a flip-flop would and must hold it just as long. The capture lines of benches/window.txt give the latest D edge that Q still takes at the end of the cycle, found by bisection (resolution 3.4 to 4.1 ps). The times below are measured from the CLK rise at the pin of zr_eclk_1, 5 ns clock with 50% duty.
+The user clocks the cluster at the CLK pin of zr_eclk_1. The latch of zr_idff_1 is open from the CLK rise until its local clock closes, after CKL falls T_BK after the CLK fall, so the register takes data much later than a flip-flop would and must hold it just as long. The capture lines of benches/window.txt give the latest D edge that Q still takes at the end of the cycle, found by bisection (resolution 3.4 to 4.0 ps), with 147.5 fF on Q. The times below are measured from the CLK rise at the pin of zr_eclk_1, 5 ns clock with 50% duty.
 
 .. list-table:: D against the CLK pin of zr_eclk_1 (ps after the CLK rise)
    :header-rows: 1
@@ -252,24 +254,24 @@ The user clocks the cluster at the CLK pin of zr_eclk_1. The latch of zr_idff_1 
      - slow_1p08V_125C
    * - captured without a flag (before the first 10% edge of the window)
      - rising, falling
-     - 412.6, 315.0
-     - 652.7, 504.3
+     - 417.5, 321.8
+     - 666.4, 512.1
    * - captured and flagged (inside the 90% edges)
      - rising, falling
-     - 415.6 to 2151.6, 317.9 to 2092.3
-     - 662.5 to 1799.8, 513.1 to 1784.5
+     - 422.4 to 2151.2, 323.7 to 2101.7
+     - 676.1 to 1799.4, 519.9 to 1797.5
    * - latest edge still captured
      - rising, falling
-     - 3101.5, 2949.0
-     - 3482.6, 3238.6
+     - 3108.1, 2955.5
+     - 3490.1, 3240.6
    * - hold: the next data must not reach D before
      - both
-     - 2949.0
-     - 3238.6
+     - 2955.5
+     - 3240.6
 
-Data that arrives before the window opening is captured with no flag, so a path may borrow time past the CLK rise up to the first 10% edge of its polarity. Note that a falling D is flagged from 219 ps (tt) and 341 ps (ss) before the CTL fall, because qi empties into vvss after the footer has opened (design review, R4-3). An edge between the window end and the latest captured edge is captured without a flag, so a design using Zurin must make its data arrive before the window end at its margined corner.
+Data that arrives before the window opening is captured with no flag, so a path may borrow time past the CLK rise up to the first 10% edge of its polarity. Note that a falling D is flagged from 212 ps (tt) and 333 ps (ss) before the CTL fall, because qi empties into vvss after the footer has opened (design review, R4-3). An edge between the window end and the latest captured edge is captured without a flag, so a design using Zurin must make its data arrive before the window end at its margined corner.
 
-The hold limit is the capture point of a falling D, 449 ps (tt) and 739 ps (ss) after the CLK fall. A path launched by the same CLK rise must therefore take longer than 2.95 ns (tt) and 3.24 ns (ss) with a 5 ns clock, or the next data overwrites the captured value. Short paths into zr_idff_1 need delay cells, and the hold figure grows with the high time of the clock.
+The hold limit is the capture point of a falling D, 456 ps (tt) and 741 ps (ss) after the CLK fall. A path launched by the same CLK rise must therefore take longer than 2.96 ns (tt) and 3.24 ns (ss) with a 5 ns clock, or the next data overwrites the captured value. Short paths into zr_idff_1 need delay cells, and the hold figure grows with the high time of the clock.
 
 Clock-to-Q beside sg13g2_dfrbp_1
 --------------------------------
