@@ -118,7 +118,7 @@ The findings M1 to M10 came from measuring the first landing: the first four cel
      - A falling D inside the window is detected only through the charge on Q. With a single 0.94 um storage PMOS and no load on Q, VVss peaked at 0.38 V at ss in a schematic run, below the 0.40 V threshold, and the edge was missed.
      - critical
      - The storage inverter PMOS is wide (2.82 um in three fingers in the run), so the flag never depends on the load the user puts on Q.
-     - the detection margin of benches/margins.py with no load on Q, after extraction: a falling D in the window lifts vvss 177 mV (tt) and 156 mV (ss) above the threshold, and ERR passes 90% of VDD. The storage PMOS is 2.80 um in four fingers.
+     - the detection margin of benches/margins.py after extraction. A falling D is now detected through the charge of qi and its 1.00/0.35 um gate capacitor, whatever the load on Q: with 147.5 fF on every Q it lifts vvss to 742.8 mV (tt) and 612.3 mV (ss), 291 and 209 mV above the threshold, and ERR passes 90% of VDD (M11).
    * - M6
      - Over 30 mismatch samples at tt the back of the window moved by up to about 50 ps, and two samples missed an edge 50 ps inside the nominal back guard band. A window end declared at the nominal band limit fails window_missed_mismatch.
      - major
