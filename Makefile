@@ -45,26 +45,26 @@ $(EXTRACTED) &: $(GDS) $(wildcard schematics/*.spice)
 $(LEF) &: $(GDS) zurin/lef.py
 	$(PYTHON) -m zurin.lef --gds build/gds --out build/lef
 
-$(CHARACTERISED) &: $(EXTRACTED) zurin/characterise.py zurin/function.py signoff/zurin.limits.toml
+$(CHARACTERISED) &: $(EXTRACTED) zurin/characterise.py zurin/function.py zurin/netlist.py zurin/output.py signoff/zurin.limits.toml
 	$(PYTHON) -m zurin.characterise --extracted build/extracted --out build/characterise
 
-$(LIBERTY) &: $(CHARACTERISED) $(LEF) zurin/liberty.py
+$(LIBERTY) &: $(CHARACTERISED) $(LEF) zurin/liberty.py zurin/characterise.py
 	$(PYTHON) -m zurin.liberty --lef build/lef --out build/lib $(CHARACTERISED)
 
 $(VERILOG) &: $(TYPICAL) $(wildcard models/*.v) zurin/verilog.py
 	$(PYTHON) -m zurin.verilog --liberty $(TYPICAL) --models models --out build/verilog
 
-$(MARGINS): $(EXTRACTED) benches/margins.py zurin/characterise.py signoff/zurin.limits.toml
+$(MARGINS): $(EXTRACTED) benches/margins.py zurin/characterise.py zurin/netlist.py signoff/zurin.limits.toml
 	$(PYTHON) benches/margins.py build/extracted --out build/margins
 
 # The kit flip-flop is extracted beside our cells for the comparison only, never signed off as ours
 $(KIT_FLOP):
 	signoff extract $(CONFIG) sg13g2_dfrbp_1 --to build/compare/kit --out build/compare/signoff
 
-$(CLOCK_TO_Q): $(EXTRACTED) $(KIT_FLOP) benches/kit_compare.py benches/margins.py zurin/characterise.py signoff/zurin.limits.toml
+$(CLOCK_TO_Q): $(EXTRACTED) $(KIT_FLOP) benches/kit_compare.py benches/margins.py zurin/characterise.py zurin/netlist.py signoff/zurin.limits.toml
 	$(PYTHON) benches/kit_compare.py build/extracted --kit $(KIT_FLOP) --out build/compare
 
-$(WINDOW): $(EXTRACTED) benches/window_edges.py benches/margins.py zurin/characterise.py signoff/zurin.limits.toml
+$(WINDOW): $(EXTRACTED) benches/window_edges.py benches/margins.py zurin/characterise.py zurin/netlist.py signoff/zurin.limits.toml
 	$(PYTHON) benches/window_edges.py build/extracted --out build/window
 
 test: all

@@ -15,6 +15,7 @@ from benches import margins  # noqa: E402
 from benches.margins import ECLK, IDFF, Cells, MarginError, cluster, echo, pwl, read_result, require  # noqa: E402
 from zurin.characterise import (CharacterisationError, LIMITS, corners, header, run_ngspice,  # noqa: E402
                                 workers)
+from zurin.output import OutputError, prepare_folder, write_texts  # noqa: E402
 
 KIT = "sg13g2_dfrbp_1"
 PORTS = {IDFF: margins.PORTS[IDFF], ECLK: margins.PORTS[ECLK], KIT: ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]}
@@ -254,19 +255,15 @@ def main(argv=None):
         views = (view(cells.idff, IDFF), view(kit, KIT))
         wire = margins.wire_capacitance(margins.tech_lef(), margins.WIRE)
         corner_list = corners(arguments.limits)
-        points = measure(corner_list, cells, kit, wire, Path(arguments.out, "runs"), pool)
-    except (CompareError, MarginError, CharacterisationError) as error:
+        runs = prepare_folder(Path(arguments.out, "runs"))
+        points = measure(corner_list, cells, kit, wire, runs, pool)
+        text = report(points, arguments.netlists, arguments.kit, views, wire)
+        write_texts({Path(arguments.out, "clock_to_q.txt"): text})
+    except (CompareError, MarginError, CharacterisationError, OutputError) as error:
         print(f"kit_compare: {error}", file=sys.stderr)
         return 1
     finally:
         pool.shutdown(cancel_futures=True)
-    text = report(points, arguments.netlists, arguments.kit, views, wire)
-    try:
-        Path(arguments.out).mkdir(parents=True, exist_ok=True)
-        Path(arguments.out, "clock_to_q.txt").write_text(text)
-    except OSError as error:
-        print(f"kit_compare: cannot write the report: {error}", file=sys.stderr)
-        return 1
     print(text, end="")
     print(f"kit_compare: {time.monotonic() - begin:.0f} s with {count} workers")
     return 0

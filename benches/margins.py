@@ -14,7 +14,9 @@ if str(ROOT) not in sys.path:
 
 from zurin.cells import GENERATORS  # noqa: E402
 from zurin.characterise import (CharacterisationError, LIMITS, LOADS, SLEW_HIGH, SLEW_LOW, SLEWS,  # noqa: E402
-                                corners, header, kit_path, number, ports, run_ngspice, workers)
+                                corners, header, kit_path, number, run_ngspice, workers)
+from zurin.netlist import NetlistError, read_subcircuit  # noqa: E402
+from zurin.output import OutputError, prepare_folder, write_texts  # noqa: E402
 
 IDFF = "zr_idff_1"
 ECLK = "zr_eclk_1"
@@ -36,6 +38,7 @@ ON_TIME = 0.5  # on-time data changes this long before the CLK rise, and after t
 SETTLE = 1.0  # a single-cycle run ends this long after the later of the CKL and PCK falls, for Q to settle under Q_LOAD at ss
 LONG_HIGH = 1000.0
 FRONT_TAIL = 0.2  # the vvss recovery is searched this far past the CTL rise
+CLOCK_TAIL = 0.7  # the clock run ends this long after the last CLK fall
 GUARD = 0.2  # the specification's widest guard band: an edge this long after the CTL fall must flag
 CTL_START = 0.1  # of VDD, where the CTL rise is taken to begin
 
@@ -67,10 +70,6 @@ MAX_CAPACITANCE = LOADS[-1]  # pF, the last load of the Liberty tables
 
 # OUTPUT STAGE
 STAGE_SETTLE = 0.5  # ns after the sn ramp
-MOS = re.compile(r"^sg13_(lv|hv)_(n|p)mos$", re.I)
-SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
-SCALES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-          "f": 1e-15}
 
 # LIMITS
 FLAG = 0.9  # of VDD
@@ -163,90 +162,51 @@ def netlists(folder):
 
 
 def checked(path, name, expected, nets=()):
-    """A netlist whose subcircuit has exactly the expected ports, in order, and every net of `nets`."""
+    """A netlist whose subcircuit has exactly the expected ports, in order, every device line read, and every
+    net of `nets`."""
     path = Path(path)
     if not path.is_file():
         raise MarginError(f"{path} is missing")
     try:
-        found = ports(path, name)
-    except CharacterisationError as error:
+        subcircuit = read_subcircuit(path, name, expected)
+    except NetlistError as error:
         raise MarginError(str(error)) from error
-    if [port.upper() for port in found] != expected:
-        raise MarginError(f"{path}: {name} has ports {' '.join(found)}, expected {' '.join(expected)}")
-    if nets:
-        body = subcircuit_body(path, name)
-        for net in nets:
-            if not re.search(rf"(?<![\w.]){net}(?![\w.])", body, re.I):
-                raise MarginError(f"{path}: {name} has no net {net}")
+    for net in nets:
+        if net.lower() not in subcircuit.nets:
+            raise MarginError(f"{path}: {name} has no net {net}")
     return path
-
-
-def subcircuit_body(path, name):
-    text = path.read_text()
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b", text, re.M | re.I | re.S)
-    if match is None:
-        raise MarginError(f"{path}: {name} has no .ends")
-    return match.group(0)
-
-
-def statements(body):
-    """Statements of a subcircuit body, continuations joined, comments dropped."""
-    found = []
-    for line in body.splitlines():
-        line = re.split(r"\s[$;]", line.strip())[0]
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and found:
-            found[-1] += " " + line[1:].strip()
-        else:
-            found.append(line)
-    return found
-
-
-def spice_value(text, where):
-    match = SPICE_NUMBER.match(text)
-    if match is None:
-        raise MarginError(f"{where}: {text!r} is not a value")
-    return float(match.group(1)) * SCALES[(match.group(2) or "").lower()]
 
 
 def output_stage(path):
     """The devices that drive Q from sn, and the wiring capacitance on sn, qi and Q, of the zr_idff_1 netlist."""
-    devices, capacitors, names = [], [], set()
-    for statement in statements(subcircuit_body(path, IDFF)):
-        tokens = statement.split()
-        positional = [token for token in tokens if "=" not in token]
-        kind = tokens[0][0].lower()
-        if kind in "xm" and len(positional) == 6 and MOS.match(positional[5]):
-            nodes = [node.lower() for node in positional[1:5]]
-            devices.append((positional[0], nodes, MOS.match(positional[5]).group(2).lower(), statement))
-            names.update(nodes)
-        elif kind == "c":
-            if len(positional) != 4:
-                raise MarginError(f"{path}: cannot read {statement!r}")
-            first, second = positional[1].lower(), positional[2].lower()
-            capacitors.append((first, second, spice_value(positional[3], f"{path}: {positional[0]}")))
-            names.update((first, second))
-    if "qi" not in names:
+    try:
+        subcircuit = read_subcircuit(path, IDFF, PORTS[IDFF])
+    except NetlistError as error:
+        raise MarginError(str(error)) from error
+    if "qi" not in subcircuit.nets:
         raise MarginError(f"{path}: {IDFF} has no net qi, so Q has no output stage of its own to measure")
 
-    stage = [device for device in devices if device[1][1] == "sn" and "q" in (device[1][0], device[1][2])]
+    stage = [device for device in subcircuit.devices if device.nodes[1] == "sn" and "q" in device.nodes[0:3:2]]
     if not stage:
         raise MarginError(f"{path}: no device of {IDFF} has its gate on sn and a diffusion on Q")
-    for name, (drain, _, source, bulk), _, _ in stage:
+    for device in stage:
+        drain, _, source, bulk = device.nodes
         other = source if drain == "q" else drain
         if other not in ("vdd", "vss") or bulk not in ("vdd", "vss"):
-            raise MarginError(f"{path}: {name} drives Q from {other} with its bulk on {bulk}, "
+            raise MarginError(f"{path}: {device.name} drives Q from {other} with its bulk on {bulk}, "
                               f"so Q has no output stage of its own")
-    if {device[2] for device in stage} != {"n", "p"}:
+    if {device.kind for device in stage} != {"n", "p"}:
         raise MarginError(f"{path}: the devices that drive Q from sn are not an inverter")
-    charge = [device for device in devices if device[1][1] == "qi" and {device[1][0], *device[1][2:]} == {"vss"}]
+    charge = [device for device in subcircuit.devices
+              if device.nodes[1] == "qi" and {device.nodes[0], *device.nodes[2:]} == {"vss"}]
     if not charge:
         raise MarginError(f"{path}: no device of {IDFF} is a gate capacitor on qi with every other terminal on VSS")
-    wiring = {net: sum(value for first, second, value in capacitors if net in (first, second) and first != second)
+    wiring = {net: sum(value for first, second, value, _ in subcircuit.capacitors
+                       if net in (first, second) and first != second)
               for net in ("sn", "qi", "q")}
-    return Stage([device[0] for device in stage], [device[3] for device in stage], wiring, len(capacitors),
-                 [device[0] for device in charge], [device[3] for device in charge])
+    return Stage([device.name for device in stage], [device.statement for device in stage], wiring,
+                 len(subcircuit.capacitors), [device.name for device in charge],
+                 [device.statement for device in charge])
 
 
 def wire_capacitance(lef, length):
@@ -372,7 +332,7 @@ def clock_deck(corner, cells, wire):
     vdd = corner.vdd
     half = vdd / 2
     data = step_wave(corner, 0, [rise_time(1) - ON_TIME, rise_time(2) - ON_TIME])
-    stop = rise_time(3) + HALF + 0.7
+    stop = rise_time(3) + HALF + CLOCK_TAIL
     lines = cluster(corner, cells, wire, f"{ECLK} and {IDFF} cycles at {corner.name}", data,
                     clock_wave(corner))
     lines += [".control", "set num_threads=1", transient(stop)]
@@ -655,6 +615,62 @@ def simulate(deck, folder, names, where):
     return require(read_result(output, where), names, where)
 
 
+# EVENT TIMES  each between the edge that causes it and the next edge that could, in s
+def within(figures, name, low, high, where):
+    value = figures[name]
+    if not low < value <= high:
+        raise MarginError(f"{where}: {name} at {value * 1e9:.4f} ns lies outside {low * 1e9:.4f} to "
+                          f"{high * 1e9:.4f} ns, where its edge can fall")
+    return value
+
+
+def clock_events(result, stop, where):
+    """The clock run: CLK edges where the source puts them, and every cell edge after the CLK edge that
+    drives it and before the next one."""
+    ns = 1e-9
+    for cycle in (1, 2, 3):
+        rise = rise_time(cycle) * ns
+        fall = rise + HALF * ns
+        clk_rise = within(result, f"clk_rise{cycle}", rise - RAMP * ns, rise + RAMP * ns, where)
+        within(result, f"ctl_fall{cycle}", clk_rise, fall, where)
+        within(result, f"ctl_rise{cycle}", fall, min(rise + PERIOD * ns, stop * ns), where)
+        if cycle < 3:
+            ckl_rise = within(result, f"ckl_rise{cycle}", clk_rise, fall, where)
+            within(result, f"front{cycle}", clk_rise - ns * RAMP, result[f"ctl_rise{cycle}"] + FRONT_TAIL * ns, where)
+            within(result, f"q_{EDGES[cycle - 1]}", ckl_rise, rise + PERIOD * ns, where)
+    fall = (rise_time(1) + HALF) * ns
+    clk_fall = within(result, "clk_fall1", fall - RAMP * ns, fall + RAMP * ns, where)
+    for name in ("ckl_fall1", "pck_fall1"):
+        within(result, name, clk_fall, rise_time(2) * ns, where)
+    within(result, "ckl_fall0", (rise_time(0) + HALF) * ns, rise_time(1) * ns, where)
+
+
+def search_events(point, stop, where):
+    """One point of a search run: the CLK edges, the cell edges after them, and every crossing that the D edge
+    causes after it."""
+    ns = 1e-9
+    rise = rise_time() * ns
+    fall = rise + HALF * ns
+    clk_rise = within(point, "clk_rise", rise - RAMP * ns, rise + RAMP * ns, where)
+    clk_fall = within(point, "clk_fall", fall - RAMP * ns, fall + RAMP * ns, where)
+    within(point, "ctl_fall", clk_rise, clk_fall, where)
+    for name in ("ctl_rise", "ckl_fall", "pck_fall"):
+        within(point, name, clk_fall, stop * ns, where)
+    d_edge = within(point, "d_edge", point["point"] - RAMP / 2 * ns, point["point"] + RAMP / 2 * ns, where)
+    for name in ("err_flag", "errn_fall", "sn_cross", "qi_cross", "q_cross"):
+        if name in point:
+            within(point, name, d_edge, stop * ns, where)
+    return point
+
+
+def load_events(point, where):
+    """Q transitions of a load point run from the lower to the upper threshold of their own edge, within the
+    half period that follows the CKL rise."""
+    for name in LOAD_FIGURES[REGISTERS + 1:]:
+        within(point, name, 0.0, HALF * 1e-9, f"{where}, {point['load'] * 1e15:.3f} fF")
+    return point
+
+
 # SEARCH
 def bisect(test, early, late, steps, what, early_result=None):
     """Latest point of [early, late] at which test(point) holds, for a test that holds early and fails late.
@@ -901,6 +917,7 @@ class Bench:
     def clock(self, corner):
         result = self.run(clock_deck(corner, self.cells, self.wire), corner, "clock", CLOCK_FIGURES,
                           f"clock run at {corner.name}")
+        clock_events(result, rise_time(3) + HALF + CLOCK_TAIL, f"clock run at {corner.name}")
         on_time(result, corner)
         return result
 
@@ -914,7 +931,8 @@ class Bench:
         points = read_points(output, where)
         if len(points) != steps + (first is not None):
             raise MarginError(f"{where}: {steps + (first is not None)} points expected, {len(points)} printed")
-        return [require(point, ["point"] + EDGE_FIGURES, where) for point in points]
+        stop = rise_time() + HALF + tail(clock)
+        return [search_events(require(point, ["point"] + EDGE_FIGURES, where), stop, where) for point in points]
 
     def replay(self, points, single, holds, what):
         """A test for bisect that takes each step from the points ngspice ran, in order, and runs any other
@@ -941,7 +959,7 @@ class Bench:
             output = run_ngspice(deck, self.out / corner.name / "q_load")
         except CharacterisationError as error:
             raise MarginError(str(error)) from error
-        return [require(point, LOAD_FIGURES, where) for point in read_points(output, where, "load")]
+        return [load_events(require(point, LOAD_FIGURES, where), where) for point in read_points(output, where, "load")]
 
     def window(self, corner, clock):
         """A rising D one guard band after the CTL fall, so that sn rests at the vvss level for most of the window."""
@@ -1076,20 +1094,20 @@ def main(argv=None):
         stage = output_stage(cells.idff)
         wire = wire_capacitance(tech_lef(), WIRE)
         corner_list = corners(arguments.limits)
-        margins, records = measure(corner_list, cells, wire, Path(arguments.out, "runs"), pool, stage)
-    except (MarginError, CharacterisationError) as error:
+        runs = prepare_folder(Path(arguments.out, "runs"))
+        margins, records = measure(corner_list, cells, wire, runs, pool, stage)
+        missed = sum(not margin.met for margin in margins)
+        lines = [f"# Written by benches/margins.py from {arguments.netlists}; do not edit.",
+                 f"netlists {arguments.netlists} wire={wire * 1e15:.3f}fF"]
+        lines += [margin.line() for margin in margins] + [record.line() for record in records]
+        lines.append(f"summary margins={len(margins)} missed={missed}")
+        text = "\n".join(lines) + "\n"
+        write_texts({Path(arguments.out, "margins.txt"): text})
+    except (MarginError, CharacterisationError, OutputError) as error:
         print(f"margins: {error}", file=sys.stderr)
         return 1
     finally:
         pool.shutdown(cancel_futures=True)
-    missed = sum(not margin.met for margin in margins)
-    lines = [f"# Written by benches/margins.py from {arguments.netlists}; do not edit.",
-             f"netlists {arguments.netlists} wire={wire * 1e15:.3f}fF"]
-    lines += [margin.line() for margin in margins] + [record.line() for record in records]
-    lines.append(f"summary margins={len(margins)} missed={missed}")
-    text = "\n".join(lines) + "\n"
-    Path(arguments.out).mkdir(parents=True, exist_ok=True)
-    Path(arguments.out, "margins.txt").write_text(text)
     print(text, end="")
     print(f"margins: {time.monotonic() - begin:.0f} s with {count} workers")
     return 0

@@ -16,6 +16,7 @@ from benches.margins import (FALSE_FLAG, FLAG, HALF, PERIOD, RAMP, WIRE, MarginE
                              cluster, echo, netlists, read_result, require, rise_time, tech_lef, transient,
                              wire_capacitance)
 from zurin.characterise import CharacterisationError, LIMITS, corners, run_ngspice, workers  # noqa: E402
+from zurin.output import OutputError, prepare_folder, write_texts  # noqa: E402
 
 EDGES = ("rise", "fall")
 LEVELS = {"10": FALSE_FLAG, "90": FLAG}  # ERR peak as a share of VDD
@@ -439,15 +440,15 @@ def main(argv=None):
         limits = guard_limits(arguments.limits)
         wire = wire_capacitance(tech_lef(), WIRE)
         corner_list = corners(arguments.limits)
-        results = measure(corner_list, cells, wire, Path(arguments.out, "runs"), pool)
-    except (MarginError, CharacterisationError) as error:
+        runs = prepare_folder(Path(arguments.out, "runs"))
+        results = measure(corner_list, cells, wire, runs, pool)
+        text = report(arguments.netlists, wire, results, limits)
+        write_texts({Path(arguments.out, "window.txt"): text})
+    except (MarginError, CharacterisationError, OutputError) as error:
         print(f"window_edges: {error}", file=sys.stderr)
         return 1
     finally:
         pool.shutdown(cancel_futures=True)
-    text = report(arguments.netlists, wire, results, limits)
-    Path(arguments.out).mkdir(parents=True, exist_ok=True)
-    Path(arguments.out, "window.txt").write_text(text)
     print(text, end="")
     print(f"window_edges: {time.monotonic() - begin:.0f} s with {count} workers")
     return 0

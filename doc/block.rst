@@ -63,8 +63,8 @@ The figures below come from ``make`` on this machine (OpenROAD 26Q2, two threads
      - 100.32 by 50.40 um
    * - Detailed routing violations
      - 0
-   * - Access points on both grids, in each orientation
-     - zr_inv_2 A 5 of 5 and Y 11 of 11, zr_idff_1 at least 2 on D and 3 to 10 on its other pins, zr_eclk_1 5 to 10 on each pin (block/access.txt)
+   * - Access points on both grids, in each placed orientation
+     - zr_inv_2 A 5 of 5 and Y 11 of 11 and zr_idff_1 2 on D and CTL and 3 to 11 on its other pins, in R0 and MX. zr_eclk_1 has 5 to 10 on each pin in MX, the orientation of its one instance, and was not placed in R0 (block/access.txt).
    * - Worst slack of the chains, typ_1p20V_25C and slow_1p08V_125C
      - 2.737 ns and 2.457 ns, both on a[0] to y[0]
    * - Slack from clk to pck, typ_1p20V_25C and slow_1p08V_125C

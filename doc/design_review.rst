@@ -359,3 +359,23 @@ Runs on the extracted cluster found M11 to M13 and M15, and one review of the ch
      - minor
      - Those decks set sn for Q at the old level of D, as benches/window_edges.py already did.
      - the window_rise lines of benches/margins.txt (Q at 3.6 mV at tt and -0.5 mV at ss in the middle of the window)
+
+Findings from probing the tools a second time
+---------------------------------------------
+
+M16 came from 27 bad inputs given to the project's tools and 12 faults planted one at a time in copies of the product code. The repairs were each tried against the fault that they guard, in a copy of the repaired tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M16
+     - NaN and negative delays passed into the Liberty and Verilog views with exit 0, a transistor line without w and l passed the margin bench with every margin met, and 8 of 12 planted writer faults passed every unit test. With the back margin measured on the CKL rise, the margin hardly moved while its setup figure went to -3104.5 ps.
+     - major
+     - Every figure is checked for a finite value of its expected sign on its way into a view, and a text value stops the tool with the same kind of line. Every tool that simulates a cell reads its whole subcircuit first (ports in order, four nodes, a kit model and positive w and l on every transistor), and an ngspice failure repeats ngspice's first error line. An unwritable output folder stops each tool in one line before any run. The margin script places every measured edge between the edge that causes it and the next one. The writers are tested on a small characterisation with unequal values in every position, and tests that could not fail for a product fault were rewritten against the product or removed.
+     - tests/test_liberty.py (bad figures, grids and specify entries), tests/test_writers.py (the seven writer faults), tests/test_netlist.py and the cut-line tests of tests/test_margins.py and tests/test_characterise.py, the event time tests of tests/test_margins.py with the CKL-rise setup run on the schematic cluster, the unwritable folder tests of each tool, and test_bad_report_ends_in_one_line of tests/test_access.py

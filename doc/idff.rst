@@ -95,6 +95,8 @@ benches/margins.py simulates one cluster: zr_eclk_1 driving eight zr_idff_1 on C
 
 The figures below are from benches/margins.txt, written by ``make`` (benches/margins.py on build/extracted) and compared with the rebuilt report by signoff's rebuilt check. The same script on the committed schematics (``python3 benches/margins.py schematics``) meets every margin as well, with T_FR of 421 ps at tt and 645 ps at ss, so extraction adds 27% and 31% to it.
 
+The script reads both netlists whole before any run, as the characteriser does (doc/library.rst). It also places every measured edge before it judges: each CLK edge within a ramp of where the source puts it, each edge of CKL, CTL, PCK and Q after the CLK edge that drives it and before the next one, each crossing that a D edge causes after that edge and before the end of the run, and each Q transition of the load sweep positive and shorter than a half period. A figure outside its range stops the script with the run and the edge, because a measure taken on the wrong edge can leave a margin almost unchanged while its parts are a phase off.
+
 .. list-table:: Clock delays after extraction (ps)
    :header-rows: 1
 

@@ -91,7 +91,7 @@ Cells
      - 9.6768
      - none
 
-The areas are the figures ``CELL.area_um2`` of the sign-off run made by ``make test`` (signoff 1.6c, check lvs). zr_inv_2 takes 12.096 um2 against 7.2576 um2 for sg13g2_inv_2, 1.67 times as much. zr_idff_1 takes 82.253 um2 against 52.6176 um2 for sg13g2_dfrbp_1, 1.56 times as much. The stretch row idff_area of the specification measures the bounding box of the layout, with the rails and the NWell past the boundary, and is not met (row plan:stretch:idff_area in signoff/pending). Its width is set by the pin band, where each of six pins takes two Metal2 tracks, by the metal crossings of the middle stripes, and by the output stage and the charge gate on qi, which were added at the end of the row (five sites). The difference comes from the guard rings and the taller row. The rings cost one site of width (two half stripes and their Activ spacing) and the row is 1.26 um taller than the kit's 3.78 um.
+The areas are the figures ``CELL.area_um2`` of the sign-off run made by ``make test`` (signoff 1.6c, check lvs). zr_inv_2 takes 12.096 um2 against 7.2576 um2 for sg13g2_inv_2, 1.67 times as much. zr_idff_1 takes 82.253 um2 against 52.6176 um2 for sg13g2_dfrbp_1, 1.56 times as much. Each register also needs its share of the cluster's zr_eclk_1 (79.834 um2 for eight registers, 9.979 um2 each), which brings it to 92.232 um2, 1.75 times the kit flip-flop. The stretch row idff_area of the specification measures the bounding box of the layout, with the rails and the NWell past the boundary, and is not met (row plan:stretch:idff_area in signoff/pending). Its width is set by the pin band, where each of six pins takes two Metal2 tracks, by the metal crossings of the middle stripes, and by the output stage and the charge gate on qi, which were added at the end of the row (five sites). The difference comes from the guard rings and the taller row. The rings cost one site of width (two half stripes and their Activ spacing) and the row is 1.26 um taller than the kit's 3.78 um.
 
 zr_tap carries a column of contacts on each tie with a Metal1 strap to its rail. Because it also ends a row, its NWell reaches 0.24 um and its ptap pSD 0.03 um past the cell boundary, which meets the kit's enclosure rules at the row end and overlaps the same layers of the neighbouring cell.
 
@@ -131,6 +131,8 @@ Inputs are straight ramps. Delays are taken at 50% of VDD and slews between 20% 
 - Internal energy is the energy drawn from VDD over the transition, less the leakage of the start and end states, and less C VDD\ :sup:`2` of the load when the output rises. Where one input edge moves several outputs (CLK of zr_eclk_1 moves all three), the energy is split evenly between their arcs, so a power report that adds the arcs counts it once. At 1 pF the supply gives 1.448 pJ on a rising output of zr_inv_2 at typ_1p20V_25C, against 1.44 pJ for C VDD\ :sup:`2` (tests/test_characterise.py).
 - Leakage is the static power from all sources in each input state, and cell_leakage_power is the mean over the states.
 - Pin capacitance is the charge drawn through the input over the swing, at 0.1 ns and 0.02 pF, the larger of all side states.
+- Before any run, the characteriser reads the whole subcircuit of each cell. Its ports must be the cell's pins and supplies in order, every transistor needs four nodes, a kit model and a positive w and l, and every capacitor a positive value. When ngspice fails, the error repeats its first error line.
+- Every figure handed on to a view must be a finite number. Delays, slews, capacitances and leakage must be positive, and only the internal energy may be negative (a falling output returns charge to the supply). zurin.characterise checks this before it writes its results, and zurin.liberty again on reading them, and either stops at the first bad figure with the cell, corner, arc, table point and figure. zurin.verilog refuses a specify entry that is not a positive delay.
 
 The Verilog models in verilog/ are written by zurin.verilog from the hand-written models in models/ and the typical Liberty. Each specify delay is the cell_rise and cell_fall entry at an input slew of 0.03 ns and a load of 0.008 pF, about one inverter input and its wire.
 

@@ -127,3 +127,11 @@ def test_failed_count_keeps_old_report(tmp_path):
     status = main(["--points", str(CASES / "one_on_grid.txt"), "--lef", str(LEF), "--out", str(out)])
     assert status == 1
     assert out.read_text() == "old\n"
+
+
+def test_bad_report_ends_in_one_line(tmp_path, capsys):
+    status, _ = run("one_on_grid_each_pattern.txt", tmp_path)
+    error = capsys.readouterr().err
+    assert status == 1 and len(error.splitlines()) == 1
+    assert error.startswith("zurin.access: 2 of 4 pin rows fail: zr_inv_2 A in pattern 0 (MX) has 1 access points")
+    assert "zr_inv_2 A in pattern 1 (R0)" in error

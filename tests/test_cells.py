@@ -1,3 +1,4 @@
+import re
 import time
 
 import klayout.db as db
@@ -5,7 +6,7 @@ import pytest
 
 from zurin import layers
 from zurin.build import BuildError, build_cell, write_cells
-from zurin.cells import GENERATORS, inv_2
+from zurin.cells import GENERATORS, idff_1, inv_2
 from zurin.draw import Drawing, DrawingError
 from zurin.rules import RULES_PATH, Rules
 from zurin.template import Row
@@ -84,28 +85,16 @@ def landing_tracks(layout, cell, pin, rules):
     return count
 
 
-def bar_layout(left, right):
-    layout = db.Layout()
-    layout.dbu = Rules().dbu
-    cell = layout.create_cell("bar")
-    low, high = Row(Rules(), 1).pin_rows()
-    cell.shapes(layout.layer(*layers.METAL1)).insert(db.Box(left, low, right, high))
-    cell.shapes(layout.layer(*layers.METAL1_TEXT)).insert(db.Text("A", db.Trans((left + right) // 2, (low + high) // 2)))
-    return layout, cell
+def landing_counts(layout, name, rules):
+    cell = layout.cell(name)
+    return {pin: landing_tracks(layout, cell, pin, rules) for pin in GENERATORS[name].PINS}
 
 
-def test_landing_count_on_drawn_bar(rules):
-    assert landing_tracks(*bar_layout(95, 865), "A", rules) == 2
-    assert landing_tracks(*bar_layout(95, 860), "A", rules) == 1
-
-
-def test_landing_needs_spacing_to_other_nets(rules):
-    layout, cell = bar_layout(95, 865)
-    metal = cell.shapes(layout.layer(*layers.METAL1))
-    metal.insert(db.Box(1045, 2420, 1200, 2680))  # 0.18 clear of the right landing
-    assert landing_tracks(layout, cell, "A", rules) == 2
-    metal.insert(db.Box(1040, 2420, 1045, 2680))  # 0.175 clear
-    assert landing_tracks(layout, cell, "A", rules) == 1
+def pin_box(layout, name, pin):
+    cell = layout.cell(name)
+    text = next(text for text in labels(layout, cell) if text.string == pin)
+    probe = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
+    return region(layout, cell, layers.METAL1_PIN).interacting(probe).bbox()
 
 
 # CELLS
@@ -137,12 +126,31 @@ def test_sensitive_labels_sit_on_metal1(name, rules):
     assert labels_off_metal(layout, layout.cell(name), sensitive(name)) == []
 
 
-def test_label_off_metal_is_found(rules):
-    layout, cell = bar_layout(95, 865)
-    assert labels_off_metal(layout, cell, {"A"}) == []
-    assert labels_off_metal(layout, cell, {"A", "sn"}) == ["sn"]
-    cell.shapes(layout.layer(*layers.METAL1_TEXT)).insert(db.Text("A", db.Trans(2000, 1000)))
-    assert labels_off_metal(layout, cell, {"A"}) == ["A"]
+# Every sensitive label of zr_idff_1 sits in the middle of a 0.16 um strap, so the strap edge is 0.08 um to its left.
+@pytest.mark.parametrize("shifts, renamed, off", [
+    ([-80], False, False),
+    ([-85], False, True),
+    ([], False, True),
+    ([0, -85], False, True),
+    ([0], True, True),
+], ids=["strap_edge", "one_step_past", "missing", "second_off_metal", "renamed"])
+@pytest.mark.parametrize("net", idff_1.SENSITIVE)
+def test_sensitive_label_off_its_strap_is_found(net, shifts, renamed, off, rules, monkeypatch):
+    layout = build_cell("zr_idff_1", rules)
+    assert labels_off_metal(layout, layout.cell("zr_idff_1"), sensitive("zr_idff_1")) == []
+
+    drawn = Drawing.label
+
+    def label(drawing, text, x, y):
+        if text != net:
+            drawn(drawing, text, x, y)
+            return
+        for shift in shifts:
+            drawn(drawing, net.upper() if renamed else net, x + shift, y)
+
+    monkeypatch.setattr(Drawing, "label", label)
+    layout = build_cell("zr_idff_1", rules)
+    assert labels_off_metal(layout, layout.cell("zr_idff_1"), sensitive("zr_idff_1")) == ([net] if off else [])
 
 
 def test_signal_cells_are_listed():
@@ -152,20 +160,45 @@ def test_signal_cells_are_listed():
 
 @pytest.mark.parametrize("name", SIGNAL_CELLS)
 def test_signal_pins_reach_two_tracks(name, rules):
-    layout = build_cell(name, rules)
-    cell = layout.cell(name)
-    for pin in GENERATORS[name].PINS:
-        assert landing_tracks(layout, cell, pin, rules) >= 2, pin
+    counts = landing_counts(build_cell(name, rules), name, rules)
+    assert min(counts.values()) >= 2, counts
 
 
-def test_pin_without_label_fails_the_landing_count(rules):
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("name", SIGNAL_CELLS)
+def test_pin_bar_one_step_short_loses_a_landing(name, side, rules, monkeypatch):
+    counts = landing_counts(build_cell(name, rules), name, rules)
+    assert min(counts.values()) >= 2, counts
+
+    drawn = Row.pin_bar
+
+    def short(row, first_track, last_track):
+        left, right = drawn(row, first_track, last_track)
+        return (left + rules.grid, right) if side == "left" else (left, right - rules.grid)
+
+    monkeypatch.setattr(Row, "pin_bar", short)
+
+    # the Y bar of zr_inv_2 starts on its drain strap, not at a track
+    kept = {"Y"} if (name, side) == ("zr_inv_2", "left") else set()
+    expected = {pin: count if pin in kept else count - 1 for pin, count in counts.items()}
+    assert landing_counts(build_cell(name, rules), name, rules) == expected
+
+
+@pytest.mark.parametrize("steps, count", [(0, 2), (1, 1)], ids=["at_m1b", "one_step_inside"])
+def test_other_net_inside_m1b_takes_a_landing(steps, count, rules, monkeypatch):
     layout = build_cell("zr_inv_2", rules)
-    cell = layout.cell("zr_inv_2")
-    for shape in list(cell.shapes(layout.layer(*layers.METAL1_TEXT)).each()):
-        if shape.text.string in inv_2.PINS:
-            shape.delete()
-    with pytest.raises(AssertionError):
-        landing_tracks(layout, cell, "A", rules)
+    assert landing_counts(layout, "zr_inv_2", rules)["A"] == 2
+    gap = rules.rule("M1.b") - steps * rules.grid
+    edge = pin_box(layout, "zr_inv_2", "A").right + gap
+
+    # Y bar pulled toward the A bar
+    drawn = Drawing.pin
+
+    def pin(drawing, text, x1, y1, x2, y2):
+        drawn(drawing, text, edge if text == "Y" else x1, y1, x2, y2)
+
+    monkeypatch.setattr(Drawing, "pin", pin)
+    assert landing_counts(build_cell("zr_inv_2", rules), "zr_inv_2", rules)["A"] == count
 
 
 def test_build_is_deterministic(rules, tmp_path):
@@ -212,9 +245,26 @@ def test_bad_device_width_fails_the_build(width, message, rules, monkeypatch):
     assert str(error.value).startswith("zr_inv_2: ") and message in str(error.value)
 
 
-def test_widest_device_that_fits_builds(rules, monkeypatch):
-    monkeypatch.setattr(inv_2, "NMOS_WIDTH", 1.0)
-    assert build_cell("zr_inv_2", rules).cell("zr_inv_2") is not None
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_widest_device_fills_its_band(kind, rules, monkeypatch):
+    low, high = rules.template(f"{kind}_activ")
+    constant = f"{kind.upper()}_WIDTH"
+    monkeypatch.setattr(inv_2, constant, rules.to_um(high - low))
+    layout = build_cell("zr_inv_2", rules)
+    cell = layout.cell("zr_inv_2")
+    gates = region(layout, cell, layers.GATPOLY) & region(layout, cell, layers.ACTIV)
+    boxes = [polygon.bbox() for polygon in gates.each()]
+    assert [(box.bottom, box.top) for box in boxes if box.top > low and box.bottom < high] == [(low, high)] * 2
+
+    # one grid step wider, and no width at all
+    wider = rules.to_um(high - low + rules.grid)
+    monkeypatch.setattr(inv_2, constant, wider)
+    message = f"zr_inv_2: {kind} width {wider:g} um does not fit its {rules.to_um(high - low):g} um band"
+    with pytest.raises(DrawingError, match=re.escape(message)):
+        build_cell("zr_inv_2", rules)
+    monkeypatch.setattr(inv_2, constant, None)
+    with pytest.raises(BuildError, match=re.escape(f"zr_inv_2: {constant} must be a length in um, not None")):
+        build_cell("zr_inv_2", rules)
 
 
 def test_off_grid_rectangle_is_refused(rules):

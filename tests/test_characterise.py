@@ -1,3 +1,4 @@
+import re
 from itertools import product
 from pathlib import Path
 from types import SimpleNamespace
@@ -86,11 +87,17 @@ def test_cell_without_liberty_view_is_not_characterised(tmp_path, monkeypatch, c
 
 
 # TRANSIENT LENGTH
-def test_settling_time_comes_from_the_generator(monkeypatch):
-    assert characterise.settle("zr_inv_2") == characterise.SETTLE
+def deck_stops(slews, loads):
+    arc = Arc("zr_inv_2", "Y", "A", "rise", "fall")
+    deck = characterise.sweep_deck(arc, TYPICAL, NETLIST, ["A", "Y", "VDD", "VSS"], slews, loads)
+    return [float(stop) for stop in re.findall(r"^tran \S+ (\S+)n ", deck, re.M)]
+
+
+def test_sweep_runs_each_point_for_the_generator_settling_time(monkeypatch):
+    # ramp start 0.1 + 0.3 / 0.6 + settling 1.5 + 40 ns/pF 0.05 pF = 4.1 ns
+    assert deck_stops((0.008, 0.3), (0.002, 0.05)) == pytest.approx([1.6933, 3.6133, 2.18, 4.1], abs=1e-4)
     monkeypatch.setattr(GENERATORS["zr_inv_2"], "SETTLE", 2.5, raising=False)
-    assert characterise.settle("zr_inv_2") == 2.5
-    assert characterise.stop_time(0.3, 0.05, 2.5) - characterise.stop_time(0.3, 0.05) == pytest.approx(1.0)
+    assert deck_stops((0.3,), (0.05,)) == pytest.approx([5.1])
 
 
 @pytest.mark.parametrize("start, end, quiet", [
@@ -265,7 +272,7 @@ def test_failed_run_in_the_pool_stops_the_whole_run(tmp_path, monkeypatch):
 @pytest.mark.parametrize("case, quiet", [("points_complete.txt", True), ("points_still_switching.txt", False)])
 def test_sweep_refuses_a_point_whose_cell_still_switches(case, quiet, tmp_path, monkeypatch):
     netlist = tmp_path / "zr_inv_2.spice"
-    netlist.write_text(".subckt zr_inv_2 A Y VDD VSS\n.ends zr_inv_2\n")
+    netlist.write_text((ROOT / "schematics" / "zr_inv_2.spice").read_text())
     monkeypatch.setattr(characterise, "run_ngspice", lambda deck, folder: (CASES / case).read_text())
     arc = Arc("zr_inv_2", "Y", "A", "rise", "fall")
     if quiet:
@@ -273,3 +280,59 @@ def test_sweep_refuses_a_point_whose_cell_still_switches(case, quiet, tmp_path, 
     else:
         with pytest.raises(CharacterisationError, match=r"point \(1, 1\): the cell still draws 2.1 nA"):
             sweep(arc, TYPICAL, netlist, tmp_path, slews=(0.01, 0.1), loads=(0.002, 0.01))
+
+
+# NETLISTS AND FOLDERS
+def extracted_copy(tmp_path):
+    needs_netlist()
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    for name in GENERATORS:
+        (folder / f"{name}.spice").write_text((NETLIST.parent / f"{name}.spice").read_text())
+    return folder
+
+
+def test_line_cut_short_stops_the_run_before_ngspice(tmp_path, monkeypatch, capsys):
+    runs = []
+    monkeypatch.setattr(characterise, "run_ngspice", lambda deck, folder: runs.append(folder))
+    folder = extracted_copy(tmp_path)
+    netlist = folder / "zr_eclk_1.spice"
+    line = re.search(r"^X3 .*$", netlist.read_text(), re.M).group(0)
+    netlist.write_text(netlist.read_text().replace(line, line.split(" ad=")[0]))
+    assert characterise.main(["--extracted", str(folder), "--out", str(tmp_path / "out")]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"zurin.characterise: {netlist}: zr_eclk_1: X3 has no w: ")
+    assert len(error.splitlines()) == 1 and runs == []
+
+
+def test_netlist_with_other_ports_stops_the_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(characterise, "run_ngspice", lambda deck, folder: pytest.fail("ngspice was started"))
+    folder = extracted_copy(tmp_path)
+    netlist = folder / "zr_inv_2.spice"
+    netlist.write_text(netlist.read_text().replace(".subckt zr_inv_2 A Y VDD VSS", ".subckt zr_inv_2 Y A VDD VSS"))
+    assert characterise.main(["--extracted", str(folder), "--out", str(tmp_path / "out")]) == 1
+    assert "zr_inv_2 has ports Y A VDD VSS, expected A Y VDD VSS" in capsys.readouterr().err
+
+
+def test_unwritable_output_folder_fails_in_one_line(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(characterise, "run_ngspice", lambda deck, folder: pytest.fail("ngspice was started"))
+    blocker = tmp_path / "file"
+    blocker.write_text("")
+    assert characterise.main(["--extracted", str(extracted_copy(tmp_path)), "--out", str(blocker / "out")]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"zurin.characterise: cannot write in {blocker / 'out' / 'runs'}: ")
+    assert len(error.splitlines()) == 1
+
+
+def test_unwritable_run_folder_fails(tmp_path):
+    blocker = tmp_path / "file"
+    blocker.write_text("")
+    with pytest.raises(CharacterisationError, match="cannot write the run folder"):
+        characterise.run_ngspice("* empty\n.end\n", blocker / "run")
+
+
+def test_ngspice_failure_repeats_its_first_error_line(tmp_path):
+    deck = "* unknown device\nx1 a b nomodel\nr1 a 0 1k\n.tran 1n 10n\n.end\n"
+    with pytest.raises(CharacterisationError) as error:
+        characterise.run_ngspice(deck, tmp_path / "run")
+    assert str(error.value) == f"{tmp_path / 'run'}: ngspice exited 1: Error: unknown subckt: x1 a b nomodel"

@@ -266,3 +266,13 @@ def test_reported_kit_figure_against_kit_liberty(monkeypatch, tmp_path):
         assert found[edge]["kit"] == pytest.approx(liberty[edge], rel=0.08)
     difference = found["rise"]["kit"] - found["fall"]["kit"]
     assert difference == pytest.approx(liberty["rise"] - liberty["fall"], abs=10.0)
+
+
+def test_unwritable_output_folder_stops_the_script_in_one_line(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(kit_compare, "run_ngspice", lambda deck, folder: pytest.fail("ngspice was started"))
+    blocker = tmp_path / "file"
+    blocker.write_text("")
+    assert kit_compare.main([str(SCHEMATICS), "--kit", str(KIT_SCHEMATIC), "--out", str(blocker / "out")]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"kit_compare: cannot write in {blocker / 'out' / 'runs'}: ")
+    assert len(error.splitlines()) == 1

@@ -123,10 +123,21 @@ def test_inv_2_antenna_areas(rules, tmp_path):
                        "VDD": {}, "VSS": {}}
 
 
-def test_antenna_figures_are_read_per_pin():
-    text = "\n".join(["PIN A", "ANTENNADIFFAREA 0.89 LAYER Metal1 ;", "END A",
-                      "PIN Y", "ANTENNAGATEAREA 0.44 LAYER Metal1 ;", "END Y"])
-    assert antenna_figures(text) == {"A": {"ANTENNADIFFAREA": 0.89}, "Y": {"ANTENNAGATEAREA": 0.44}}
+def test_idff_1_antenna_areas_per_pin(rules, tmp_path):
+    out = tmp_path / "zr_idff_1.lef"
+    write_cell_lef("zr_idff_1", built_gds(tmp_path, "zr_idff_1", rules), out, rules)
+    figures = antenna_figures(out.read_text())
+
+    # gates 0.13 long: the tristate pair on D, the NAND pair on CLK, the footer on CTL, and on RESET_B
+    # the NAND pair, the clear PMOS and the feedback NMOS
+    gates = {"D": 1.00 + 0.94, "CLK": 0.70 + 0.30, "CTL": 1.00, "RESET_B": 0.70 + 0.30 + 0.30 + 0.15}
+
+    # Q has the end drain of the output NMOS (0.425 past its gate) and the PMOS drain between two gates (0.465),
+    # and ERR the two drains of the error inverter, each 0.58 past its gate
+    drains = {"Q": 0.425 * 0.70 + 0.465 * 0.70, "ERR": 0.58 * (0.45 + 0.94)}
+    expected = {pin: {"ANTENNAGATEAREA": pytest.approx(width * 0.13, abs=5e-5)} for pin, width in gates.items()}
+    expected |= {pin: {"ANTENNADIFFAREA": pytest.approx(area, abs=5e-5)} for pin, area in drains.items()}
+    assert figures == expected | {"VDD": {}, "VSS": {}}
 
 
 # HAND-DRAWN CELLS

@@ -206,3 +206,97 @@ def test_written_library_reads_back_within_its_limits(tmp_path):
     text = liberty.write_library(data, ROOT / "build" / "lef", "build/characterise/typ_1p20V_25C.json")
     assert parse(text).child("cell", "zr_inv_2") is not None
     assert check_limits(parse(text)) == []
+
+
+# FIGURES ON THEIR WAY INTO A VIEW
+ARC_POINT = ("zr_inv_2", "Y", "A", "rise", 2, 3)
+WHERE = "zr_inv_2 at typ_1p20V_25C, arc A to Y rise, slew 0.1 ns load 0.05 pF"
+
+
+def refused(tmp_path, change):
+    data = characterised(tmp_path)
+    change(data)
+    source = tmp_path / "typ.json"
+    source.write_text(json.dumps(data).replace('"NAN"', "NaN").replace('"INF"', "Infinity"))
+    result = run_tool("zurin.liberty", "--out", tmp_path / "lib", source)
+    assert result.returncode == 1 and len(result.stderr.splitlines()) == 1, result.stderr
+    assert not (tmp_path / "lib").exists()
+    return result.stderr
+
+
+def set_point(figure, value):
+    cell, output, pin, edge, row, column = ARC_POINT
+
+    def change(data):
+        data["cells"][cell]["outputs"][output]["arcs"][pin][edge][row][column][figure] = value
+    return change
+
+
+@pytest.mark.parametrize("figure, value, words", [
+    ("delay", "NAN", "delay is nan, not a finite number"),
+    ("delay", -0.003, "delay is -0.003, not positive"),
+    ("delay", 0, "delay is 0, not positive"),
+    ("transition", "INF", "transition is inf, not a finite number"),
+    ("transition", -0.02, "transition is -0.02, not positive"),
+    ("capacitance", -0.006, "capacitance is -0.006, not positive"),
+    ("energy", "NAN", "energy is nan, not a finite number"),
+    ("delay", "0.03", "delay is '0.03', not a number"),
+    ("delay", None, "delay is None, not a number"),
+])
+def test_bad_table_figure_stops_the_writer(tmp_path, figure, value, words):
+    assert f"{WHERE}: {words}" in refused(tmp_path, set_point(figure, value))
+
+
+def test_negative_energy_is_written(tmp_path):
+    data = characterised(tmp_path)
+    set_point("energy", -0.0016)(data)
+    text = liberty.write_library(data, ROOT / "build" / "lef", "case")
+    assert check_limits(parse(text)) == []
+
+
+@pytest.mark.parametrize("path, value, words", [
+    (("leakage", 1, "power"), -68.0, "zr_inv_2 at typ_1p20V_25C, state A: leakage is -68, not positive"),
+    (("leakage", 0, "power"), "NAN", "state !A: leakage is nan"),
+    (("capacitance", "A", "fall"), 0.0, "pin A: fall capacitance is 0, not positive"),
+    (("capacitance", "A", "rise"), "6fF", "pin A: rise capacitance is '6fF', not a number"),
+])
+def test_bad_cell_figure_stops_the_writer(tmp_path, path, value, words):
+    def change(data):
+        entry = data["cells"]["zr_inv_2"]
+        for key in path[:-1]:
+            entry = entry[key]
+        entry[path[-1]] = value
+    assert words in refused(tmp_path, change)
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("slews", [0.008, 0.1, 0.03, 0.3, 0.8], "slew is not in rising order"),
+    ("loads", [0.002, 0.008, -0.02, 0.05, 0.12], "load 2 is -0.02, not positive"),
+    ("thresholds", {"delay": 0.5, "slew": [0.8, 0.2]}, "thresholds slew 0.8 to 0.2 and delay 0.5"),
+])
+def test_bad_grid_or_threshold_stops_the_writer(tmp_path, key, value, words):
+    assert words in refused(tmp_path, lambda data: data.__setitem__(key, value))
+
+
+def test_table_of_the_wrong_shape_stops_the_writer(tmp_path):
+    def change(data):
+        data["cells"]["zr_inv_2"]["outputs"]["Y"]["arcs"]["A"]["fall"][4].pop()
+    assert "zr_inv_2 at typ_1p20V_25C, arc A to Y fall: the table is not 5 by 5" in refused(tmp_path, change)
+
+
+@pytest.mark.parametrize("value, words", [("nan", "not finite"), ("-0.011", "not a positive delay")])
+def test_verilog_writer_refuses_a_bad_specify_entry(tmp_path, value, words):
+    library = read(TYPICAL)
+    timing = library.child("cell", "zr_inv_2").child("pin", "Y").children("timing")[0]
+    index_1, index_2, rows = table(timing.children("cell_rise")[0], "case")
+    entry = rows[index_1.index(SPECIFY_SLEW)][index_2.index(SPECIFY_LOAD)]
+    text = TYPICAL.read_text()
+    assert text.count(f"{entry:.6g}") >= 1
+    changed = tmp_path / "typical.lib"
+    changed.write_text(text.replace(f'"{", ".join(f"{value:.6g}" for value in rows[index_1.index(SPECIFY_SLEW)])}"',
+                                    '"' + ", ".join(value if index == index_2.index(SPECIFY_LOAD) else f"{item:.6g}"
+                                                    for index, item in enumerate(rows[index_1.index(SPECIFY_SLEW)]))
+                                    + '"', 1))
+    result = run_tool("zurin.verilog", "--liberty", changed, "--out", tmp_path / "out")
+    assert result.returncode == 1 and words in result.stderr and len(result.stderr.splitlines()) == 1
+    assert not (tmp_path / "out").exists()

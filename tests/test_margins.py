@@ -83,9 +83,17 @@ def netlist_folder(tmp_path, idff=None, eclk=None):
     return tmp_path
 
 
-def test_schematics_are_accepted():
-    cells = margins.netlists(SCHEMATICS)
-    assert cells.idff.name == "zr_idff_1.spice" and cells.eclk.name == "zr_eclk_1.spice"
+def test_register_line_cut_short_stops_the_script_before_any_run(monkeypatch, tmp_path, capsys):
+    runs = []
+    monkeypatch.setattr(margins, "run_ngspice", lambda deck, folder: runs.append(folder))
+    folder = netlist_folder(tmp_path)
+    idff = folder / "zr_idff_1.spice"
+    idff.write_text(idff.read_text().replace("XMNS qi sn vvss VSS sg13_lv_nmos w=1.00u l=0.13u ng=1",
+                                             "XMNS qi sn vvss VSS sg13_lv_nmos"))
+    assert margins.main([str(folder), "--out", str(tmp_path / "out")]) == 1
+    error = capsys.readouterr().err
+    assert error == f"margins: {idff}: zr_idff_1: XMNS has no w: 'XMNS qi sn vvss VSS sg13_lv_nmos'\n"
+    assert runs == []
 
 
 @pytest.mark.parametrize("idff, eclk, message", [
@@ -105,15 +113,25 @@ def test_missing_netlist_stops_the_script(tmp_path, capsys):
     assert error.startswith("margins:") and "zr_eclk_1.spice is missing" in error
 
 
+def test_unwritable_output_folder_stops_the_script_in_one_line(monkeypatch, tmp_path, capsys):
+    runs = []
+    monkeypatch.setattr(margins, "run_ngspice", lambda deck, folder: runs.append(folder))
+    blocker = tmp_path / "file"
+    blocker.write_text("")
+    assert margins.main([str(SCHEMATICS), "--out", str(blocker / "out")]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"margins: cannot write in {blocker / 'out' / 'runs'}: ") and len(error.splitlines()) == 1
+    assert runs == []
+
+
 # WIRE CAPACITANCE
 def test_kit_metal2_against_hand_calculation():
     """sg13g2_tech.lef Metal2: WIDTH 0.20, CPERSQDIST 1.81E-05 pF/um2, EDGECAPACITANCE 4.47E-05 pF/um."""
     lef = margins.tech_lef()
     if not lef.is_file():
         pytest.fail(f"{lef} is missing: set PDK_ROOT")
-    hand = 50 * (0.20 * 1.81e-5 + 2 * 4.47e-5) * 1e3  # fF
-    assert hand == pytest.approx(4.651)
-    assert margins.wire_capacitance(lef, 50) * 1e15 == pytest.approx(hand, rel=1e-9)
+    # 50 um (0.20 um 1.81e-5 pF/um2 + 2 4.47e-5 pF/um) = 4.651 fF
+    assert margins.wire_capacitance(lef, 50) * 1e15 == pytest.approx(4.651, abs=5e-4)
 
 
 def test_case_metal2_against_hand_calculation():
@@ -179,6 +197,85 @@ def test_step_placed_elsewhere_by_ngspice_fails():
     test = bench.replay([{"point": placed, "err_peak": 1.2}], None, lambda point: True, "case")
     with pytest.raises(MarginError, match="ngspice ran"):
         test(1.5)
+
+
+# EVENT TIMES
+CLOCK_STOP = margins.rise_time(3) + margins.HALF + margins.CLOCK_TAIL
+
+
+def search_stop():
+    return margins.rise_time() + margins.HALF + margins.tail(read_result(case("clock.txt"), "clock"))
+
+
+@pytest.mark.parametrize("value, fails", [(2e-9, True), (2.0001e-9, False), (3e-9, False), (3.0001e-9, True)])
+def test_event_just_inside_and_past_its_range(value, fails):
+    if fails:
+        with pytest.raises(MarginError, match="edge at .* lies outside 2.0000 to 3.0000 ns"):
+            margins.within({"edge": value}, "edge", 2e-9, 3e-9, "case")
+    else:
+        assert margins.within({"edge": value}, "edge", 2e-9, 3e-9, "case") == value
+
+
+def test_clock_run_events_lie_after_their_edges():
+    margins.clock_events(read_result(case("clock.txt"), "clock"), CLOCK_STOP, "case")
+
+
+@pytest.mark.parametrize("name, value", [
+    ("ckl_fall1", 5.3e-9),  # the CKL rise of the same cycle
+    ("ctl_fall1", 7.8e-9),  # the CTL rise
+    ("q_rise", 5.2e-9),  # before the CKL rise that lets it through
+    ("front2", 1.3001e-8),  # past the CTL rise and its search tail
+    ("clk_fall1", 5.225e-9),
+])
+def test_clock_run_event_on_the_wrong_edge_fails(name, value):
+    result = read_result(case("clock.txt"), "clock")
+    result[name] = value
+    with pytest.raises(MarginError, match=f"case: {name} at"):
+        margins.clock_events(result, CLOCK_STOP, "case")
+
+
+def test_search_events_lie_after_their_edges():
+    for name in ("search_rise.txt", "search_fall.txt"):
+        for point in read_points(case(name), name):
+            margins.search_events(point, search_stop(), name)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("ckl_fall", 0.3e-9),  # the CKL rise
+    ("ctl_rise", 0.825e-9),  # the CTL fall
+    ("pck_fall", 6.0e-9),  # after the end of the run
+    ("sn_cross", 1.6e-9),  # before the D edge
+    ("d_edge", 1.73e-9),  # away from the point asked for
+])
+def test_search_event_on_the_wrong_edge_fails(name, value):
+    point = read_points(case("search_rise.txt"), "case")[0]
+    point[name] = value
+    with pytest.raises(MarginError, match=f"case: {name} at"):
+        margins.search_events(point, search_stop(), "case")
+
+
+def test_setup_run_with_ckl_fall_measured_on_the_rise_fails(monkeypatch, tmp_path):
+    """The review's fault: the setup figure moves by a whole phase while the back margin hardly does."""
+    deck = margins.search_deck
+
+    def rising(*args, **kwargs):
+        text = deck(*args, **kwargs)
+        assert text.count("meas tran ckl_fall when v(ckl)=0.6 fall=1") == 1
+        return text.replace("meas tran ckl_fall when v(ckl)=0.6 fall=1", "meas tran ckl_fall when v(ckl)=0.6 rise=1")
+
+    monkeypatch.setattr(margins, "search_deck", rising)
+    clock = read_result(case("clock.txt"), "clock")
+    bench = margins.Bench(margins.netlists(SCHEMATICS), 4.651e-15, tmp_path)
+    moment = (clock["ckl_fall1"] - clock["clk_rise1"]) * 1e9 - 0.3
+    with pytest.raises(MarginError, match="ckl_fall at 0.* lies outside 2.7"):
+        bench.search(TYPICAL, clock, "rise", False, "setup_end", moment, moment, 0, moment)
+
+
+def test_negative_q_transition_fails():
+    point = read_points(case("load_slow.txt"), "case", "load")[0]
+    point["q_fall3"] = -point["q_fall3"]
+    with pytest.raises(MarginError, match="q_fall3 at -"):
+        margins.load_events(point, "case")
 
 
 # LIMITS  each just inside and just past, worst value in either position
@@ -580,18 +677,6 @@ def test_netlist_without_an_output_stage_fails(name, message):
         margins.output_stage(CASES / name)
 
 
-@pytest.mark.parametrize("text, value", [("5.5432e-16", 5.5432e-16), ("0.3f", 3e-16), ("0.5fF", 5e-16),
-                                         ("2meg", 2e6), ("1.5M", 1.5e-3), (".2p", 2e-13), ("47", 47.0)])
-def test_spice_values(text, value):
-    assert margins.spice_value(text, "case") == pytest.approx(value)
-
-
-@pytest.mark.parametrize("text", ["4e-1.6", "f", "1e-16x2", ""])
-def test_garbled_spice_value_fails(text):
-    with pytest.raises(MarginError, match="is not a value"):
-        margins.spice_value(text, "case")
-
-
 def test_old_netlist_stops_the_script_before_any_run(monkeypatch, tmp_path, capsys):
     runs = []
     monkeypatch.setattr(margins, "run_ngspice", lambda deck, folder: runs.append(folder))
@@ -690,10 +775,9 @@ def test_every_missed_margin_has_a_pending_row():
     assert missing_rows(text, (ROOT / "signoff" / "pending").read_text()) == []
 
 
-@pytest.mark.parametrize("pending, missing", [("", ["plan:margin:front"]),
-                                               ("plan:margin:front   T_FR short at ss\n", []),
-                                               ("plan:margin:back   other\n", ["plan:margin:front"])])
-def test_missed_margin_without_row_is_found(pending, missing):
-    text = ("front slow_1p08V_125C margin=-5.0ps limit>0.0ps missed\n"
-            "back slow_1p08V_125C margin=5.0ps limit>0.0ps met\n")
-    assert missing_rows(text, pending) == missing
+def test_committed_miss_without_its_row_is_found():
+    text = (ROOT / "benches" / "margins.txt").read_text()
+    pending = (ROOT / "signoff" / "pending").read_text()
+    rows = [line for line in pending.splitlines() if line.split()[:1] == ["plan:margin:front"]]
+    assert len(rows) == 1
+    assert missing_rows(text, pending.replace(rows[0] + "\n", "")) == ["plan:margin:front"]

@@ -410,3 +410,13 @@ def test_capture_point_against_single_runs(monkeypatch, tmp_path):
         output = run_ngspice("\n".join(lines) + "\n", tmp_path / name)
         levels[name] = margins.read_result(output, name)["q_end"]
     assert levels["inside"] < TYPICAL.vdd / 2 < levels["outside"]
+
+
+def test_unwritable_output_folder_stops_the_script_in_one_line(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(window_edges, "run_ngspice", lambda deck, folder: pytest.fail("ngspice was started"))
+    blocker = tmp_path / "file"
+    blocker.write_text("")
+    assert window_edges.main([str(SCHEMATICS), "--out", str(blocker / "out")]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"window_edges: cannot write in {blocker / 'out' / 'runs'}: ")
+    assert len(error.splitlines()) == 1

@@ -166,9 +166,10 @@ def main(argv=None):
     except (AccessError, RuleTableError, OutputError, OSError) as error:
         print(f"zurin.access: {error}", file=sys.stderr)
         return 1
-    for problem in problems:
-        print(f"zurin.access: {problem}", file=sys.stderr)
-    return 1 if problems else 0
+    if problems:
+        print(f"zurin.access: {len(problems)} of {len(rows)} pin rows fail: {'; '.join(problems)}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

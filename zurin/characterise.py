@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import os
 import re
 import subprocess
@@ -12,7 +13,8 @@ from pathlib import Path
 
 from zurin.cells import GENERATORS
 from zurin.function import Function, FunctionError
-from zurin.output import OutputError, write_texts
+from zurin.netlist import NetlistError, read_subcircuit
+from zurin.output import OutputError, prepare_folder, write_texts
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "zurin.limits.toml"
@@ -47,6 +49,7 @@ SUPPLIES = ("VDD", "VSS")
 POINT = re.compile(r"^zurin point (\d+) (\d+)((?: \w+=\S*)*)\s*$")
 STATE = re.compile(r"^zurin state (\d+) power=(\S*)\s*$")
 FIELDS = ("delay", "transition", "supply", "input", "start", "end")
+NGSPICE_ERROR = re.compile(r"\berror\b|failed!|interrupted|Timestep too small|no such vector|singular", re.I)
 
 
 class CharacterisationError(Exception):
@@ -162,15 +165,16 @@ def timing_sense(arcs):
     return "positive_unate" if senses == {True} else "negative_unate"
 
 
+def expected_ports(name):
+    return list(GENERATORS[name].PINS) + list(SUPPLIES)
+
+
 def ports(netlist, name):
+    """Ports of a netlist whose subcircuit has the ports of the registered cell and whose every line is read."""
     try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise CharacterisationError(f"cannot read {netlist}: {error}") from error
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
-    if match is None:
-        raise CharacterisationError(f"{netlist} has no subcircuit {name}")
-    return match.group(1).split()
+        return read_subcircuit(netlist, name, expected_ports(name) if name in GENERATORS else None).ports
+    except NetlistError as error:
+        raise CharacterisationError(str(error)) from error
 
 
 # DECKS
@@ -287,9 +291,12 @@ def spiceinit(folder):
 def run_ngspice(deck, folder):
     """Run one deck in its own folder, one thread, and return its output; any ngspice error fails."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    spiceinit(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.sp").write_text(deck)
+        spiceinit(folder)
+    except OSError as error:
+        raise CharacterisationError(f"cannot write the run folder {folder}: {error}") from error
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), HOME=str(folder), PDK="ihp-sg13g2",
                        OMP_NUM_THREADS="1")
     try:
@@ -298,12 +305,16 @@ def run_ngspice(deck, folder):
     except OSError as error:
         raise CharacterisationError(f"{folder}: ngspice did not run: {error}") from error
     output = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(output)
+    try:
+        (folder / "ngspice.log").write_text(output)
+    except OSError as error:
+        raise CharacterisationError(f"cannot write the run folder {folder}: {error}") from error
+    errors = [line.strip() for line in output.splitlines() if NGSPICE_ERROR.search(line)]
     if result.returncode != 0:
-        raise CharacterisationError(f"{folder}: ngspice exited {result.returncode}")
-    for line in output.splitlines():
-        if re.search(r"\berror\b|failed!|interrupted|Timestep too small|no such vector|singular", line, re.I):
-            raise CharacterisationError(f"{folder}: {line.strip()}")
+        first = errors[0] if errors else "no error line in its output"
+        raise CharacterisationError(f"{folder}: ngspice exited {result.returncode}: {first}")
+    if errors:
+        raise CharacterisationError(f"{folder}: {errors[0]}")
     return output
 
 
@@ -390,6 +401,67 @@ def sweep(arc, corner, netlist, folder, slews=SLEWS, loads=LOADS):
             for row in range(len(slews))]
 
 
+# FIGURE CHECKS  before any figure goes into a view
+POINT_SIGNS = {"delay": True, "transition": True, "capacitance": True, "energy": False, "supply_energy": False}
+
+
+def checked_figure(value, where, positive):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise CharacterisationError(f"{where} is {value!r}, not a number")
+    if not math.isfinite(value):
+        raise CharacterisationError(f"{where} is {value}, not a finite number")
+    if positive and not value > 0:
+        raise CharacterisationError(f"{where} is {value:g}, not positive")
+    return value
+
+
+def check_grid(values, where):
+    for index, value in enumerate(values):
+        checked_figure(value, f"{where} {index}", True)
+    if list(values) != sorted(set(values)):
+        raise CharacterisationError(f"{where} is not in rising order: {values}")
+
+
+def check_results(data, source):
+    """Every figure of one corner's results is a finite number of its expected sign, and every table has the
+    grid's shape; the first that is not stops the tool with the cell, corner, arc and figure."""
+    try:
+        corner = data["corner"]
+        name = corner["name"]
+        checked_figure(corner["vdd"], f"{source}: corner {name} vdd", True)
+        checked_figure(corner["temp"], f"{source}: corner {name} temp", False)
+        slews, loads = data["slews"], data["loads"]
+        check_grid(slews, f"{source}: slew")
+        check_grid(loads, f"{source}: load")
+        thresholds = data["thresholds"]
+        delay = checked_figure(thresholds["delay"], f"{source}: delay threshold", True)
+        low, high = (checked_figure(share, f"{source}: slew threshold", True) for share in thresholds["slew"])
+        if not 0 < low < delay < high < 1:
+            raise CharacterisationError(f"{source}: thresholds slew {low:g} to {high:g} and delay {delay:g} are not "
+                                        f"in rising order between 0 and 1")
+        for cell, entry in data["cells"].items():
+            where = f"{source}: {cell} at {name}"
+            for output, figures in entry["outputs"].items():
+                for pin, arc in figures["arcs"].items():
+                    for edge in ("rise", "fall"):
+                        table = arc[edge]
+                        arc_where = f"{where}, arc {pin} to {output} {edge}"
+                        if len(table) != len(slews) or any(len(row) != len(loads) for row in table):
+                            raise CharacterisationError(f"{arc_where}: the table is not {len(slews)} by {len(loads)}")
+                        for row, slew in zip(table, slews):
+                            for point, load in zip(row, loads):
+                                for figure, positive in POINT_SIGNS.items():
+                                    checked_figure(point[figure], f"{arc_where}, slew {slew:g} ns load {load:g} pF: "
+                                                   f"{figure}", positive)
+            for pin, edges in entry["capacitance"].items():
+                for edge in ("rise", "fall"):
+                    checked_figure(edges[edge], f"{where}, pin {pin}: {edge} capacitance", True)
+            for state in entry["leakage"]:
+                checked_figure(state["power"], f"{where}, state {state['when']}: leakage", True)
+    except (KeyError, TypeError, ValueError) as error:
+        raise CharacterisationError(f"{source}: missing or malformed entry {error}") from error
+
+
 def worst_side(candidates):
     """Per table point, the side state with the longest delay, and its slew and energy."""
     if not candidates:
@@ -467,6 +539,8 @@ def characterise(cells, corner_list, extracted, folder, progress=print):
     results = {corner.name: {"corner": corner.__dict__, "slews": list(SLEWS), "loads": list(LOADS),
                              "thresholds": {"delay": DELAY_THRESHOLD, "slew": [SLEW_LOW, SLEW_HIGH]}, "cells": {}}
                for corner in corner_list}
+    for name in cells:
+        ports(Path(extracted, f"{name}.spice"), name)
     pool = ThreadPoolExecutor(max_workers=workers())
     try:
         started = [(corner, name, characterise_cell(name, corner, Path(extracted, f"{name}.spice"),
@@ -511,7 +585,10 @@ def main(argv=None):
         for name in GENERATORS:
             if name not in modelled:
                 print(f"zurin.characterise: {name} has outputs without FUNCTIONS and gets no Liberty view yet")
-        results = characterise(cells, corner_list, arguments.extracted, Path(arguments.out, "runs"))
+        runs = prepare_folder(Path(arguments.out, "runs"))
+        results = characterise(cells, corner_list, arguments.extracted, runs)
+        for name, data in results.items():
+            check_results(data, name)
         write_texts({Path(arguments.out, f"{name}.json"): json.dumps(data, indent=1) + "\n"
                      for name, data in results.items()})
     except (CharacterisationError, OutputError) as error:

@@ -1,12 +1,13 @@
 import argparse
 import json
+import math
 import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from zurin.cells import GENERATORS
-from zurin.characterise import liberty_cells
+from zurin.characterise import CharacterisationError, check_results, liberty_cells
 from zurin.output import OutputError, write_texts
 
 FILLERS = {"CORE SPACER"}
@@ -131,9 +132,12 @@ def read(path):
 
 def numbers(text, where):
     try:
-        return [float(item) for item in re.split(r"[,\s]+", text.strip()) if item]
+        found = [float(item) for item in re.split(r"[,\s]+", text.strip()) if item]
     except ValueError:
         raise LibertyError(f"{where}: {text!r} holds a value that is no number") from None
+    if not all(math.isfinite(item) for item in found):
+        raise LibertyError(f"{where}: {text!r} holds a value that is not finite")
+    return found
 
 
 def table(group, where):
@@ -383,8 +387,11 @@ def main(argv=None):
             except (OSError, ValueError) as error:
                 raise LibertyError(f"cannot read {source}: {error}") from error
             try:
+                check_results(data, source)
                 text = write_library(data, arguments.lef, source)
-            except (KeyError, TypeError, ZeroDivisionError) as error:
+            except CharacterisationError as error:
+                raise LibertyError(str(error)) from error
+            except (KeyError, TypeError, ValueError, ZeroDivisionError) as error:
                 raise LibertyError(f"{source}: missing or malformed entry {error}") from error
             errors = check_limits(parse(text, source))
             if errors:

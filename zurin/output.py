@@ -34,3 +34,16 @@ def write_texts(texts):
     """replace_together for files whose whole text is known."""
     replace_together({path: (lambda temporary, text=text: Path(temporary).write_text(text))
                       for path, text in texts.items()})
+
+
+def prepare_folder(path):
+    """Make an output folder and show that a file can be written in it, before a long run starts."""
+    path = Path(path)
+    try:
+        path.mkdir(parents=True, exist_ok=True)
+        handle, probe = tempfile.mkstemp(dir=path, prefix=".probe.")
+        os.close(handle)
+        os.remove(probe)
+    except OSError as error:
+        raise OutputError(f"cannot write in {path}: {error}") from error
+    return path

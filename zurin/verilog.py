@@ -20,7 +20,11 @@ def entry(group, where):
     index_1, index_2, rows = table(group, where)
     if SPECIFY_SLEW not in index_1 or SPECIFY_LOAD not in index_2:
         raise VerilogError(f"{where}: no entry at slew {SPECIFY_SLEW} ns and load {SPECIFY_LOAD} pF")
-    return rows[index_1.index(SPECIFY_SLEW)][index_2.index(SPECIFY_LOAD)]
+    delay = rows[index_1.index(SPECIFY_SLEW)][index_2.index(SPECIFY_LOAD)]
+    if not delay > 0:
+        raise VerilogError(f"{where}: the entry at slew {SPECIFY_SLEW} ns and load {SPECIFY_LOAD} pF is {delay:g} ns, "
+                           f"not a positive delay")
+    return delay
 
 
 def delays(cell):
