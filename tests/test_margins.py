@@ -227,11 +227,11 @@ def test_clock_run_events_lie_after_their_edges():
     ("front2", 1.3001e-8),  # past the CTL rise and its search tail
     ("clk_fall1", 5.225e-9),
 ])
-def test_clock_run_event_on_the_wrong_edge_fails(name, value):
-    result = read_result(case("clock.txt"), "clock")
-    result[name] = value
-    with pytest.raises(MarginError, match=f"case: {name} at"):
-        margins.clock_events(result, CLOCK_STOP, "case")
+def test_clock_run_event_on_the_wrong_edge_fails(name, value, monkeypatch, tmp_path):
+    output = re.sub(rf"\b{name}=\S+", f"{name}={value:.6g}", case("clock.txt"))
+    monkeypatch.setattr(margins, "run_ngspice", lambda deck, folder: output)
+    with pytest.raises(MarginError, match=f"clock run at typ_1p20V_25C: {name} at"):
+        margins.Bench(margins.netlists(SCHEMATICS), 0.0, tmp_path).clock(TYPICAL)
 
 
 def test_search_events_lie_after_their_edges():
@@ -271,11 +271,13 @@ def test_setup_run_with_ckl_fall_measured_on_the_rise_fails(monkeypatch, tmp_pat
         bench.search(TYPICAL, clock, "rise", False, "setup_end", moment, moment, 0, moment)
 
 
-def test_negative_q_transition_fails():
-    point = read_points(case("load_slow.txt"), "case", "load")[0]
-    point["q_fall3"] = -point["q_fall3"]
-    with pytest.raises(MarginError, match="q_fall3 at -"):
-        margins.load_events(point, "case")
+def test_negative_q_transition_fails(monkeypatch, tmp_path):
+    output = case("load_slow.txt")
+    value = re.search(r"\bq_fall3=(\S+)", output).group(1)
+    monkeypatch.setattr(margins, "run_ngspice", lambda deck, folder: output.replace(f"q_fall3={value}",
+                                                                                    f"q_fall3=-{value}", 1))
+    with pytest.raises(MarginError, match="Q load sweep at slow_1p08V_125C, 0.000 fF: q_fall3 at -"):
+        margins.Bench(margins.netlists(SCHEMATICS), 0.0, tmp_path).loads(SLOW, True)
 
 
 # LIMITS  each just inside and just past, worst value in either position
