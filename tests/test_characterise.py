@@ -1,3 +1,4 @@
+import json
 import re
 from itertools import product
 from pathlib import Path
@@ -336,3 +337,17 @@ def test_ngspice_failure_repeats_its_first_error_line(tmp_path):
     with pytest.raises(CharacterisationError) as error:
         characterise.run_ngspice(deck, tmp_path / "run")
     assert str(error.value) == f"{tmp_path / 'run'}: ngspice exited 1: Error: unknown subckt: x1 a b nomodel"
+
+
+def test_bad_figure_is_not_written(tmp_path, monkeypatch, capsys):
+    source = ROOT / "build" / "characterise" / "typ_1p20V_25C.json"
+    if not source.is_file():
+        pytest.fail(f"{source} is missing: run make first")
+    data = json.loads(source.read_text())
+    data["cells"]["zr_inv_2"]["outputs"]["Y"]["arcs"]["A"]["fall"][0][1]["delay"] = float("nan")
+    monkeypatch.setattr(characterise, "characterise", lambda *args: {"typ_1p20V_25C": data})
+    assert characterise.main(["--out", str(tmp_path / "out")]) == 1
+    error = capsys.readouterr().err
+    assert error == ("zurin.characterise: typ_1p20V_25C: zr_inv_2 at typ_1p20V_25C, arc A to Y fall, "
+                     "slew 0.008 ns load 0.008 pF: delay is nan, not a finite number\n")
+    assert not (tmp_path / "out" / "typ_1p20V_25C.json").exists()
