@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,9 +11,7 @@ if str(ROOT) not in sys.path:
 
 from benches import margins  # noqa: E402
 from benches.margins import ECLK, IDFF, Cells, MarginError, cluster, echo, pwl, read_result, require  # noqa: E402
-from zurin.characterise import (CharacterisationError, LIMITS, corners, header, run_ngspice,  # noqa: E402
-                                workers)
-from zurin.output import OutputError, prepare_folder, write_texts  # noqa: E402
+from zurin.characterise import CharacterisationError, LIMITS, corners, header, run_ngspice  # noqa: E402
 
 KIT = "sg13g2_dfrbp_1"
 PORTS = {IDFF: margins.PORTS[IDFF], ECLK: margins.PORTS[ECLK], KIT: ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]}
@@ -247,26 +243,15 @@ def main(argv=None):
     parser.add_argument("--out", default="build/compare")
     parser.add_argument("--limits", default=str(LIMITS))
     arguments = parser.parse_args(argv)
-    begin = time.monotonic()
-    count = workers()
-    pool = ThreadPoolExecutor(max_workers=count)
-    try:
+
+    def work(runs, pool):
         cells, kit = netlists(arguments.netlists, arguments.kit)
         views = (view(cells.idff, IDFF), view(kit, KIT))
         wire = margins.wire_capacitance(margins.tech_lef(), margins.WIRE)
-        corner_list = corners(arguments.limits)
-        runs = prepare_folder(Path(arguments.out, "runs"))
-        points = measure(corner_list, cells, kit, wire, runs, pool)
-        text = report(points, arguments.netlists, arguments.kit, views, wire)
-        write_texts({Path(arguments.out, "clock_to_q.txt"): text})
-    except (CompareError, MarginError, CharacterisationError, OutputError) as error:
-        print(f"kit_compare: {error}", file=sys.stderr)
-        return 1
-    finally:
-        pool.shutdown(cancel_futures=True)
-    print(text, end="")
-    print(f"kit_compare: {time.monotonic() - begin:.0f} s with {count} workers")
-    return 0
+        points = measure(corners(arguments.limits), cells, kit, wire, runs, pool)
+        return report(points, arguments.netlists, arguments.kit, views, wire)
+
+    return margins.run_bench("kit_compare", arguments.out, "clock_to_q.txt", work, (CompareError,))
 
 
 if __name__ == "__main__":

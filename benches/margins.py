@@ -1080,37 +1080,44 @@ def measure(corner_list, cells, wire, out, pool, stage):
     return margins, records
 
 
+def run_bench(name, out, report, work, errors=()):
+    """The frame of every bench script: the run folder, a pool sized from the cores, the report, and one line
+    for any failure. work(runs, pool) returns the report text."""
+    begin = time.monotonic()
+    count = workers()
+    pool = ThreadPoolExecutor(max_workers=count)
+    try:
+        text = work(prepare_folder(Path(out, "runs")), pool)
+        write_texts({Path(out, report): text})
+    except (MarginError, CharacterisationError, OutputError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    finally:
+        pool.shutdown(cancel_futures=True)
+    print(text, end="")
+    print(f"{name}: {time.monotonic() - begin:.0f} s with {count} workers")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="margins", description="detector, clock and Q load margins of one cluster")
     parser.add_argument("netlists", help="folder with zr_idff_1.spice and zr_eclk_1.spice")
     parser.add_argument("--out", default="build/margins")
     parser.add_argument("--limits", default=str(LIMITS))
     arguments = parser.parse_args(argv)
-    begin = time.monotonic()
-    count = workers()
-    pool = ThreadPoolExecutor(max_workers=count)
-    try:
+
+    def work(runs, pool):
         cells = netlists(arguments.netlists)
         stage = output_stage(cells.idff)
         wire = wire_capacitance(tech_lef(), WIRE)
-        corner_list = corners(arguments.limits)
-        runs = prepare_folder(Path(arguments.out, "runs"))
-        margins, records = measure(corner_list, cells, wire, runs, pool, stage)
-        missed = sum(not margin.met for margin in margins)
+        margins, records = measure(corners(arguments.limits), cells, wire, runs, pool, stage)
         lines = [f"# Written by benches/margins.py from {arguments.netlists}; do not edit.",
                  f"netlists {arguments.netlists} wire={wire * 1e15:.3f}fF"]
         lines += [margin.line() for margin in margins] + [record.line() for record in records]
-        lines.append(f"summary margins={len(margins)} missed={missed}")
-        text = "\n".join(lines) + "\n"
-        write_texts({Path(arguments.out, "margins.txt"): text})
-    except (MarginError, CharacterisationError, OutputError) as error:
-        print(f"margins: {error}", file=sys.stderr)
-        return 1
-    finally:
-        pool.shutdown(cancel_futures=True)
-    print(text, end="")
-    print(f"margins: {time.monotonic() - begin:.0f} s with {count} workers")
-    return 0
+        lines.append(f"summary margins={len(margins)} missed={sum(not margin.met for margin in margins)}")
+        return "\n".join(lines) + "\n"
+
+    return run_bench("margins", arguments.out, "margins.txt", work)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import sys
-import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,9 +12,8 @@ if str(ROOT) not in sys.path:
 
 from benches.margins import (FALSE_FLAG, FLAG, HALF, PERIOD, RAMP, WIRE, MarginError, clock_wave,  # noqa: E402
                              cluster, echo, netlists, read_result, require, rise_time, tech_lef, transient,
-                             wire_capacitance)
-from zurin.characterise import CharacterisationError, LIMITS, corners, run_ngspice, workers  # noqa: E402
-from zurin.output import OutputError, prepare_folder, write_texts  # noqa: E402
+                             run_bench, wire_capacitance)
+from zurin.characterise import CharacterisationError, LIMITS, corners, run_ngspice  # noqa: E402
 
 EDGES = ("rise", "fall")
 LEVELS = {"10": FALSE_FLAG, "90": FLAG}  # ERR peak as a share of VDD
@@ -432,26 +429,15 @@ def main(argv=None):
     parser.add_argument("--out", default="build/window")
     parser.add_argument("--limits", default=str(LIMITS))
     arguments = parser.parse_args(argv)
-    begin = time.monotonic()
-    count = workers()
-    pool = ThreadPoolExecutor(max_workers=count)
-    try:
+
+    def work(runs, pool):
         cells = netlists(arguments.netlists)
         limits = guard_limits(arguments.limits)
         wire = wire_capacitance(tech_lef(), WIRE)
-        corner_list = corners(arguments.limits)
-        runs = prepare_folder(Path(arguments.out, "runs"))
-        results = measure(corner_list, cells, wire, runs, pool)
-        text = report(arguments.netlists, wire, results, limits)
-        write_texts({Path(arguments.out, "window.txt"): text})
-    except (MarginError, CharacterisationError, OutputError) as error:
-        print(f"window_edges: {error}", file=sys.stderr)
-        return 1
-    finally:
-        pool.shutdown(cancel_futures=True)
-    print(text, end="")
-    print(f"window_edges: {time.monotonic() - begin:.0f} s with {count} workers")
-    return 0
+        results = measure(corners(arguments.limits), cells, wire, runs, pool)
+        return report(arguments.netlists, wire, results, limits)
+
+    return run_bench("window_edges", arguments.out, "window.txt", work)
 
 
 if __name__ == "__main__":
