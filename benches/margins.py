@@ -699,6 +699,24 @@ def bisect(test, early, late, steps, what, early_result=None):
     return low, low_figures
 
 
+def replay(points, single, holds, what):
+    """A test for bisect that takes each step from the points ngspice ran, in order, and runs any other
+    point alone; a step that ngspice placed elsewhere than the bisection asks fails."""
+    queue = list(points)
+
+    def test(moment):
+        if queue:
+            point = queue.pop(0)
+            if abs(point["point"] * 1e9 - (rise_time() + moment)) > AGREE:
+                raise MarginError(f"{what}: ngspice ran {point['point'] * 1e9 - rise_time():.4f} ns "
+                                  f"where the bisection asks for {moment:.4f} ns")
+        else:
+            point = single(moment)
+        return holds(point), point
+
+    return test
+
+
 # JUDGEMENT  V and ns in, mV and ps out
 def detection(corner, threshold, peaks):
     margin = min(peaks.values()) - threshold
@@ -934,23 +952,6 @@ class Bench:
         stop = rise_time() + HALF + tail(clock)
         return [search_events(require(point, ["point"] + EDGE_FIGURES, where), stop, where) for point in points]
 
-    def replay(self, points, single, holds, what):
-        """A test for bisect that takes each step from the points ngspice ran, in order, and runs any other
-        point alone; a step that ngspice placed elsewhere than the bisection asks fails."""
-        queue = list(points)
-
-        def test(moment):
-            if queue:
-                point = queue.pop(0)
-                if abs(point["point"] * 1e9 - (rise_time() + moment)) > AGREE:
-                    raise MarginError(f"{what}: ngspice ran {point['point'] * 1e9 - rise_time():.4f} ns "
-                                      f"where the bisection asks for {moment:.4f} ns")
-            else:
-                point = single(moment)
-            return holds(point), point
-
-        return test
-
     def loads(self, corner, slow):
         loads = Q_LOADS + ((Q_LOAD_TOP,) if slow else ())
         where = f"Q load sweep at {corner.name}"
@@ -988,7 +989,7 @@ class Bench:
         def single(moment, name="late_end"):
             return self.search(corner, clock, edge, True, name, moment, moment, 0, moment)[0]
 
-        test = self.replay(points[1:], single, lambda point: flag_of(point, corner), what)
+        test = replay(points[1:], single, lambda point: flag_of(point, corner), what)
         _, late = bisect(test, opening + GUARD, HALF, EDGE_STEPS, what, (flag_of(points[0], corner), points[0]))
         middle = single((opening + late["d_edge"] * 1e9 - rise_time()) / 2, "middle")
         if not flag_of(middle, corner):
@@ -1009,7 +1010,7 @@ class Bench:
         def single(moment):
             return self.search(corner, clock, edge, False, "setup_end", moment, moment, 0, moment)[0]
 
-        test = self.replay(points, single, lambda point: kept(point, edge, corner), what)
+        test = replay(points, single, lambda point: kept(point, edge, corner), what)
         _, result = bisect(test, early, late, SETUP_STEPS, what)
         require(result, [f"{node}_cross" for node in SETUP_NODES], what)
         return {node: (result["ckl_fall"] - result[f"{node}_cross"]) * 1e9 for node in SETUP_NODES}

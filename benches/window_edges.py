@@ -12,7 +12,7 @@ if str(ROOT) not in sys.path:
 
 from benches.margins import (FALSE_FLAG, FLAG, HALF, PERIOD, RAMP, WIRE, MarginError, clock_wave,  # noqa: E402
                              cluster, echo, netlists, read_result, require, rise_time, tech_lef, transient,
-                             run_bench, wire_capacitance)
+                             replay, run_bench, wire_capacitance)
 from zurin.characterise import CharacterisationError, LIMITS, corners, run_ngspice  # noqa: E402
 
 EDGES = ("rise", "fall")
@@ -24,7 +24,6 @@ FRONT_AFTER = 0.4  # after it, where the back range begins
 STEPS = {"front": 10, "back": 12}  # 1.0 ps on the 1 ns front range, 0.3 to 0.4 ps on the back range
 CAPTURE_AFTER = 1.5  # after the CLK fall, where the capture range ends
 CAPTURE_STEPS = 9  # 3.4 to 4.1 ps
-AGREE = 1e-4  # ns between a step that ngspice ran and the bisection, which sees its times to 6 digits
 EDGE_AGREE = 1e-3  # ns between the measured D crossing and the step
 
 GUARD_SPECS = {"front": "window_guard_front", "back": "window_guard_back"}
@@ -240,19 +239,11 @@ class Bench:
 
     def search(self, search):
         inner, outer = (search.late, search.early) if search.opening else (search.early, search.late)
-        queue = self.run(search, search.name, inner, outer, search.steps)
-
-        def reaches(moment):
-            if queue:
-                point = queue.pop(0)
-                if abs(point["point"] * 1e9 - (rise_time() + moment)) > AGREE:
-                    raise MarginError(f"{search}: ngspice ran {point['point'] * 1e9 - rise_time():.4f} ns "
-                                      f"where the bisection asks for {moment:.4f} ns")
-            else:
-                point = self.run(search, f"{search.name}_end", moment, moment, 0, (moment,))[0]
-            return search.holds(point)
-
-        return bisect(reaches, search.early, search.late, search.steps, search.opening, str(search), search.sense)
+        points = self.run(search, search.name, inner, outer, search.steps)
+        test = replay(points, lambda moment: self.run(search, f"{search.name}_end", moment, moment, 0, (moment,))[0],
+                      search.holds, str(search))
+        return bisect(lambda moment: test(moment)[0], search.early, search.late, search.steps, search.opening,
+                      str(search), search.sense)
 
     def capture(self, corner, clock, edge, back):
         """`back` is the back 10 % search of the same polarity. Every edge in the window is captured, so

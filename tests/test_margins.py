@@ -192,9 +192,8 @@ def test_bisection_without_a_limit_in_range_fails(limit, early_result, runs):
 
 
 def test_step_placed_elsewhere_by_ngspice_fails():
-    bench = margins.Bench(None, 0.0, "unused")
     placed = (margins.rise_time() + 1.5 + 0.001) * 1e-9
-    test = bench.replay([{"point": placed, "err_peak": 1.2}], None, lambda point: True, "case")
+    test = margins.replay([{"point": placed, "err_peak": 1.2}], None, lambda point: True, "case")
     with pytest.raises(MarginError, match="ngspice ran"):
         test(1.5)
 
