@@ -27,13 +27,14 @@ TYPICAL := build/lib/zurin_typ_1p20V_25C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
 MARGINS := build/margins/margins.txt
 KIT_FLOP := build/compare/kit/sg13g2_dfrbp_1.spice
-CLOCK_TO_Q := build/compare/clock_to_q.txt
+KIT_COMPARE := build/compare/kit_compare.txt
 WINDOW := build/window/window.txt
+WINDOW_DECK := build/window/window.sp
 
 .PHONY: all test clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(EXTRACTED) $(LEF) $(LIBERTY) $(VERILOG) $(MARGINS) $(CLOCK_TO_Q) $(WINDOW)
+all: $(GDS) $(EXTRACTED) $(LEF) $(LIBERTY) $(VERILOG) $(MARGINS) $(KIT_COMPARE) $(WINDOW) $(WINDOW_DECK)
 
 build/gds/%.gds: $(LAYOUT_SOURCES)
 	$(PYTHON) -m zurin.build --out build/gds $*
@@ -45,7 +46,7 @@ $(EXTRACTED) &: $(GDS) $(wildcard schematics/*.spice)
 $(LEF) &: $(GDS) zurin/lef.py
 	$(PYTHON) -m zurin.lef --gds build/gds --out build/lef
 
-$(CHARACTERISED) &: $(EXTRACTED) zurin/characterise.py zurin/function.py zurin/netlist.py zurin/output.py signoff/zurin.limits.toml
+$(CHARACTERISED) &: $(EXTRACTED) zurin/characterise.py zurin/latch.py zurin/function.py zurin/netlist.py zurin/output.py signoff/zurin.limits.toml
 	$(PYTHON) -m zurin.characterise --extracted build/extracted --out build/characterise
 
 $(LIBERTY) &: $(CHARACTERISED) $(LEF) zurin/liberty.py zurin/characterise.py
@@ -61,11 +62,15 @@ $(MARGINS): $(EXTRACTED) benches/margins.py zurin/characterise.py zurin/netlist.
 $(KIT_FLOP):
 	signoff extract $(CONFIG) sg13g2_dfrbp_1 --to build/compare/kit --out build/compare/signoff
 
-$(CLOCK_TO_Q): $(EXTRACTED) $(KIT_FLOP) benches/kit_compare.py benches/margins.py zurin/characterise.py zurin/netlist.py signoff/zurin.limits.toml
-	$(PYTHON) benches/kit_compare.py build/extracted --kit $(KIT_FLOP) --out build/compare
+$(KIT_COMPARE): $(EXTRACTED) $(KIT_FLOP) $(WINDOW) lef/zr_idff_1.lef lef/zr_eclk_1.lef benches/kit_compare.py \
+	benches/margins.py zurin/characterise.py zurin/netlist.py signoff/zurin.limits.toml
+	$(PYTHON) benches/kit_compare.py build/extracted --kit $(KIT_FLOP) --window $(WINDOW) --out build/compare
 
 $(WINDOW): $(EXTRACTED) benches/window_edges.py benches/margins.py zurin/characterise.py zurin/netlist.py signoff/zurin.limits.toml
 	$(PYTHON) benches/window_edges.py build/extracted --out build/window
+
+$(WINDOW_DECK): benches/window_bench.py benches/window.toml benches/margins.py signoff/zurin.limits.toml
+	$(PYTHON) benches/window_bench.py --deck $@
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -321,8 +321,9 @@ def common(edges):
 
 
 def hold(latest):
-    """The earlier capture point of the two polarities."""
-    return min(latest.values())
+    """The later capture point of the two polarities. Next data of either polarity that reaches D before it
+    can still be taken into this cycle."""
+    return max(latest.values())
 
 
 def guard_limits(path):

@@ -21,12 +21,12 @@ The plan was reviewed before any design work from the requirements and the plan 
      - The detector needs 0.55 to 1.1 ns from the D edge to a switched errn, so late edges in the window are cut off when CTL rises, and a late flag misses the trees if they precharge at the CKL fall. One-period STA on ERR passes all of it.
      - critical
      - The window ends t_det before CTL rises. zr_eclk_1 gets PCK, falling T_PC after CLK falls. The domino Liberty checks a rising input against the falling CLK.
-     - the tree margin of benches/margins.py on the extracted zr_idff_1 and zr_eclk_1 at both corners: the PCK fall comes 432 ps (tt) and 665 ps (ss) after ERR of the latest flagged edge reaches 90% plus the stand-in tree budget. Pending: the window and tree benches with edges at the declared window end at ss, and OpenSTA on flagreg8.
+     - the tree margin of benches/margins.py on the extracted zr_idff_1 and zr_eclk_1 at both corners: the PCK fall comes 432 ps (tt) and 665 ps (ss) after ERR of the latest flagged edge reaches 90% plus the stand-in tree budget. The window bench flags an edge on the declared window end at both corners, in every one of 30 mismatch samples at tt, and in 30 samples at ss run as a study. Pending: the tree bench with edges at the declared window end at ss, and OpenSTA on flagreg8.
    * - DR3
      - A long-channel PMOS that puts the skewed inverter threshold just above Vtn gives no flag at tt, because the VVss peak lands level with the threshold.
      - critical
      - Size for 100 mV of margin both ways at tt and ss, skew from a wide NMOS, PMOS length up to 0.5 um. A flag counts at 90% of VDD, a false flag at 10%.
-     - the detection and quiet margins of benches/margins.py after extraction: 177 and 156 mV above the threshold in the window, 451 and 394 mV below it on a quiet edge (tt, ss). Pending: the window bench at both corners and over 30 mismatch samples.
+     - the detection and quiet margins of benches/margins.py after extraction: 177 and 156 mV above the threshold in the window, 451 and 394 mV below it on a quiet edge (tt, ss). The window bench of the sign-off run (rows window_*) at both corners and over 30 mismatch samples at tt: every window edge raises ERR past 90% of VDD and no edge outside the limits passes 10%.
    * - DR4
      - A rising D inside the window does not reach Q while CTL is low, so a latch model enabled by CLK alone fails the logic check on an in-window vector.
      - critical
@@ -46,7 +46,7 @@ The plan was reviewed before any design work from the requirements and the plan 
      - With the clock parked high, leakage raises ERR after 11.5 us at ss, and the set-dominant latch can then not be cleared.
      - major
      - The clock stops low, and its high phase never exceeds 1 us.
-     - the long high phase of benches/margins.py after extraction: ERR stays at 0.1 mV at both corners with CLK high for 1 us. Pending: the window bench row window_long_high.
+     - the long high phase of benches/margins.py after extraction: ERR stays at 0.1 mV at both corners with CLK high for 1 us, and the row window_long_high of the window bench (no register passes 10% of VDD at either corner).
    * - DR8
      - Releasing RESET_B while the window is open moves Q through a VVss device, which is flagged, so the tree bench reads cleared as 0.
      - major
@@ -61,7 +61,7 @@ The plan was reviewed before any design work from the requirements and the plan 
      - The window bench cannot show zero misses and zero false flags right at the window boundaries.
      - major
      - The window is declared at the D pin with guard bands at both ends, where edges count neither as missed nor as false.
-     - pending: window bench with edges at the guard band limits.
+     - the window bench of the sign-off run (rows window_*), with an edge on each of the four declared limits in both polarities, judged with the window at the opening and the end and with the outside at the front and back limits. The limit cases of tests/test_window_bench.py.
    * - R2-1
      - A clear may span a high phase. With T = 5 ns and T_PC = 1 ns, RESET_B falls at 4.0 ns, an in-window edge sets the latch through S at 7.3 ns, S falls after PCK at 8.5 ns while RESET_B is still low, so Q clears and the error is lost. The cleared row only shows that a clear works.
      - major
@@ -76,7 +76,7 @@ The plan was reviewed before any design work from the requirements and the plan 
      - The guard bands are found by bisection on the flags of the circuit under test, so a mismatch sample whose window ends 300 ps early counts a late edge as outside and reports no miss.
      - major
      - Fixed window and guard band times per corner, published in the datasheet, with misses and false flags counted against them in every run and sample.
-     - pending: the window bench.
+     - the declared times of benches/window.toml, published in the datasheet (Zurin cell library, Detection window), and the window bench of the sign-off run (rows window_*), which counts missed and false flags against them in every run and in each of the 30 mismatch samples.
    * - R2-4
      - The stated function Y = CLK & (A | B | C | D) drops Y when ERR falls during evaluate, but the circuit holds Y until precharge. A reset between the ERR fall and the PCK fall clears the flag in Verilog and not in silicon.
      - major
@@ -123,7 +123,7 @@ The findings M1 to M10 came from measuring the first landing: the first four cel
      - Over 30 mismatch samples at tt the back of the window moved by up to about 50 ps, and two samples missed an edge 50 ps inside the nominal back guard band. A window end declared at the nominal band limit fails window_missed_mismatch.
      - major
      - The declared window end sits inside the nominal back guard band limit by the measured mismatch spread.
-     - pending: the window bench over 30 mismatch samples.
+     - the window bench of the sign-off run (rows window_*). Over 30 samples at tt the earliest 90% back edge moved from 2103.0 to 2053.6 ps, and the declared end sits at 2030 ps. At ss, in a study of 30 samples, it moved from 1799.8 to 1649.3 ps, and the declared end sits at 1625 ps. No sample missed an edge or raised a false flag at either corner.
    * - M7
      - In the schematic run at tt, VVss recovers below 50 mV only 40 ps before CTL falls. Extraction could push the recovery past T_FR, and on-time data would then be flagged.
      - major
@@ -298,12 +298,12 @@ Runs on the extracted cluster found M11 to M13 and M15, and one review of the ch
      - Clock-to-Q from the CLK input of zr_eclk_1 was 1.94 to 2.19 times that of sg13g2_dfrbp_1 at 4 fF.
      - major
      - Local clock NAND NMOS 0.70 um, local inverter 0.60/0.94 um, tristate PMOS 0.94 um. The goal of 1.5 is not reached.
-     - benches/clock_to_q.txt (benches/kit_compare.py): worst ratio 2.265 on the first drawn cell, 1.980 now, and the row plan:goal:idff_clock_to_q in signoff/pending
+     - benches/kit_compare.txt (benches/kit_compare.py): worst ratio 2.265 on the first drawn cell, 1.980 now, and the row plan:goal:idff_clock_to_q in signoff/pending
    * - M13
      - After extraction the back guard band of a rising D at ss was close to its 200 ps limit, and over 30 mismatch samples at tt edges near the nominal back band were missed or falsely flagged.
      - major
      - The change must not narrow the window or widen that band. The declared window end follows M6 in the window bench.
-     - benches/window.txt (benches/window_edges.py), both with Q unloaded: common window 1606.5 to 1676.7 ps (tt) and 997.4 to 1122.0 ps (ss). The back band of a rising D at ss grew from 189.8 to 193.5 ps, which the fix did not achieve. With 147.5 fF on every Q, as the committed report runs now, it is 192.2 ps. Pending: the window bench over 30 samples (plan:review:M13).
+     - benches/window.txt (benches/window_edges.py), both with Q unloaded: common window 1606.5 to 1676.7 ps (tt) and 997.4 to 1122.0 ps (ss). The back band of a rising D at ss grew from 189.8 to 193.5 ps, which the fix did not achieve. With 147.5 fF on every Q, as the committed report runs now, it is 192.2 ps. The window bench over 30 samples at tt holds its declared end, 73 ps inside the nominal earliest 90% back edge. Its back band over both polarities is 195.4 ps at ss nominal and reached 357.1 ps in one of 30 samples of the ss study, which no row of the specification judges.
    * - M15
      - The latch closes after CKL falls, T_BK after the CLK fall, so hold measured from the user's CLK rise is the high time plus that, and a short path into zr_idff_1 fails without added delay.
      - minor
@@ -338,7 +338,7 @@ Runs on the extracted cluster found M11 to M13 and M15, and one review of the ch
      - On the schematic, rising clock-to-Q from CKL got slower at every Q load with the 1.40 um output PMOS in place of the 2.80 um storage PMOS: 186.1 against 169.7 ps at 4 fF and 452.6 against 307.8 ps at 120 fF (tt). Four output fingers bring rising Q back but slow falling Q, because the tristate PMOS pair must then drive a larger sn.
      - major
      - None in the size of the output stage. The local clock was made faster instead, which makes both edges faster than on the first drawn cell at the compared loads after extraction. Rising Q above about 25 fF stays slower, and the largest Q load follows from the Q transition.
-     - benches/clock_to_q.txt at 4 and 23.4 fF (rising Q 378.4 to 346.2 ps and 408.4 to 404.3 ps at tt), the q_load lines of benches/margins.txt, and the row plan:goal:idff_clock_to_q
+     - benches/kit_compare.txt at 4 and 23.4 fF (rising Q 378.4 to 346.1 ps and 408.4 to 404.3 ps at tt), the q_load lines of benches/margins.txt, and the row plan:goal:idff_clock_to_q
    * - R4-2
      - For a late falling D the node that completes after CTL rises is now qi, not sn or Q. At the CTL rise qi is still at 0.888 V (tt) and 0.780 V (ss), while the back margin of benches/margins.py reads only sn and Q, so that margin grew from 399.3 to 623.1 ps (tt, schematic) with no real gain. No capture fails, because CKL falls 341 and 544 ps after the CTL rise.
      - minor
@@ -348,7 +348,7 @@ Runs on the extracted cluster found M11 to M13 and M15, and one review of the ch
      - A falling D that arrives as borrowed data well before CTL falls is flagged in full, because sn rises slowly through the tristate PMOS pair and qi empties into vvss after the footer has opened. On the schematic ERR reaches VDD for an edge 181 ps before the CTL fall at tt. The change moved the 10% onset about 20 ps earlier, and the rest was there before.
      - minor
      - The window opening is measured for each polarity, and the window bench must place its borrowed falling edges before that onset.
-     - the front edges of benches/window.txt for each polarity (falling D: first 10% edge 315.0 ps after the CLK rise at tt, against the CTL fall at 534.1 ps). Pending: the window bench (plan:review:R4-3).
+     - the front edges of benches/window.txt for each polarity (falling D: first 10% edge 315.0 ps after the CLK rise at tt, against the CTL fall at 534.1 ps). The window bench places its borrowed edges 50 ps after the CLK rise and on the front limit (285 ps at tt, 460 ps at ss), before the earliest 10% edge of a falling D over 30 samples (306.1 and 483.8 ps).
    * - Q5-1
      - The cluster benches ran with Q unloaded, which hid a miss. With 147.5 fF on every Q (the largest load of the Q load sweep), an on-time rising Q takes 578 ps from CKL at tt and is still rising when CTL falls 535 ps after the CLK rise. Through the gate-drain capacitance of the output stage and the open tristate it holds vvss at about 49 mV, so vvss is not back under the 50 mV recovery level when the window opens. ERR does not move, and the quiet margin is 402 mV.
      - major
@@ -379,3 +379,28 @@ M16 came from 27 bad inputs given to the project's tools and 12 faults planted o
      - major
      - Every figure is checked for a finite value of its expected sign on its way into a view, and a text value stops the tool with the same kind of line. Every tool that simulates a cell reads its whole subcircuit first (ports in order, four nodes, a kit model and positive w and l on every transistor), and an ngspice failure repeats ngspice's first error line. An unwritable output folder stops each tool in one line before any run. The margin script places every measured edge between the edge that causes it and the next one. The writers are tested on a small characterisation with unequal values in every position, and tests that could not fail for a product fault were rewritten against the product or removed.
      - tests/test_liberty.py (bad figures, grids and specify entries), tests/test_writers.py (the seven writer faults), tests/test_netlist.py and the cut-line tests of tests/test_margins.py and tests/test_characterise.py, the event time tests of tests/test_margins.py with the CKL-rise setup run on the schematic cluster, the unwritable folder tests of each tool, and test_bad_report_ends_in_one_line of tests/test_access.py
+
+Findings from the window bench and the kit comparison
+-----------------------------------------------------
+
+The window bench over mismatch at both corners, and the cross-check of the kit comparison against benches/window.txt, found W1 and W2. The declared window does not change the plan, so no review of the architecture followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At ss the back of the window moves far more over mismatch than at tt. Over 30 samples the earliest 90% back edge ranged from 1649.3 to 1914.3 ps and the back band reached 357.1 ps, against 1799.8 and 195.4 ps nominal. A first declared slow window, with its limits 36 to 75 ps outside the nominal edges as the typical spread suggested, missed edges in 5 of the 30 slow samples and gave a false flag in 4. The specification samples mismatch at the typical corner only, so no row sees it.
+     - major
+     - The slow limits of the declared window come from 30 samples at ss, run as a study with ``signoff sim``, and the datasheet states that a back band measured on one slow sample can exceed 200 ps.
+     - the ss study of the window bench (Zurin cell library, Detection window): no missed or false flag in any of the 30 samples with the declared limits. It is not part of CI.
+   * - W2
+     - The hold line of benches/window.txt took the earlier of the two capture points, a falling D, so it stated that next data may arrive 153 ps (tt) and 250 ps (ss) before a rising D would still be taken.
+     - major
+     - The hold is the later capture point of the two polarities, 3108.1 ps (tt) and 3490.1 ps (ss) after the CLK rise.
+     - the hold lines of benches/window.txt, their test in tests/test_window_edges.py, and the window_check lines of benches/kit_compare.txt, which find the same capture points in a run of their own.

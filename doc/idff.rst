@@ -188,14 +188,14 @@ The Q load sweep puts the same capacitor on the Q of all eight registers, gives 
      - 6.0 uA
      - 3.5 uA
 
-The gate charges are measured on the extracted devices alone, each gate ramped from 0 to VDD, so they leave out the drains and the feedback gates on the same nets. At tt, qi thus carries about 6.3 fF from its wiring and its capacitor alone, a fixed load that no load on Q can change. The maximum capacitance of Q is 147.5 fF, and the Liberty view of zr_idff_1 will state it from this bench. During an in-window rising D, sn rests about a threshold above vvss (0.76 V), so Q keeps its old value until CTL rises and the latch completes. Q is valid only after that, and the supply current of a few microamperes comes from qi, which sits between the rails while vvss is raised.
+The gate charges are measured on the extracted devices alone, each gate ramped from 0 to VDD, so they leave out the drains and the feedback gates on the same nets. At tt, qi thus carries about 6.3 fF from its wiring and its capacitor alone, a fixed load that no load on Q can change. The maximum capacitance of Q is 147.5 fF, which the Liberty view of zr_idff_1 states as the last load of its Q tables. During an in-window rising D, sn rests about a threshold above vvss (0.76 V), so Q keeps its old value until CTL rises and the latch completes. Q is valid only after that, and the supply current of a few microamperes comes from qi, which sits between the rails while vvss is raised.
 
 The clear is a bench of the sign-off run (benches/clear.sp): with D high, a register that holds a one is cleared with CLK high, with CLK low, and over three running clock cycles with the window opened in each. Q falls below 10% of VDD, the supply current stays at leakage (8.6 nA at tt and 12.6 nA at ss, the largest of the three cases, with 147.5 fF on each Q) and ERR stays under 0.1% of VDD, against the rows idff_clear_held, idff_clear_cleared, idff_clear_quiet and idff_clear_current of signoff/zurin.toml (``signoff sim signoff/zurin.toml clear`` on the extracted netlist). The local NAND of CLK and RESET_B stays in the register for this reason. With the plan's local inverter in its place, the same deck on the schematic reads Q at VDD, 62.7 uA of supply current and ERR at VDD over the running cycles (design review, R3-1).
 
 Detection window
 ----------------
 
-benches/window_edges.py finds, on the same extracted cluster, the D edge times at which ERR first and last reaches 10% and 90% of VDD, by bisection with a fixed number of steps (1.0 ps at the front, 0.3 to 0.4 ps at the back). ``make`` writes the report, and signoff's rebuilt check compares it with benches/window.txt. The guard bands are the specification's window_guard_front and window_guard_back rows (at most 200 ps each). Every Q carries 147.5 fF. The window bench with its declared window and mismatch samples is still to come.
+benches/window_edges.py finds, on the same extracted cluster, the D edge times at which ERR first and last reaches 10% and 90% of VDD, by bisection with a fixed number of steps (1.0 ps at the front, 0.3 to 0.4 ps at the back). ``make`` writes the report, and signoff's rebuilt check compares it with benches/window.txt. The guard bands are the specification's window_guard_front and window_guard_back rows (at most 200 ps each). Every Q carries 147.5 fF. The window bench of the sign-off run takes the declared window from these edges and their spread over mismatch, and judges every flag against it (Zurin cell library, Detection window).
 
 .. list-table:: Window between the 90% edges, common to both polarities, and the widest guard band
    :header-rows: 1
@@ -268,43 +268,93 @@ The user clocks the cluster at the CLK pin of zr_eclk_1. The latch of zr_idff_1 
      - 3490.1, 3240.6
    * - hold: the next data must not reach D before
      - both
-     - 2955.5
-     - 3240.6
+     - 3108.1
+     - 3490.1
 
 Data that arrives before the window opening is captured with no flag, so a path may borrow time past the CLK rise up to the first 10% edge of its polarity. Note that a falling D is flagged from 212 ps (tt) and 333 ps (ss) before the CTL fall, because qi empties into vvss after the footer has opened (design review, R4-3). An edge between the window end and the latest captured edge is captured without a flag, so a design using Zurin must make its data arrive before the window end at its margined corner.
 
-The hold limit is the capture point of a falling D, 456 ps (tt) and 741 ps (ss) after the CLK fall. A path launched by the same CLK rise must therefore take longer than 2.96 ns (tt) and 3.24 ns (ss) with a 5 ns clock, or the next data overwrites the captured value. Short paths into zr_idff_1 need delay cells, and the hold figure grows with the high time of the clock.
+The hold limit is the later of the two capture points, that of a rising D, 608 ps (tt) and 990 ps (ss) after the CLK fall. Next data of either polarity that arrives before it can still be taken: a rising D at 3.0 ns (tt) is captured although the falling one is not. A path launched by the same CLK rise must therefore take longer than 3.11 ns (tt) and 3.49 ns (ss) with a 5 ns clock, or the next data overwrites the captured value. Short paths into zr_idff_1 need delay cells, and the hold figure grows with the high time of the clock. Earlier versions of benches/window.txt gave the earlier capture point as the hold, 153 ps (tt) and 250 ps (ss) too early.
 
-Clock-to-Q beside sg13g2_dfrbp_1
---------------------------------
+Beside sg13g2_dfrbp_1
+---------------------
 
-benches/kit_compare.py measures clock-to-Q from the CLK input of zr_eclk_1, through CKL, on the full extracted cluster, and runs sg13g2_dfrbp_1 extracted by ``signoff extract`` (Magic, the same parasitics as our cells) with the same load and ramps. CLK and D ramps are 96.6 ps from 0 to 100% of VDD, every Q carries the load, and D is set up 0.5 ns before the CLK rise. ``make`` writes the report and signoff's rebuilt check compares it with benches/clock_to_q.txt. The library's goal on the way to 1.11 is at most 1.5 times the kit flip-flop.
+benches/kit_compare.py runs zr_idff_1 and the kit's sg13g2_dfrbp_1 in one run at both corners, each extracted by ``signoff extract`` (Magic, so both carry the same kind of parasitics), with the same ramps and loads. CLK and D ramps are 96.6 ps from 0 to 100% of VDD (58 ps between 20 and 80%), the clock is 5 ns with 50% duty, D is set up 0.5 ns before the CLK rise, and every Q carries the load. RESET_B is held high, and CTL of zr_idff_1 alone is held high. ``make`` writes the report and signoff's rebuilt check compares it with benches/kit_compare.txt.
 
-.. list-table:: Clock-to-Q in ps, ratio to sg13g2_dfrbp_1 in parentheses (benches/clock_to_q.txt)
+The script runs three benches:
+
+- sg13g2_dfrbp_1 alone, clocked at its CLK pin;
+- zr_idff_1 alone, clocked at its own CLK pin like the kit flip-flop;
+- zr_idff_1 in the cluster of the margin script, clocked at the CLK pin of zr_eclk_1, which is the clock that a user's timing sees. zr_eclk_1 has a supply of its own there, so that its energy can be shared out over the eight registers.
+
+.. list-table:: Summary at typ_1p20V_25C, 4 fF on Q (benches/kit_compare.txt)
+   :header-rows: 1
+
+   * - Figure
+     - sg13g2_dfrbp_1
+     - zr_idff_1 alone
+     - zr_idff_1 in the cluster, with an eighth of zr_eclk_1
+   * - area (um2)
+     - 52.618
+     - 82.253 (1.56)
+     - 92.232 (1.75)
+   * - clock-to-Q, rising and falling Q (ps)
+     - 187.8, 185.9
+     - 228.3, 243.6
+     - 346.1, 361.9
+   * - setup and hold (ps)
+     - 119.5, -116.4
+     - 89.8, 51.6
+     - -453.1, 604.7
+   * - CLK pin capacitance (fF)
+     - 3.318
+     - 2.503
+     - 1.931 (zr_eclk_1's CLK pin over eight)
+   * - energy per cycle, D toggling and D held low (fJ)
+     - 55.82, 21.53
+     - 44.36, 22.25
+     - 67.01, 44.90
+   * - leakage, mean over the states (pW)
+     - 545.6
+     - 537.8
+     - 619.3
+
+With its share of zr_eclk_1 the register takes 1.75 times the area of the kit flip-flop, 1.67 to 1.98 times its clock-to-Q and 1.2 times its energy on a toggling D. Alone it comes within 1.41 times the clock-to-Q and spends a fifth less energy on a toggling D, so the shared clock generator and the path through CKL cost most of the difference in time and energy.
+
+Area
+~~~~
+
+The areas are the SIZE of each LEF view: 16.32 by 5.04 um for zr_idff_1, 15.84 by 5.04 um for zr_eclk_1 and 13.92 by 3.78 um for sg13g2_dfrbp_1. They are the figures of the cells table in the Zurin cell library. The iRazor paper reports 4.3% of area over the flip-flop of its own library, which is context only and no goal here.
+
+Clock-to-Q
+~~~~~~~~~~
+
+Clock-to-Q is given twice: from the CLK pin of zr_idff_1 alone, and from the CLK pin of zr_eclk_1 in the cluster, through CKL with a full cluster on it. The library's goal on the way to 1.11 is at most 1.5 times the kit flip-flop, judged on the cluster figure.
+
+.. list-table:: Clock-to-Q in ps, ratio to sg13g2_dfrbp_1 in parentheses
    :header-rows: 1
 
    * - Corner, load
      - sg13g2_dfrbp_1, rising and falling Q
-     - zr_idff_1, rising Q
-     - zr_idff_1, falling Q
+     - zr_idff_1 in the cluster, rising and falling Q
+     - zr_idff_1 alone, rising and falling Q
    * - typ_1p20V_25C, 4 fF
      - 187.8, 185.9
-     - 346.2 (1.84)
-     - 361.9 (1.95)
+     - 346.1 (1.84), 361.9 (1.95)
+     - 228.3 (1.22), 243.6 (1.31)
    * - typ_1p20V_25C, 23.4 fF
      - 242.6, 230.9
-     - 404.3 (1.67)
-     - 441.4 (1.91)
+     - 404.3 (1.67), 441.4 (1.91)
+     - 286.6 (1.18), 323.0 (1.40)
    * - slow_1p08V_125C, 4 fF
      - 286.6, 288.8
-     - 548.3 (1.91)
-     - 571.8 (1.98)
+     - 548.3 (1.91), 571.8 (1.98)
+     - 361.6 (1.26), 384.3 (1.33)
    * - slow_1p08V_125C, 23.4 fF
      - 372.3, 363.2
-     - 640.3 (1.72)
-     - 699.7 (1.93)
+     - 640.3 (1.72), 699.7 (1.93)
+     - 453.7 (1.22), 512.2 (1.41)
 
-.. list-table:: Where the time goes at typ_1p20V_25C, 4 fF (ps)
+.. list-table:: Where the time goes in the cluster at typ_1p20V_25C, 4 fF (ps)
    :header-rows: 1
 
    * - Part
@@ -317,10 +367,10 @@ benches/kit_compare.py measures clock-to-Q from the CLK input of zr_eclk_1, thro
      - 121.0
      - 66.5
    * - local clock edge to Q
-     - 119.7
+     - 119.6
      - 189.9
 
-The goal is not met, and the row plan:goal:idff_clock_to_q in signoff/pending holds the figure. The same script on the layout of the first drawn cell gave 378.4 and 411.1 ps at tt and 4 fF and a worst ratio of 2.265 (slow corner, falling Q), so the change gained 8 to 12%. Three parts would close the rest:
+The goal is not met, and the row plan:goal:idff_clock_to_q in signoff/pending holds the figure. Alone, zr_idff_1 stays within 1.41 of the kit flip-flop at every corner and load. The iRazor paper reports 11% of clock-to-Q over its library's flip-flop, again as context. The same script on the layout of the first drawn cell gave 378.4 and 411.1 ps at tt and 4 fF and a worst ratio of 2.265 (slow corner, falling Q), so the change gained 8 to 12%. Three parts would close the rest:
 
 - The falling Q path charges sn through two 0.94 um PMOS in series, and sn carries 5.3 fF of wiring, most of it on its Metal2 lane beside the RESET_B lane and out to the output stage at the end of the row. benches/kit_compare.py on a copy of the extracted netlist with 45% less wiring on sn gave a worst ratio of 1.83, so a denser floorplan with less sn wiring is the largest single step.
 - The local clock (a NAND and an inverter) takes 121 ps to ckp on the extracted cell against 92 ps on the schematic, because ckn and ckp run on Metal2 lanes across half the cell.
@@ -328,10 +378,142 @@ The goal is not met, and the row plan:goal:idff_clock_to_q in signoff/pending ho
 
 Moving the local inverter into zr_eclk_1 would save a stage but needs a second clock net to every register, whose skew leaves half the tristate open at the close (design review, R3-3), so it is not done.
 
+Setup and hold
+~~~~~~~~~~~~~~
+
+Both cells are judged by one criterion. A single D edge of one polarity is placed around the reference edge, and the step holds when Q has taken the new level half a period after that edge. A bisection of 10 steps between fixed ends finds the latest D edge that Q still takes, for each polarity, and both ends are run first and must fall on different sides. The setup is the earlier of the two latest edges before the reference edge, and the hold the later of the two after it. The reference edge is the CLK rise of sg13g2_dfrbp_1, the CLK fall of zr_idff_1 alone (the latch closing), and the CLK fall at the pin of zr_eclk_1 for the cluster. Every Q carries 4 fF.
+
+.. list-table:: Latest D edge that Q takes, ps after the reference edge, and the setup and hold that follow
+   :header-rows: 1
+
+   * - Cell and reference edge
+     - Span and resolution
+     - typ_1p20V_25C, rising and falling D
+     - typ_1p20V_25C, setup and hold
+     - slow_1p08V_125C, rising and falling D
+     - slow_1p08V_125C, setup and hold
+   * - sg13g2_dfrbp_1, CLK rise
+     - -400 to 400 ps, 0.8 ps
+     - -116.4, -119.5
+     - 119.5, -116.4
+     - -194.5, -193.8
+     - 194.5, -193.8
+   * - zr_idff_1 alone, CLK fall
+     - -400 to 400 ps, 0.8 ps
+     - 51.6, -89.8
+     - 89.8, 51.6
+     - 82.0, -140.6
+     - 140.6, 82.0
+   * - zr_idff_1 in the cluster, CLK fall at zr_eclk_1
+     - 0 to 1600 ps, 1.6 ps
+     - 604.7, 453.1
+     - -453.1, 604.7
+     - 984.4, 742.2
+     - -742.2, 984.4
+
+With this criterion a single edge has no aperture, so the setup and hold of one polarity add up to zero and those of the cell to the spread between the polarities. The kit flip-flop has 3 ps of it at tt. zr_idff_1 takes a rising D 141 ps (tt) after the last falling D, because a falling D must charge sn through the two series PMOS of the tristate. The kit's typical Liberty allows for a push-out of clock-to-Q and gives 119.3 and 119.1 ps of setup and -62.5 and -36.3 ps of hold at this slew. The setup agrees with the extracted kit flip-flop within 3 ps, and on the kit's schematic netlist the latest edges of the bench lie between minus the setup and the hold of those tables (tests/test_kit_compare.py). The setup and recovery of the Liberty view of zr_idff_1 allow a push-out of clock-to-Q as well, while its hold and removal keep Q within 10% of its old rail (Zurin cell library, Views of zr_idff_1), so its constraints differ from these figures.
+
+The cluster searches keep the options and time steps of the window edge script, which take a fifth of the time and move a capture by up to 5 ps against the options of the other runs. With the ramps and Q load of that script (50 ps and 147.5 fF) the same search takes D until 607.8 and 454.7 ps (tt) and 990.6 and 742.2 ps (ss) after the CLK fall, rising and falling. Each lies within the bisection interval of the capture lines of benches/window.txt, and the script stops if one does not (the window_check lines). With the kit's ramps and 4 fF the rising D is taken 3.1 ps (tt) and 6.2 ps (ss) earlier.
+
+Clock pin capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+The CLK pin capacitance is the charge drawn through the pin over 1 ns from the start of each CLK ramp, divided by VDD, the larger over the rising and falling edge and over a cycle that raises Q and one that lowers it.
+
+.. list-table:: CLK pin capacitance (fF)
+   :header-rows: 1
+
+   * - Cell
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - sg13g2_dfrbp_1
+     - 3.318
+     - 3.199
+   * - zr_idff_1
+     - 2.503
+     - 2.432
+   * - zr_eclk_1, and over eight registers
+     - 15.448, 1.931
+     - 15.048, 1.881
+
+The CLK pin of zr_idff_1 drives the local NAND (0.70 um NMOS and 0.30 um PMOS), 2.09 fF of W L Cox from the oxide thickness of the kit's model cards, and its extracted wiring adds 0.68 fF, so the bench reads 0.90 of the hand figure. On the schematics, without wiring, the bench reads 0.93 (kit flip-flop) and 1.02 (zr_idff_1) of W L Cox. The user's clock tree charges the CLK pins, so this energy is not in the energy figures below. In the cluster the pins of zr_idff_1 are charged by zr_eclk_1 and are in its share.
+
+Energy per cycle
+~~~~~~~~~~~~~~~~
+
+The energy is that drawn from the cell's supply over whole cycles: two cycles in which D toggles (Q rises in one and falls in the other), halved, and one cycle with D held low. The window starts 0.6 ns before the CLK rise of the first cycle, just before its D edge, with every node settled. The share of zr_eclk_1 is an eighth of the energy of its own supply in the cluster run, which drives CKL and CTL into eight registers and PCK into three domino pins, each with its 50 um of wire.
+
+.. list-table:: Energy per cycle in fJ, ratio to sg13g2_dfrbp_1 in parentheses
+   :header-rows: 1
+
+   * - Corner, load, activity
+     - sg13g2_dfrbp_1
+     - zr_idff_1 alone
+     - share of zr_eclk_1
+     - zr_idff_1 with the share
+   * - typ_1p20V_25C, 4 fF, D toggling
+     - 55.82
+     - 44.36 (0.80)
+     - 22.65
+     - 67.01 (1.20)
+   * - typ_1p20V_25C, 4 fF, D held low
+     - 21.53
+     - 22.25 (1.03)
+     - 22.65
+     - 44.90 (2.09)
+   * - typ_1p20V_25C, 23.4 fF, D toggling
+     - 70.04
+     - 58.51 (0.84)
+     - 22.65
+     - 81.16 (1.16)
+   * - slow_1p08V_125C, 4 fF, D toggling
+     - 45.21
+     - 35.98 (0.80)
+     - 18.01
+     - 53.99 (1.19)
+   * - slow_1p08V_125C, 4 fF, D held low
+     - 17.51
+     - 18.14 (1.04)
+     - 18.01
+     - 36.15 (2.06)
+   * - slow_1p08V_125C, 23.4 fF, D toggling
+     - 56.70
+     - 47.45 (0.84)
+     - 18.01
+     - 65.46 (1.15)
+
+Q rises once in two toggling cycles, so 19.4 fF more on Q must add C VDD\ :sup:`2` / 2 per cycle, 13.97 fJ at tt and 11.31 fJ at ss. The runs add 14.21 and 14.15 fJ at tt (kit flip-flop and zr_idff_1) and 11.49 and 11.47 fJ at ss, within 1.8%, and the script stops when the step is more than 10% off (the energy_check lines). With a quiet D the register and the kit flip-flop spend about the same, and the clock generator doubles it.
+
+Leakage
+~~~~~~~
+
+Leakage is the static power from every source in each stable state with RESET_B high. Each state is an operating point of its own, in which a nodeset on the storage nodes places the stored Q, and the script reads Q back. The states of sg13g2_dfrbp_1 are every combination of CLK, D and Q. zr_idff_1 has CTL high and Q equal to D while CLK is high, so it has six states, and zr_eclk_1 has two.
+
+.. list-table:: Leakage in pW, mean over the states
+   :header-rows: 1
+
+   * - Cell
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - sg13g2_dfrbp_1, 8 states
+     - 545.6 (462.2 to 592.3)
+     - 2782.6 (2262.3 to 3137.2)
+   * - zr_idff_1, 6 states
+     - 537.8 (432.8 to 652.0)
+     - 2021.5 (1846.1 to 2228.0)
+   * - zr_eclk_1, CLK low and high
+     - 651.7
+     - 3051.3
+   * - zr_idff_1 with an eighth of zr_eclk_1
+     - 619.3
+     - 2402.9
+
+benches/kit_compare.txt names each state. On the kit's schematic netlist every state of sg13g2_dfrbp_1 lies 9 to 11% below the leakage of the kit's typical Liberty, with the same lowest and highest state (tests/test_kit_compare.py).
+
 Still to come
 -------------
 
-- The window bench with its declared window and guard bands, and the Liberty view of zr_idff_1 (next issue).
+- The window bench with its declared window and guard bands.
 - The tree bench, once zr_dynor4_1, zr_dynor4c_1 and zr_errlat_1 exist, which replaces the stand-in tree budget.
 - OpenSTA on flagreg8 through the domino checks.
 - A denser floorplan of zr_idff_1 with the output stage beside the tristate, toward the clock-to-Q goal.

@@ -91,7 +91,7 @@ Cells
      - 9.6768
      - none
 
-The areas are the figures ``CELL.area_um2`` of the sign-off run made by ``make test`` (signoff 1.6c, check lvs). zr_inv_2 takes 12.096 um2 against 7.2576 um2 for sg13g2_inv_2, 1.67 times as much. zr_idff_1 takes 82.253 um2 against 52.6176 um2 for sg13g2_dfrbp_1, 1.56 times as much. Each register also needs its share of the cluster's zr_eclk_1 (79.834 um2 for eight registers, 9.979 um2 each), which brings it to 92.232 um2, 1.75 times the kit flip-flop. The stretch row idff_area of the specification measures the bounding box of the layout, with the rails and the NWell past the boundary, and is not met (row plan:stretch:idff_area in signoff/pending). Its width is set by the pin band, where each of six pins takes two Metal2 tracks, by the metal crossings of the middle stripes, and by the output stage and the charge gate on qi, which were added at the end of the row (five sites). The difference comes from the guard rings and the taller row. The rings cost one site of width (two half stripes and their Activ spacing) and the row is 1.26 um taller than the kit's 3.78 um.
+The areas are the figures ``CELL.area_um2`` of the sign-off run made by ``make test`` (signoff 1.6c, check lvs). zr_inv_2 takes 12.096 um2 against 7.2576 um2 for sg13g2_inv_2, 1.67 times as much. zr_idff_1 takes 82.253 um2 against 52.6176 um2 for sg13g2_dfrbp_1, 1.56 times as much. Each register also needs its share of the cluster's zr_eclk_1 (79.834 um2 for eight registers, 9.979 um2 each), which brings it to 92.232 um2, 1.75 times the kit flip-flop. benches/kit_compare.txt gives these ratios from the LEF views, beside the timing, energy and leakage of both cells (Error-detecting register and clock generator, Beside sg13g2_dfrbp_1). The stretch row idff_area of the specification measures the bounding box of the layout, with the rails and the NWell past the boundary, and is not met (row plan:stretch:idff_area in signoff/pending). Its width is set by the pin band, where each of six pins takes two Metal2 tracks, by the metal crossings of the middle stripes, and by the output stage and the charge gate on qi, which were added at the end of the row (five sites). The difference comes from the guard rings and the taller row. The rings cost one site of width (two half stripes and their Activ spacing) and the row is 1.26 um taller than the kit's 3.78 um.
 
 zr_tap carries a column of contacts on each tie with a Metal1 strap to its rail. Because it also ends a row, its NWell reaches 0.24 um and its ptap pSD 0.03 um past the cell boundary, which meets the kit's enclosure rules at the row end and overlaps the same layers of the neighbouring cell.
 
@@ -126,7 +126,7 @@ The Liberty views lib/zurin_typ_1p20V_25C.lib and lib/zurin_slow_1p08V_125C.lib 
 
 Inputs are straight ramps. Delays are taken at 50% of VDD and slews between 20% and 80%, as in the kit Liberty, so a table slew of 0.03 ns is a full ramp of 0.05 ns. Every arc has a 5 by 5 table over input slews of 0.008, 0.03, 0.1, 0.3 and 0.8 ns and loads of 0.002, 0.008, 0.02, 0.05 and 0.12 pF. All 25 points of an arc run in one ngspice process, one thread each, with one process per arc and side state on as many workers as ``nproc`` gives. Where a side input can hold either level, each table point keeps the slowest side state, with the slew and energy of that state.
 
-- max_transition is 0.8 ns on every input and max_capacitance 0.12 pF on every output, the edges of the tables. zurin.liberty refuses a view where a limit lies past its table edge or where any table slew exceeds 0.8 ns. The largest load on Q of zr_idff_1 comes from its own bench instead, 147.5 fF at ss (doc/idff.rst), and its Liberty view is still to come.
+- max_transition is 0.8 ns on every input and max_capacitance 0.12 pF on every output, the edges of the tables, except on the outputs of zr_idff_1 (below). zurin.liberty refuses a view where a limit lies past its table edge or where any table slew exceeds 0.8 ns.
 - Each transient runs 1.5 ns past the input ramp plus 40 ns for each pF of load, or longer where a cell asks for it (zr_eclk_1, whose delay line switches for about 2 ns after a fast CLK rise at ss, takes 2.5 ns). The characteriser refuses a table point whose supply current at the stop time is more than ten times the current before the edge plus 1 nA, because the leakage taken there would be that of a cell still switching.
 - Internal energy is the energy drawn from VDD over the transition, less the leakage of the start and end states, and less C VDD\ :sup:`2` of the load when the output rises. Where one input edge moves several outputs (CLK of zr_eclk_1 moves all three), the energy is split evenly between their arcs, so a power report that adds the arcs counts it once. At 1 pF the supply gives 1.448 pJ on a rising output of zr_inv_2 at typ_1p20V_25C, against 1.44 pJ for C VDD\ :sup:`2` (tests/test_characterise.py).
 - Leakage is the static power from all sources in each input state, and cell_leakage_power is the mean over the states.
@@ -160,6 +160,86 @@ The Verilog models in verilog/ are written by zurin.verilog from the hand-writte
 
 In the sign-off run of ``make test`` (signoff 1.6c, check arcs), every re-simulated delay of zr_inv_2, at one grid point and three bends of each table, lies within 0.4% of the table and every slew within 0.9%. The rise plus fall energy at 0.008 ns and 0.002 pF lies within 0.1% at both corners. For zr_eclk_1 the falling CKL and PCK arcs at their re-simulated points lie 1.3% to 2.0% below ngspice, and every other delay and slew within 0.5%.
 
+Views of zr_idff_1
+------------------
+
+The Liberty views model zr_idff_1 as a latch with enable CLK&CTL, data D and clear !RESET_B, and Q as its stored value. The latch of the circuit is open while CLK is high, and CTL only floats the virtual ground. While CTL is low a falling D still reaches Q, whereas a rising D waits on vvss until CTL rises, so the model makes no claim on Q while CTL is low. ERR has no Boolean function. Its arcs come from transients that start with the window closed, because vvss charges from leakage while the window is held open, so no held input state sets ERR.
+
+.. list-table:: Arcs of zr_idff_1
+   :header-rows: 1
+
+   * - Arc
+     - Liberty timing type
+     - Run
+   * - CLK to Q, rising and falling
+     - rising_edge
+     - CLK falls at 0.2 ns on the old D, D moves at 0.6 ns, CLK rises at 1.0 ns, CTL and RESET_B high
+   * - D to Q, rising and falling
+     - combinational, when CLK&CTL&RESET_B
+     - D moves with CLK, CTL and RESET_B high
+   * - RESET_B to Q, falling
+     - clear, when !CLK
+     - Q high and CLK low, as RESET_B moves only while CLK is low
+   * - D to ERR, rising
+     - combinational, when CLK&!CTL&RESET_B
+     - CTL falls with CLK high, D moves 0.5 ns after the end of that ramp, the slower of both D edges kept
+   * - CTL to ERR, falling
+     - combinational
+     - in the same run, CTL rises 2.5 ns after the D edge plus 40 ns for each pF on ERR
+
+Both outputs have load grids of their own. Q reaches 0.1475 pF, the largest load of the Q load sweep (Error-detecting register and clock generator, Margins after extraction), which is its max_capacitance (0.002, 0.008, 0.02, 0.05 and 0.1475 pF). ERR drives one input of the first tree level and stops at 0.06 pF (0.002, 0.008, 0.02, 0.04 and 0.06 pF), because at 0.12 pF its fall at the slow corner takes 1.15 ns against the max_transition of 0.8 ns.
+
+Setup and hold of D and recovery and removal of RESET_B are taken against the falling CLK, with CTL high and 8 fF on Q, as 3 by 3 tables over constrained and related slews of 0.008, 0.1 and 0.8 ns. Each entry is a bisection of 10 steps between 1 ns before and 1 ns after the CLK edge (1.95 ps), in one ngspice process that first runs both ends of the range and stops with an error unless they fall on different sides. An edge before the clock (setup, recovery) counts as taken when Q ends within 10% of VDD of the new rail and crosses half VDD within 1.1 times the delay that the same edge gives 1 ns before the clock. An edge after the clock (hold, removal) is harmless when Q stays within 10% of VDD of its old rail. signoff does not simulate constraints of a cell that has its own vectors, so tests/test_latch.py checks each published constraint at the 0.1 ns point of the typical view in a deck of its own, 6 ps on either side of the limit.
+
+- Leakage is taken in ten states, all with CTL high, as the clock stops low. Where the latch is closed, the state names the stored Q and a nodeset on sn places it. Each state is an operating point of its own, because ngspice falls back to gmin stepping with several copies of the cell in one deck and then drops the nodesets.
+- Pin capacitance comes from a run of its own for each input, which moves the pin away from its resting level and back at 0.1 ns with 0.02 pF on Q and ERR, and keeps the larger charge over the states of the other inputs, CTL high unless it is the pin itself.
+- A run of zr_idff_1 ends when its supply current is below 1% of its mean over the run. The library's rule against the current before the edge does not suit it, because the stack nodes between the tristate and feedback devices creep to their levels by subthreshold current for tens of ns (about 10 nA 2 ns after a D edge at tt, 2 nA after 11 ns), with no energy worth counting.
+- The energy of D to ERR runs from the D edge to the CTL rise, so it holds the few microamperes that the cell draws while vvss is raised and depends on that time.
+- The Verilog model carries the delay arcs as specify paths, a single delay where an arc has one output edge. The constraints stay in the Liberty view.
+
+signoff's logic check runs zr_idff_1 through the vectors of its [[cell]] entry in signoff/zurin.toml, which follow the order of the pins in a cluster. D moves with the latch closed, while it is open before the window, and inside the window with both polarities. The step in which D falls inside the window is not judged, because Q follows that edge in the circuit and holds in the model until CTL rises. The other steps with CTL low are judged, since Q holds in both there, and the check needs ERR seen high. signoff reads no latch function from the view, because ERR has none, so it compares the circuit with the Verilog model only and leaves the senses and the completeness of the arcs unchecked.
+
+.. list-table:: zr_idff_1, from the Liberty views in lib/, at an input slew of 0.1 ns and 8 fF (constraints at 0.1 ns on both pins)
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - CLK to Q, rising and falling Q (ps)
+     - 259.4, 281.1
+     - 401.9, 435.7
+   * - D to Q with the latch open, rising and falling (ps)
+     - 166.4, 235.8
+     - 254.1, 363.2
+   * - RESET_B to Q (ps)
+     - 302.7
+     - 474.1
+   * - D to ERR, the slower D edge (ps)
+     - 576.1
+     - 981.5
+   * - CTL to ERR (ps)
+     - 534.0
+     - 935.7
+   * - setup of D to the CLK fall, rising and falling D (ps)
+     - -48.8, 109.4
+     - -66.4, 175.8
+   * - hold of D, rising and falling D (ps)
+     - 76.2, -68.4
+     - 115.2, -109.4
+   * - recovery and removal of RESET_B (ps)
+     - 148.4, -138.7
+     - 203.1, -191.4
+   * - capacitance of D, CLK, CTL and RESET_B (fF)
+     - 3.29, 2.50, 1.66, 6.77
+     - 3.15, 2.43, 1.59, 6.67
+   * - leakage, mean of the ten states (pW)
+     - 492.8
+     - 2048
+
+The constraints are taken at the CLK pin of the register, which is CKL of zr_eclk_1 in a cluster. The setup and hold against the user's clock are given in Error-detecting register and clock generator, Setup and hold against the user's clock. Setup and hold of one D edge add up to 27 to 66 ps, the aperture left by the push-out and the 10% criteria.
+
+In the sign-off run (signoff 1.6c, checks liberty, arcs and logic), every re-simulated delay and slew of zr_idff_1 lies within 0.9% of its table at both corners, D to ERR and CTL to ERR included, and the leakage states, pin capacitances and the energy of Q pass. signoff leaves out the energy of ERR, which it finds in no input sequence of the vectors.
+
 Operating rules of the error-flagging cells
 --------------------------------------------
 
@@ -172,3 +252,180 @@ zr_idff_1 and zr_eclk_1 are built (doc/idff.rst). The OR trees and the error lat
 - CLK has a minimum high phase of T_PC and a minimum low phase of T_PC plus the tree precharge time. A shorter low phase leaves PCK with no usable precharge, and a shorter high phase lets PCK fall and rise again in the middle of evaluate. Both minima go into the Liberty view of zr_eclk_1 as minimum pulse widths on CLK, and the tree bench runs at both limits.
 - The detection window and its guard bands are fixed times for each corner, published in this datasheet. The window bench counts missed and false flags against these fixed times in every run and every mismatch sample, never against a window found from the flags of the circuit under test.
 - The Verilog models of zr_dynor4_1 and zr_dynor4c_1 set Y when any input is high while CLK is high and hold it until CLK falls, as the circuit does. The model is compared with the extracted netlist on a sequence where an input falls during evaluate.
+
+Detection window
+----------------
+
+zr_idff_1 flags a data edge that reaches D inside its detection window and captures it like any other. The window is declared at the D pin for a 5 ns clock with 50% duty, in ps after the 50% point of the CLK rise at the pin of zr_eclk_1, and its limits are fixed for each corner. Every edge from the opening to the end, both included, lifts ERR past 90% of VDD. No edge at or before the front limit, or at or after the back limit, lifts it past 10%. The guard bands between a limit and the window may do either. benches/window.toml holds the times, and the window bench reads them from there.
+
+.. list-table:: Declared window (ps after the CLK rise at zr_eclk_1)
+   :header-rows: 1
+
+   * - Corner
+     - Front limit
+     - Opening
+     - End
+     - Back limit
+     - Window
+   * - typ_1p20V_25C
+     - 285
+     - 455
+     - 2030
+     - 2315
+     - 1575
+   * - slow_1p08V_125C
+     - 460
+     - 725
+     - 1625
+     - 2125
+     - 900
+
+A design must deliver its data before the window end at its margined corner. Data that arrives between the CLK rise and the front limit is borrowed without a flag, and data after the back limit is captured without a flag up to the hold limit of the register (Error-detecting register and clock generator, Setup and hold against the user's clock).
+
+Each limit lies 20 ps or more outside the extreme guard band edge of 30 mismatch samples at its corner, rounded outwards to 5 ps. The specification samples mismatch at the typical corner only, so the slow samples are a study of ours, run as ``signoff sim signoff/zurin.toml window --corner slow_1p08V_125C --samples 30`` (signoff 1.6c, seeds 1 to 30). Mismatch moves the back of the window much more than its front, and more at the slow corner.
+
+.. list-table:: Guard band edges over both D edges (ps after the CLK rise), nominal and over 30 mismatch samples
+   :header-rows: 1
+
+   * - Edge
+     - typ_1p20V_25C
+     - samples
+     - slow_1p08V_125C
+     - samples
+   * - earliest 10% edge at the front
+     - 321.7
+     - 306.1
+     - 517.0
+     - 483.8
+   * - latest 90% edge at the front
+     - 423.2
+     - 435.0
+     - 679.1
+     - 704.5
+   * - earliest 90% edge at the back
+     - 2103.0
+     - 2053.6
+     - 1799.8
+     - 1649.3
+   * - latest 10% edge at the back
+     - 2242.2
+     - 2291.7
+     - 1992.9
+     - 2100.7
+
+The window bench of the sign-off run (benches/window.sp, written by benches/window_bench.py) runs zr_eclk_1 with eight zr_idff_1 on the extracted netlists, with the cluster loads of the margin script (147.5 fF on every Q, one domino input on every ERR, 50 um of Metal2 on each clock net and three domino clock pins on PCK) and 50 ps ramps on CLK and D. One ngspice process runs three parts, and signoff hands its log to benches/window_bench.py, which prints the figures.
+
+- Fixed edges. Each register takes one kind of edge, rising in one cycle and falling in the next (or the reverse), and then sits through a quiet cycle. The kinds are on-time data 500 ps before the CLK rise, borrowed data 50 ps after it, an edge on each of the four limits, one in the middle of the window, and one 100 ps past the back limit.
+- Guard band searches. Each register runs one search (rising or falling D, front or back of the window, 10% or 90% of VDD), a bisection of nine steps after a run at each end of its range (100 to 1100 ps at the front, 1300 to 2450 ps at the back), whose ends must fall on different sides. The steps are 2.0 and 2.2 ps.
+- A high phase of 1 us with D steady, half of the registers high.
+
+captured is 1 when Q lies within 10% of VDD of the level of D 0.6 ns before the next CLK rise, after every fixed edge and after the quiet cycle. missed counts the edges inside the window whose ERR peak is not above 90% of VDD, and false_flags the edges on or outside the limits, and the registers of the quiet cycle, whose ERR peak is above 10%. The guard bands and the width are taken over both D edges, each at the end of its bisection bracket that widens the bands. The front band runs from the earliest 10% edge to the latest 90% edge, the back band from the earliest 90% edge to the latest 10% edge, and the width from the latest 90% front edge to the earliest 90% back edge. false_flags_long counts the registers whose ERR passes 10% in the long high phase.
+
+.. list-table:: Window bench (rows window_* of the sign-off run made by ``make test``, signoff 1.6c)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - captured
+     - 1
+     - 1
+     - 1
+   * - missed, false_flags
+     - 0
+     - 0, 0
+     - 0, 0
+   * - guard_front_ps
+     - at most 200
+     - 103.5
+     - 164.1
+   * - guard_back_ps
+     - at most 200
+     - 141.5
+     - 195.4
+   * - width_ps
+     - at least 500
+     - 1677.6
+     - 1118.6
+   * - false_flags_long
+     - 0
+     - 0
+     - 0
+   * - missed and false_flags, 30 samples
+     - 0
+     - 0 in every sample
+     - 0 in every sample (study)
+
+The rows window_guard_front, window_guard_back and window_width are judged on the nominal runs only. Over the 30 samples the back band ranged from 98.8 to 199.9 ps at the typical corner and from 130.3 to 357.1 ps at the slow corner, and the width from 1624.3 and 958.3 ps upwards. The declared limits hold in every sample at both corners, but a back band measured on one sample at the slow corner can exceed the 200 ps of the specification. The samples are in build/signoff/zurin/spec/values.csv after a sign-off run, and in build/signoff/zurin.sim.window/spec/values.csv after ``signoff sim``.
+
+zr_idff_1 beside sg13g2_dfrbp_1
+-------------------------------
+
+benches/kit_compare.py runs the extracted zr_idff_1 and the kit's sg13g2_dfrbp_1, extracted by ``signoff extract`` in the same way, in one run with 96.6 ps ramps on CLK and D and 4 fF on Q. zr_idff_1 is run alone from its own CLK pin, and in the cluster from the CLK pin of zr_eclk_1, which is the clock that a user's timing sees. The table gives the cluster figures with an eighth of zr_eclk_1 where the clock generator adds to them. For each polarity of D, the script finds the latest edge that Q still takes, against the clock edge that closes the register (the CLK rise of the kit flip-flop, the CLK fall of zr_idff_1 alone, and the CLK fall at zr_eclk_1 in the cluster). The setup is that time before the clock edge for the earlier of the two polarities, and the hold is that time after the clock edge for the later one, so the two differ only by the spread between the polarities, and a negative setup lies after the clock edge. The figures are those of benches/kit_compare.txt, which ``make`` writes and signoff's rebuilt check compares with the committed copy. Error-detecting register and clock generator, section Beside sg13g2_dfrbp_1, has the other loads and the method.
+
+.. list-table:: zr_idff_1 against sg13g2_dfrbp_1, 4 fF on Q
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - sg13g2_dfrbp_1
+     - zr_idff_1 alone
+     - zr_idff_1 in the cluster
+   * - area (um2)
+     -
+     - 52.618
+     - 82.253 (1.56)
+     - 92.232 (1.75)
+   * - clock-to-Q, rising and falling Q (ps)
+     - typ_1p20V_25C
+     - 187.8, 185.9
+     - 228.3, 243.6
+     - 346.1, 361.9
+   * -
+     - slow_1p08V_125C
+     - 286.6, 288.8
+     - 361.6, 384.3
+     - 548.3, 571.8
+   * - setup, hold (ps)
+     - typ_1p20V_25C
+     - 119.5, -116.4
+     - 89.8, 51.6
+     - -453.1, 604.7
+   * -
+     - slow_1p08V_125C
+     - 194.5, -193.8
+     - 140.6, 82.0
+     - -742.2, 984.4
+   * - CLK pin capacitance (fF)
+     - typ_1p20V_25C
+     - 3.318
+     - 2.503
+     - 1.931 (an eighth of zr_eclk_1)
+   * -
+     - slow_1p08V_125C
+     - 3.199
+     - 2.432
+     - 1.881
+   * - energy per cycle, D toggling and D held low (fJ)
+     - typ_1p20V_25C
+     - 55.82, 21.53
+     - 44.36, 22.25
+     - 67.01, 44.90
+   * -
+     - slow_1p08V_125C
+     - 45.21, 17.51
+     - 35.98, 18.14
+     - 53.99, 36.15
+   * - leakage, mean over the states (pW)
+     - typ_1p20V_25C
+     - 545.6
+     - 537.8
+     - 619.3
+   * -
+     - slow_1p08V_125C
+     - 2782.6
+     - 2021.5
+     - 2402.9
+
+The iRazor paper reports 4.3% more area and 11% more clock-to-Q than the flip-flop of its own library. These figures are context only. The clock-to-Q goal of 1.5 times the kit flip-flop, judged on the cluster figure, is not met (row plan:goal:idff_clock_to_q in signoff/pending).

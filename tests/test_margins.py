@@ -6,7 +6,8 @@ import pytest
 
 from benches import margins
 from benches.margins import MarginError, bisect, read_points, read_result, require
-from zurin.characterise import CharacterisationError, Corner, run_ngspice
+from zurin.characterise import LATCHES, CharacterisationError, Corner, run_ngspice
+from zurin.liberty import read
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "margins"
@@ -478,10 +479,14 @@ def swept(transition, edge="fall", loads=GRID, steps=margins.Q_LOAD_STEPS):
 
 
 def test_limits_come_from_the_liberty_tables():
+    # a latch's outputs have load grids of their own (tests/test_latch.py)
     for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
         text = (ROOT / "lib" / f"zurin_{corner}.lib").read_text()
         assert float(re.search(r"default_max_transition : (\S+);", text).group(1)) == margins.MAX_TRANSITION
-        assert {float(value) for value in re.findall(r"max_capacitance : (\S+);", text)} == {margins.MAX_CAPACITANCE}
+        library = read(ROOT / "lib" / f"zurin_{corner}.lib")
+        found = {float(pin.get("max_capacitance")) for cell in library.children("cell") if cell.args[0] not in LATCHES
+                 for pin in cell.children("pin") if pin.get("max_capacitance") is not None}
+        assert found == {margins.MAX_CAPACITANCE}
 
 
 def test_load_points_are_read_in_the_order_ngspice_ran_them():

@@ -215,12 +215,12 @@ def test_common_window_takes_latest_front_and_earliest_back(late_front, early_ba
 
 
 @pytest.mark.parametrize("latest", [{"rise": 3.0, "fall": 2.9}, {"rise": 2.9, "fall": 3.0}])
-def test_hold_takes_the_earlier_capture_point(latest):
-    assert window_edges.hold(latest) == pytest.approx(2.9)
+def test_hold_takes_the_later_capture_point(latest):
+    assert window_edges.hold(latest) == pytest.approx(3.0)
     clock = {"clk_fall": 2.5, "ctl_fall": 0.534, "ctl_rise": 2.553}
     edges = {edge: times(0.40, 0.45, 2.20, 2.30) for edge in ("rise", "fall")}
     lines = window_edges.capture_lines(TYPICAL, clock, edges, latest)
-    assert lines[-1] == "hold typ_1p20V_25C after_clk_rise=2900.0ps after_clk_fall=400.0ps"
+    assert lines[-1] == "hold typ_1p20V_25C after_clk_rise=3000.0ps after_clk_fall=500.0ps"
     assert lines[0] == f"capture typ_1p20V_25C rise latest={latest['rise'] * 1e3:.1f}ps " \
                        f"after_clk_fall={(latest['rise'] - 2.5) * 1e3:.1f}ps resolution=3.3ps"
 
@@ -314,8 +314,8 @@ def test_report_against_the_trapezoid(monkeypatch, tmp_path):
         assert float(found.group(2)) == pytest.approx(float(found.group(1)) - 2500, abs=0.11)
         assert float(found.group(3)) == pytest.approx(step, abs=0.05)
     hold = re.search(r"^hold typ\S+ after_clk_rise=(\S+)ps after_clk_fall=(\S+)ps$", text, re.M)
-    fall = re.search(r"^capture typ\S+ fall latest=(\S+)ps after_clk_fall=(\S+)ps", text, re.M)
-    assert hold.groups() == fall.groups()
+    rise = re.search(r"^capture typ\S+ rise latest=(\S+)ps after_clk_fall=(\S+)ps", text, re.M)
+    assert hold.groups() == rise.groups()
 
 
 def test_range_without_crossing_stops_the_script(monkeypatch, tmp_path, capsys):

@@ -1,5 +1,5 @@
-// Written by zurin.verilog from models/zr_idff_1.v; do not edit.
-// zr_idff_1 has no Liberty view yet, so the model carries no specify delays.
+// Written by zurin.verilog from models/zr_idff_1.v and the typical Liberty, zurin_typ_1p20V_25C.lib; do not edit.
+// Each specify delay is the cell_rise and cell_fall entry at input slew 0.03 ns and load 0.008 pF.
 // Error-flagging latch with clear, transparent while CLK and CTL are high.
 `timescale 1ns/1ps
 module zr_idff_1 (D, CLK, CTL, RESET_B, Q, ERR);
@@ -40,4 +40,12 @@ module zr_idff_1 (D, CLK, CTL, RESET_B, Q, ERR);
       Q = D;
     held = 1'b0;
   end
+
+  specify
+    (CLK => Q) = (0.232, 0.254);
+    (D => Q) = (0.143, 0.214);
+    (RESET_B => Q) = 0.273;
+    (D => ERR) = 0.554;
+    (CTL => ERR) = 0.516;
+  endspecify
 endmodule

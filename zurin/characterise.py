@@ -105,11 +105,42 @@ def corners(path=LIMITS):
     return found
 
 
+@dataclass
+class Latch:
+    """A latch with active-low clear and an error flag. Q follows D while clock and window are high."""
+    output: str
+    data: str
+    clock: str
+    window: str
+    clear: str
+    flag: str
+    loads: dict = field(default_factory=dict)  # pF grid of an output whose largest load is not the library's
+
+    @property
+    def inputs(self):
+        return [self.data, self.clock, self.window, self.clear]
+
+    @property
+    def enable(self):
+        return f"{self.clock}&{self.window}"
+
+
+# SEQUENTIAL CELLS
+# The latch models stay out of the generator modules, because the Makefile redraws every layout when one of
+# those changes.
+LATCHES = {
+    # Q reaches the largest load of the Q load sweep at ss. ERR drives one input of the first tree level, and
+    # past 0.06 pF its fall at ss would pass max_transition.
+    "zr_idff_1": Latch("Q", "D", "CLK", "CTL", "RESET_B", "ERR",
+                       {"Q": (0.002, 0.008, 0.02, 0.05, 0.1475), "ERR": (0.002, 0.008, 0.02, 0.04, 0.06)}),
+}
+
+
 def has_liberty(generator):
-    """The characteriser models combinational logic only. A cell with outputs but no FUNCTIONS (a latch,
-    a window detector) gets no Liberty view until its own modelling is written."""
+    """The characteriser models combinational logic, and the latches of LATCHES. A cell with outputs and
+    neither gets no Liberty view."""
     outputs = [pin for pin, direction in generator.PINS.items() if direction == "OUTPUT"]
-    return not outputs or bool(getattr(generator, "FUNCTIONS", None))
+    return not outputs or bool(getattr(generator, "FUNCTIONS", None)) or getattr(generator, "NAME", None) in LATCHES
 
 
 def liberty_cells():
@@ -442,17 +473,26 @@ def check_results(data, source):
         for cell, entry in data["cells"].items():
             where = f"{source}: {cell} at {name}"
             for output, figures in entry["outputs"].items():
+                output_loads = figures.get("loads", loads)
+                if "loads" in figures:
+                    check_grid(output_loads, f"{where}, output {output}: load")
                 for pin, arc in figures["arcs"].items():
-                    for edge in ("rise", "fall"):
+                    edges = [edge for edge in ("rise", "fall") if edge in arc]
+                    if not edges:
+                        raise CharacterisationError(f"{where}, arc {pin} to {output} has no table")
+                    for edge in edges:
                         table = arc[edge]
                         arc_where = f"{where}, arc {pin} to {output} {edge}"
-                        if len(table) != len(slews) or any(len(row) != len(loads) for row in table):
-                            raise CharacterisationError(f"{arc_where}: the table is not {len(slews)} by {len(loads)}")
+                        if len(table) != len(slews) or any(len(row) != len(output_loads) for row in table):
+                            raise CharacterisationError(f"{arc_where}: the table is not {len(slews)} by "
+                                                        f"{len(output_loads)}")
                         for row, slew in zip(table, slews):
-                            for point, load in zip(row, loads):
+                            for point, load in zip(row, output_loads):
                                 for figure, positive in POINT_SIGNS.items():
                                     checked_figure(point[figure], f"{arc_where}, slew {slew:g} ns load {load:g} pF: "
                                                    f"{figure}", positive)
+            if "constraints" in entry:
+                check_constraints(entry, where)
             for pin, edges in entry["capacitance"].items():
                 for edge in ("rise", "fall"):
                     checked_figure(edges[edge], f"{where}, pin {pin}: {edge} capacitance", True)
@@ -460,6 +500,26 @@ def check_results(data, source):
                 checked_figure(state["power"], f"{where}, state {state['when']}: leakage", True)
     except (KeyError, TypeError, ValueError) as error:
         raise CharacterisationError(f"{source}: missing or malformed entry {error}") from error
+
+
+def check_constraints(entry, where):
+    """Setup, hold, recovery and removal tables over constrained and related slews. A constraint may be
+    negative, but must be a finite number."""
+    slews = entry["constraint_slews"]
+    check_grid(slews, f"{where}: constraint slew")
+    for pin, related in entry["constraints"].items():
+        for clock, kinds in related.items():
+            for kind, edges in kinds.items():
+                if not edges:
+                    raise CharacterisationError(f"{where}, {kind} of {pin} to {clock} has no table")
+                for edge, table in edges.items():
+                    check_where = f"{where}, {kind} of {pin} {edge} to {clock}"
+                    if len(table) != len(slews) or any(len(row) != len(slews) for row in table):
+                        raise CharacterisationError(f"{check_where}: the table is not {len(slews)} by {len(slews)}")
+                    for row, slew in zip(table, slews):
+                        for figure, related_slew in zip(row, slews):
+                            checked_figure(figure, f"{check_where}, slew {slew:g} ns related {related_slew:g} ns",
+                                           False)
 
 
 def worst_side(candidates):
@@ -492,10 +552,15 @@ def pin_capacitance(arcs, tables, point):
 
 def characterise_cell(name, corner, netlist, folder, pool):
     """Start every run of one cell at one corner, and return the step that waits for them and gives the figures."""
+    if name in LATCHES:
+        # zurin.latch builds on this module, so it can only be imported once this one is loaded
+        from zurin.latch import characterise_latch
+        return characterise_latch(name, corner, netlist, folder, pool)
+
     inputs, outputs, functions = cell_view(name)
     result = {"inputs": inputs, "outputs": {}, "capacitance": {}, "leakage": []}
     if not functions:
-        return lambda: (result, [])
+        return lambda: (result, "no arcs")
 
     arcs = arcs_of(name, inputs, functions)
     futures = [pool.submit(sweep, arc, corner, netlist, Path(folder, arc.name)) for arc in arcs]
@@ -522,7 +587,8 @@ def characterise_cell(name, corner, netlist, folder, pool):
         for values, power in zip(states, powers):
             when = "&".join(pin if value else f"!{pin}" for pin, value in zip(inputs, values))
             result["leakage"].append({"when": when, "power": power * 1e12})
-        return result, arcs
+        points = len(arcs) * len(SLEWS) * len(LOADS)
+        return result, f"{len(arcs)} arc runs, {points} table points, {len(result['leakage'])} leakage states"
 
     return finish
 
@@ -547,11 +613,9 @@ def characterise(cells, corner_list, extracted, folder, progress=print):
                                                     Path(folder, corner.name, name), pool))
                    for corner in corner_list for name in cells]
         for corner, name, finish in started:
-            cell, arcs = finish()
+            cell, summary = finish()
             results[corner.name]["cells"][name] = cell
-            points = len(arcs) * len(SLEWS) * len(LOADS)
-            progress(f"zurin.characterise: {name} at {corner.name}: {len(arcs)} arc runs, {points} table points, "
-                     f"{len(cell['leakage'])} leakage states")
+            progress(f"zurin.characterise: {name} at {corner.name}: {summary}")
     finally:
         pool.shutdown(cancel_futures=True)
     return results
@@ -581,10 +645,12 @@ def main(argv=None):
             raise CharacterisationError(f"no generator for {', '.join(unknown)}")
         unmodelled = [name for name in cells if name not in modelled]
         if unmodelled:
-            raise CharacterisationError(f"{', '.join(unmodelled)}: outputs without FUNCTIONS, so no Liberty view yet")
+            raise CharacterisationError(f"{', '.join(unmodelled)}: outputs without FUNCTIONS or a latch model, "
+                                        f"so no Liberty view yet")
         for name in GENERATORS:
             if name not in modelled:
-                print(f"zurin.characterise: {name} has outputs without FUNCTIONS and gets no Liberty view yet")
+                print(f"zurin.characterise: {name} has outputs without FUNCTIONS or a latch model and gets no "
+                      f"Liberty view yet")
         runs = prepare_folder(Path(arguments.out, "runs"))
         results = characterise(cells, corner_list, arguments.extracted, runs)
         for name, data in results.items():

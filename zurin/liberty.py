@@ -232,12 +232,13 @@ def template(kind, slews, loads):
     return f"{kind}_{len(slews)}x{len(loads)}"
 
 
-def write_table(lines, kind, slews, loads, rows, key, indent):
+def write_table(lines, kind, slews, loads, rows, key, indent, name=None):
     pad = " " * indent
-    lines.append(f"{pad}{kind} ({template('energy' if kind.endswith('power') else 'delay', slews, loads)}) {{")
+    name = name or template('energy' if kind.endswith('power') else 'delay', slews, loads)
+    lines.append(f"{pad}{kind} ({name}) {{")
     lines.append(f'{pad}  index_1 ("{", ".join(figure(slew) for slew in slews)}");')
     lines.append(f'{pad}  index_2 ("{", ".join(figure(load) for load in loads)}");')
-    body = [f'{pad}    "{", ".join(figure(point[key]) for point in row)}"' for row in rows]
+    body = [f'{pad}    "{", ".join(figure(point if key is None else point[key]) for point in row)}"' for row in rows]
     lines.append(f"{pad}  values ( \\")
     lines.append(", \\\n".join(body) + " \\")
     lines.append(f"{pad}  );")
@@ -255,8 +256,96 @@ def power_pins(lines):
     lines.append("    }")
 
 
+def input_pin(lines, pin, capacitance, slews, clock=False):
+    lines.append(f"    pin ({pin}) {{")
+    lines.append("      direction : input;")
+    if clock:
+        lines.append("      clock : true;")
+    lines.append("      related_power_pin : VDD;")
+    lines.append("      related_ground_pin : VSS;")
+    lines.append(f"      capacitance : {figure((capacitance['rise'] + capacitance['fall']) / 2)};")
+    lines.append(f"      rise_capacitance : {figure(capacitance['rise'])};")
+    lines.append(f"      fall_capacitance : {figure(capacitance['fall'])};")
+    lines.append(f"      max_transition : {figure(slews[-1])};")
+
+
+def leakage_lines(lines, leakage):
+    lines.append(f"    cell_leakage_power : {figure(sum(state['power'] for state in leakage) / len(leakage))};")
+    for state in leakage:
+        lines.append("    leakage_power () {")
+        lines.append(f'      when : "{state["when"]}";')
+        lines.append(f"      value : {figure(state['power'])};")
+        lines.append("    }")
+
+
+def write_latch(lines, name, cell, area, slews):
+    """A latch with clear, its flag output and the constraints of its inputs against the clock."""
+    latch = cell["latch"]
+    clock = cell["clock"]
+    constraint_slews = cell["constraint_slews"]
+    lines.append(f"  cell ({name}) {{")
+    lines.append(f"    area : {figure(area)};")
+    leakage_lines(lines, cell["leakage"])
+    power_pins(lines)
+    lines.append("    latch (IQ, IQN) {")
+    lines.append(f'      enable : "{latch["enable"]}";')
+    lines.append(f'      data_in : "{latch["data_in"]}";')
+    lines.append(f'      clear : "{latch["clear"]}";')
+    lines.append("    }")
+    for pin in cell["inputs"]:
+        input_pin(lines, pin, cell["capacitance"][pin], slews, clock=pin == clock)
+        for related, kinds in cell.get("constraints", {}).get(pin, {}).items():
+            for kind, edges in kinds.items():
+                lines.append("      timing () {")
+                lines.append(f'        related_pin : "{related}";')
+                lines.append(f"        timing_type : {kind};")
+                for edge, rows in edges.items():
+                    write_table(lines, f"{edge}_constraint", constraint_slews, constraint_slews, rows, None, 8,
+                                constraint_template(constraint_slews))
+                lines.append("      }")
+        lines.append("    }")
+    for output, entry in cell["outputs"].items():
+        loads = entry["loads"]
+        lines.append(f"    pin ({output}) {{")
+        lines.append("      direction : output;")
+        if "function" in entry:
+            lines.append(f'      function : "{entry["function"]}";')
+        lines.append("      related_power_pin : VDD;")
+        lines.append("      related_ground_pin : VSS;")
+        lines.append(f"      max_capacitance : {figure(loads[-1])};")
+        for pin, arc in entry["arcs"].items():
+            lines.append("      timing () {")
+            lines.append(f'        related_pin : "{pin}";')
+            if "when" in arc:
+                lines.append(f'        when : "{arc["when"]}";')
+                lines.append(f'        sdf_cond : "{arc["when"]}";')
+            lines.append(f"        timing_sense : {arc['sense']};")
+            lines.append(f"        timing_type : {arc['type']};")
+            for edge in ("rise", "fall"):
+                if edge in arc:
+                    write_table(lines, f"cell_{edge}", slews, loads, arc[edge], "delay", 8)
+                    write_table(lines, f"{edge}_transition", slews, loads, arc[edge], "transition", 8)
+            lines.append("      }")
+        for pin, arc in entry["arcs"].items():
+            lines.append("      internal_power () {")
+            lines.append(f'        related_pin : "{pin}";')
+            for edge in ("rise", "fall"):
+                if edge in arc:
+                    write_table(lines, f"{edge}_power", slews, loads, arc[edge], "energy", 8)
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+
+
+def constraint_template(slews):
+    return f"constraint_{len(slews)}x{len(slews)}"
+
+
 def write_cell(lines, name, cell, area, slews, loads):
     generator = GENERATORS[name]
+    if "latch" in cell:
+        write_latch(lines, name, cell, area, slews)
+        return
     lines.append(f"  cell ({name}) {{")
     lines.append(f"    area : {figure(area)};")
     if not cell["outputs"]:
@@ -268,24 +357,10 @@ def write_cell(lines, name, cell, area, slews, loads):
         lines.append("  }")
         return
 
-    leakage = cell["leakage"]
-    lines.append(f"    cell_leakage_power : {figure(sum(state['power'] for state in leakage) / len(leakage))};")
-    for state in leakage:
-        lines.append("    leakage_power () {")
-        lines.append(f'      when : "{state["when"]}";')
-        lines.append(f"      value : {figure(state['power'])};")
-        lines.append("    }")
+    leakage_lines(lines, cell["leakage"])
     power_pins(lines)
     for pin in cell["inputs"]:
-        capacitance = cell["capacitance"][pin]
-        lines.append(f"    pin ({pin}) {{")
-        lines.append("      direction : input;")
-        lines.append("      related_power_pin : VDD;")
-        lines.append("      related_ground_pin : VSS;")
-        lines.append(f"      capacitance : {figure((capacitance['rise'] + capacitance['fall']) / 2)};")
-        lines.append(f"      rise_capacitance : {figure(capacitance['rise'])};")
-        lines.append(f"      fall_capacitance : {figure(capacitance['fall'])};")
-        lines.append(f"      max_transition : {figure(slews[-1])};")
+        input_pin(lines, pin, cell["capacitance"][pin], slews)
         lines.append("    }")
     for output, entry in cell["outputs"].items():
         lines.append(f"    pin ({output}) {{")
@@ -365,6 +440,16 @@ def write_library(data, lef_folder, source):
         f'    index_2 ("{", ".join(figure(load) for load in loads)}");',
         "  }",
     ]
+    grids = {tuple(cell["constraint_slews"]) for cell in data["cells"].values() if "constraint_slews" in cell}
+    for grid in sorted(grids):
+        lines += [
+            f"  lu_table_template ({constraint_template(grid)}) {{",
+            "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            f'    index_1 ("{", ".join(figure(slew) for slew in grid)}");',
+            f'    index_2 ("{", ".join(figure(slew) for slew in grid)}");',
+            "  }",
+        ]
     for cell_name in liberty_cells():
         if cell_name not in data["cells"]:
             raise LibertyError(f"{source}: no characterisation of {cell_name}")

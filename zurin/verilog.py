@@ -11,6 +11,8 @@ from zurin.output import OutputError, write_texts
 SPECIFY_SLEW = 0.03
 SPECIFY_LOAD = 0.008
 
+CONSTRAINTS = ("setup_falling", "hold_falling", "recovery_falling", "removal_falling")  # left to the Liberty view
+
 
 class VerilogError(Exception):
     pass
@@ -28,18 +30,27 @@ def entry(group, where):
 
 
 def delays(cell):
-    """(input, output, rise, fall) of every combinational arc, in ns."""
+    """(input, output, rise, fall) of every delay arc in ns, with None for an edge that the arc lacks."""
     found = []
     for pin in cell.children("pin"):
         for timing in pin.children("timing"):
+            if timing.get("timing_type") in CONSTRAINTS:
+                continue
             related = timing.get("related_pin")
             where = f"{cell.args[0]}/{pin.args[0]} from {related}"
             rise = [entry(group, f"{where} cell_rise") for group in timing.children("cell_rise")]
             fall = [entry(group, f"{where} cell_fall") for group in timing.children("cell_fall")]
-            if len(rise) != 1 or len(fall) != 1:
-                raise VerilogError(f"{where}: one cell_rise and one cell_fall table expected")
-            found.append((related, pin.args[0], rise[0], fall[0]))
+            if len(rise) > 1 or len(fall) > 1 or not rise + fall:
+                raise VerilogError(f"{where}: one cell_rise table, one cell_fall table or one of each expected")
+            found.append((related, pin.args[0], rise[0] if rise else None, fall[0] if fall else None))
     return found
+
+
+def path(pin, output, rise, fall):
+    """A specify path. An arc with one output edge gives one delay for both."""
+    if rise is None or fall is None:
+        return f"    ({pin} => {output}) = {rise if fall is None else fall:.3f};"
+    return f"    ({pin} => {output}) = ({rise:.3f}, {fall:.3f});"
 
 
 def without_liberty(model, name, model_name):
@@ -58,7 +69,7 @@ def with_delays(model, arcs, liberty_name, model_name):
         lines.append(f"// Each specify delay is the cell_rise and cell_fall entry at input slew {SPECIFY_SLEW} ns "
                      f"and load {SPECIFY_LOAD} pF.")
         block = ["  specify"]
-        block += [f"    ({pin} => {output}) = ({rise:.3f}, {fall:.3f});" for pin, output, rise, fall in arcs]
+        block += [path(*arc) for arc in arcs]
         block += ["  endspecify"]
         body, end = model.rsplit("endmodule", 1)
         model = body.rstrip("\n") + "\n\n" + "\n".join(block) + "\nendmodule" + end

@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` draws the layouts, extracts them, writes the LEF views, characterises both corners into the Liberty and Verilog views, measures the detector and clock margins of one cluster (benches/margins.py), its detection window edges (benches/window_edges.py) and its clock-to-Q beside the kit's sg13g2_dfrbp_1 (benches/kit_compare.py), and places and routes the test block, all into build/. `make test` runs the unit tests, then the sign-off run, then prints the list of open items, signoff/pending.
+`make` draws the layouts, extracts them, writes the LEF views, characterises both corners into the Liberty and Verilog views, measures the detector and clock margins of one cluster (benches/margins.py), its detection window edges (benches/window_edges.py) and how it compares with the kit's sg13g2_dfrbp_1 in area, clock-to-Q, setup and hold, clock pin capacitance, energy and leakage (benches/kit_compare.py), writes the deck of the window bench from its declared window (benches/window_bench.py and benches/window.toml), and places and routes the test block, all into build/. `make test` runs the unit tests, then the sign-off run, then prints the list of open items, signoff/pending.
 
 ## Tools
 
@@ -30,7 +30,7 @@ The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed 
 
 The generator registry in zurin/cells/__init__.py is the one list of cells. The Makefile reads it through `python3 -m zurin.cells`, and a test fails when the cells of signoff/zurin.toml differ from it. A new cell touches these places:
 
-- a generator module in zurin/cells/ and its entry in the registry, with the Liberty function of each output in FUNCTIONS (a cell with outputs and no FUNCTIONS gets no Liberty view yet), its sensitive nets in SENSITIVE, and SETTLE where an inner delay keeps it switching for more than 1.5 ns after an input edge;
+- a generator module in zurin/cells/ and its entry in the registry, with the Liberty function of each output in FUNCTIONS, its sensitive nets in SENSITIVE, and SETTLE where an inner delay keeps it switching for more than 1.5 ns after an input edge (a latch is named in LATCHES of zurin/characterise.py instead of FUNCTIONS, and a cell with outputs and neither gets no Liberty view);
 - a hand-written schematic, schematics/zr_NAME.spice;
 - a hand-written Verilog model without delays, models/zr_NAME.v;
 - the committed views, copied from build/ after `make`: lef/zr_NAME.lef, lib/zurin_CORNER.lib and verilog/zr_NAME.v;
@@ -47,7 +47,7 @@ The generator registry in zurin/cells/__init__.py is the one list of cells. The 
 | models/ | hand-written Verilog models, to which zurin.verilog adds the specify delays |
 | lef/, lib/, verilog/ | committed views, each written by its generator |
 | block/ | the test block: netlist, constraints, OpenROAD and OpenSTA scripts, access point report |
-| benches/ | ngspice benches, the cluster margin, window edge and kit comparison scripts, and their committed reports |
+| benches/ | ngspice benches, the window bench and the script that writes its deck and judges its runs, the cluster margin, window edge and kit comparison scripts, and their committed reports |
 | signoff/ | sign-off configuration, the locked specification limits, the open items |
 | tests/ | unit tests, with our own inputs in tests/cases/ |
 | doc/ | the datasheet and the design review table |
