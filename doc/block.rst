@@ -43,7 +43,7 @@ Timing
 
 Nothing in the block is a timed register yet, so block/chains.sdc times it port to port against a virtual clock of 4 ns, with 0.4 ns of input and output delay, zr_inv_2 as the input driver and 10 fF on each output. The chains and the path from clk to pck through zr_eclk_1 are separate path groups. sta.tcl reads the Liberty views of both corners from build/lib, the routed netlist and the extracted parasitics, and stops if any signal net lacks parasitics. The report gives the worst path of each group at each corner, followed by the full paths with their slews and loads.
 
-zr_idff_1 has no Liberty view until the window bench characterises it, so OpenSTA links its instances as black boxes and times nothing into or out of them. sta.tcl stops on a black box of any other cell, and timing.txt lists the black boxes and the ports that start or end no timed path (d, reset_b, q and err).
+zr_idff_1 now has its Liberty view, so OpenSTA times CLK through CTL of zr_eclk_1 to ERR of each register, which forms a third path group. The SDC defines no clock at CKL, so the latches are not clocked and no path into D or out of Q is timed. Those wait for the SDC of flagreg8, which clocks the registers and holds their data to the window end. sta.tcl stops on a black box, and timing.txt lists the ports and pins that start or end no timed path (reset_b, q and the D pins of the registers).
 
 Results
 -------
@@ -66,8 +66,10 @@ The figures below come from ``make`` on this machine (OpenROAD 26Q2, two threads
    * - Access points on both grids, in each placed orientation
      - zr_inv_2 A 5 of 5 and Y 11 of 11 and zr_idff_1 2 on D and CTL and 3 to 11 on its other pins, in R0 and MX. zr_eclk_1 has 5 to 10 on each pin in MX, the orientation of its one instance, and was not placed in R0 (block/access.txt).
    * - Worst slack of the chains, typ_1p20V_25C and slow_1p08V_125C
-     - 2.737 ns and 2.457 ns, both on a[0] to y[0]
+     - 2.753 ns and 2.484 ns, both on a[0] to y[0]
    * - Slack from clk to pck, typ_1p20V_25C and slow_1p08V_125C
-     - 2.514 ns and 2.072 ns
+     - 2.517 ns and 2.078 ns
+   * - Slack from clk to ERR of a register, typ_1p20V_25C and slow_1p08V_125C
+     - 2.511 ns and 1.995 ns, on err[1]
 
 A hand lookup of the typical and slow Liberty tables at the slew and load of the third stage of the worst path gives the stage delay that OpenSTA reports within 1% (tests/test_block.py).

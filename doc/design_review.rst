@@ -31,7 +31,7 @@ The plan was reviewed before any design work from the requirements and the plan 
      - A rising D inside the window does not reach Q while CTL is low, so a latch model enabled by CLK alone fails the logic check on an in-window vector.
      - critical
      - An in-window edge reaches Q after CTL rises, and T_BK covers it plus setup at ss. Q is not judged while the window is open. The models enable the latch on CLK and CTL.
-     - the back margin of benches/margins.py after extraction: the CKL fall comes 557 ps (tt) and 906 ps (ss) after the latest flagged edge has reached Q plus the latch setup. Pending: the window bench row captured, and signoff logic on zr_idff_1 with in-window vectors not judged.
+     - the back margin of benches/margins.py after extraction: the CKL fall comes 557 ps (tt) and 906 ps (ss) after the latest flagged edge has reached Q plus the latch setup. The row window_captured of the window bench: Q takes every on-time, borrowed, in-window and late edge of both polarities at both corners. signoff's logic check runs zr_idff_1 through the vectors of its [[cell]] entry, with D edges before, inside and after the window, at both corners. A falling D inside the window reaches Q at once, because sn charges through the tristate PMOS, so the model holds Q one step longer than the circuit and that one step is not judged. Every other step with CTL low is judged, since Q holds in both.
    * - DR5
      - A footless zr_dynor4c_1 has no legal state for its evaluate arc and draws over 100 uA with an input high in precharge.
      - major
@@ -41,7 +41,7 @@ The plan was reviewed before any design work from the requirements and the plan 
      - ERR has no static state that sets it, and with the window held open leakage alone raises it, so a CTL-to-ERR arc cannot start from a held state.
      - major
      - ERR arcs are characterised from transients that start with the window closed, with a 'tool:' row and the window bench delays as stand-in where signoff cannot set them up.
-     - pending: window bench delay figures against the Liberty tables at one point.
+     - the ERR arcs of the Liberty views, characterised from a closed window (Zurin cell library, Views of zr_idff_1), which signoff's arcs check re-simulates at both corners, so no 'tool:' row is needed. test_err_delays_agree_with_the_liberty_tables of tests/test_window_bench.py compares the D-to-ERR and CTL-to-ERR delays of the window bench at tt with the tables at the bench's slews and load: 494.7 against 516.7 ps and 456.4 to 461.6 against 465.7 ps.
    * - DR7
      - With the clock parked high, leakage raises ERR after 11.5 us at ss, and the set-dominant latch can then not be cleared.
      - major
@@ -308,7 +308,7 @@ Runs on the extracted cluster found M11 to M13 and M15, and one review of the ch
      - The latch closes after CKL falls, T_BK after the CLK fall, so hold measured from the user's CLK rise is the high time plus that, and a short path into zr_idff_1 fails without added delay.
      - minor
      - The datasheet states the capture point against the CLK pin of zr_eclk_1 at both corners, with the consequence for short paths.
-     - the capture lines of benches/window.txt and the datasheet in doc/idff.rst. Pending: hold in the Liberty view, and OpenSTA on flagreg8 (plan:review:M15).
+     - the capture lines of benches/window.txt and the datasheet in doc/idff.rst, and the setup and hold of D against the falling CLK in the Liberty views. Pending: OpenSTA on flagreg8, which times that hold against the user's clock through the CLK to CKL arc of zr_eclk_1 (plan:review:M15).
    * - R3-1
      - Clocks made from CLK alone in zr_eclk_1, with RESET_B low across a running high phase and D high: the tristate NMOS stack beats the 0.30 um clear PMOS, about 63 uA flows and the fight charges vvss and flags.
      - critical

@@ -513,7 +513,6 @@ benches/kit_compare.txt names each state. On the kit's schematic netlist every s
 Still to come
 -------------
 
-- The window bench with its declared window and guard bands.
 - The tree bench, once zr_dynor4_1, zr_dynor4c_1 and zr_errlat_1 exist, which replaces the stand-in tree budget.
 - OpenSTA on flagreg8 through the domino checks.
 - A denser floorplan of zr_idff_1 with the output stage beside the tristate, toward the clock-to-Q goal.
