@@ -359,7 +359,7 @@ def number(text, where):
     return value
 
 
-def read_points(output, rows, columns, where):
+def read_points(output, rows, columns, where, fields=FIELDS):
     """The measures of every table point, exactly once each."""
     points = {}
     for line in output.splitlines():
@@ -372,10 +372,10 @@ def read_points(output, rows, columns, where):
         if key in points:
             raise CharacterisationError(f"{where}: point {key} printed twice")
         values = dict(item.split("=", 1) for item in match.group(3).split())
-        missing = [name for name in ("stop",) + FIELDS if name not in values]
+        missing = [name for name in ("stop",) + tuple(fields) if name not in values]
         if missing:
             raise CharacterisationError(f"{where}: point {key} lacks {', '.join(missing)}")
-        points[key] = {name: number(values[name], f"{where}: point {key} {name}") for name in ("stop",) + FIELDS}
+        points[key] = {name: number(values[name], f"{where}: point {key} {name}") for name in ("stop",) + tuple(fields)}
     expected = {(row, column) for row in range(rows) for column in range(columns)}
     if set(points) != expected:
         absent = sorted(expected - set(points))

@@ -5,7 +5,7 @@ from itertools import product
 from pathlib import Path
 
 from zurin.characterise import (DELAY_THRESHOLD, LATCHES, LOADS, MAX_STEP, SETTLE_PER_LOAD, SLEW_HIGH, SLEW_LOW, SLEWS,
-                                CharacterisationError, header, number, ports, run_ngspice, supplies)
+                                CharacterisationError, header, number, ports, read_points, run_ngspice, supplies)
 from zurin.cells import GENERATORS
 
 # EDGES THAT SET THE STATE  ns, before the measured edge
@@ -39,7 +39,6 @@ CAPACITANCE_STOP = 5.5
 
 STORAGE = "sn"  # internal node at the inverse of Q, for the leakage states of a closed latch
 
-POINT = re.compile(r"^zurin point (\d+) (\d+)((?: \w+=\S*)*)\s*$")
 STEP = re.compile(r"^zurin step (\w+) ((?:\w+=\S*\s*)*)$")
 STATE = re.compile(r"^zurin state (\d+) power=(\S*) q=(\S*)\s*$")
 CHARGE = re.compile(r"^zurin charge (\d+) away=(\S*) back=(\S*)\s*$")
@@ -167,25 +166,7 @@ def event_deck(latch, corner, netlist, names, cell, title, events, other_loads):
 
 
 def read_event_points(output, rows, columns, fields, where):
-    points = {}
-    for line in output.splitlines():
-        if not line.startswith("zurin point"):
-            continue
-        match = POINT.match(line)
-        if match is None:
-            raise CharacterisationError(f"{where}: cannot read {line!r}")
-        key = (int(match.group(1)), int(match.group(2)))
-        if key in points:
-            raise CharacterisationError(f"{where}: point {key} printed twice")
-        values = dict(item.split("=", 1) for item in match.group(3).split())
-        missing = [name for name in ("stop",) + tuple(fields) if name not in values]
-        if missing:
-            raise CharacterisationError(f"{where}: point {key} lacks {', '.join(missing)}")
-        points[key] = {name: number(values[name], f"{where}: point {key} {name}") for name in ("stop",) + tuple(fields)}
-    expected = {(row, column) for row in range(rows) for column in range(columns)}
-    if set(points) != expected:
-        raise CharacterisationError(f"{where}: no measures for points {sorted(expected - set(points))}")
-    return points
+    return read_points(output, rows, columns, where, fields)
 
 
 # FIGURES  ns, pF and pJ

@@ -306,13 +306,7 @@ def write_latch(lines, name, cell, area, slews):
         lines.append("    }")
     for output, entry in cell["outputs"].items():
         loads = entry["loads"]
-        lines.append(f"    pin ({output}) {{")
-        lines.append("      direction : output;")
-        if "function" in entry:
-            lines.append(f'      function : "{entry["function"]}";')
-        lines.append("      related_power_pin : VDD;")
-        lines.append("      related_ground_pin : VSS;")
-        lines.append(f"      max_capacitance : {figure(loads[-1])};")
+        output_pin(lines, output, entry.get("function"), loads)
         for pin, arc in entry["arcs"].items():
             lines.append("      timing () {")
             lines.append(f'        related_pin : "{pin}";')
@@ -341,6 +335,16 @@ def constraint_template(slews):
     return f"constraint_{len(slews)}x{len(slews)}"
 
 
+def output_pin(lines, output, function, loads):
+    """The head of an output pin group, with max_capacitance at the last load of its tables."""
+    lines.append(f"    pin ({output}) {{")
+    lines.append("      direction : output;")
+    if function:
+        lines.append(f'      function : "{function}";')
+    lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+              f"      max_capacitance : {figure(loads[-1])};"]
+
+
 def write_cell(lines, name, cell, area, slews, loads):
     generator = GENERATORS[name]
     if "latch" in cell:
@@ -363,12 +367,7 @@ def write_cell(lines, name, cell, area, slews, loads):
         input_pin(lines, pin, cell["capacitance"][pin], slews)
         lines.append("    }")
     for output, entry in cell["outputs"].items():
-        lines.append(f"    pin ({output}) {{")
-        lines.append("      direction : output;")
-        lines.append(f'      function : "{entry["function"]}";')
-        lines.append("      related_power_pin : VDD;")
-        lines.append("      related_ground_pin : VSS;")
-        lines.append(f"      max_capacitance : {figure(loads[-1])};")
+        output_pin(lines, output, entry["function"], loads)
         for pin, arc in entry["arcs"].items():
             lines.append("      timing () {")
             lines.append(f'        related_pin : "{pin}";')
