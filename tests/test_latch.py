@@ -406,3 +406,40 @@ def test_flag_energy_holds_in_a_second_simulation(tmp_path):
     fall_edge = "rise" if fall["when"] == "after D rising" else "fall"
     assert rise["energy"] == pytest.approx(found[rise_edge][0], rel=0.02)
     assert fall["energy"] == pytest.approx(found[fall_edge][1], rel=0.02)
+
+
+# ARCS OF THE COMMITTED VIEWS
+# signoff reads no state from a view whose ERR has no function, so it leaves the senses and the completeness
+# of these arcs unchecked. This list stands in for that part of its liberty check.
+EXPECTED_ARCS = {
+    ("D", "CLK", "setup_falling", None, None): ["fall_constraint", "rise_constraint"],
+    ("D", "CLK", "hold_falling", None, None): ["fall_constraint", "rise_constraint"],
+    ("RESET_B", "CLK", "recovery_falling", None, None): ["rise_constraint"],
+    ("RESET_B", "CLK", "removal_falling", None, None): ["rise_constraint"],
+    ("Q", "CLK", "rising_edge", "non_unate", None): ["cell_fall", "cell_rise", "fall_transition", "rise_transition"],
+    ("Q", "D", "combinational", "positive_unate", "CLK&CTL&RESET_B"):
+        ["cell_fall", "cell_rise", "fall_transition", "rise_transition"],
+    ("Q", "RESET_B", "clear", "positive_unate", "!CLK"): ["cell_fall", "fall_transition"],
+    ("ERR", "D", "combinational", "non_unate", "CLK&!CTL&RESET_B"): ["cell_rise", "rise_transition"],
+    ("ERR", "CTL", "combinational", "negative_unate", None): ["cell_fall", "fall_transition"],
+}
+
+
+def view_arcs(path):
+    cell = read(path).child("cell", "zr_idff_1")
+    found = {}
+    for pin in cell.children("pin"):
+        for timing in pin.children("timing"):
+            key = (pin.args[0], timing.get("related_pin"), timing.get("timing_type"), timing.get("timing_sense"),
+                   timing.get("when"))
+            assert key not in found, f"{path}: {key} twice"
+            found[key] = sorted(group.kind for group in timing.groups)
+    latches = [(group.args, dict(group.attributes)) for group in cell.children("latch")]
+    return found, latches
+
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_committed_view_has_every_arc_with_its_sense(corner):
+    found, latches = view_arcs(ROOT / "lib" / f"zurin_{corner}.lib")
+    assert found == EXPECTED_ARCS
+    assert latches == [(["IQ", "IQN"], {"enable": "CLK&CTL", "data_in": "D", "clear": "!RESET_B"})]
