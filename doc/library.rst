@@ -194,6 +194,7 @@ Setup and hold of D and recovery and removal of RESET_B are taken against the fa
 - Leakage is taken in ten states, all with CTL high, as the clock stops low. Where the latch is closed, the state names the stored Q and a nodeset on sn places it. Each state is an operating point of its own, because ngspice falls back to gmin stepping with several copies of the cell in one deck and then drops the nodesets.
 - Pin capacitance comes from a run of its own for each input, which moves the pin away from its resting level and back at 0.1 ns with 0.02 pF on Q and ERR, and keeps the larger charge over the states of the other inputs, CTL high unless it is the pin itself.
 - A run of zr_idff_1 ends when its supply current is below 1% of its mean over the run. The library's rule against the current before the edge does not suit it, because the stack nodes between the tristate and feedback devices creep to their levels by subthreshold current for tens of ns (about 10 nA 2 ns after a D edge at tt, 2 nA after 11 ns), with no energy worth counting.
+- The transients of zr_idff_1 take a largest step of 5 ps, and its constraint searches 10 ps, against 2 ps for the other cells. On the CLK to Q and D to ERR tables at tt the 5 ps step moved no delay by more than 0.2% and no slew by more than 1.5%, and on one setup search the 10 ps step gave the same bisection steps as 5 ps. Both halve the run time of the cell, whose window transients are several ns long.
 - The energy of D to ERR runs from the D edge to the CTL rise, so it holds the few microamperes that the cell draws while vvss is raised and depends on that time.
 - The Verilog model carries the delay arcs as specify paths, a single delay where an arc has one output edge. The constraints stay in the Liberty view.
 
@@ -221,7 +222,7 @@ signoff's logic check runs zr_idff_1 through the vectors of its [[cell]] entry i
      - 534.0
      - 935.7
    * - setup of D to the CLK fall, rising and falling D (ps)
-     - -48.8, 109.4
+     - -46.9, 109.4
      - -66.4, 175.8
    * - hold of D, rising and falling D (ps)
      - 76.2, -68.4
@@ -236,9 +237,9 @@ signoff's logic check runs zr_idff_1 through the vectors of its [[cell]] entry i
      - 492.8
      - 2048
 
-The constraints are taken at the CLK pin of the register, which is CKL of zr_eclk_1 in a cluster. The setup and hold against the user's clock are given in Error-detecting register and clock generator, Setup and hold against the user's clock. Setup and hold of one D edge add up to 27 to 66 ps, the aperture left by the push-out and the 10% criteria.
+The constraints are taken at the CLK pin of the register, which is CKL of zr_eclk_1 in a cluster. The setup and hold against the user's clock are given in Error-detecting register and clock generator, Setup and hold against the user's clock. At this point, setup and hold of one D edge add up to 29 to 66 ps, the aperture left by the push-out and the 10% criteria.
 
-In the sign-off run (signoff 1.6c, checks liberty, arcs and logic), every re-simulated delay and slew of zr_idff_1 lies within 0.9% of its table at both corners, D to ERR and CTL to ERR included, and the leakage states, pin capacitances and the energy of Q pass. signoff leaves out the energy of ERR, which it finds in no input sequence of the vectors.
+In the sign-off run (signoff 1.6c, checks liberty, arcs and logic), every re-simulated delay and slew of zr_idff_1 lies within 1% of its table at both corners, D to ERR and CTL to ERR included, and the leakage states, pin capacitances and the energy of Q pass. signoff leaves out the energy of ERR, which it finds in no input sequence of the vectors.
 
 Operating rules of the error-flagging cells
 --------------------------------------------
@@ -313,7 +314,7 @@ Each limit lies 20 ps or more outside the extreme guard band edge of 30 mismatch
      - 1992.9
      - 2100.7
 
-The window bench of the sign-off run (benches/window.sp, written by benches/window_bench.py) runs zr_eclk_1 with eight zr_idff_1 on the extracted netlists, with the cluster loads of the margin script (147.5 fF on every Q, one domino input on every ERR, 50 um of Metal2 on each clock net and three domino clock pins on PCK) and 50 ps ramps on CLK and D. One ngspice process runs three parts, and signoff hands its log to benches/window_bench.py, which prints the figures.
+The window bench of the sign-off run (benches/window.sp, written by benches/window_bench.py) runs zr_eclk_1 with eight zr_idff_1 on the extracted netlists, with the cluster loads of the margin script (147.5 fF on every Q, one domino input on every ERR, 50 um of Metal2 on each clock net and three domino clock pins on PCK) and 50 ps ramps on CLK and D. The domino inputs and clock pins are kit transistors of the sizes of the plan, which stand in for zr_dynor4_1 and zr_dynor4c_1 until those cells exist, and signoff notes them as kit devices that are in no layout. One ngspice process runs three parts, and signoff hands its log to benches/window_bench.py, which prints the figures.
 
 - Fixed edges. Each register takes one kind of edge, rising in one cycle and falling in the next (or the reverse), and then sits through a quiet cycle. The kinds are on-time data 500 ps before the CLK rise, borrowed data 50 ps after it, an edge on each of the four limits, one in the middle of the window, and one 100 ps past the back limit.
 - Guard band searches. Each register runs one search (rising or falling D, front or back of the window, 10% or 90% of VDD), a bisection of nine steps after a run at each end of its range (100 to 1100 ps at the front, 1300 to 2450 ps at the back), whose ends must fall on different sides. The steps are 2.0 and 2.2 ps.

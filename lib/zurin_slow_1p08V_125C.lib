@@ -219,9 +219,9 @@ library (zurin_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00315255;
-      rise_capacitance : 0.00318864;
-      fall_capacitance : 0.00311645;
+      capacitance : 0.0031494;
+      rise_capacitance : 0.00318406;
+      fall_capacitance : 0.00311473;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
@@ -239,7 +239,7 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.1, 0.8");
           index_2 ("0.008, 0.1, 0.8");
           values ( \
-            "0.173828, 0.142578, 0.0957031", \
+            "0.175781, 0.142578, 0.0957031", \
             "0.208984, 0.175781, 0.123047", \
             "0.416016, 0.382812, 0.242188" \
           );
@@ -261,9 +261,9 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.1, 0.8");
           index_2 ("0.008, 0.1, 0.8");
           values ( \
-            "-0.105469, -0.0742188, 0.101562", \
+            "-0.105469, -0.0761719, 0.101562", \
             "-0.140625, -0.109375, 0.0644531", \
-            "-0.341797, -0.306641, -0.107422" \
+            "-0.341797, -0.306641, -0.109375" \
           );
         }
       }
@@ -273,27 +273,27 @@ library (zurin_slow_1p08V_125C) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00243233;
-      rise_capacitance : 0.00243204;
-      fall_capacitance : 0.00243262;
+      capacitance : 0.0024312;
+      rise_capacitance : 0.00243181;
+      fall_capacitance : 0.00243058;
       max_transition : 0.8;
     }
     pin (CTL) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00158776;
-      rise_capacitance : 0.0015873;
-      fall_capacitance : 0.00158823;
+      capacitance : 0.00158735;
+      rise_capacitance : 0.00158833;
+      fall_capacitance : 0.00158637;
       max_transition : 0.8;
     }
     pin (RESET_B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0066675;
-      rise_capacitance : 0.00666689;
-      fall_capacitance : 0.00666811;
+      capacitance : 0.00666421;
+      rise_capacitance : 0.00666274;
+      fall_capacitance : 0.00666569;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
@@ -336,44 +336,44 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.32815, 0.365106, 0.420198, 0.534884, 0.872142", \
-            "0.336758, 0.373715, 0.428806, 0.543492, 0.880751", \
-            "0.364962, 0.401918, 0.45701, 0.571697, 0.908956", \
-            "0.442595, 0.479553, 0.534651, 0.649339, 0.986592", \
-            "0.569255, 0.606223, 0.661345, 0.776041, 1.11329" \
+            "0.328246, 0.365221, 0.420307, 0.534977, 0.872222", \
+            "0.336591, 0.373575, 0.428666, 0.543335, 0.880583", \
+            "0.364995, 0.401985, 0.457071, 0.571743, 0.90899", \
+            "0.442709, 0.479701, 0.534795, 0.649467, 0.986709", \
+            "0.569315, 0.606311, 0.661433, 0.776112, 1.11335" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0482543, 0.0790865, 0.136424, 0.274511, 0.738924", \
-            "0.0482352, 0.0790851, 0.136422, 0.274512, 0.738923", \
-            "0.048245, 0.0790817, 0.136424, 0.274512, 0.738923", \
-            "0.048243, 0.0790822, 0.13642, 0.27451, 0.738924", \
-            "0.0482739, 0.0791164, 0.136428, 0.274505, 0.738933" \
+            "0.0486017, 0.0792663, 0.136513, 0.274544, 0.738931", \
+            "0.0486284, 0.0793291, 0.136526, 0.274529, 0.738927", \
+            "0.0485448, 0.0792551, 0.136518, 0.274549, 0.738933", \
+            "0.0485746, 0.0792791, 0.136512, 0.274546, 0.738933", \
+            "0.0486609, 0.0793627, 0.136534, 0.274532, 0.738942" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.34676, 0.399034, 0.476224, 0.61389, 0.999719", \
-            "0.355349, 0.407623, 0.484811, 0.622477, 1.0083", \
-            "0.383392, 0.435664, 0.512852, 0.650516, 1.03634", \
-            "0.459605, 0.51187, 0.589036, 0.7267, 1.11253", \
-            "0.592739, 0.645137, 0.722351, 0.860025, 1.24593" \
+            "0.346819, 0.399098, 0.47626, 0.613948, 0.999766", \
+            "0.355119, 0.407391, 0.484558, 0.622241, 1.00806", \
+            "0.383388, 0.435659, 0.512825, 0.650506, 1.03632", \
+            "0.459638, 0.511915, 0.58905, 0.726738, 1.11256", \
+            "0.592772, 0.645183, 0.72237, 0.860065, 1.24595" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0704144, 0.111441, 0.174422, 0.309484, 0.797718", \
-            "0.0704082, 0.111436, 0.174423, 0.309483, 0.797718", \
-            "0.0704083, 0.111437, 0.174422, 0.309484, 0.797718", \
-            "0.070432, 0.111456, 0.174439, 0.309494, 0.797718", \
-            "0.0711681, 0.112123, 0.174863, 0.30961, 0.797727" \
+            "0.0706084, 0.111532, 0.174499, 0.309543, 0.797723", \
+            "0.0706269, 0.111533, 0.174509, 0.309531, 0.797721", \
+            "0.0706274, 0.111534, 0.17451, 0.309532, 0.797722", \
+            "0.0705999, 0.111566, 0.174515, 0.309557, 0.797724", \
+            "0.0713535, 0.112205, 0.174936, 0.30967, 0.797732" \
           );
         }
       }
@@ -387,44 +387,44 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.183089, 0.220081, 0.275244, 0.389949, 0.727143", \
-            "0.191657, 0.228647, 0.283813, 0.398523, 0.735717", \
-            "0.217169, 0.254146, 0.309299, 0.424024, 0.761232", \
-            "0.287137, 0.324157, 0.37935, 0.494211, 0.831552", \
-            "0.419794, 0.463249, 0.523059, 0.640897, 0.978939" \
+            "0.183125, 0.220139, 0.275301, 0.38999, 0.72717", \
+            "0.191574, 0.2286, 0.283763, 0.398459, 0.735639", \
+            "0.21717, 0.254175, 0.309325, 0.424034, 0.761228", \
+            "0.287145, 0.324192, 0.379387, 0.494232, 0.83156", \
+            "0.419772, 0.463255, 0.523091, 0.640924, 0.978957" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0481985, 0.0790127, 0.136349, 0.274436, 0.738905", \
-            "0.0482157, 0.0790108, 0.136352, 0.274437, 0.738906", \
-            "0.0482104, 0.0790196, 0.136367, 0.274445, 0.738906", \
-            "0.0489981, 0.0795626, 0.136705, 0.274601, 0.738928", \
-            "0.0628779, 0.0924936, 0.146497, 0.279576, 0.739672" \
+            "0.0485695, 0.0792166, 0.136452, 0.274459, 0.73891", \
+            "0.04851, 0.0791843, 0.13644, 0.274473, 0.738915", \
+            "0.0485241, 0.0792116, 0.136448, 0.274479, 0.738915", \
+            "0.0493876, 0.079787, 0.136811, 0.274627, 0.738934", \
+            "0.0631644, 0.0927304, 0.146622, 0.279621, 0.739682" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.275805, 0.328019, 0.405106, 0.542533, 0.928311", \
-            "0.285543, 0.337759, 0.414851, 0.552286, 0.938064", \
-            "0.310964, 0.363174, 0.440256, 0.577694, 0.96348", \
-            "0.378053, 0.430185, 0.507153, 0.64456, 1.03042", \
-            "0.528839, 0.585169, 0.665156, 0.803475, 1.18965" \
+            "0.275825, 0.328039, 0.405101, 0.542549, 0.928317", \
+            "0.285423, 0.33765, 0.414714, 0.552171, 0.937937", \
+            "0.310974, 0.363199, 0.440249, 0.577709, 0.963485", \
+            "0.378062, 0.430208, 0.507144, 0.644574, 1.03042", \
+            "0.528841, 0.585187, 0.665156, 0.803495, 1.18966" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0701665, 0.111312, 0.174133, 0.309211, 0.797695", \
-            "0.0701609, 0.111311, 0.174137, 0.309208, 0.797695", \
-            "0.0701649, 0.111311, 0.174139, 0.309207, 0.797695", \
-            "0.0701783, 0.111376, 0.174197, 0.309225, 0.797694", \
-            "0.0801436, 0.121015, 0.18057, 0.311425, 0.798072" \
+            "0.0703709, 0.111399, 0.174217, 0.30927, 0.797701", \
+            "0.070339, 0.111421, 0.174216, 0.309268, 0.797699", \
+            "0.0702998, 0.111425, 0.174208, 0.309272, 0.7977", \
+            "0.0703169, 0.111485, 0.174266, 0.309287, 0.797699", \
+            "0.0803111, 0.1211, 0.180657, 0.311492, 0.798079" \
           );
         }
       }
@@ -438,22 +438,22 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.366773, 0.433292, 0.522316, 0.66271, 1.04803", \
-            "0.376413, 0.442938, 0.531969, 0.672375, 1.05769", \
-            "0.407568, 0.474096, 0.563125, 0.703544, 1.08887", \
-            "0.499265, 0.565793, 0.654747, 0.795105, 1.18048", \
-            "0.735423, 0.801785, 0.890242, 1.03027, 1.41566" \
+            "0.366807, 0.433313, 0.522317, 0.66275, 1.04806", \
+            "0.376065, 0.442583, 0.531589, 0.672035, 1.05734", \
+            "0.407474, 0.473985, 0.562997, 0.70345, 1.08877", \
+            "0.499244, 0.565763, 0.654696, 0.795088, 1.18045", \
+            "0.735423, 0.801782, 0.890215, 1.03028, 1.41566" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0945172, 0.14201, 0.196223, 0.315951, 0.798013", \
-            "0.0945191, 0.142019, 0.196222, 0.315946, 0.798014", \
-            "0.0945375, 0.14203, 0.196227, 0.31594, 0.798013", \
-            "0.0945745, 0.142046, 0.196269, 0.315985, 0.798014", \
-            "0.0964709, 0.143121, 0.196659, 0.316078, 0.798019" \
+            "0.0946072, 0.14207, 0.196312, 0.316032, 0.798021", \
+            "0.0946438, 0.142073, 0.196311, 0.316017, 0.798019", \
+            "0.0946615, 0.142073, 0.196307, 0.316028, 0.79802", \
+            "0.094714, 0.142098, 0.196346, 0.316076, 0.798021", \
+            "0.0965951, 0.143177, 0.196748, 0.316154, 0.798025" \
           );
         }
       }
@@ -463,22 +463,22 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0241534, 0.0242072, 0.0242334, 0.0241362, 0.0235867", \
-            "0.0241208, 0.0241745, 0.0242007, 0.0241034, 0.0235547", \
-            "0.0240257, 0.0240793, 0.0241055, 0.0240083, 0.0234587", \
-            "0.0238546, 0.023908, 0.0239349, 0.0238377, 0.0232868", \
-            "0.023828, 0.0238801, 0.0239073, 0.0238121, 0.0232588" \
+            "0.0241495, 0.0242055, 0.0242297, 0.0241318, 0.0235834", \
+            "0.0241155, 0.0241707, 0.0241958, 0.0240977, 0.0235493", \
+            "0.0240263, 0.0240813, 0.0241057, 0.0240082, 0.0234598", \
+            "0.0238568, 0.023912, 0.0239367, 0.0238393, 0.0232891", \
+            "0.0238297, 0.023885, 0.0239093, 0.0238133, 0.0232602" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0227159, 0.022784, 0.022945, 0.0232478, 0.0237275", \
-            "0.0226907, 0.0227588, 0.0229199, 0.0232229, 0.023702", \
-            "0.0225995, 0.0226674, 0.0228285, 0.0231328, 0.0236103", \
-            "0.022405, 0.0224715, 0.0226303, 0.0229386, 0.0234141", \
-            "0.0224304, 0.0224821, 0.0226254, 0.0229397, 0.0234198" \
+            "0.0227186, 0.0227867, 0.0229471, 0.0232492, 0.0237292", \
+            "0.0226881, 0.0227559, 0.0229165, 0.0232189, 0.0236982", \
+            "0.0226012, 0.0226689, 0.0228295, 0.0231333, 0.0236108", \
+            "0.022407, 0.0224727, 0.0226309, 0.0229388, 0.0234144", \
+            "0.022433, 0.0224832, 0.0226255, 0.0229395, 0.0234198" \
           );
         }
       }
@@ -488,22 +488,22 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0155841, 0.0156838, 0.0158028, 0.0159115, 0.015992", \
-            "0.0155387, 0.0156383, 0.0157576, 0.0158668, 0.0159476", \
-            "0.0154874, 0.015585, 0.0157014, 0.0158117, 0.0158945", \
-            "0.0154698, 0.0155426, 0.0156426, 0.0157582, 0.0158603", \
-            "0.0156908, 0.0157074, 0.0157674, 0.0158695, 0.0159937" \
+            "0.015584, 0.0156857, 0.0158032, 0.015911, 0.015992", \
+            "0.015537, 0.0156378, 0.0157567, 0.0158645, 0.0159444", \
+            "0.0154898, 0.0155883, 0.0157036, 0.015813, 0.0158956", \
+            "0.0154706, 0.0155449, 0.0156458, 0.0157595, 0.0158614", \
+            "0.0156925, 0.0157088, 0.0157693, 0.0158703, 0.0159948" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0172952, 0.0173429, 0.0174533, 0.0175969, 0.0177295", \
-            "0.0172663, 0.0173139, 0.0174247, 0.0175692, 0.0177016", \
-            "0.0171653, 0.0172122, 0.0173216, 0.0174659, 0.0175993", \
-            "0.0170224, 0.0170606, 0.0171557, 0.0172948, 0.0174384", \
-            "0.0171121, 0.017095, 0.0171429, 0.0172548, 0.0174105" \
+            "0.0172953, 0.0173419, 0.0174521, 0.0175958, 0.0177283", \
+            "0.0172621, 0.0173088, 0.0174194, 0.0175635, 0.0176957", \
+            "0.0171655, 0.0172119, 0.0173209, 0.0174653, 0.0175983", \
+            "0.0170239, 0.0170615, 0.0171561, 0.0172945, 0.0174378", \
+            "0.0171142, 0.0170967, 0.0171444, 0.017256, 0.0174115" \
           );
         }
       }
@@ -513,11 +513,11 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0173106, 0.0173005, 0.0173974, 0.0176431, 0.018026", \
-            "0.0172407, 0.0172282, 0.0173219, 0.0175639, 0.0179383", \
-            "0.0171367, 0.017123, 0.0172149, 0.0174566, 0.0178253", \
-            "0.0169574, 0.0169427, 0.0170274, 0.017262, 0.017632", \
-            "0.0168447, 0.016789, 0.0168292, 0.0170347, 0.0174046" \
+            "0.0173083, 0.0172987, 0.0173967, 0.0176431, 0.0180268", \
+            "0.0172302, 0.0172173, 0.0173109, 0.0175527, 0.0179275", \
+            "0.0171347, 0.0171208, 0.0172126, 0.0174543, 0.0178236", \
+            "0.0169578, 0.0169432, 0.0170278, 0.0172624, 0.017633", \
+            "0.0168462, 0.0167903, 0.0168303, 0.017036, 0.0174064" \
           );
         }
       }
@@ -537,22 +537,22 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
           values ( \
-            "0.88038, 0.949503, 1.04131, 1.1657, 1.27041", \
-            "0.888277, 0.957132, 1.05008, 1.17445, 1.27916", \
-            "0.912927, 0.981501, 1.07897, 1.20333, 1.30803", \
-            "0.980418, 1.06491, 1.17278, 1.29719, 1.4019", \
-            "1.25034, 1.33704, 1.44489, 1.56929, 1.67399" \
+            "0.880351, 0.949473, 1.04108, 1.16548, 1.2702", \
+            "0.888105, 0.956959, 1.04979, 1.17418, 1.27889", \
+            "0.912868, 0.981441, 1.07886, 1.20323, 1.30793", \
+            "0.980365, 1.06485, 1.17271, 1.29713, 1.40185", \
+            "1.25031, 1.33702, 1.44487, 1.56927, 1.67399" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
           values ( \
-            "0.116644, 0.157752, 0.273462, 0.379676, 0.501189", \
-            "0.11611, 0.157076, 0.273422, 0.37964, 0.501159", \
-            "0.11556, 0.156375, 0.273401, 0.37961, 0.501135", \
-            "0.115259, 0.204845, 0.273584, 0.37976, 0.501238", \
-            "0.155991, 0.204837, 0.273582, 0.379766, 0.501247" \
+            "0.11675, 0.157849, 0.273529, 0.379719, 0.501228", \
+            "0.116216, 0.157174, 0.273485, 0.379693, 0.501205", \
+            "0.115647, 0.156482, 0.273469, 0.379672, 0.501176", \
+            "0.115379, 0.204915, 0.273648, 0.379804, 0.501281", \
+            "0.15607, 0.204924, 0.273641, 0.379829, 0.501292" \
           );
         }
       }
@@ -564,22 +564,22 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
           values ( \
-            "0.801993, 0.902899, 1.03902, 1.21126, 1.36002", \
-            "0.812033, 0.912845, 1.04876, 1.22071, 1.36927", \
-            "0.835188, 0.935731, 1.07128, 1.2428, 1.39105", \
-            "0.887331, 0.987716, 1.12309, 1.29446, 1.44263", \
-            "0.988157, 1.08841, 1.2236, 1.3948, 1.5429" \
+            "0.802032, 0.902921, 1.03905, 1.2113, 1.36008", \
+            "0.811751, 0.912563, 1.04849, 1.22046, 1.36902", \
+            "0.835116, 0.935659, 1.07122, 1.24275, 1.39099", \
+            "0.887338, 0.98772, 1.12309, 1.29446, 1.44263", \
+            "0.988175, 1.08843, 1.22362, 1.39482, 1.54292" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
           values ( \
-            "0.186028, 0.250532, 0.352802, 0.509487, 0.665077", \
-            "0.186027, 0.250532, 0.352803, 0.509487, 0.665078", \
-            "0.186028, 0.250532, 0.352803, 0.50949, 0.66508", \
-            "0.186031, 0.250535, 0.352808, 0.509501, 0.665091", \
-            "0.186041, 0.250551, 0.352845, 0.509554, 0.665137" \
+            "0.186071, 0.250579, 0.352843, 0.509517, 0.665096", \
+            "0.186086, 0.250581, 0.352842, 0.509512, 0.665094", \
+            "0.186087, 0.250582, 0.352844, 0.509509, 0.6651", \
+            "0.186077, 0.250592, 0.352845, 0.509522, 0.665105", \
+            "0.186082, 0.250599, 0.352885, 0.509576, 0.665156" \
           );
         }
       }
@@ -589,11 +589,11 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
           values ( \
-            "0.0180704, 0.0181092, 0.00809203, 0.00980318, 0.0114385", \
-            "0.0180711, 0.0181106, 0.00797865, 0.00966336, 0.0112761", \
-            "0.0180749, 0.0181147, 0.00787314, 0.00952597, 0.011111", \
-            "0.0180656, 0.00700332, 0.00800985, 0.00968492, 0.0112873", \
-            "0.00684018, 0.00727374, 0.0082962, 0.00998761, 0.0116002" \
+            "0.0180686, 0.0181074, 0.00808939, 0.00980057, 0.011436", \
+            "0.0180673, 0.0181066, 0.00798183, 0.00966708, 0.0112803", \
+            "0.0180758, 0.0181155, 0.00787545, 0.00952829, 0.0111134", \
+            "0.0180677, 0.00700366, 0.00801019, 0.00968526, 0.0112876", \
+            "0.00684043, 0.00727396, 0.00829631, 0.00998772, 0.0116002" \
           );
         }
       }
@@ -603,11 +603,11 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
           values ( \
-            "0.0157453, 0.0149811, 0.013775, 0.0120626, 0.0105923", \
-            "0.0158356, 0.0150807, 0.0138892, 0.0121936, 0.0107339", \
-            "0.0158198, 0.0150767, 0.0139061, 0.0122359, 0.0107931", \
-            "0.0152788, 0.0145333, 0.0133636, 0.0117035, 0.0102748", \
-            "0.0142045, 0.0134621, 0.0123099, 0.0106966, 0.00932371" \
+            "0.0157499, 0.0149854, 0.0137797, 0.0120677, 0.0105972", \
+            "0.0158326, 0.0150779, 0.0138866, 0.012191, 0.0107311", \
+            "0.015822, 0.0150785, 0.0139079, 0.0122382, 0.0107951", \
+            "0.0152753, 0.0145297, 0.0133597, 0.0116989, 0.0102698", \
+            "0.0142056, 0.0134631, 0.0123111, 0.0106977, 0.00932471" \
           );
         }
       }

@@ -219,9 +219,9 @@ library (zurin_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00328651;
-      rise_capacitance : 0.00332368;
-      fall_capacitance : 0.00324934;
+      capacitance : 0.00328372;
+      rise_capacitance : 0.00331868;
+      fall_capacitance : 0.00324877;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
@@ -231,7 +231,7 @@ library (zurin_typ_1p20V_25C) {
           index_2 ("0.008, 0.1, 0.8");
           values ( \
             "-0.0390625, -0.078125, -0.318359", \
-            "-0.0117188, -0.0488281, -0.292969", \
+            "-0.0117188, -0.046875, -0.292969", \
             "0.128906, 0.0898438, -0.181641" \
           );
         }
@@ -239,9 +239,9 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.1, 0.8");
           index_2 ("0.008, 0.1, 0.8");
           values ( \
-            "0.107422, 0.0800781, 0.0585938", \
+            "0.107422, 0.0820312, 0.0585938", \
             "0.136719, 0.109375, 0.0742188", \
-            "0.300781, 0.267578, 0.146484" \
+            "0.300781, 0.269531, 0.146484" \
           );
         }
       }
@@ -254,16 +254,16 @@ library (zurin_typ_1p20V_25C) {
           values ( \
             "0.0703125, 0.107422, 0.357422", \
             "0.0390625, 0.0761719, 0.328125", \
-            "-0.0800781, -0.0410156, 0.230469" \
+            "-0.0800781, -0.0429688, 0.230469" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.008, 0.1, 0.8");
           index_2 ("0.008, 0.1, 0.8");
           values ( \
-            "-0.0664062, -0.0390625, 0.0976562", \
+            "-0.0664062, -0.0410156, 0.0976562", \
             "-0.0957031, -0.0683594, 0.0683594", \
-            "-0.248047, -0.214844, -0.0546875" \
+            "-0.248047, -0.214844, -0.0566406" \
           );
         }
       }
@@ -273,27 +273,27 @@ library (zurin_typ_1p20V_25C) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00250361;
-      rise_capacitance : 0.00250338;
-      fall_capacitance : 0.00250383;
+      capacitance : 0.00250153;
+      rise_capacitance : 0.00250131;
+      fall_capacitance : 0.00250174;
       max_transition : 0.8;
     }
     pin (CTL) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.001659;
-      rise_capacitance : 0.00165841;
-      fall_capacitance : 0.00165958;
+      capacitance : 0.00165849;
+      rise_capacitance : 0.00165932;
+      fall_capacitance : 0.00165766;
       max_transition : 0.8;
     }
     pin (RESET_B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00676949;
-      rise_capacitance : 0.00676806;
-      fall_capacitance : 0.00677092;
+      capacitance : 0.00676823;
+      rise_capacitance : 0.00676677;
+      fall_capacitance : 0.0067697;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
@@ -303,7 +303,7 @@ library (zurin_typ_1p20V_25C) {
           index_2 ("0.008, 0.1, 0.8");
           values ( \
             "0.09375, 0.113281, 0.513672", \
-            "0.126953, 0.148438, 0.515625", \
+            "0.126953, 0.148438, 0.517578", \
             "0.271484, 0.271484, 0.513672" \
           );
         }
@@ -336,44 +336,44 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.200122, 0.223445, 0.258306, 0.331239, 0.546592", \
-            "0.208581, 0.231915, 0.266771, 0.339705, 0.555058", \
-            "0.236051, 0.259388, 0.294245, 0.367177, 0.582529", \
-            "0.297516, 0.320855, 0.355722, 0.428661, 0.644005", \
-            "0.377649, 0.401001, 0.435894, 0.508866, 0.724203" \
+            "0.20036, 0.223719, 0.258571, 0.331478, 0.546804", \
+            "0.208668, 0.232019, 0.266889, 0.339799, 0.555131", \
+            "0.23624, 0.259606, 0.294452, 0.367358, 0.582681", \
+            "0.297711, 0.321059, 0.355915, 0.428831, 0.644151", \
+            "0.377751, 0.401128, 0.436012, 0.50896, 0.724272" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0301959, 0.0500213, 0.0868782, 0.176461, 0.477035", \
-            "0.0301817, 0.0500035, 0.0868778, 0.176463, 0.477036", \
-            "0.0302028, 0.0500142, 0.0868793, 0.176464, 0.477036", \
-            "0.0302171, 0.050028, 0.0868825, 0.176464, 0.477037", \
-            "0.030243, 0.0500701, 0.0869287, 0.17649, 0.477034" \
+            "0.0306412, 0.0503055, 0.0870151, 0.176504, 0.477047", \
+            "0.0305934, 0.0503199, 0.0870147, 0.17649, 0.477047", \
+            "0.03059, 0.0503338, 0.0869913, 0.176491, 0.477048", \
+            "0.0306092, 0.0503061, 0.087012, 0.176492, 0.477047", \
+            "0.0306835, 0.0503359, 0.0870693, 0.176516, 0.477046" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.21279, 0.245249, 0.293149, 0.378017, 0.609695", \
-            "0.221288, 0.253747, 0.301646, 0.386515, 0.618192", \
-            "0.248607, 0.281064, 0.328962, 0.413831, 0.645507", \
-            "0.310698, 0.343141, 0.391002, 0.475862, 0.707563", \
-            "0.400751, 0.433392, 0.48133, 0.566185, 0.797983" \
+            "0.212864, 0.245351, 0.293214, 0.37811, 0.609768", \
+            "0.221184, 0.253651, 0.301519, 0.386415, 0.618073", \
+            "0.248569, 0.281056, 0.328914, 0.413813, 0.645469", \
+            "0.310761, 0.343214, 0.391039, 0.47593, 0.707612", \
+            "0.400801, 0.433445, 0.48136, 0.56624, 0.798019" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0433889, 0.0688268, 0.108307, 0.189914, 0.481431", \
-            "0.0433885, 0.068827, 0.108307, 0.189914, 0.481431", \
-            "0.0433804, 0.0688306, 0.108314, 0.189916, 0.48143", \
-            "0.0434771, 0.068916, 0.108365, 0.189922, 0.48143", \
-            "0.0444755, 0.0697615, 0.108841, 0.190057, 0.481481" \
+            "0.0437015, 0.0689355, 0.108423, 0.189981, 0.48144", \
+            "0.0436526, 0.068949, 0.108432, 0.190001, 0.481438", \
+            "0.0437166, 0.0689445, 0.108419, 0.18998, 0.481434", \
+            "0.0437303, 0.0690278, 0.108476, 0.190008, 0.481438", \
+            "0.0447497, 0.0698833, 0.108984, 0.190153, 0.481484" \
           );
         }
       }
@@ -387,44 +387,44 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.1117, 0.135059, 0.169967, 0.242911, 0.458214", \
-            "0.119832, 0.143191, 0.1781, 0.251047, 0.466351", \
-            "0.14305, 0.166373, 0.201259, 0.274229, 0.489564", \
-            "0.202017, 0.226819, 0.262689, 0.336111, 0.551589", \
-            "0.291171, 0.322661, 0.363928, 0.441117, 0.657927" \
+            "0.111781, 0.135145, 0.170057, 0.242967, 0.458244", \
+            "0.119851, 0.143242, 0.178141, 0.25106, 0.466334", \
+            "0.143121, 0.166459, 0.201345, 0.274286, 0.489595", \
+            "0.202037, 0.226866, 0.262749, 0.336161, 0.551616", \
+            "0.29115, 0.322644, 0.363959, 0.441162, 0.657958" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0301639, 0.0499544, 0.0868308, 0.176416, 0.477025", \
-            "0.0301762, 0.0499644, 0.086832, 0.176417, 0.477025", \
-            "0.0301692, 0.0499864, 0.0868635, 0.176431, 0.477026", \
-            "0.0339165, 0.0531987, 0.0889627, 0.177188, 0.4771", \
-            "0.0473488, 0.0673381, 0.100678, 0.183767, 0.478874" \
+            "0.0305671, 0.0502378, 0.0869706, 0.176466, 0.477034", \
+            "0.0306223, 0.0502246, 0.0869805, 0.176451, 0.477034", \
+            "0.0305462, 0.0503041, 0.0870094, 0.176464, 0.477034", \
+            "0.0343842, 0.0534883, 0.0891344, 0.177238, 0.477107", \
+            "0.0477042, 0.0676302, 0.100916, 0.183848, 0.478883" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.173221, 0.205636, 0.253485, 0.338191, 0.569845", \
-            "0.181719, 0.214133, 0.261985, 0.346695, 0.578349", \
-            "0.203353, 0.235758, 0.283584, 0.36829, 0.599958", \
-            "0.263715, 0.296316, 0.344175, 0.428847, 0.660593", \
-            "0.374821, 0.413209, 0.466805, 0.555146, 0.788567" \
+            "0.17325, 0.205669, 0.253493, 0.338223, 0.569858", \
+            "0.181676, 0.214105, 0.261922, 0.346665, 0.578299", \
+            "0.203389, 0.23579, 0.283589, 0.368321, 0.59997", \
+            "0.2637, 0.296351, 0.344183, 0.428881, 0.660608", \
+            "0.37482, 0.413219, 0.466796, 0.55518, 0.788587" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0432358, 0.0687648, 0.108134, 0.189711, 0.481409", \
-            "0.043231, 0.0687667, 0.108139, 0.189713, 0.481409", \
-            "0.0432339, 0.0687694, 0.108144, 0.189714, 0.481409", \
-            "0.0445158, 0.0696675, 0.108578, 0.189808, 0.48143", \
-            "0.0562031, 0.0833704, 0.120658, 0.196869, 0.483473" \
+            "0.043504, 0.0688711, 0.10828, 0.189807, 0.481415", \
+            "0.0435753, 0.0689168, 0.108254, 0.18979, 0.481415", \
+            "0.0434989, 0.068891, 0.108294, 0.18981, 0.481414", \
+            "0.0448432, 0.0698364, 0.108705, 0.189885, 0.48144", \
+            "0.0564488, 0.0835166, 0.1208, 0.196978, 0.483485" \
           );
         }
       }
@@ -438,22 +438,22 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.22384, 0.264069, 0.318264, 0.403748, 0.634644", \
-            "0.232867, 0.273097, 0.327297, 0.412792, 0.643689", \
-            "0.262522, 0.302748, 0.35693, 0.442423, 0.673336", \
-            "0.350987, 0.391145, 0.445176, 0.530581, 0.761545", \
-            "0.553517, 0.599901, 0.657286, 0.74303, 0.973766" \
+            "0.223842, 0.264055, 0.318212, 0.403754, 0.634633", \
+            "0.232608, 0.272821, 0.326982, 0.41253, 0.643411", \
+            "0.262437, 0.30265, 0.356793, 0.44234, 0.673236", \
+            "0.350981, 0.391123, 0.44512, 0.530574, 0.761519", \
+            "0.553508, 0.599876, 0.657252, 0.74304, 0.973761" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0564795, 0.0855916, 0.119546, 0.192042, 0.480938", \
-            "0.0564842, 0.085598, 0.119543, 0.192039, 0.480938", \
-            "0.0564838, 0.0855919, 0.119552, 0.192039, 0.480937", \
-            "0.0564773, 0.085602, 0.119594, 0.192087, 0.480938", \
-            "0.0728101, 0.100787, 0.128357, 0.194332, 0.481127" \
+            "0.0566909, 0.0856539, 0.119648, 0.19216, 0.480949", \
+            "0.0566766, 0.0856355, 0.119667, 0.192144, 0.480949", \
+            "0.0566917, 0.085687, 0.119672, 0.19215, 0.480949", \
+            "0.0566689, 0.085654, 0.119729, 0.192204, 0.480949", \
+            "0.072974, 0.100872, 0.12851, 0.19446, 0.481135" \
           );
         }
       }
@@ -463,22 +463,22 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0302611, 0.0303472, 0.0304482, 0.0305031, 0.030387", \
-            "0.0302011, 0.0302888, 0.0303882, 0.0304431, 0.0303272", \
-            "0.0300403, 0.0301281, 0.0302277, 0.0302823, 0.0301656", \
-            "0.0300022, 0.0300897, 0.030191, 0.0302467, 0.0301269", \
-            "0.0305274, 0.0306117, 0.0307132, 0.0307731, 0.0306504" \
+            "0.030276, 0.0303808, 0.0304686, 0.0305215, 0.0304019", \
+            "0.0302062, 0.03032, 0.0304091, 0.0304621, 0.0303409", \
+            "0.0300474, 0.0301594, 0.0302435, 0.0302989, 0.0301769", \
+            "0.0300087, 0.0301202, 0.0302088, 0.0302656, 0.0301418", \
+            "0.0305401, 0.0306484, 0.0307299, 0.0307914, 0.0306654" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0278591, 0.0278922, 0.0280274, 0.0282312, 0.028546", \
-            "0.0278012, 0.0278342, 0.0279694, 0.0281734, 0.0284883", \
-            "0.0275957, 0.0276282, 0.0277629, 0.0279675, 0.0282835", \
-            "0.0274257, 0.0274496, 0.0275719, 0.0277752, 0.0281033", \
-            "0.0278692, 0.0278583, 0.0279445, 0.0281349, 0.0284909" \
+            "0.0278486, 0.0278806, 0.028013, 0.0282155, 0.0285296", \
+            "0.0277847, 0.0278152, 0.0279486, 0.0281511, 0.0284657", \
+            "0.0275764, 0.0276075, 0.0277393, 0.0279427, 0.0282585", \
+            "0.0274246, 0.0274454, 0.0275653, 0.0277673, 0.0280951", \
+            "0.027872, 0.0278582, 0.0279423, 0.0281312, 0.0284866" \
           );
         }
       }
@@ -488,22 +488,22 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0194526, 0.0195639, 0.0197107, 0.0198473, 0.019946", \
-            "0.0193883, 0.0194994, 0.0196461, 0.0197835, 0.0198824", \
-            "0.0193137, 0.0194144, 0.019551, 0.0196922, 0.0198007", \
-            "0.0194297, 0.0194689, 0.0195647, 0.0197037, 0.0198438", \
-            "0.020399, 0.0203198, 0.0203261, 0.020408, 0.0205539" \
+            "0.0194548, 0.019582, 0.0197289, 0.0198608, 0.0199568", \
+            "0.0193956, 0.0195204, 0.019661, 0.0197961, 0.0198896", \
+            "0.0193202, 0.0194372, 0.0195751, 0.0197138, 0.0198199", \
+            "0.0194337, 0.0194731, 0.0195747, 0.019712, 0.0198498", \
+            "0.0204042, 0.0203243, 0.0203306, 0.020413, 0.0205575" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0215113, 0.0215409, 0.0216645, 0.0218352, 0.0219889", \
-            "0.0214372, 0.0214666, 0.0215905, 0.0217622, 0.021916", \
-            "0.0212615, 0.021289, 0.0214069, 0.0215765, 0.0217343", \
-            "0.0211734, 0.0211617, 0.0212399, 0.0213928, 0.0215702", \
-            "0.0220788, 0.021948, 0.0219308, 0.0220134, 0.0221831" \
+            "0.0215064, 0.0215323, 0.0216552, 0.0218254, 0.0219785", \
+            "0.021431, 0.0214567, 0.0215781, 0.0217495, 0.0219033", \
+            "0.0212563, 0.0212814, 0.0213976, 0.0215663, 0.0217234", \
+            "0.0211728, 0.0211589, 0.0212344, 0.021386, 0.0215631", \
+            "0.0220793, 0.0219461, 0.0219267, 0.0220083, 0.0221774" \
           );
         }
       }
@@ -513,11 +513,11 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0213847, 0.0213083, 0.0213684, 0.0215227, 0.0217723", \
-            "0.0212699, 0.0211903, 0.0212464, 0.0213961, 0.021636", \
-            "0.02107, 0.0209894, 0.021041, 0.0211867, 0.021426", \
-            "0.020771, 0.0206803, 0.0207052, 0.0208233, 0.0210802", \
-            "0.0213091, 0.0210161, 0.0208812, 0.020867, 0.0210779" \
+            "0.0213783, 0.021299, 0.0213574, 0.0215118, 0.0217613", \
+            "0.0212545, 0.0211721, 0.0212251, 0.0213739, 0.0216127", \
+            "0.0210659, 0.0209827, 0.0210323, 0.0211767, 0.0214152", \
+            "0.0207689, 0.0206758, 0.0206986, 0.0208156, 0.0210723", \
+            "0.0213093, 0.0210159, 0.0208785, 0.0208634, 0.0210736" \
           );
         }
       }
@@ -537,22 +537,22 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
           values ( \
-            "0.508673, 0.546221, 0.594824, 0.660947, 0.726003", \
-            "0.516696, 0.554116, 0.602573, 0.668654, 0.733713", \
-            "0.538756, 0.576078, 0.624425, 0.690475, 0.755537", \
-            "0.600394, 0.637628, 0.685879, 0.751901, 0.816963", \
-            "0.869261, 0.914643, 0.972078, 1.04214, 1.10708" \
+            "0.508611, 0.546175, 0.594796, 0.66093, 0.725981", \
+            "0.516585, 0.553991, 0.602476, 0.66857, 0.733621", \
+            "0.538696, 0.576008, 0.624389, 0.690452, 0.755505", \
+            "0.600343, 0.637565, 0.68585, 0.751883, 0.816938", \
+            "0.869246, 0.914626, 0.972077, 1.04216, 1.1071" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
           values ( \
-            "0.060824, 0.0848382, 0.126882, 0.209857, 0.30096", \
-            "0.0605754, 0.0845083, 0.126587, 0.209698, 0.300869", \
-            "0.0603764, 0.0842719, 0.126371, 0.209584, 0.300803", \
-            "0.0602255, 0.0840542, 0.12618, 0.209477, 0.300743", \
-            "0.0778272, 0.105322, 0.146715, 0.221622, 0.307569" \
+            "0.0610225, 0.0849834, 0.127051, 0.209945, 0.300996", \
+            "0.0608249, 0.0846916, 0.12674, 0.209774, 0.300906", \
+            "0.0606261, 0.0845024, 0.126518, 0.20967, 0.300846", \
+            "0.06047, 0.0842923, 0.12632, 0.209569, 0.300786", \
+            "0.0779782, 0.105475, 0.14685, 0.221722, 0.307633" \
           );
         }
       }
@@ -564,22 +564,22 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
           values ( \
-            "0.451499, 0.509261, 0.588244, 0.688948, 0.776319", \
-            "0.458411, 0.516103, 0.594992, 0.695549, 0.782811", \
-            "0.476402, 0.533992, 0.612796, 0.71327, 0.800476", \
-            "0.517956, 0.575512, 0.654287, 0.754753, 0.841973", \
-            "0.583782, 0.641328, 0.72007, 0.820489, 0.907695" \
+            "0.451492, 0.509256, 0.588248, 0.68895, 0.776318", \
+            "0.458291, 0.515975, 0.594859, 0.695421, 0.782681", \
+            "0.476335, 0.533918, 0.61272, 0.713186, 0.800409", \
+            "0.517986, 0.575532, 0.654308, 0.754773, 0.841991", \
+            "0.583813, 0.641356, 0.720094, 0.820514, 0.907719" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
           values ( \
-            "0.103771, 0.142571, 0.204114, 0.298187, 0.391447", \
-            "0.103766, 0.142572, 0.204114, 0.29819, 0.391448", \
-            "0.103774, 0.142573, 0.204118, 0.298193, 0.391455", \
-            "0.103775, 0.142581, 0.20413, 0.298216, 0.391471", \
-            "0.103984, 0.142806, 0.204364, 0.298412, 0.391614" \
+            "0.103848, 0.142661, 0.204169, 0.298229, 0.391479", \
+            "0.103848, 0.142664, 0.20417, 0.298235, 0.391477", \
+            "0.103869, 0.142664, 0.20419, 0.298241, 0.39148", \
+            "0.10385, 0.142663, 0.204193, 0.298264, 0.391497", \
+            "0.104097, 0.142875, 0.20443, 0.298455, 0.391642" \
           );
         }
       }
@@ -589,11 +589,11 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
           values ( \
-            "0.0227872, 0.0228595, 0.0230676, 0.02337, 0.0236307", \
-            "0.0227717, 0.0228412, 0.0230395, 0.0233243, 0.0235661", \
-            "0.0227545, 0.0228218, 0.0230142, 0.0232873, 0.0235165", \
-            "0.0227719, 0.0228369, 0.0230232, 0.0232853, 0.0235034", \
-            "0.0150166, 0.0160303, 0.0181366, 0.0213821, 0.0243124" \
+            "0.0227889, 0.0228624, 0.023069, 0.0233705, 0.0236315", \
+            "0.0227739, 0.0228418, 0.0230409, 0.0233252, 0.0235674", \
+            "0.0227591, 0.0228262, 0.023018, 0.0232906, 0.0235195", \
+            "0.0227783, 0.0228428, 0.0230287, 0.0232903, 0.023508", \
+            "0.0150182, 0.0160317, 0.0181373, 0.0213832, 0.024313" \
           );
         }
       }
@@ -603,11 +603,11 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
           values ( \
-            "0.0125022, 0.0113755, 0.00972924, 0.00755471, 0.00578931", \
-            "0.0127744, 0.0116561, 0.0100222, 0.00785928, 0.00610123", \
-            "0.0125545, 0.0114477, 0.0098326, 0.00769123, 0.00594704", \
-            "0.011382, 0.0103088, 0.00875241, 0.00668709, 0.00499986", \
-            "0.0102346, 0.00925592, 0.00786435, 0.00602138, 0.00451132" \
+            "0.0125083, 0.0113815, 0.00973517, 0.00755925, 0.00579587", \
+            "0.012776, 0.0116566, 0.010021, 0.00785921, 0.00609941", \
+            "0.0125545, 0.011446, 0.00983252, 0.00768992, 0.0059551", \
+            "0.0113862, 0.0103125, 0.00875496, 0.00669219, 0.00500399", \
+            "0.0102378, 0.00925886, 0.00786718, 0.00602413, 0.00451393" \
           );
         }
       }

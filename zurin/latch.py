@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
-from zurin.characterise import (DELAY_THRESHOLD, LATCHES, LOADS, MAX_STEP, SETTLE_PER_LOAD, SLEW_HIGH, SLEW_LOW, SLEWS,
+from zurin.characterise import (DELAY_THRESHOLD, LATCHES, LOADS, SETTLE_PER_LOAD, SLEW_HIGH, SLEW_LOW, SLEWS,
                                 CharacterisationError, header, number, ports, read_points, run_ngspice, supplies)
 from zurin.cells import GENERATORS
 
@@ -18,6 +18,10 @@ FLAG_HOLD = 2.5  # D edge to the CTL rise, plus SETTLE_PER_LOAD for each pF on E
 SETTLE = 1.5
 SETTLED = 0.01  # share of the mean supply current over the run left at its end
 
+# Against the library's 2 ps, a 5 ps largest step moved no delay of the CLK to Q and D to ERR tables at tt by
+# more than 0.2% and no slew by more than 1.5%, and ran those tables in less than half the time.
+ARC_STEP = 0.005  # ns
+
 # CONSTRAINTS  a bisection with a fixed number of steps over [EARLIEST, LATEST] ns of the constrained edge
 CONSTRAINT_SLEWS = (0.008, 0.1, 0.8)
 CONSTRAINT_LOAD = 0.008  # pF on Q
@@ -25,7 +29,7 @@ CLOSING_EDGE = 2.0  # ns, middle of the falling CLK
 EARLIEST = -1.0
 LATEST = 1.0
 STEPS = 10
-CHECK_STEP = 0.005  # ns, largest time step
+CHECK_STEP = 0.01  # ns, largest time step
 KEPT = 0.1  # share of VDD: Q ends this close to its rail to count as kept or taken
 PUSHOUT = 1.1  # the edge to Q delay at a before-clock limit, against the delay with the edge early
 STEP_FIELDS = ("moment", "q_end", "q_high", "q_low")
@@ -145,7 +149,7 @@ def event_deck(latch, corner, netlist, names, cell, title, events, other_loads):
                 level, edges = event.waves[pin]
                 lines.append(f"alter @v{pin.lower()}[pwl] = {wave(corner, level, edges)}")
             lines.append(f"alter c{event.output.lower()} = {load * 1e-12:.6e}")
-            lines.append(f"tran {MAX_STEP / 2:g}n {event.stop:.6g}n 0 {MAX_STEP:g}n")
+            lines.append(f"tran {ARC_STEP / 2:g}n {event.stop:.6g}n 0 {ARC_STEP:g}n")
             names_out = list(EVENT_FIELDS)
             if event.second:
                 pin, pin_edge, output, output_edge, start = event.second
@@ -156,7 +160,7 @@ def event_deck(latch, corner, netlist, names, cell, title, events, other_loads):
             else:
                 lines += edge_measures(corner, event.pin, event.pin_edge, event.output, event.output_edge,
                                        event.start, event.stop)
-            lines.append(f"meas tran end find i(vvdd) at={event.stop - MAX_STEP:.6g}n")
+            lines.append(f"meas tran end find i(vvdd) at={event.stop - ARC_STEP:.6g}n")
             names_out.append("end")
             lines.append(f'echo "zurin point {row} {column} stop={event.stop:.6g} '
                          + " ".join(f"{name}=$&{name}" for name in names_out) + '"')
@@ -324,9 +328,10 @@ def check_state(latch, check):
     return initial, (taken if check.before else kept)
 
 
-def check_stop(related):
-    """ns, rounded up to 0.1 ns: ngspice 45 gave up with a time step too small at some odd stop times."""
-    stop = CLOSING_EDGE + LATEST + full_ramp(CONSTRAINT_SLEWS[-1]) + full_ramp(related) + SETTLE
+def check_stop(slew, related):
+    """SETTLE past the end of the latest ramp, rounded up to 0.1 ns: ngspice 45 gave up with a time step too
+    small at some odd stop times."""
+    stop = CLOSING_EDGE + max(LATEST + full_ramp(slew) / 2, full_ramp(related) / 2) + SETTLE
     return math.ceil(stop * 10 - 1e-9) / 10
 
 
@@ -341,7 +346,7 @@ def constraint_deck(latch, corner, netlist, names, cell, check, slew, related):
     vdd = corner.vdd
     half = vdd / 2
     initial, target = check_state(latch, check)
-    stop = check_stop(related)
+    stop = check_stop(slew, related)
     lines = deck_lines(latch, corner, netlist, names, cell, f"{check.kind} {check.pin} {check.edge} slew {slew:g} "
                        f"related {related:g}", {latch.output: CONSTRAINT_LOAD})
     clock_start = CLOSING_EDGE - full_ramp(related) / 2
@@ -476,7 +481,7 @@ def capacitance_deck(latch, corner, netlist, names, cell, pin, states):
                 lines.append(f"alter @v{other.lower()}[pwl] = {wave(corner, state[other], [])}")
         first = CAPACITANCE_FIRST - 0.01
         second = CAPACITANCE_SECOND - 0.01
-        lines += [f"tran {MAX_STEP / 2:g}n {CAPACITANCE_STOP:g}n 0 {MAX_STEP:g}n",
+        lines += [f"tran {ARC_STEP / 2:g}n {CAPACITANCE_STOP:g}n 0 {ARC_STEP:g}n",
                   f"meas tran away integ i(v{pin.lower()}) from={first:g}n to={second:g}n",
                   f"meas tran back integ i(v{pin.lower()}) from={second:g}n to={CAPACITANCE_STOP - ramp:g}n",
                   f'echo "zurin charge {index} away=$&away back=$&back"', "destroy all"]
