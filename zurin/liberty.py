@@ -307,32 +307,38 @@ def write_latch(lines, name, cell, area, slews):
     for output, entry in cell["outputs"].items():
         loads = entry["loads"]
         output_pin(lines, output, entry.get("function"), loads)
-        for pin, arc in entry["arcs"].items():
-            lines.append("      timing () {")
-            lines.append(f'        related_pin : "{pin}";')
-            if "when" in arc:
-                lines.append(f'        when : "{arc["when"]}";')
-                lines.append(f'        sdf_cond : "{arc["when"]}";')
-            lines.append(f"        timing_sense : {arc['sense']};")
-            lines.append(f"        timing_type : {arc['type']};")
-            for edge in ("rise", "fall"):
-                if edge in arc:
-                    write_table(lines, f"cell_{edge}", slews, loads, arc[edge], "delay", 8)
-                    write_table(lines, f"{edge}_transition", slews, loads, arc[edge], "transition", 8)
-            lines.append("      }")
-        for pin, arc in entry["arcs"].items():
-            lines.append("      internal_power () {")
-            lines.append(f'        related_pin : "{pin}";')
-            for edge in ("rise", "fall"):
-                if edge in arc:
-                    write_table(lines, f"{edge}_power", slews, loads, arc[edge], "energy", 8)
-            lines.append("      }")
-        lines.append("    }")
+        output_arcs(lines, entry["arcs"], slews, loads)
     lines.append("  }")
 
 
 def constraint_template(slews):
     return f"constraint_{len(slews)}x{len(slews)}"
+
+
+def output_arcs(lines, arcs, slews, loads):
+    """The timing and internal power groups of one output, and the end of its pin group. An arc is
+    combinational unless it names its type, and holds the tables of the output edges that it has."""
+    for pin, arc in arcs.items():
+        lines.append("      timing () {")
+        lines.append(f'        related_pin : "{pin}";')
+        if "when" in arc:
+            lines.append(f'        when : "{arc["when"]}";')
+            lines.append(f'        sdf_cond : "{arc["when"]}";')
+        lines.append(f"        timing_sense : {arc['sense']};")
+        lines.append(f"        timing_type : {arc.get('type', 'combinational')};")
+        for edge in ("rise", "fall"):
+            if edge in arc:
+                write_table(lines, f"cell_{edge}", slews, loads, arc[edge], "delay", 8)
+                write_table(lines, f"{edge}_transition", slews, loads, arc[edge], "transition", 8)
+        lines.append("      }")
+    for pin, arc in arcs.items():
+        lines.append("      internal_power () {")
+        lines.append(f'        related_pin : "{pin}";')
+        for edge in ("rise", "fall"):
+            if edge in arc:
+                write_table(lines, f"{edge}_power", slews, loads, arc[edge], "energy", 8)
+        lines.append("      }")
+    lines.append("    }")
 
 
 def output_pin(lines, output, function, loads):
@@ -368,22 +374,7 @@ def write_cell(lines, name, cell, area, slews, loads):
         lines.append("    }")
     for output, entry in cell["outputs"].items():
         output_pin(lines, output, entry["function"], loads)
-        for pin, arc in entry["arcs"].items():
-            lines.append("      timing () {")
-            lines.append(f'        related_pin : "{pin}";')
-            lines.append(f"        timing_sense : {arc['sense']};")
-            lines.append("        timing_type : combinational;")
-            for edge in ("rise", "fall"):
-                write_table(lines, f"cell_{edge}", slews, loads, arc[edge], "delay", 8)
-                write_table(lines, f"{edge}_transition", slews, loads, arc[edge], "transition", 8)
-            lines.append("      }")
-        for pin, arc in entry["arcs"].items():
-            lines.append("      internal_power () {")
-            lines.append(f'        related_pin : "{pin}";')
-            for edge in ("rise", "fall"):
-                write_table(lines, f"{edge}_power", slews, loads, arc[edge], "energy", 8)
-            lines.append("      }")
-        lines.append("    }")
+        output_arcs(lines, entry["arcs"], slews, loads)
     lines.append("  }")
 
 
