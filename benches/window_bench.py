@@ -452,10 +452,13 @@ def long_flags(found, corner, where):
                for register in range(REGISTERS))
 
 
-def delays(found, cycles, where):
-    """D to ERR rising and CTL rising to ERR falling of the edge in the middle of the window, ps."""
+def delays(found, cycles, window, where):
+    """D to ERR rising and CTL rising to ERR falling of the edge in the middle of the window, ps, named by the
+    D edge of each cycle."""
     figures = {}
-    for cycle, edge in ((1, "rise"), (2, "fall")):
+    inside = next(edge for edge in fixed_edges(window) if edge.name == "inside")
+    for cycle in (1, 2):
+        edge = inside.direction(cycle)
         lines = [items for record, items in found if record == "delay" and items.get("cycle") == str(cycle)]
         if len(lines) != 1:
             continue
@@ -482,7 +485,7 @@ def judge(text, corner, window, where="run.log"):
                "false_flags_long": long_flags(found, corner, where)}
     for (edge, side, level_name), (low, high) in limits.items():
         figures[f"{side}_{level_name}_{edge}_ps"] = (low + high) / 2 * 1000
-    figures.update(delays(found, cycles, where))
+    figures.update(delays(found, cycles, window, where))
     notes = [f"missed: {label}" for label in missed] + [f"false flag: {label}" for label in false]
     return figures, notes
 

@@ -47,8 +47,17 @@ def test_typical_run_gives_its_figures():
     assert result["guard_front_ps"] == pytest.approx(103.5, abs=0.1)
     assert result["guard_back_ps"] == pytest.approx(141.5, abs=0.1)
     assert result["width_ps"] == pytest.approx(1677.6, abs=0.1)
-    assert result["d_to_err_rise_ps"] == pytest.approx(494.7, abs=0.1)
-    assert result["ctl_to_err_fall_ps"] == pytest.approx(461.6, abs=0.1)
+    assert result["d_to_err_rise_ps"] == pytest.approx(439.3, abs=0.1)
+    assert result["ctl_to_err_rise_ps"] == pytest.approx(461.6, abs=0.1)
+
+
+def test_delays_are_named_by_the_d_edge_of_their_cycle():
+    # The register in the middle of the window starts high, so its first edge falls.
+    inside = next(edge for edge in fixed_edges(WINDOW) if edge.name == "inside")
+    assert (inside.direction(1), inside.direction(2)) == ("fall", "rise")
+    text = set_value(log(), "delay", "cycle=1", "err_rise", "7.0e-09")
+    d_edge = float(re.search(r"zurin window delay cycle=1 d_edge=(\S+)", text).group(1))
+    assert figures(text)["d_to_err_fall_ps"] == pytest.approx((7.0e-9 - d_edge) * 1e12)
 
 
 def test_guard_band_is_the_band_of_both_edges_from_its_outer_bracket_ends():
