@@ -62,11 +62,11 @@ if abs(supply - 1.2) < 1e-6
   echo "zurin window corner name=typ_1p20V_25C supply=$&supply"
   alter @vd0[pwl] = [ 0.000000000e+00 0 4.700000000e-09 0 4.750000000e-09 1.2 9.700000000e-09 1.2 9.750000000e-09 0 ]
   alter @vd1[pwl] = [ 0.000000000e+00 0 5.250000000e-09 0 5.300000000e-09 1.2 1.025000000e-08 1.2 1.030000000e-08 0 ]
-  alter @vd2[pwl] = [ 0.000000000e+00 0 5.485000000e-09 0 5.535000000e-09 1.2 1.048500000e-08 1.2 1.053500000e-08 0 ]
+  alter @vd2[pwl] = [ 0.000000000e+00 0 5.485000000e-09 0 5.535000000e-09 1.2 1.048500000e-08 1.2 1.053500000e-08 0 1.557000000e-08 0 1.562000000e-08 1.2 ]
   alter @vd3[pwl] = [ 0.000000000e+00 0 5.655000000e-09 0 5.705000000e-09 1.2 1.065500000e-08 1.2 1.070500000e-08 0 ]
   alter @vd4[pwl] = [ 0.000000000e+00 1.2 6.442500000e-09 1.2 6.492500000e-09 0 1.144250000e-08 0 1.149250000e-08 1.2 ]
   alter @vd5[pwl] = [ 0.000000000e+00 1.2 7.230000000e-09 1.2 7.280000000e-09 0 1.223000000e-08 0 1.228000000e-08 1.2 ]
-  alter @vd6[pwl] = [ 0.000000000e+00 1.2 7.515000000e-09 1.2 7.565000000e-09 0 1.251500000e-08 0 1.256500000e-08 1.2 ]
+  alter @vd6[pwl] = [ 0.000000000e+00 1.2 7.515000000e-09 1.2 7.565000000e-09 0 1.251500000e-08 0 1.256500000e-08 1.2 1.737250000e-08 1.2 1.742250000e-08 0 ]
   alter @vd7[pwl] = [ 0.000000000e+00 1.2 7.615000000e-09 1.2 7.665000000e-09 0 1.261500000e-08 0 1.266500000e-08 1.2 ]
   tran 0.01n 19.645n 0 0.02n
   meas tran clk_rise when v(clk)=0.6 rise=2
@@ -159,7 +159,8 @@ if abs(supply - 1.2) < 1e-6
   echo "zurin window edge register=1 cycle=3 err_peak=$&err_peak q_end=$&q_end"
   meas tran err_peak max v(err2) from=14.625n to=19.625n
   meas tran q_end find v(q2) at=19.625n
-  echo "zurin window edge register=2 cycle=3 err_peak=$&err_peak q_end=$&q_end"
+  meas tran d_edge when v(d2)=0.6 cross=3
+  echo "zurin window edge register=2 cycle=3 err_peak=$&err_peak q_end=$&q_end d_edge=$&d_edge"
   meas tran err_peak max v(err3) from=14.625n to=19.625n
   meas tran q_end find v(q3) at=19.625n
   echo "zurin window edge register=3 cycle=3 err_peak=$&err_peak q_end=$&q_end"
@@ -171,7 +172,8 @@ if abs(supply - 1.2) < 1e-6
   echo "zurin window edge register=5 cycle=3 err_peak=$&err_peak q_end=$&q_end"
   meas tran err_peak max v(err6) from=14.625n to=19.625n
   meas tran q_end find v(q6) at=19.625n
-  echo "zurin window edge register=6 cycle=3 err_peak=$&err_peak q_end=$&q_end"
+  meas tran d_edge when v(d6)=0.6 cross=3
+  echo "zurin window edge register=6 cycle=3 err_peak=$&err_peak q_end=$&q_end d_edge=$&d_edge"
   meas tran err_peak max v(err7) from=14.625n to=19.625n
   meas tran q_end find v(q7) at=19.625n
   echo "zurin window edge register=7 cycle=3 err_peak=$&err_peak q_end=$&q_end"
@@ -458,11 +460,11 @@ if abs(supply - 1.08) < 1e-6
   echo "zurin window corner name=slow_1p08V_125C supply=$&supply"
   alter @vd0[pwl] = [ 0.000000000e+00 0 4.700000000e-09 0 4.750000000e-09 1.08 9.700000000e-09 1.08 9.750000000e-09 0 ]
   alter @vd1[pwl] = [ 0.000000000e+00 0 5.250000000e-09 0 5.300000000e-09 1.08 1.025000000e-08 1.08 1.030000000e-08 0 ]
-  alter @vd2[pwl] = [ 0.000000000e+00 0 5.660000000e-09 0 5.710000000e-09 1.08 1.066000000e-08 1.08 1.071000000e-08 0 ]
+  alter @vd2[pwl] = [ 0.000000000e+00 0 5.660000000e-09 0 5.710000000e-09 1.08 1.066000000e-08 1.08 1.071000000e-08 0 1.579250000e-08 0 1.584250000e-08 1.08 ]
   alter @vd3[pwl] = [ 0.000000000e+00 0 5.925000000e-09 0 5.975000000e-09 1.08 1.092500000e-08 1.08 1.097500000e-08 0 ]
   alter @vd4[pwl] = [ 0.000000000e+00 1.08 6.375000000e-09 1.08 6.425000000e-09 0 1.137500000e-08 0 1.142500000e-08 1.08 ]
   alter @vd5[pwl] = [ 0.000000000e+00 1.08 6.825000000e-09 1.08 6.875000000e-09 0 1.182500000e-08 0 1.187500000e-08 1.08 ]
-  alter @vd6[pwl] = [ 0.000000000e+00 1.08 7.325000000e-09 1.08 7.375000000e-09 0 1.232500000e-08 0 1.237500000e-08 1.08 ]
+  alter @vd6[pwl] = [ 0.000000000e+00 1.08 7.325000000e-09 1.08 7.375000000e-09 0 1.232500000e-08 0 1.237500000e-08 1.08 1.707500000e-08 1.08 1.712500000e-08 0 ]
   alter @vd7[pwl] = [ 0.000000000e+00 1.08 7.425000000e-09 1.08 7.475000000e-09 0 1.242500000e-08 0 1.247500000e-08 1.08 ]
   tran 0.01n 19.645n 0 0.02n
   meas tran clk_rise when v(clk)=0.54 rise=2
@@ -555,7 +557,8 @@ if abs(supply - 1.08) < 1e-6
   echo "zurin window edge register=1 cycle=3 err_peak=$&err_peak q_end=$&q_end"
   meas tran err_peak max v(err2) from=14.625n to=19.625n
   meas tran q_end find v(q2) at=19.625n
-  echo "zurin window edge register=2 cycle=3 err_peak=$&err_peak q_end=$&q_end"
+  meas tran d_edge when v(d2)=0.54 cross=3
+  echo "zurin window edge register=2 cycle=3 err_peak=$&err_peak q_end=$&q_end d_edge=$&d_edge"
   meas tran err_peak max v(err3) from=14.625n to=19.625n
   meas tran q_end find v(q3) at=19.625n
   echo "zurin window edge register=3 cycle=3 err_peak=$&err_peak q_end=$&q_end"
@@ -567,7 +570,8 @@ if abs(supply - 1.08) < 1e-6
   echo "zurin window edge register=5 cycle=3 err_peak=$&err_peak q_end=$&q_end"
   meas tran err_peak max v(err6) from=14.625n to=19.625n
   meas tran q_end find v(q6) at=19.625n
-  echo "zurin window edge register=6 cycle=3 err_peak=$&err_peak q_end=$&q_end"
+  meas tran d_edge when v(d6)=0.54 cross=3
+  echo "zurin window edge register=6 cycle=3 err_peak=$&err_peak q_end=$&q_end d_edge=$&d_edge"
   meas tran err_peak max v(err7) from=14.625n to=19.625n
   meas tran q_end find v(q7) at=19.625n
   echo "zurin window edge register=7 cycle=3 err_peak=$&err_peak q_end=$&q_end"

@@ -64,22 +64,28 @@ class Window:
 class Edge:
     register: int
     name: str
-    moment: float  # ns after the CLK rise of its cycle
+    moment: float  # ns after the CLK rise of cycles 1 and 2
+    guard: float = None  # ns after the CLK rise of cycle 3, inside a guard band, or None for a quiet cycle
 
     @property
     def first(self):
         return "rise" if self.register < REGISTERS // 2 else "fall"
 
+    def at(self, cycle):
+        """ns after the CLK rise of the cycle's edge, None in a quiet cycle."""
+        return self.guard if cycle == 3 else self.moment
+
     def direction(self, cycle):
-        """rise or fall in cycles 1 and 2, None in the quiet cycle."""
-        if cycle == 3:
+        """rise or fall, None in a quiet cycle. The edges alternate, starting with `first`."""
+        if self.at(cycle) is None:
             return None
-        return self.first if cycle == 1 else ("fall" if self.first == "rise" else "rise")
+        return self.first if cycle % 2 else ("fall" if self.first == "rise" else "rise")
 
     def level_after(self, cycle):
-        """D after the cycle's edge, 1 for high."""
+        """D after the cycle, 1 for high."""
         start = 0 if self.first == "rise" else 1
-        return start if cycle == 3 else (1 - start if cycle == 1 else start)
+        edges = sum(self.at(earlier) is not None for earlier in range(1, cycle + 1))
+        return start if edges % 2 == 0 else 1 - start
 
 
 # TABLE
@@ -116,7 +122,13 @@ def fixed_edges(window):
     moments = [("on_time", -ON_TIME), ("borrowed", BORROWED), ("front_limit", window.front_limit),
                ("opening", window.opening), ("inside", inside), ("end", window.end),
                ("back_limit", window.back_limit), ("late", window.back_limit + LATE)]
-    return [Edge(register, name, moment) for register, (name, moment) in enumerate(moments)]
+    edges = [Edge(register, name, moment) for register, (name, moment) in enumerate(moments)]
+
+    # Two registers take an edge in the middle of a guard band in cycle 3, which must be captured and may or
+    # may not flag. The others stay quiet there.
+    edges[2].guard = round((window.front_limit + window.opening) / 2, 4)
+    edges[6].guard = round((window.end + window.back_limit) / 2, 4)
+    return edges
 
 
 def searches():
@@ -149,7 +161,7 @@ def fixed_run(corner, window):
     lines = []
     edges = fixed_edges(window)
     for edge in edges:
-        moments = [rise_time(cycle) + edge.moment for cycle in (1, 2)]
+        moments = [rise_time(cycle) + edge.at(cycle) for cycle in CYCLES if edge.at(cycle) is not None]
         lines.append(f"alter @vd{edge.register}[pwl] = [ {edge_points(corner, int(edge.first == 'fall'), moments)} ]")
     lines.append(f"tran {STEP:g}n {stop:.6g}n 0 {MAX_STEP:g}n")
     for cycle in CYCLES:
@@ -375,23 +387,24 @@ def judge_fixed(found, corner, window, where):
     missed = []
     false = []
     for edge in fixed_edges(window):
-        kind = window.kind(edge.moment)
         for cycle in CYCLES:
             what = f"register {edge.register} ({edge.name}) cycle {cycle}"
             items = only(found, "edge", where, register=str(edge.register), cycle=str(cycle))
             peak = number(items, "err_peak", f"{where}: {what}")
             q_end = number(items, "q_end", f"{where}: {what}")
             direction = edge.direction(cycle)
+            kind = window.kind(edge.at(cycle)) if direction else "quiet"
             if direction:
-                near(number(items, "d_edge", f"{where}: {what}") * 1e9, rise_time(cycle) + edge.moment,
+                near(number(items, "d_edge", f"{where}: {what}") * 1e9, rise_time(cycle) + edge.at(cycle),
                      f"D of {what}", where)
             expected = edge.level_after(cycle) * vdd
             if abs(q_end - expected) > CAPTURE * vdd:
                 captured = False
-            label = f"{edge.name} {direction}" if direction else f"quiet cycle, register {edge.register}"
+            label = f"{edge.name if cycle < 3 else 'guard band'} {direction}" if direction else \
+                f"quiet cycle, register {edge.register}"
             if direction and kind == "flag" and not peak > FLAG * vdd:
                 missed.append(label)
-            if (not direction or kind == "quiet") and peak > FALSE_FLAG * vdd:
+            if kind == "quiet" and peak > FALSE_FLAG * vdd:
                 false.append(label)
     return captured, missed, false
 

@@ -124,6 +124,24 @@ def test_table_that_differs_from_the_deck_fails():
         figures(text, moved)
 
 
+# GUARD BANDS  edges there must be captured and may flag or not
+@pytest.mark.parametrize("register", [2, 6])
+def test_guard_band_edge_is_judged_for_capture_only(register):
+    edge = fixed_edges(WINDOW)[register]
+    assert WINDOW.kind(edge.guard) == "guard"
+    for peak in ("0.05", "0.6", "1.2"):
+        result = figures(set_value(log(), "edge", f"register={register} cycle=3", "err_peak", peak))
+        assert (result["missed"], result["false_flags"]) == (0, 0)
+    level = edge.level_after(3) * 1.2
+    assert figures(set_value(log(), "edge", f"register={register} cycle=3", "q_end", f"{1.2 - level:g}"))["captured"] == 0
+
+
+def test_guard_band_edge_placed_elsewhere_fails():
+    text = set_value(log(), "edge", "register=6 cycle=3", "d_edge", "1.7e-08")
+    with pytest.raises(WindowError, match="placed at"):
+        figures(text)
+
+
 # WORST OF BOTH EDGES
 def limits(rise, fall):
     """Search brackets, ns, from (front_10, front_90, back_90, back_10) of each edge with a 2 ps bracket."""
