@@ -316,11 +316,11 @@ Each limit lies 20 ps or more outside the extreme guard band edge of 30 mismatch
 
 The window bench of the sign-off run (benches/window.sp, written by benches/window_bench.py) runs zr_eclk_1 with eight zr_idff_1 on the extracted netlists, with the cluster loads of the margin script (147.5 fF on every Q, one domino input on every ERR, 50 um of Metal2 on each clock net and three domino clock pins on PCK) and 50 ps ramps on CLK and D. The domino inputs and clock pins are kit transistors of the sizes of the plan, which stand in for zr_dynor4_1 and zr_dynor4c_1 until those cells exist, and signoff notes them as kit devices that are in no layout. One ngspice process runs three parts, and signoff hands its log to benches/window_bench.py, which prints the figures.
 
-- Fixed edges. Each register takes one kind of edge, rising in one cycle and falling in the next (or the reverse), and then sits through a quiet cycle. The kinds are on-time data 500 ps before the CLK rise, borrowed data 50 ps after it, an edge on each of the four limits, one in the middle of the window, and one 100 ps past the back limit.
+- Fixed edges. Each register takes one kind of edge, rising in one cycle and falling in the next (or the reverse). The kinds are on-time data 500 ps before the CLK rise, borrowed data 50 ps after it, an edge on each of the four limits, one in the middle of the window, and one 100 ps past the back limit. In a third cycle two registers take an edge in the middle of the front and the back guard band, which must be captured and may flag or not, and the other six stay quiet.
 - Guard band searches. Each register runs one search (rising or falling D, front or back of the window, 10% or 90% of VDD), a bisection of nine steps after a run at each end of its range (100 to 1100 ps at the front, 1300 to 2450 ps at the back), whose ends must fall on different sides. The steps are 2.0 and 2.2 ps.
 - A high phase of 1 us with D steady, half of the registers high.
 
-captured is 1 when Q lies within 10% of VDD of the level of D 0.6 ns before the next CLK rise, after every fixed edge and after the quiet cycle. missed counts the edges inside the window whose ERR peak is not above 90% of VDD, and false_flags the edges on or outside the limits, and the registers of the quiet cycle, whose ERR peak is above 10%. The guard bands and the width are taken over both D edges, each at the end of its bisection bracket that widens the bands. The front band runs from the earliest 10% edge to the latest 90% edge, the back band from the earliest 90% edge to the latest 10% edge, and the width from the latest 90% front edge to the earliest 90% back edge. false_flags_long counts the registers whose ERR passes 10% in the long high phase.
+captured is 1 when Q lies within 10% of VDD of the level of D 0.6 ns before the next CLK rise, in every cycle of every register. missed counts the edges inside the window whose ERR peak is not above 90% of VDD, and false_flags the edges on or outside the limits, and the quiet registers of the third cycle, whose ERR peak is above 10%. The guard bands and the width are taken over both D edges, each at the end of its bisection bracket that widens the bands. The front band runs from the earliest 10% edge to the latest 90% edge, the back band from the earliest 90% edge to the latest 10% edge, and the width from the latest 90% front edge to the earliest 90% back edge. false_flags_long counts the registers whose ERR passes 10% in the long high phase.
 
 .. list-table:: Window bench (rows window_* of the sign-off run made by ``make test``, signoff 1.6c)
    :header-rows: 1
