@@ -8,34 +8,42 @@ vd0 d0 0 0
 x0 d0 ckl ctl vdd q0 err0 vdd 0 zr_idff_1
 cq0 q0 0 1.475000e-13
 xtree0 0 err0 0 0 sg13_lv_nmos w=0.80u l=0.13u ng=1
+cerr0 err0 0 6.000000e-15
 vd1 d1 0 0
 x1 d1 ckl ctl vdd q1 err1 vdd 0 zr_idff_1
 cq1 q1 0 1.475000e-13
 xtree1 0 err1 0 0 sg13_lv_nmos w=0.80u l=0.13u ng=1
+cerr1 err1 0 6.000000e-15
 vd2 d2 0 0
 x2 d2 ckl ctl vdd q2 err2 vdd 0 zr_idff_1
 cq2 q2 0 1.475000e-13
 xtree2 0 err2 0 0 sg13_lv_nmos w=0.80u l=0.13u ng=1
+cerr2 err2 0 6.000000e-15
 vd3 d3 0 0
 x3 d3 ckl ctl vdd q3 err3 vdd 0 zr_idff_1
 cq3 q3 0 1.475000e-13
 xtree3 0 err3 0 0 sg13_lv_nmos w=0.80u l=0.13u ng=1
+cerr3 err3 0 6.000000e-15
 vd4 d4 0 {vdd}
 x4 d4 ckl ctl vdd q4 err4 vdd 0 zr_idff_1
 cq4 q4 0 1.475000e-13
 xtree4 0 err4 0 0 sg13_lv_nmos w=0.80u l=0.13u ng=1
+cerr4 err4 0 6.000000e-15
 vd5 d5 0 {vdd}
 x5 d5 ckl ctl vdd q5 err5 vdd 0 zr_idff_1
 cq5 q5 0 1.475000e-13
 xtree5 0 err5 0 0 sg13_lv_nmos w=0.80u l=0.13u ng=1
+cerr5 err5 0 6.000000e-15
 vd6 d6 0 {vdd}
 x6 d6 ckl ctl vdd q6 err6 vdd 0 zr_idff_1
 cq6 q6 0 1.475000e-13
 xtree6 0 err6 0 0 sg13_lv_nmos w=0.80u l=0.13u ng=1
+cerr6 err6 0 6.000000e-15
 vd7 d7 0 {vdd}
 x7 d7 ckl ctl vdd q7 err7 vdd 0 zr_idff_1
 cq7 q7 0 1.475000e-13
 xtree7 0 err7 0 0 sg13_lv_nmos w=0.80u l=0.13u ng=1
+cerr7 err7 0 6.000000e-15
 .ic v(x0.sn)={vdd}
 .ic v(x1.sn)={vdd}
 .ic v(x2.sn)={vdd}
@@ -64,10 +72,10 @@ if abs(supply - 1.2) < 1e-6
   alter @vd1[pwl] = [ 0.000000000e+00 0 5.250000000e-09 0 5.300000000e-09 1.2 1.025000000e-08 1.2 1.030000000e-08 0 ]
   alter @vd2[pwl] = [ 0.000000000e+00 0 5.485000000e-09 0 5.535000000e-09 1.2 1.048500000e-08 1.2 1.053500000e-08 0 1.557000000e-08 0 1.562000000e-08 1.2 ]
   alter @vd3[pwl] = [ 0.000000000e+00 0 5.655000000e-09 0 5.705000000e-09 1.2 1.065500000e-08 1.2 1.070500000e-08 0 ]
-  alter @vd4[pwl] = [ 0.000000000e+00 1.2 6.442500000e-09 1.2 6.492500000e-09 0 1.144250000e-08 0 1.149250000e-08 1.2 ]
-  alter @vd5[pwl] = [ 0.000000000e+00 1.2 7.230000000e-09 1.2 7.280000000e-09 0 1.223000000e-08 0 1.228000000e-08 1.2 ]
-  alter @vd6[pwl] = [ 0.000000000e+00 1.2 7.515000000e-09 1.2 7.565000000e-09 0 1.251500000e-08 0 1.256500000e-08 1.2 1.737250000e-08 1.2 1.742250000e-08 0 ]
-  alter @vd7[pwl] = [ 0.000000000e+00 1.2 7.615000000e-09 1.2 7.665000000e-09 0 1.261500000e-08 0 1.266500000e-08 1.2 ]
+  alter @vd4[pwl] = [ 0.000000000e+00 1.2 6.422500000e-09 1.2 6.472500000e-09 0 1.142250000e-08 0 1.147250000e-08 1.2 ]
+  alter @vd5[pwl] = [ 0.000000000e+00 1.2 7.190000000e-09 1.2 7.240000000e-09 0 1.219000000e-08 0 1.224000000e-08 1.2 ]
+  alter @vd6[pwl] = [ 0.000000000e+00 1.2 7.500000000e-09 1.2 7.550000000e-09 0 1.250000000e-08 0 1.255000000e-08 1.2 1.734500000e-08 1.2 1.739500000e-08 0 ]
+  alter @vd7[pwl] = [ 0.000000000e+00 1.2 7.600000000e-09 1.2 7.650000000e-09 0 1.260000000e-08 0 1.265000000e-08 1.2 ]
   tran 0.01n 19.645n 0 0.02n
   meas tran clk_rise when v(clk)=0.6 rise=2
   meas tran clk_fall when v(clk)=0.6 fall=2
@@ -460,12 +468,12 @@ if abs(supply - 1.08) < 1e-6
   echo "zurin window corner name=slow_1p08V_125C supply=$&supply"
   alter @vd0[pwl] = [ 0.000000000e+00 0 4.700000000e-09 0 4.750000000e-09 1.08 9.700000000e-09 1.08 9.750000000e-09 0 ]
   alter @vd1[pwl] = [ 0.000000000e+00 0 5.250000000e-09 0 5.300000000e-09 1.08 1.025000000e-08 1.08 1.030000000e-08 0 ]
-  alter @vd2[pwl] = [ 0.000000000e+00 0 5.660000000e-09 0 5.710000000e-09 1.08 1.066000000e-08 1.08 1.071000000e-08 0 1.579250000e-08 0 1.584250000e-08 1.08 ]
-  alter @vd3[pwl] = [ 0.000000000e+00 0 5.925000000e-09 0 5.975000000e-09 1.08 1.092500000e-08 1.08 1.097500000e-08 0 ]
-  alter @vd4[pwl] = [ 0.000000000e+00 1.08 6.375000000e-09 1.08 6.425000000e-09 0 1.137500000e-08 0 1.142500000e-08 1.08 ]
-  alter @vd5[pwl] = [ 0.000000000e+00 1.08 6.825000000e-09 1.08 6.875000000e-09 0 1.182500000e-08 0 1.187500000e-08 1.08 ]
-  alter @vd6[pwl] = [ 0.000000000e+00 1.08 7.325000000e-09 1.08 7.375000000e-09 0 1.232500000e-08 0 1.237500000e-08 1.08 1.707500000e-08 1.08 1.712500000e-08 0 ]
-  alter @vd7[pwl] = [ 0.000000000e+00 1.08 7.425000000e-09 1.08 7.475000000e-09 0 1.242500000e-08 0 1.247500000e-08 1.08 ]
+  alter @vd2[pwl] = [ 0.000000000e+00 0 5.665000000e-09 0 5.715000000e-09 1.08 1.066500000e-08 1.08 1.071500000e-08 0 1.579750000e-08 0 1.584750000e-08 1.08 ]
+  alter @vd3[pwl] = [ 0.000000000e+00 0 5.930000000e-09 0 5.980000000e-09 1.08 1.093000000e-08 1.08 1.098000000e-08 0 ]
+  alter @vd4[pwl] = [ 0.000000000e+00 1.08 6.330000000e-09 1.08 6.380000000e-09 0 1.133000000e-08 0 1.138000000e-08 1.08 ]
+  alter @vd5[pwl] = [ 0.000000000e+00 1.08 6.730000000e-09 1.08 6.780000000e-09 0 1.173000000e-08 0 1.178000000e-08 1.08 ]
+  alter @vd6[pwl] = [ 0.000000000e+00 1.08 7.300000000e-09 1.08 7.350000000e-09 0 1.230000000e-08 0 1.235000000e-08 1.08 1.701500000e-08 1.08 1.706500000e-08 0 ]
+  alter @vd7[pwl] = [ 0.000000000e+00 1.08 7.400000000e-09 1.08 7.450000000e-09 0 1.240000000e-08 0 1.245000000e-08 1.08 ]
   tran 0.01n 19.645n 0 0.02n
   meas tran clk_rise when v(clk)=0.54 rise=2
   meas tran clk_fall when v(clk)=0.54 fall=2

@@ -22,6 +22,9 @@ from zurin.output import OutputError, write_texts  # noqa: E402
 TABLE = ROOT / "benches" / "window.toml"
 LIMITS = ("front_limit", "opening", "end", "back_limit")
 
+# ERR LOAD  pF besides the domino input, the max_capacitance of ERR in the Liberty views
+ERR_LOAD = 0.006
+
 # FIXED EDGES  ns after the CLK rise, one kind a register, first edge rising on registers 0 to 3
 BORROWED = 0.05
 LATE = 0.1  # past back_limit, still well before the latch closes
@@ -279,13 +282,14 @@ def deck_text(corner_list, windows, wire):
              f"xclk clk ckl ctl pck vdd 0 {ECLK}"]
 
     # REGISTERS
-    # RESET_B is tied high. Each ERR drives one 0.80/0.13 input of a first-level domino gate.
+    # RESET_B is tied high. Each ERR drives one 0.80/0.13 input of a first-level domino gate and ERR_LOAD.
     for register in range(REGISTERS):
         high = register >= REGISTERS // 2
         lines += [f"vd{register} d{register} 0 {'{vdd}' if high else '0'}",
                   f"x{register} d{register} ckl ctl vdd q{register} err{register} vdd 0 {IDFF}",
                   f"cq{register} q{register} 0 {Q_LOAD * 1e-12:.6e}",
-                  f"xtree{register} 0 err{register} 0 0 sg13_lv_nmos w=0.80u l=0.13u ng=1"]
+                  f"xtree{register} 0 err{register} 0 0 sg13_lv_nmos w=0.80u l=0.13u ng=1",
+                  f"cerr{register} err{register} 0 {ERR_LOAD * 1e-12:.6e}"]
 
     # The operating point leaves Q high whatever D is. sn is set for Q at the starting level of D.
     lines += [f".ic v(x{register}.sn)={'0' if register >= REGISTERS // 2 else '{vdd}'}" for register in range(REGISTERS)]

@@ -43,7 +43,7 @@ Timing
 
 Nothing in the block is a timed register yet, so block/chains.sdc times it port to port against a virtual clock of 4 ns, with 0.4 ns of input and output delay, zr_inv_2 as the input driver and 10 fF on each output. The chains and the path from clk to pck through zr_eclk_1 are separate path groups. sta.tcl reads the Liberty views of both corners from build/lib, the routed netlist and the extracted parasitics, and stops if any signal net lacks parasitics. The report gives the worst path of each group at each corner, followed by the full paths with their slews and loads.
 
-zr_idff_1 now has its Liberty view, so OpenSTA times CLK through CTL of zr_eclk_1 to ERR of each register, which forms a third path group. The SDC defines no clock at CKL, so the latches are not clocked and no path into D or out of Q is timed. Those wait for the SDC of flagreg8, which clocks the registers and holds their data to the window end. sta.tcl stops on a black box, and timing.txt lists the ports and pins that start or end no timed path (reset_b, q and the D pins of the registers).
+zr_idff_1 now has its Liberty view, so OpenSTA times CLK through CTL of zr_eclk_1 to ERR of each register, which forms a third path group. The SDC defines no clock at CKL, so the latches are not clocked and no path into D or out of Q is timed. Those wait for the SDC of flagreg8, which clocks the registers and holds their data to the window end. sta.tcl stops on a black box, and timing.txt lists the ports and pins that start or end no timed path (reset_b, q and the D pins of the registers). Each ERR drives its port through about 6 fF of wire into the 10 fF of set_load, 16 fF in all, past the 6 fF max_capacitance of ERR, so OpenSTA extrapolates its tables on these paths and nothing in this test block bounds them. In flagreg8 ERR drives a tree input next to the register (design review, W3).
 
 Results
 -------
@@ -70,6 +70,6 @@ The figures below come from ``make`` on this machine (OpenROAD 26Q2, two threads
    * - Slack from clk to pck, typ_1p20V_25C and slow_1p08V_125C
      - 2.517 ns and 2.078 ns
    * - Slack from clk to ERR of a register, typ_1p20V_25C and slow_1p08V_125C
-     - 2.511 ns and 1.995 ns, on err[1]
+     - 2.488 ns and 1.953 ns, on err[1]
 
 A hand lookup of the typical and slow Liberty tables at the slew and load of the third stage of the worst path gives the stage delay that OpenSTA reports within 1% (tests/test_block.py).

@@ -41,7 +41,7 @@ The plan was reviewed before any design work from the requirements and the plan 
      - ERR has no static state that sets it, and with the window held open leakage alone raises it, so a CTL-to-ERR arc cannot start from a held state.
      - major
      - ERR arcs are characterised from transients that start with the window closed, with a 'tool:' row and the window bench delays as stand-in where signoff cannot set them up.
-     - the ERR arcs of the Liberty views, characterised from a closed window (Zurin cell library, Views of zr_idff_1), which signoff's arcs check re-simulates at both corners, so no 'tool:' row is needed. test_err_delays_agree_with_the_liberty_tables of tests/test_window_bench.py compares the D-to-ERR and CTL-to-ERR delays of the window bench at tt with the tables at the bench's slews and load: 494.7 against 516.7 ps and 456.4 to 461.6 against 465.7 ps.
+     - the ERR arcs of the Liberty views, characterised from a closed window (Zurin cell library, Views of zr_idff_1), which signoff's arcs check re-simulates at both corners, so no 'tool:' row is needed. test_err_delays_agree_with_the_liberty_tables of tests/test_window_bench.py compares the D-to-ERR and CTL-to-ERR delays of the window bench at tt with the tables at the bench's slews and 6 fF: 535.8 against 543.4 ps for the slower D edge, and 515.8 and 521.0 against 506.5 ps.
    * - DR7
      - With the clock parked high, leakage raises ERR after 11.5 us at ss, and the set-dominant latch can then not be cleared.
      - major
@@ -123,7 +123,7 @@ The findings M1 to M10 came from measuring the first landing: the first four cel
      - Over 30 mismatch samples at tt the back of the window moved by up to about 50 ps, and two samples missed an edge 50 ps inside the nominal back guard band. A window end declared at the nominal band limit fails window_missed_mismatch.
      - major
      - The declared window end sits inside the nominal back guard band limit by the measured mismatch spread.
-     - the window bench of the sign-off run (rows window_*). Over 30 samples at tt the earliest 90% back edge moved from 2103.0 to 2053.6 ps, and the declared end sits at 2030 ps. At ss, in a study of 30 samples, it moved from 1799.8 to 1649.3 ps, and the declared end sits at 1625 ps. No sample missed an edge or raised a false flag at either corner.
+     - the window bench of the sign-off run (rows window_*). Over 30 samples at tt the earliest 90% back edge moved from 2069.3 to 2013.1 ps, and the declared end sits at 1990 ps. At ss, in a study of 30 samples, it moved from 1714.4 to 1550.5 ps, and the declared end sits at 1530 ps. No sample missed an edge or raised a false flag at either corner.
    * - M7
      - In the schematic run at tt, VVss recovers below 50 mV only 40 ps before CTL falls. Extraction could push the recovery past T_FR, and on-time data would then be flagged.
      - major
@@ -303,7 +303,7 @@ Runs on the extracted cluster found M11 to M13 and M15, and one review of the ch
      - After extraction the back guard band of a rising D at ss was close to its 200 ps limit, and over 30 mismatch samples at tt edges near the nominal back band were missed or falsely flagged.
      - major
      - The change must not narrow the window or widen that band. The declared window end follows M6 in the window bench.
-     - benches/window.txt (benches/window_edges.py), both with Q unloaded: common window 1606.5 to 1676.7 ps (tt) and 997.4 to 1122.0 ps (ss). The back band of a rising D at ss grew from 189.8 to 193.5 ps, which the fix did not achieve. With 147.5 fF on every Q, as the committed report runs now, it is 192.2 ps. The window bench over 30 samples at tt holds its declared end, 73 ps inside the nominal earliest 90% back edge. Its back band over both polarities is 195.4 ps at ss nominal and reached 357.1 ps in one of 30 samples of the ss study, which no row of the specification judges.
+     - benches/window.txt (benches/window_edges.py), both with Q unloaded: common window 1606.5 to 1676.7 ps (tt) and 997.4 to 1122.0 ps (ss). The back band of a rising D at ss grew from 189.8 to 193.5 ps, which the fix did not achieve. With 147.5 fF on every Q, as the committed report runs now, it is 192.2 ps. The window bench over 30 samples at tt holds its declared end, 79 ps inside the nominal earliest 90% back edge. With 6 fF beside the domino input on every ERR, its back band over both polarities is 249.3 ps at ss nominal, over the 200 ps limit (W3), and it reached 422.3 ps in one of 30 samples of the ss study.
    * - M15
      - The latch closes after CKL falls, T_BK after the CLK fall, so hold measured from the user's CLK rise is the high time plus that, and a short path into zr_idff_1 fails without added delay.
      - minor
@@ -348,7 +348,7 @@ Runs on the extracted cluster found M11 to M13 and M15, and one review of the ch
      - A falling D that arrives as borrowed data well before CTL falls is flagged in full, because sn rises slowly through the tristate PMOS pair and qi empties into vvss after the footer has opened. On the schematic ERR reaches VDD for an edge 181 ps before the CTL fall at tt. The change moved the 10% onset about 20 ps earlier, and the rest was there before.
      - minor
      - The window opening is measured for each polarity, and the window bench must place its borrowed falling edges before that onset.
-     - the front edges of benches/window.txt for each polarity (falling D: first 10% edge 315.0 ps after the CLK rise at tt, against the CTL fall at 534.1 ps). The window bench places its borrowed edges 50 ps after the CLK rise and on the front limit (285 ps at tt, 460 ps at ss), before the earliest 10% edge of a falling D over 30 samples (306.1 and 483.8 ps).
+     - the front edges of benches/window.txt for each polarity (falling D: first 10% edge 315.0 ps after the CLK rise at tt, against the CTL fall at 534.1 ps). The window bench places its borrowed edges 50 ps after the CLK rise and on the front limit (285 ps at tt, 465 ps at ss), before the earliest 10% edge of a falling D over 30 samples (306.1 and 485.7 ps).
    * - Q5-1
      - The cluster benches ran with Q unloaded, which hid a miss. With 147.5 fF on every Q (the largest load of the Q load sweep), an on-time rising Q takes 578 ps from CKL at tt and is still rising when CTL falls 535 ps after the CLK rise. Through the gate-drain capacitance of the output stage and the open tristate it holds vvss at about 49 mV, so vvss is not back under the 50 mV recovery level when the window opens. ERR does not move, and the quiet margin is 402 mV.
      - major
@@ -383,7 +383,7 @@ M16 came from 27 bad inputs given to the project's tools and 12 faults planted o
 Findings from the window bench and the kit comparison
 -----------------------------------------------------
 
-The window bench over mismatch at both corners, and the cross-check of the kit comparison against benches/window.txt, found W1 and W2. The declared window does not change the plan, so no review of the architecture followed.
+The window bench over mismatch at both corners, and the cross-check of the kit comparison against benches/window.txt, found W1 and W2, and a reading of the bench loads against the Liberty views found W3 and W4. The declared window does not change the plan, so no review of the architecture followed.
 
 .. list-table::
    :header-rows: 1
@@ -395,12 +395,22 @@ The window bench over mismatch at both corners, and the cross-check of the kit c
      - Fix
      - Covered by
    * - W1
-     - At ss the back of the window moves far more over mismatch than at tt. Over 30 samples the earliest 90% back edge ranged from 1649.3 to 1914.3 ps and the back band reached 357.1 ps, against 1799.8 and 195.4 ps nominal. A first declared slow window, with its limits 36 to 75 ps outside the nominal edges as the typical spread suggested, missed edges in 5 of the 30 slow samples and gave a false flag in 4. The specification samples mismatch at the typical corner only, so no row sees it.
+     - At ss the back of the window moves far more over mismatch than at tt. With 6 fF beside the domino input on every ERR, the earliest 90% back edge ranged from 1550.5 to 1864.9 ps over 30 samples, against 1714.4 ps nominal, while at tt it moved by 56 ps. A first declared slow window, with its limits 36 to 75 ps outside the nominal edges as the typical spread suggested, missed edges in 5 of 30 slow samples and gave a false flag in 4, in runs with ERR unloaded. The specification samples mismatch at the typical corner only, so no row sees it.
      - major
-     - The slow limits of the declared window come from 30 samples at ss, run as a study with ``signoff sim``, and the datasheet states that a back band measured on one slow sample can exceed 200 ps.
+     - The slow limits of the declared window come from 30 samples at ss, run as a study with ``signoff sim``.
      - the ss study of the window bench (Zurin cell library, Detection window): no missed or false flag in any of the 30 samples with the declared limits. It is not part of CI.
    * - W2
      - The hold line of benches/window.txt took the earlier of the two capture points, a falling D, so it stated that next data may arrive 153 ps (tt) and 250 ps (ss) before a rising D would still be taken.
      - major
      - The hold is the later capture point of the two polarities, 3108.1 ps (tt) and 3490.1 ps (ss) after the CLK rise.
      - the hold lines of benches/window.txt, their test in tests/test_window_edges.py, and the window_check lines of benches/kit_compare.txt, which find the same capture points in a run of their own.
+   * - W3
+     - The first window runs loaded each ERR with one domino input alone, while the Liberty view of zr_idff_1 stated 60 fF as the max_capacitance of ERR. At ss the back guard band widens by about 10 ps for each fF on ERR: 195.4 ps with the domino input alone, 206.6 ps with 1 fF more, 233.6 ps with 4 fF, 276.3 ps with 10 fF, and with 20 fF an edge on the declared end was missed. ERR rises slowly through its 0.94 um PMOS, and near the window end the CTL rise cuts its pulse short.
+     - major
+     - The window bench puts 6 fF beside the domino input on every ERR, for the wire of a cluster, and the Liberty views state 6 fF as the max_capacitance of ERR, so STA flags a heavier ERR net. The band at ss is then 249.3 ps, over the 200 ps limit, and stands as a pending row. A stronger ERR stage, which needs a change to the layout of zr_idff_1, is not done.
+     - the row window_guard_back of the window bench, pending at ss (zurin:spec:window_guard_back), test_err_load_is_the_max_capacitance_of_err of tests/test_window_bench.py, and the row plan:review:W3 in signoff/pending. benches/margins.py and benches/window_edges.py still load ERR with the domino input alone, so their flag, tree and window figures are those of a lighter ERR than the view allows, which the same row holds.
+   * - W4
+     - The window bench and the margin script load CKL, CTL and PCK of zr_eclk_1 with one cluster (about 25, 18 and 20 fF), while its Liberty view states 0.12 pF on each output, the edge of its tables. A design that hangs more on these nets than one cluster moves T_FR, T_BK and T_PC, and with them the window, and no bench shows by how much.
+     - major
+     - None yet. Either the view of zr_eclk_1 states the load of one cluster as its max_capacitance, or the benches run with each clock net at 0.12 pF.
+     - the row plan:review:W4 in signoff/pending

@@ -187,7 +187,7 @@ The Liberty views model zr_idff_1 as a latch with enable CLK&CTL, data D and cle
      - combinational
      - in the same run, CTL rises 2.5 ns after the D edge plus 40 ns for each pF on ERR
 
-Both outputs have load grids of their own. Q reaches 0.1475 pF, the largest load of the Q load sweep (Error-detecting register and clock generator, Margins after extraction), which is its max_capacitance (0.002, 0.008, 0.02, 0.05 and 0.1475 pF). ERR drives one input of the first tree level and stops at 0.06 pF (0.002, 0.008, 0.02, 0.04 and 0.06 pF), because at 0.12 pF its fall at the slow corner takes 1.15 ns against the max_transition of 0.8 ns.
+Both outputs have load grids of their own. Q reaches 0.1475 pF, the largest load of the Q load sweep (Error-detecting register and clock generator, Margins after extraction), which is its max_capacitance (0.002, 0.008, 0.02, 0.05 and 0.1475 pF). ERR drives one input of the first tree level and its wire, and its grid stops at 6 fF (1, 2, 3, 4.5 and 6 fF). That is its max_capacitance and the load that the window bench puts on every ERR beside the domino input. A heavier ERR rises more slowly, and near the window end the CTL rise cuts its pulse short, so the back guard band widens by about 10 ps for each fF at the slow corner (Detection window).
 
 Setup and hold of D and recovery and removal of RESET_B are taken against the falling CLK, with CTL high and 8 fF on Q, as 3 by 3 tables over constrained and related slews of 0.008, 0.1 and 0.8 ns. Each entry is a bisection of 10 steps between 1 ns before and 1 ns after the CLK edge (1.95 ps), in one ngspice process that first runs both ends of the range and stops with an error unless they fall on different sides. An edge before the clock (setup, recovery) counts as taken when Q ends within 10% of VDD of the new rail and crosses half VDD within 1.1 times the delay that the same edge gives 1 ns before the clock. An edge after the clock (hold, removal) is harmless when Q stays within 10% of VDD of its old rail. signoff does not simulate constraints of a cell that has its own vectors, so tests/test_latch.py checks each published constraint at the 0.1 ns point of the typical view in a deck of its own, 6 ps on either side of the limit.
 
@@ -271,15 +271,15 @@ zr_idff_1 flags a data edge that reaches D inside its detection window and captu
    * - typ_1p20V_25C
      - 285
      - 455
-     - 2030
-     - 2315
-     - 1575
+     - 1990
+     - 2300
+     - 1535
    * - slow_1p08V_125C
-     - 460
-     - 725
-     - 1625
-     - 2125
-     - 900
+     - 465
+     - 730
+     - 1530
+     - 2100
+     - 800
 
 A design must deliver its data before the window end at its margined corner. Data that arrives between the CLK rise and the front limit is borrowed without a flag, and data after the back limit is captured without a flag up to the hold limit of the register (Error-detecting register and clock generator, Setup and hold against the user's clock).
 
@@ -294,27 +294,27 @@ Each limit lies 20 ps or more outside the extreme guard band edge of 30 mismatch
      - slow_1p08V_125C
      - samples
    * - earliest 10% edge at the front
-     - 321.7
+     - 323.6
      - 306.1
      - 517.0
-     - 483.8
+     - 485.7
    * - latest 90% edge at the front
-     - 423.2
+     - 425.2
      - 435.0
-     - 679.1
-     - 704.5
+     - 683.0
+     - 708.4
    * - earliest 90% edge at the back
-     - 2103.0
-     - 2053.6
-     - 1799.8
-     - 1649.3
+     - 2069.3
+     - 2013.1
+     - 1714.4
+     - 1550.5
    * - latest 10% edge at the back
-     - 2242.2
-     - 2291.7
-     - 1992.9
-     - 2100.7
+     - 2228.8
+     - 2278.2
+     - 1961.5
+     - 2076.0
 
-The window bench of the sign-off run (benches/window.sp, written by benches/window_bench.py) runs zr_eclk_1 with eight zr_idff_1 on the extracted netlists, with the cluster loads of the margin script (147.5 fF on every Q, one domino input on every ERR, 50 um of Metal2 on each clock net and three domino clock pins on PCK) and 50 ps ramps on CLK and D. The domino inputs and clock pins are kit transistors of the sizes of the plan, which stand in for zr_dynor4_1 and zr_dynor4c_1 until those cells exist, and signoff notes them as kit devices that are in no layout. One ngspice process runs three parts, and signoff hands its log to benches/window_bench.py, which prints the figures.
+The window bench of the sign-off run (benches/window.sp, written by benches/window_bench.py) runs zr_eclk_1 with eight zr_idff_1 on the extracted netlists, with the cluster loads of the margin script (147.5 fF on every Q, 50 um of Metal2 on each clock net and three domino clock pins on PCK) and one domino input and 6 fF on every ERR and 50 ps ramps on CLK and D. The domino inputs and clock pins are kit transistors of the sizes of the plan, which stand in for zr_dynor4_1 and zr_dynor4c_1 until those cells exist, and signoff notes them as kit devices that are in no layout. One ngspice process runs three parts, and signoff hands its log to benches/window_bench.py, which prints the figures.
 
 - Fixed edges. Each register takes one kind of edge, rising in one cycle and falling in the next (or the reverse). The kinds are on-time data 500 ps before the CLK rise, borrowed data 50 ps after it, an edge on each of the four limits, one in the middle of the window, and one 100 ps past the back limit. In a third cycle two registers take an edge in the middle of the front and the back guard band, which must be captured and may flag or not, and the other six stay quiet.
 - Guard band searches. Each register runs one search (rising or falling D, front or back of the window, 10% or 90% of VDD), a bisection of nine steps after a run at each end of its range (100 to 1100 ps at the front, 1300 to 2450 ps at the back), whose ends must fall on different sides. The steps are 2.0 and 2.2 ps.
@@ -340,15 +340,15 @@ captured is 1 when Q lies within 10% of VDD of the level of D 0.6 ns before the 
    * - guard_front_ps
      - at most 200
      - 103.5
-     - 164.1
+     - 168.0
    * - guard_back_ps
      - at most 200
-     - 141.5
-     - 195.4
+     - 161.7
+     - 249.3, missed
    * - width_ps
      - at least 500
-     - 1677.6
-     - 1118.6
+     - 1642.0
+     - 1029.3
    * - false_flags_long
      - 0
      - 0
@@ -358,7 +358,9 @@ captured is 1 when Q lies within 10% of VDD of the level of D 0.6 ns before the 
      - 0 in every sample
      - 0 in every sample (study)
 
-The rows window_guard_front, window_guard_back and window_width are judged on the nominal runs only. Over the 30 samples the back band ranged from 98.8 to 199.9 ps at the typical corner and from 130.3 to 357.1 ps at the slow corner, and the width from 1624.3 and 958.3 ps upwards. The declared limits hold in every sample at both corners, but a back band measured on one sample at the slow corner can exceed the 200 ps of the specification. The samples are in build/signoff/zurin/spec/values.csv after a sign-off run, and in build/signoff/zurin.sim.window/spec/values.csv after ``signoff sim``.
+The rows window_guard_front, window_guard_back and window_width are judged on the nominal runs only. Over the 30 samples the back band ranged from 110.1 to 226.9 ps at the typical corner and from 157.2 to 422.3 ps at the slow corner, and the width from 1581.9 and 855.6 ps upwards. The declared limits hold in every sample at both corners.
+
+The back guard band at the slow corner is 249.3 ps, over the 200 ps of the specification, and the row window_guard_back stands in signoff/pending with that figure. It depends on the load on ERR. A slower ERR reaches 90% of VDD later, and near the window end the CTL rise cuts its pulse short, so the edges that end between 10% and 90% spread over a wider range of times. At the slow corner the band was 195.4 ps with the domino input alone, 206.6 ps with 1 fF more, 233.6 ps with 4 fF and 276.3 ps with 10 fF. The window bench puts 6 fF beside the domino input, for the wire of a cluster, and the Liberty views state that as the max_capacitance of ERR. A stronger ERR stage would narrow the band (design review, W3). The samples are in build/signoff/zurin/spec/values.csv after a sign-off run, and in build/signoff/zurin.sim.window/spec/values.csv after ``signoff sim``.
 
 zr_idff_1 beside sg13g2_dfrbp_1
 -------------------------------

@@ -337,7 +337,7 @@ library (zurin_slow_1p08V_125C) {
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
             "0.328246, 0.365221, 0.420307, 0.534977, 0.872222", \
-            "0.336591, 0.373575, 0.428666, 0.543335, 0.880583", \
+            "0.336591, 0.373575, 0.428666, 0.543335, 0.880582", \
             "0.364995, 0.401985, 0.457071, 0.571743, 0.90899", \
             "0.442709, 0.479701, 0.534795, 0.649467, 0.986709", \
             "0.569315, 0.606311, 0.661433, 0.776112, 1.11335" \
@@ -347,11 +347,11 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0486017, 0.0792663, 0.136513, 0.274544, 0.738931", \
-            "0.0486284, 0.0793291, 0.136526, 0.274529, 0.738927", \
-            "0.0485448, 0.0792551, 0.136518, 0.274549, 0.738933", \
-            "0.0485746, 0.0792791, 0.136512, 0.274546, 0.738933", \
-            "0.0486609, 0.0793627, 0.136534, 0.274532, 0.738942" \
+            "0.0486018, 0.0792652, 0.136513, 0.274544, 0.738931", \
+            "0.0486285, 0.0793292, 0.136524, 0.274529, 0.738927", \
+            "0.0485449, 0.0792551, 0.136518, 0.274549, 0.738933", \
+            "0.0485746, 0.079282, 0.136512, 0.274546, 0.738932", \
+            "0.048661, 0.0793627, 0.136534, 0.274532, 0.738942" \
           );
         }
         cell_fall (delay_5x5) {
@@ -359,7 +359,7 @@ library (zurin_slow_1p08V_125C) {
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
             "0.346819, 0.399098, 0.47626, 0.613948, 0.999766", \
-            "0.355119, 0.407391, 0.484558, 0.622241, 1.00806", \
+            "0.35512, 0.407391, 0.484558, 0.622241, 1.00806", \
             "0.383388, 0.435659, 0.512825, 0.650506, 1.03632", \
             "0.459638, 0.511915, 0.58905, 0.726738, 1.11256", \
             "0.592772, 0.645183, 0.72237, 0.860065, 1.24595" \
@@ -369,11 +369,11 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0706084, 0.111532, 0.174499, 0.309543, 0.797723", \
-            "0.0706269, 0.111533, 0.174509, 0.309531, 0.797721", \
-            "0.0706274, 0.111534, 0.17451, 0.309532, 0.797722", \
+            "0.0706085, 0.111532, 0.174499, 0.309543, 0.797723", \
+            "0.070627, 0.111533, 0.174509, 0.309531, 0.797721", \
+            "0.0706275, 0.111534, 0.17451, 0.309532, 0.797722", \
             "0.0705999, 0.111566, 0.174515, 0.309557, 0.797724", \
-            "0.0713535, 0.112205, 0.174936, 0.30967, 0.797732" \
+            "0.0713536, 0.112205, 0.174936, 0.30967, 0.797732" \
           );
         }
       }
@@ -398,11 +398,11 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0485695, 0.0792166, 0.136452, 0.274459, 0.73891", \
-            "0.04851, 0.0791843, 0.13644, 0.274473, 0.738915", \
-            "0.0485241, 0.0792116, 0.136448, 0.274479, 0.738915", \
-            "0.0493876, 0.079787, 0.136811, 0.274627, 0.738934", \
-            "0.0631644, 0.0927304, 0.146622, 0.279621, 0.739682" \
+            "0.0485685, 0.0792156, 0.136451, 0.274459, 0.73891", \
+            "0.0485092, 0.0791837, 0.13644, 0.274473, 0.738915", \
+            "0.0485242, 0.0792114, 0.136448, 0.274479, 0.738915", \
+            "0.0493877, 0.079787, 0.136811, 0.274627, 0.738934", \
+            "0.0631645, 0.0927304, 0.146622, 0.279621, 0.739682" \
           );
         }
         cell_fall (delay_5x5) {
@@ -420,11 +420,11 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0703709, 0.111399, 0.174217, 0.30927, 0.797701", \
-            "0.070339, 0.111421, 0.174216, 0.309268, 0.797699", \
-            "0.0702998, 0.111425, 0.174208, 0.309272, 0.7977", \
+            "0.070371, 0.111399, 0.174217, 0.30927, 0.797701", \
+            "0.0703386, 0.111421, 0.174216, 0.309268, 0.797699", \
+            "0.0702999, 0.111425, 0.174208, 0.309272, 0.7977", \
             "0.0703169, 0.111485, 0.174266, 0.309287, 0.797699", \
-            "0.0803111, 0.1211, 0.180657, 0.311492, 0.798079" \
+            "0.0803112, 0.1211, 0.180657, 0.311492, 0.798079" \
           );
         }
       }
@@ -449,9 +449,9 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0946072, 0.14207, 0.196312, 0.316032, 0.798021", \
+            "0.0946073, 0.14207, 0.196312, 0.316032, 0.798021", \
             "0.0946438, 0.142073, 0.196311, 0.316017, 0.798019", \
-            "0.0946615, 0.142073, 0.196307, 0.316028, 0.79802", \
+            "0.0946613, 0.142073, 0.196307, 0.316028, 0.79802", \
             "0.094714, 0.142098, 0.196346, 0.316076, 0.798021", \
             "0.0965951, 0.143177, 0.196748, 0.316154, 0.798025" \
           );
@@ -463,11 +463,11 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0241495, 0.0242055, 0.0242297, 0.0241318, 0.0235834", \
-            "0.0241155, 0.0241707, 0.0241958, 0.0240977, 0.0235493", \
+            "0.0241494, 0.0242055, 0.0242297, 0.0241318, 0.0235834", \
+            "0.0241155, 0.0241707, 0.0241958, 0.0240976, 0.0235493", \
             "0.0240263, 0.0240813, 0.0241057, 0.0240082, 0.0234598", \
             "0.0238568, 0.023912, 0.0239367, 0.0238393, 0.0232891", \
-            "0.0238297, 0.023885, 0.0239093, 0.0238133, 0.0232602" \
+            "0.0238298, 0.023885, 0.0239093, 0.0238133, 0.0232602" \
           );
         }
         fall_power (energy_5x5) {
@@ -476,7 +476,7 @@ library (zurin_slow_1p08V_125C) {
           values ( \
             "0.0227186, 0.0227867, 0.0229471, 0.0232492, 0.0237292", \
             "0.0226881, 0.0227559, 0.0229165, 0.0232189, 0.0236982", \
-            "0.0226012, 0.0226689, 0.0228295, 0.0231333, 0.0236108", \
+            "0.0226012, 0.0226689, 0.0228295, 0.0231332, 0.0236108", \
             "0.022407, 0.0224727, 0.0226309, 0.0229388, 0.0234144", \
             "0.022433, 0.0224832, 0.0226255, 0.0229395, 0.0234198" \
           );
@@ -489,9 +489,9 @@ library (zurin_slow_1p08V_125C) {
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
             "0.015584, 0.0156857, 0.0158032, 0.015911, 0.015992", \
-            "0.015537, 0.0156378, 0.0157567, 0.0158645, 0.0159444", \
+            "0.015537, 0.0156378, 0.0157567, 0.0158644, 0.0159444", \
             "0.0154898, 0.0155883, 0.0157036, 0.015813, 0.0158956", \
-            "0.0154706, 0.0155449, 0.0156458, 0.0157595, 0.0158614", \
+            "0.0154706, 0.0155449, 0.0156459, 0.0157595, 0.0158614", \
             "0.0156925, 0.0157088, 0.0157693, 0.0158703, 0.0159948" \
           );
         }
@@ -500,7 +500,7 @@ library (zurin_slow_1p08V_125C) {
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
             "0.0172953, 0.0173419, 0.0174521, 0.0175958, 0.0177283", \
-            "0.0172621, 0.0173088, 0.0174194, 0.0175635, 0.0176957", \
+            "0.0172621, 0.0173087, 0.0174194, 0.0175635, 0.0176957", \
             "0.0171655, 0.0172119, 0.0173209, 0.0174653, 0.0175983", \
             "0.0170239, 0.0170615, 0.0171561, 0.0172945, 0.0174378", \
             "0.0171142, 0.0170967, 0.0171444, 0.017256, 0.0174115" \
@@ -513,10 +513,10 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0173083, 0.0172987, 0.0173967, 0.0176431, 0.0180268", \
+            "0.0173085, 0.0172988, 0.0173967, 0.0176432, 0.0180269", \
             "0.0172302, 0.0172173, 0.0173109, 0.0175527, 0.0179275", \
             "0.0171347, 0.0171208, 0.0172126, 0.0174543, 0.0178236", \
-            "0.0169578, 0.0169432, 0.0170278, 0.0172624, 0.017633", \
+            "0.0169581, 0.0169431, 0.0170278, 0.0172624, 0.017633", \
             "0.0168462, 0.0167903, 0.0168303, 0.017036, 0.0174064" \
           );
         }
@@ -526,7 +526,7 @@ library (zurin_slow_1p08V_125C) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.06;
+      max_capacitance : 0.006;
       timing () {
         related_pin : "D";
         when : "CLK&!CTL&RESET_B";
@@ -535,24 +535,24 @@ library (zurin_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
-          index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
+          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.880351, 0.949473, 1.04108, 1.16548, 1.2702", \
-            "0.888105, 0.956959, 1.04979, 1.17418, 1.27889", \
-            "0.912868, 0.981441, 1.07886, 1.20323, 1.30793", \
-            "0.980365, 1.06485, 1.17271, 1.29713, 1.40185", \
-            "1.25031, 1.33702, 1.44487, 1.56927, 1.67399" \
+            "0.86377, 0.880351, 0.894751, 0.913557, 0.93003", \
+            "0.871583, 0.888105, 0.902448, 0.921186, 0.937593", \
+            "0.896411, 0.912868, 0.927154, 0.945818, 0.962154", \
+            "0.963936, 0.980365, 0.996136, 1.01974, 1.04044", \
+            "1.22975, 1.25031, 1.26831, 1.29191, 1.31261" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
-          index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
+          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.11675, 0.157849, 0.273529, 0.379719, 0.501228", \
-            "0.116216, 0.157174, 0.273485, 0.379693, 0.501205", \
-            "0.115647, 0.156482, 0.273469, 0.379672, 0.501176", \
-            "0.115379, 0.204915, 0.273648, 0.379804, 0.501281", \
-            "0.15607, 0.204924, 0.273641, 0.379829, 0.501292" \
+            "0.107556, 0.11675, 0.124908, 0.13581, 0.145723", \
+            "0.107067, 0.116216, 0.124311, 0.13523, 0.145059", \
+            "0.106537, 0.115647, 0.123728, 0.134602, 0.144406", \
+            "0.10626, 0.115379, 0.165957, 0.179081, 0.190789", \
+            "0.144886, 0.15607, 0.165935, 0.179075, 0.190791" \
           );
         }
       }
@@ -562,24 +562,24 @@ library (zurin_slow_1p08V_125C) {
         timing_type : combinational;
         cell_fall (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
-          index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
+          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.802032, 0.902921, 1.03905, 1.2113, 1.36008", \
-            "0.811751, 0.912563, 1.04849, 1.22046, 1.36902", \
-            "0.835116, 0.935659, 1.07122, 1.24275, 1.39099", \
-            "0.887338, 0.98772, 1.12309, 1.29446, 1.44263", \
-            "0.988175, 1.08843, 1.22362, 1.39482, 1.54292" \
+            "0.778997, 0.802032, 0.822431, 0.849608, 0.873842", \
+            "0.788782, 0.811751, 0.832128, 0.859296, 0.883506", \
+            "0.812193, 0.835116, 0.855448, 0.882531, 0.906678", \
+            "0.864447, 0.887338, 0.907638, 0.934671, 0.958781", \
+            "0.965313, 0.988175, 1.00845, 1.03545, 1.05953" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
-          index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
+          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.186071, 0.250579, 0.352843, 0.509517, 0.665096", \
-            "0.186086, 0.250581, 0.352842, 0.509512, 0.665094", \
-            "0.186087, 0.250582, 0.352844, 0.509509, 0.6651", \
-            "0.186077, 0.250592, 0.352845, 0.509522, 0.665105", \
-            "0.186082, 0.250599, 0.352885, 0.509576, 0.665156" \
+            "0.172325, 0.186071, 0.198544, 0.215538, 0.231174", \
+            "0.172327, 0.186086, 0.198539, 0.215551, 0.231164", \
+            "0.172328, 0.186087, 0.19854, 0.215549, 0.231164", \
+            "0.172322, 0.186077, 0.198549, 0.21556, 0.231178", \
+            "0.172334, 0.186082, 0.198564, 0.215566, 0.231193" \
           );
         }
       }
@@ -587,13 +587,13 @@ library (zurin_slow_1p08V_125C) {
         related_pin : "D";
         rise_power (energy_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
-          index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
+          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.0180686, 0.0181074, 0.00808939, 0.00980057, 0.011436", \
-            "0.0180673, 0.0181066, 0.00798183, 0.00966708, 0.0112803", \
-            "0.0180758, 0.0181155, 0.00787545, 0.00952829, 0.0111134", \
-            "0.0180677, 0.00700366, 0.00801019, 0.00968526, 0.0112876", \
-            "0.00684043, 0.00727396, 0.00829631, 0.00998772, 0.0116002" \
+            "0.0180774, 0.0180686, 0.0180686, 0.0180762, 0.0180883", \
+            "0.0180759, 0.0180673, 0.0180675, 0.0180752, 0.0180874", \
+            "0.018084, 0.0180758, 0.018076, 0.0180841, 0.0180964", \
+            "0.0180758, 0.0180677, 0.00663551, 0.00673524, 0.00684636", \
+            "0.00680112, 0.00684043, 0.00689722, 0.00699962, 0.00711329" \
           );
         }
       }
@@ -601,13 +601,13 @@ library (zurin_slow_1p08V_125C) {
         related_pin : "CTL";
         fall_power (energy_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
-          index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
+          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.0157499, 0.0149854, 0.0137797, 0.0120677, 0.0105972", \
-            "0.0158326, 0.0150779, 0.0138866, 0.012191, 0.0107311", \
-            "0.015822, 0.0150785, 0.0139079, 0.0122382, 0.0107951", \
-            "0.0152753, 0.0145297, 0.0133597, 0.0116989, 0.0102698", \
-            "0.0142056, 0.0134631, 0.0123111, 0.0106977, 0.00932471" \
+            "0.0159243, 0.0157499, 0.0155991, 0.0153981, 0.0152146", \
+            "0.0160062, 0.0158326, 0.0156831, 0.0154848, 0.0153037", \
+            "0.0159933, 0.015822, 0.0156748, 0.0154792, 0.0153004", \
+            "0.0154474, 0.0152753, 0.0151275, 0.0149311, 0.0147522", \
+            "0.0143778, 0.0142056, 0.014058, 0.0138621, 0.0136841" \
           );
         }
       }

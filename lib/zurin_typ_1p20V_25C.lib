@@ -336,9 +336,9 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.20036, 0.223719, 0.258571, 0.331478, 0.546804", \
-            "0.208668, 0.232019, 0.266889, 0.339799, 0.555131", \
-            "0.23624, 0.259606, 0.294452, 0.367358, 0.582681", \
+            "0.20036, 0.223719, 0.258572, 0.331478, 0.546804", \
+            "0.208667, 0.232038, 0.266889, 0.339799, 0.555131", \
+            "0.236259, 0.259606, 0.294452, 0.367358, 0.582681", \
             "0.297711, 0.321059, 0.355915, 0.428831, 0.644151", \
             "0.377751, 0.401128, 0.436012, 0.50896, 0.724272" \
           );
@@ -347,11 +347,11 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0306412, 0.0503055, 0.0870151, 0.176504, 0.477047", \
-            "0.0305934, 0.0503199, 0.0870147, 0.17649, 0.477047", \
-            "0.03059, 0.0503338, 0.0869913, 0.176491, 0.477048", \
+            "0.0305878, 0.0502899, 0.0870147, 0.176503, 0.477047", \
+            "0.0305823, 0.0503044, 0.0870147, 0.17649, 0.477047", \
+            "0.0306069, 0.0503338, 0.0869913, 0.176491, 0.477048", \
             "0.0306092, 0.0503061, 0.087012, 0.176492, 0.477047", \
-            "0.0306835, 0.0503359, 0.0870693, 0.176516, 0.477046" \
+            "0.0306835, 0.0503359, 0.0870692, 0.176516, 0.477046" \
           );
         }
         cell_fall (delay_5x5) {
@@ -371,9 +371,9 @@ library (zurin_typ_1p20V_25C) {
           values ( \
             "0.0437015, 0.0689355, 0.108423, 0.189981, 0.48144", \
             "0.0436526, 0.068949, 0.108432, 0.190001, 0.481438", \
-            "0.0437166, 0.0689445, 0.108419, 0.18998, 0.481434", \
+            "0.0437167, 0.0689446, 0.108418, 0.18998, 0.481434", \
             "0.0437303, 0.0690278, 0.108476, 0.190008, 0.481438", \
-            "0.0447497, 0.0698833, 0.108984, 0.190153, 0.481484" \
+            "0.0447498, 0.0698833, 0.108984, 0.190153, 0.481484" \
           );
         }
       }
@@ -398,9 +398,9 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0305671, 0.0502378, 0.0869706, 0.176466, 0.477034", \
-            "0.0306223, 0.0502246, 0.0869805, 0.176451, 0.477034", \
-            "0.0305462, 0.0503041, 0.0870094, 0.176464, 0.477034", \
+            "0.0305677, 0.050238, 0.086971, 0.176466, 0.477034", \
+            "0.0306223, 0.0502256, 0.0869806, 0.176451, 0.477034", \
+            "0.0305463, 0.050304, 0.0870094, 0.176464, 0.477034", \
             "0.0343842, 0.0534883, 0.0891344, 0.177238, 0.477107", \
             "0.0477042, 0.0676302, 0.100916, 0.183848, 0.478883" \
           );
@@ -410,7 +410,7 @@ library (zurin_typ_1p20V_25C) {
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
             "0.17325, 0.205669, 0.253493, 0.338223, 0.569858", \
-            "0.181676, 0.214105, 0.261922, 0.346665, 0.578299", \
+            "0.181675, 0.214105, 0.261922, 0.346665, 0.578299", \
             "0.203389, 0.23579, 0.283589, 0.368321, 0.59997", \
             "0.2637, 0.296351, 0.344183, 0.428881, 0.660608", \
             "0.37482, 0.413219, 0.466796, 0.55518, 0.788587" \
@@ -421,10 +421,10 @@ library (zurin_typ_1p20V_25C) {
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
             "0.043504, 0.0688711, 0.10828, 0.189807, 0.481415", \
-            "0.0435753, 0.0689168, 0.108254, 0.18979, 0.481415", \
-            "0.0434989, 0.068891, 0.108294, 0.18981, 0.481414", \
-            "0.0448432, 0.0698364, 0.108705, 0.189885, 0.48144", \
-            "0.0564488, 0.0835166, 0.1208, 0.196978, 0.483485" \
+            "0.043577, 0.0689168, 0.108254, 0.189791, 0.481415", \
+            "0.043499, 0.0688906, 0.108294, 0.18981, 0.481414", \
+            "0.0448433, 0.0698365, 0.108705, 0.189885, 0.48144", \
+            "0.0564488, 0.0835167, 0.1208, 0.196978, 0.483485" \
           );
         }
       }
@@ -438,7 +438,7 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.223842, 0.264055, 0.318212, 0.403754, 0.634633", \
+            "0.223842, 0.264055, 0.318211, 0.403754, 0.634633", \
             "0.232608, 0.272821, 0.326982, 0.41253, 0.643411", \
             "0.262437, 0.30265, 0.356793, 0.44234, 0.673236", \
             "0.350981, 0.391123, 0.44512, 0.530574, 0.761519", \
@@ -450,7 +450,7 @@ library (zurin_typ_1p20V_25C) {
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
             "0.0566909, 0.0856539, 0.119648, 0.19216, 0.480949", \
-            "0.0566766, 0.0856355, 0.119667, 0.192144, 0.480949", \
+            "0.0566765, 0.0856356, 0.119667, 0.192144, 0.480949", \
             "0.0566917, 0.085687, 0.119672, 0.19215, 0.480949", \
             "0.0566689, 0.085654, 0.119729, 0.192204, 0.480949", \
             "0.072974, 0.100872, 0.12851, 0.19446, 0.481135" \
@@ -463,9 +463,9 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.030276, 0.0303808, 0.0304686, 0.0305215, 0.0304019", \
-            "0.0302062, 0.03032, 0.0304091, 0.0304621, 0.0303409", \
-            "0.0300474, 0.0301594, 0.0302435, 0.0302989, 0.0301769", \
+            "0.0302671, 0.0303809, 0.0304686, 0.0305234, 0.0304019", \
+            "0.0302044, 0.0303193, 0.0304091, 0.0304621, 0.0303409", \
+            "0.0300477, 0.0301594, 0.0302435, 0.0302988, 0.0301769", \
             "0.0300087, 0.0301202, 0.0302088, 0.0302656, 0.0301418", \
             "0.0305401, 0.0306484, 0.0307299, 0.0307914, 0.0306654" \
           );
@@ -475,7 +475,7 @@ library (zurin_typ_1p20V_25C) {
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
             "0.0278486, 0.0278806, 0.028013, 0.0282155, 0.0285296", \
-            "0.0277847, 0.0278152, 0.0279486, 0.0281511, 0.0284657", \
+            "0.0277846, 0.0278152, 0.0279486, 0.0281511, 0.0284657", \
             "0.0275764, 0.0276075, 0.0277393, 0.0279427, 0.0282585", \
             "0.0274246, 0.0274454, 0.0275653, 0.0277673, 0.0280951", \
             "0.027872, 0.0278582, 0.0279423, 0.0281312, 0.0284866" \
@@ -500,8 +500,8 @@ library (zurin_typ_1p20V_25C) {
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
             "0.0215064, 0.0215323, 0.0216552, 0.0218254, 0.0219785", \
-            "0.021431, 0.0214567, 0.0215781, 0.0217495, 0.0219033", \
-            "0.0212563, 0.0212814, 0.0213976, 0.0215663, 0.0217234", \
+            "0.0214308, 0.0214567, 0.0215781, 0.0217495, 0.0219033", \
+            "0.0212563, 0.0212814, 0.0213976, 0.0215663, 0.0217233", \
             "0.0211728, 0.0211589, 0.0212344, 0.021386, 0.0215631", \
             "0.0220793, 0.0219461, 0.0219267, 0.0220083, 0.0221774" \
           );
@@ -513,11 +513,11 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0213783, 0.021299, 0.0213574, 0.0215118, 0.0217613", \
+            "0.0213785, 0.0212991, 0.0213575, 0.0215119, 0.0217613", \
             "0.0212545, 0.0211721, 0.0212251, 0.0213739, 0.0216127", \
             "0.0210659, 0.0209827, 0.0210323, 0.0211767, 0.0214152", \
             "0.0207689, 0.0206758, 0.0206986, 0.0208156, 0.0210723", \
-            "0.0213093, 0.0210159, 0.0208785, 0.0208634, 0.0210736" \
+            "0.0213092, 0.021016, 0.0208784, 0.0208634, 0.0210737" \
           );
         }
       }
@@ -526,7 +526,7 @@ library (zurin_typ_1p20V_25C) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.06;
+      max_capacitance : 0.006;
       timing () {
         related_pin : "D";
         when : "CLK&!CTL&RESET_B";
@@ -535,24 +535,24 @@ library (zurin_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
-          index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
+          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.508611, 0.546175, 0.594796, 0.66093, 0.725981", \
-            "0.516585, 0.553991, 0.602476, 0.66857, 0.733621", \
-            "0.538696, 0.576008, 0.624389, 0.690452, 0.755505", \
-            "0.600343, 0.637565, 0.68585, 0.751883, 0.816938", \
-            "0.869246, 0.914626, 0.972077, 1.04216, 1.1071" \
+            "0.499678, 0.508611, 0.516404, 0.526592, 0.535557", \
+            "0.507661, 0.516585, 0.524324, 0.534485, 0.543416", \
+            "0.529805, 0.538696, 0.54642, 0.556555, 0.565458", \
+            "0.591471, 0.600343, 0.608047, 0.618158, 0.62704", \
+            "0.858574, 0.869246, 0.878615, 0.890945, 0.901799" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
-          index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
+          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.0610225, 0.0849834, 0.127051, 0.209945, 0.300996", \
-            "0.0608249, 0.0846916, 0.12674, 0.209774, 0.300906", \
-            "0.0606261, 0.0845024, 0.126518, 0.20967, 0.300846", \
-            "0.06047, 0.0842923, 0.12632, 0.209569, 0.300786", \
-            "0.0779782, 0.105475, 0.14685, 0.221722, 0.307633" \
+            "0.0558108, 0.0610225, 0.0656823, 0.0720439, 0.0778458", \
+            "0.0555847, 0.0608249, 0.065495, 0.0717553, 0.0775217", \
+            "0.0554118, 0.0606261, 0.0652817, 0.071534, 0.0773135", \
+            "0.0552594, 0.06047, 0.0651136, 0.0713397, 0.077117", \
+            "0.0718192, 0.0779782, 0.0834641, 0.0908015, 0.0974406" \
           );
         }
       }
@@ -562,24 +562,24 @@ library (zurin_typ_1p20V_25C) {
         timing_type : combinational;
         cell_fall (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
-          index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
+          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.451492, 0.509256, 0.588248, 0.68895, 0.776318", \
-            "0.458291, 0.515975, 0.594859, 0.695421, 0.782681", \
-            "0.476335, 0.533918, 0.61272, 0.713186, 0.800409", \
-            "0.517986, 0.575532, 0.654308, 0.754773, 0.841991", \
-            "0.583813, 0.641356, 0.720094, 0.820514, 0.907719" \
+            "0.438552, 0.451492, 0.463056, 0.478573, 0.492484", \
+            "0.445377, 0.458291, 0.469834, 0.485327, 0.499202", \
+            "0.463466, 0.476335, 0.487856, 0.503321, 0.517195", \
+            "0.505118, 0.517986, 0.529497, 0.544951, 0.558818", \
+            "0.570951, 0.583813, 0.595332, 0.610787, 0.624645" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
-          index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
+          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.103848, 0.142661, 0.204169, 0.298229, 0.391479", \
-            "0.103848, 0.142664, 0.20417, 0.298235, 0.391477", \
-            "0.103869, 0.142664, 0.20419, 0.298241, 0.39148", \
-            "0.10385, 0.142663, 0.204193, 0.298264, 0.391497", \
-            "0.104097, 0.142875, 0.20443, 0.298455, 0.391642" \
+            "0.0958243, 0.103848, 0.111283, 0.121513, 0.130947", \
+            "0.0958245, 0.103848, 0.111302, 0.121529, 0.130958", \
+            "0.0958252, 0.103869, 0.111301, 0.121527, 0.130962", \
+            "0.0957923, 0.10385, 0.111305, 0.121532, 0.130965", \
+            "0.0960148, 0.104097, 0.111494, 0.121704, 0.131165" \
           );
         }
       }
@@ -587,13 +587,13 @@ library (zurin_typ_1p20V_25C) {
         related_pin : "D";
         rise_power (energy_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
-          index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
+          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.0227889, 0.0228624, 0.023069, 0.0233705, 0.0236315", \
-            "0.0227739, 0.0228418, 0.0230409, 0.0233252, 0.0235674", \
-            "0.0227591, 0.0228262, 0.023018, 0.0232906, 0.0235195", \
-            "0.0227783, 0.0228428, 0.0230287, 0.0232903, 0.023508", \
-            "0.0150182, 0.0160317, 0.0181373, 0.0213832, 0.024313" \
+            "0.0227986, 0.0227889, 0.0227915, 0.0228068, 0.02283", \
+            "0.0227822, 0.0227739, 0.0227762, 0.0227909, 0.0228112", \
+            "0.0227684, 0.0227591, 0.0227616, 0.0227756, 0.0227957", \
+            "0.0227878, 0.0227783, 0.0227805, 0.0227941, 0.0228133", \
+            "0.0148882, 0.0150182, 0.0151704, 0.0154187, 0.0156786" \
           );
         }
       }
@@ -601,13 +601,13 @@ library (zurin_typ_1p20V_25C) {
         related_pin : "CTL";
         fall_power (energy_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
-          index_2 ("0.002, 0.008, 0.02, 0.04, 0.06");
+          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.0125083, 0.0113815, 0.00973517, 0.00755925, 0.00579587", \
-            "0.012776, 0.0116566, 0.010021, 0.00785921, 0.00609941", \
-            "0.0125545, 0.011446, 0.00983252, 0.00768992, 0.0059551", \
-            "0.0113862, 0.0103125, 0.00875496, 0.00669219, 0.00500399", \
-            "0.0102378, 0.00925886, 0.00786718, 0.00602413, 0.00451393" \
+            "0.012781, 0.0125083, 0.0122763, 0.0119756, 0.0117089", \
+            "0.0130512, 0.012776, 0.0125466, 0.0122479, 0.0119815", \
+            "0.0128271, 0.0125545, 0.0123262, 0.0120308, 0.0117682", \
+            "0.0116523, 0.0113862, 0.0111639, 0.0108772, 0.0106227", \
+            "0.0104882, 0.0102378, 0.0100312, 0.00976881, 0.00953823" \
           );
         }
       }

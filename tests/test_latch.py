@@ -10,7 +10,7 @@ from zurin import latch
 from zurin.characterise import (LATCHES, SLEWS, CharacterisationError, Corner, Latch, check_results, header,
                                 ports, run_ngspice, supplies)
 from zurin.liberty import check_limits, parse, read, table, write_library
-from zurin.verilog import delays, path
+from zurin.verilog import VerilogError, delays, entry, path
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "extracted" / "zr_idff_1.spice"
@@ -219,6 +219,23 @@ def test_one_edge_arc_gives_one_specify_delay():
     assert path("D", "Q", 0.1424, 0.1581) == "    (D => Q) = (0.142, 0.158);"
 
 
+def specify_table(loads):
+    text = ('library (case) { cell (c) { pin (Y) { timing () { cell_rise (t) { index_1 ("0.008, 0.03, 0.1"); '
+            f'index_2 ("{", ".join(f"{load:g}" for load in loads)}"); '
+            'values ("1, 2, 3", "4, 5, 6", "7, 8, 9"); } } } } }')
+    return parse(text).child("cell", "c").child("pin", "Y").children("timing")[0].children("cell_rise")[0]
+
+
+@pytest.mark.parametrize("loads, delay", [((0.002, 0.008, 0.02), 5.0), ((0.001, 0.003, 0.006), 6.0)])
+def test_specify_entry_takes_the_last_load_of_a_short_grid(loads, delay):
+    assert entry(specify_table(loads), "case") == delay
+
+
+def test_specify_entry_without_its_load_fails():
+    with pytest.raises(VerilogError, match="no entry at slew 0.03 ns and load 0.008 pF"):
+        entry(specify_table((0.002, 0.005, 0.01)), "case")
+
+
 def test_specify_skips_the_constraints():
     needs(TYPICAL)
     found = delays(read(TYPICAL).child("cell", "zr_idff_1"))
@@ -365,7 +382,7 @@ def test_flag_energy_holds_in_a_second_simulation(tmp_path):
     rise_power of D and the fall_power of CTL taken from the run that the table kept."""
     needs(NETLIST)
     entry = results()["cells"]["zr_idff_1"]["outputs"]["ERR"]["arcs"]
-    slew, load = 0.1, 0.008
+    slew, load = 0.1, 0.006
     row, column = SLEWS.index(slew), IDFF.loads["ERR"].index(load)
     ramp = slew / 0.6
     data = 0.2 + ramp + 0.5

@@ -13,7 +13,7 @@ CASES = ROOT / "tests" / "cases" / "window_bench"
 TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25)
 SLOW = Corner("slow_1p08V_125C", "ss", 1.08, 125)
 NAMES = [TYPICAL.name, SLOW.name]
-WINDOW = Window(0.285, 0.455, 2.03, 2.315)  # the declared typical window of the case log
+WINDOW = Window(0.285, 0.455, 1.99, 2.3)  # the declared typical window of the case log
 NUDGE = 1e-4  # V
 
 
@@ -45,10 +45,10 @@ def test_typical_run_gives_its_figures():
     result = figures(log())
     assert (result["captured"], result["missed"], result["false_flags"], result["false_flags_long"]) == (1, 0, 0, 0)
     assert result["guard_front_ps"] == pytest.approx(103.5, abs=0.1)
-    assert result["guard_back_ps"] == pytest.approx(141.5, abs=0.1)
-    assert result["width_ps"] == pytest.approx(1677.6, abs=0.1)
-    assert result["d_to_err_rise_ps"] == pytest.approx(439.3, abs=0.1)
-    assert result["ctl_to_err_rise_ps"] == pytest.approx(461.6, abs=0.1)
+    assert result["guard_back_ps"] == pytest.approx(161.7, abs=0.1)
+    assert result["width_ps"] == pytest.approx(1642.0, abs=0.1)
+    assert result["d_to_err_rise_ps"] == pytest.approx(488.2, abs=0.1)
+    assert result["ctl_to_err_rise_ps"] == pytest.approx(521.0, abs=0.1)
 
 
 def test_delays_are_named_by_the_d_edge_of_their_cycle():
@@ -99,8 +99,8 @@ def test_q_just_off_its_rail_is_not_captured():
 
 # LIMITS  an edge exactly on a limit counts with the window or with the outside, never with the guard band
 def test_edge_exactly_on_each_limit():
-    assert [WINDOW.kind(moment) for moment in (0.285, 0.455, 2.03, 2.315)] == ["quiet", "flag", "flag", "quiet"]
-    assert [WINDOW.kind(moment) for moment in (0.2851, 0.4549, 2.0301, 2.3149)] == ["guard"] * 4
+    assert [WINDOW.kind(moment) for moment in (0.285, 0.455, 1.99, 2.3)] == ["quiet", "flag", "flag", "quiet"]
+    assert [WINDOW.kind(moment) for moment in (0.2851, 0.4549, 1.9901, 2.2999)] == ["guard"] * 4
 
 
 def test_edge_on_the_opening_that_stays_low_is_missed():
@@ -119,7 +119,7 @@ def test_edge_on_the_front_limit_that_flags_is_false():
 
 def test_table_that_differs_from_the_deck_fails():
     text = set_value(log(), "edge", "register=2 cycle=1", "err_peak", "0.5")
-    moved = Window(0.28, 0.455, 2.03, 2.315)
+    moved = Window(0.28, 0.455, 1.99, 2.3)
     with pytest.raises(WindowError, match="placed at"):
         figures(text, moved)
 
@@ -249,7 +249,7 @@ def test_post_prints_the_figures(monkeypatch, tmp_path, capsys):
     assert window_bench.main([]) == 0
     printed = capsys.readouterr().out
     assert re.search(r"^captured = 1$", printed, re.M)
-    assert re.search(r"^guard_back_ps = 141\.5$", printed, re.M)
+    assert re.search(r"^guard_back_ps = 161\.72$", printed, re.M)
 
 
 # DECLARED TIMES
@@ -350,10 +350,10 @@ def test_err_delays_agree_with_the_liberty_tables():
     idff = liberty_cell("zr_idff_1")
     eclk = liberty_cell("zr_eclk_1")
 
-    # A 50 ps ramp from 0 to 100 % is a 30 ps slew from 20 to 80 %. ERR drives one domino input, under the
-    # smallest table load, and CTL carries eight registers and its wire.
+    # A 50 ps ramp from 0 to 100 % is a 30 ps slew from 20 to 80 %. ERR carries ERR_LOAD, the last load of its
+    # tables, and one domino input beside it, and CTL carries eight registers and its wire.
     ramp_slew = 0.03
-    err_load = 0.002
+    err_load = window_bench.ERR_LOAD
     ctl_load = 8 * liberty.value(idff.child("pin", "CTL"), "capacitance", "CTL") + 4.651e-3
     ctl_slew = interpolate(arc_table(eclk, "CTL", "CLK", "rise_transition"), ramp_slew, ctl_load)
     assert 0.03 < ctl_slew < 0.3
@@ -364,3 +364,12 @@ def test_err_delays_agree_with_the_liberty_tables():
     assert slower == pytest.approx(d_to_err, rel=0.10)
     for edge in ("rise", "fall"):
         assert bench[f"ctl_to_err_{edge}_ps"] == pytest.approx(ctl_to_err, rel=0.10)
+
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_err_load_is_the_max_capacitance_of_err(corner):
+    library = liberty.read(ROOT / "lib" / f"zurin_{corner}.lib")
+    pin = library.child("cell", "zr_idff_1").child("pin", "ERR")
+    assert liberty.value(pin, "max_capacitance", "ERR") == window_bench.ERR_LOAD
+    deck = (ROOT / "benches" / "window.sp").read_text()
+    assert len(re.findall(rf"^cerr\d err\d 0 {window_bench.ERR_LOAD * 1e-12:.6e}$", deck, re.M)) == 8

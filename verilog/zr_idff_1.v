@@ -1,5 +1,5 @@
 // Written by zurin.verilog from models/zr_idff_1.v and the typical Liberty, zurin_typ_1p20V_25C.lib; do not edit.
-// Each specify delay is the cell_rise and cell_fall entry at input slew 0.03 ns and load 0.008 pF.
+// Each specify delay is the cell_rise and cell_fall entry at input slew 0.03 ns and load 0.008 pF, or at the last load of an output whose tables stop below it.
 // Error-flagging latch with clear, transparent while CLK and CTL are high.
 `timescale 1ns/1ps
 module zr_idff_1 (D, CLK, CTL, RESET_B, Q, ERR);
@@ -45,7 +45,7 @@ module zr_idff_1 (D, CLK, CTL, RESET_B, Q, ERR);
     (CLK => Q) = (0.232, 0.254);
     (D => Q) = (0.143, 0.214);
     (RESET_B => Q) = 0.273;
-    (D => ERR) = 0.554;
-    (CTL => ERR) = 0.516;
+    (D => ERR) = 0.543;
+    (CTL => ERR) = 0.499;
   endspecify
 endmodule

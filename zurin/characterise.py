@@ -129,10 +129,11 @@ class Latch:
 # The latch models stay out of the generator modules, because the Makefile redraws every layout when one of
 # those changes.
 LATCHES = {
-    # Q reaches the largest load of the Q load sweep at ss. ERR drives one input of the first tree level, and
-    # past 0.06 pF its fall at ss would pass max_transition.
+    # Q reaches the largest load of the Q load sweep at ss. ERR drives one input of the first tree level and
+    # its wire, up to the load that the window bench puts on it, because a heavier ERR widens the back guard
+    # band by about 10 ps for each fF at ss.
     "zr_idff_1": Latch("Q", "D", "CLK", "CTL", "RESET_B", "ERR",
-                       {"Q": (0.002, 0.008, 0.02, 0.05, 0.1475), "ERR": (0.002, 0.008, 0.02, 0.04, 0.06)}),
+                       {"Q": (0.002, 0.008, 0.02, 0.05, 0.1475), "ERR": (0.001, 0.002, 0.003, 0.0045, 0.006)}),
 }
 
 

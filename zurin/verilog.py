@@ -19,12 +19,14 @@ class VerilogError(Exception):
 
 
 def entry(group, where):
+    """The entry at SPECIFY_SLEW and SPECIFY_LOAD, or at the last load of an output whose tables stop below it."""
     index_1, index_2, rows = table(group, where)
-    if SPECIFY_SLEW not in index_1 or SPECIFY_LOAD not in index_2:
-        raise VerilogError(f"{where}: no entry at slew {SPECIFY_SLEW} ns and load {SPECIFY_LOAD} pF")
-    delay = rows[index_1.index(SPECIFY_SLEW)][index_2.index(SPECIFY_LOAD)]
+    load = SPECIFY_LOAD if index_2[-1] >= SPECIFY_LOAD else index_2[-1]
+    if SPECIFY_SLEW not in index_1 or load not in index_2:
+        raise VerilogError(f"{where}: no entry at slew {SPECIFY_SLEW} ns and load {load} pF")
+    delay = rows[index_1.index(SPECIFY_SLEW)][index_2.index(load)]
     if not delay > 0:
-        raise VerilogError(f"{where}: the entry at slew {SPECIFY_SLEW} ns and load {SPECIFY_LOAD} pF is {delay:g} ns, "
+        raise VerilogError(f"{where}: the entry at slew {SPECIFY_SLEW} ns and load {load} pF is {delay:g} ns, "
                            f"not a positive delay")
     return delay
 
@@ -67,7 +69,7 @@ def with_delays(model, arcs, liberty_name, model_name):
     lines = [f"// Written by zurin.verilog from {model_name} and the typical Liberty, {liberty_name}; do not edit."]
     if arcs:
         lines.append(f"// Each specify delay is the cell_rise and cell_fall entry at input slew {SPECIFY_SLEW} ns "
-                     f"and load {SPECIFY_LOAD} pF.")
+                     f"and load {SPECIFY_LOAD} pF, or at the last load of an output whose tables stop below it.")
         block = ["  specify"]
         block += [path(*arc) for arc in arcs]
         block += ["  endspecify"]
