@@ -134,7 +134,7 @@ Inputs are straight ramps. Delays are taken at 50% of VDD and slews between 20% 
 - Before any run, the characteriser reads the whole subcircuit of each cell. Its ports must be the cell's pins and supplies in order, every transistor needs four nodes, a kit model and a positive w and l, and every capacitor a positive value. When ngspice fails, the error repeats its first error line.
 - Every figure handed on to a view must be a finite number. Delays, slews, capacitances and leakage must be positive, and only the internal energy may be negative (a falling output returns charge to the supply). zurin.characterise checks this before it writes its results, and zurin.liberty again on reading them, and either stops at the first bad figure with the cell, corner, arc, table point and figure. zurin.verilog refuses a specify entry that is not a positive delay.
 
-The Verilog models in verilog/ are written by zurin.verilog from the hand-written models in models/ and the typical Liberty. Each specify delay is the cell_rise and cell_fall entry at an input slew of 0.03 ns and a load of 0.008 pF, about one inverter input and its wire.
+The Verilog models in verilog/ are written by zurin.verilog from the hand-written models in models/ and the typical Liberty. Each specify delay is the cell_rise and cell_fall entry at an input slew of 0.03 ns and a load of 0.008 pF, about one inverter input and its wire, or at the last load of an output whose tables stop below that (6 fF on ERR of zr_idff_1).
 
 .. list-table:: zr_inv_2, from the Liberty views in lib/, written by ``make``
    :header-rows: 1
@@ -200,27 +200,27 @@ Setup and hold of D and recovery and removal of RESET_B are taken against the fa
 
 signoff's logic check runs zr_idff_1 through the vectors of its [[cell]] entry in signoff/zurin.toml, which follow the order of the pins in a cluster. D moves with the latch closed, while it is open before the window, and inside the window with both polarities. The step in which D falls inside the window is not judged, because Q follows that edge in the circuit and holds in the model until CTL rises. The other steps with CTL low are judged, since Q holds in both there, and the check needs ERR seen high. signoff reads no latch function from the view, because ERR has none, so it compares the circuit with the Verilog model only and leaves the senses and the completeness of the arcs unchecked.
 
-.. list-table:: zr_idff_1, from the Liberty views in lib/, at an input slew of 0.1 ns and 8 fF (constraints at 0.1 ns on both pins)
+.. list-table:: zr_idff_1, from the Liberty views in lib/, at an input slew of 0.1 ns and 8 fF on Q and 6 fF on ERR (constraints at 0.1 ns on both pins)
    :header-rows: 1
 
    * - Figure
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - CLK to Q, rising and falling Q (ps)
-     - 259.4, 281.1
-     - 401.9, 435.7
+     - 259.6, 281.1
+     - 402.0, 435.7
    * - D to Q with the latch open, rising and falling (ps)
-     - 166.4, 235.8
-     - 254.1, 363.2
+     - 166.5, 235.8
+     - 254.2, 363.2
    * - RESET_B to Q (ps)
-     - 302.7
-     - 474.1
+     - 302.6
+     - 474.0
    * - D to ERR, the slower D edge (ps)
-     - 576.1
-     - 981.5
+     - 565.5
+     - 962.2
    * - CTL to ERR (ps)
-     - 534.0
-     - 935.7
+     - 517.2
+     - 906.7
    * - setup of D to the CLK fall, rising and falling D (ps)
      - -46.9, 109.4
      - -66.4, 175.8
@@ -231,8 +231,8 @@ signoff's logic check runs zr_idff_1 through the vectors of its [[cell]] entry i
      - 148.4, -138.7
      - 203.1, -191.4
    * - capacitance of D, CLK, CTL and RESET_B (fF)
-     - 3.29, 2.50, 1.66, 6.77
-     - 3.15, 2.43, 1.59, 6.67
+     - 3.28, 2.50, 1.66, 6.77
+     - 3.15, 2.43, 1.59, 6.66
    * - leakage, mean of the ten states (pW)
      - 492.8
      - 2048
