@@ -395,6 +395,7 @@ def search_deck(corner, cells, wire, edge, tail, window, early, late, steps, fir
     lines.append(f".ic v(xdut.sn)={vdd - old:g}")
     which = "LAST" if window else "1 from=$&d_edge"
     holds = f"err_peak > {FLAG * vdd:g}" if window else f"q_end {'>' if rise else '<'} {half:g}"
+    # vvss is read up to the CLK fall, because the rising CTL couples into it through the footer
     point = [f"let edge_start = $moment - {RAMP / 2 * 1e-9:g}",
              f"let edge_end = $moment + {RAMP / 2 * 1e-9:g}",
              f"alter @vd[pwl] = [ 0 {old:g} $&edge_start {old:g} $&edge_end {new:g} ]",
@@ -407,7 +408,7 @@ def search_deck(corner, cells, wire, edge, tail, window, early, late, steps, fir
              f"meas tran pck_fall when v(pck)={half:g} fall=1",
              f"meas tran d_edge when v(d)={half:g} cross=1",
              f"meas tran err_peak max v(err) from=$&d_edge to={stop:.6g}n",
-             "meas tran vvss_peak max v(xdut.vvss) from=$&ctl_fall to=$&ctl_rise",
+             "meas tran vvss_peak max v(xdut.vvss) from=$&ctl_fall to=$&clk_fall",
              f"meas tran q_end find v(q) at={stop - MAX_STEP:.6g}n",
              'echo "zurin margins point=$moment ' + " ".join(f"{name}=$&{name}" for name in EDGE_FIGURES) + '"',
              f"if err_peak > {FLAG * vdd:g}",

@@ -70,12 +70,12 @@ if abs(supply - 1.2) < 1e-6
   echo "zurin window corner name=typ_1p20V_25C supply=$&supply"
   alter @vd0[pwl] = [ 0.000000000e+00 0 4.700000000e-09 0 4.750000000e-09 1.2 9.700000000e-09 1.2 9.750000000e-09 0 ]
   alter @vd1[pwl] = [ 0.000000000e+00 0 5.250000000e-09 0 5.300000000e-09 1.2 1.025000000e-08 1.2 1.030000000e-08 0 ]
-  alter @vd2[pwl] = [ 0.000000000e+00 0 5.485000000e-09 0 5.535000000e-09 1.2 1.048500000e-08 1.2 1.053500000e-08 0 1.557000000e-08 0 1.562000000e-08 1.2 ]
-  alter @vd3[pwl] = [ 0.000000000e+00 0 5.655000000e-09 0 5.705000000e-09 1.2 1.065500000e-08 1.2 1.070500000e-08 0 ]
-  alter @vd4[pwl] = [ 0.000000000e+00 1.2 6.422500000e-09 1.2 6.472500000e-09 0 1.142250000e-08 0 1.147250000e-08 1.2 ]
-  alter @vd5[pwl] = [ 0.000000000e+00 1.2 7.190000000e-09 1.2 7.240000000e-09 0 1.219000000e-08 0 1.224000000e-08 1.2 ]
-  alter @vd6[pwl] = [ 0.000000000e+00 1.2 7.500000000e-09 1.2 7.550000000e-09 0 1.250000000e-08 0 1.255000000e-08 1.2 1.734500000e-08 1.2 1.739500000e-08 0 ]
-  alter @vd7[pwl] = [ 0.000000000e+00 1.2 7.600000000e-09 1.2 7.650000000e-09 0 1.260000000e-08 0 1.265000000e-08 1.2 ]
+  alter @vd2[pwl] = [ 0.000000000e+00 0 5.465000000e-09 0 5.515000000e-09 1.2 1.046500000e-08 1.2 1.051500000e-08 0 1.555500000e-08 0 1.560500000e-08 1.2 ]
+  alter @vd3[pwl] = [ 0.000000000e+00 0 5.645000000e-09 0 5.695000000e-09 1.2 1.064500000e-08 1.2 1.069500000e-08 0 ]
+  alter @vd4[pwl] = [ 0.000000000e+00 1.2 6.492500000e-09 1.2 6.542500000e-09 0 1.149250000e-08 0 1.154250000e-08 1.2 ]
+  alter @vd5[pwl] = [ 0.000000000e+00 1.2 7.340000000e-09 1.2 7.390000000e-09 0 1.234000000e-08 0 1.239000000e-08 1.2 ]
+  alter @vd6[pwl] = [ 0.000000000e+00 1.2 7.545000000e-09 1.2 7.595000000e-09 0 1.254500000e-08 0 1.259500000e-08 1.2 1.744250000e-08 1.2 1.749250000e-08 0 ]
+  alter @vd7[pwl] = [ 0.000000000e+00 1.2 7.645000000e-09 1.2 7.695000000e-09 0 1.264500000e-08 0 1.269500000e-08 1.2 ]
   tran 0.01n 19.645n 0 0.02n
   meas tran clk_rise when v(clk)=0.6 rise=2
   meas tran clk_fall when v(clk)=0.6 fall=2
@@ -189,16 +189,24 @@ if abs(supply - 1.2) < 1e-6
   if err_peak > 1.08
     meas tran d_edge when v(d4)=0.6 cross=1
     meas tran err_rise when v(err4)=0.6 rise=1 from=$&d_edge
-    meas tran ctl_rise when v(ctl)=0.6 rise=1 from=$&err_rise
-    meas tran err_fall when v(err4)=0.6 fall=1 from=$&ctl_rise
+    meas tran ctl_rise when v(ctl)=0.6 rise=1 from=$&d_edge
+    let later = ctl_rise
+    if err_rise > ctl_rise
+      let later = err_rise
+    end
+    meas tran err_fall when v(err4)=0.6 fall=1 from=$&later
     echo "zurin window delay cycle=1 d_edge=$&d_edge err_rise=$&err_rise ctl_rise=$&ctl_rise err_fall=$&err_fall"
   end
   meas tran err_peak max v(err4) from=9.625n to=14.625n
   if err_peak > 1.08
     meas tran d_edge when v(d4)=0.6 cross=2
     meas tran err_rise when v(err4)=0.6 rise=1 from=$&d_edge
-    meas tran ctl_rise when v(ctl)=0.6 rise=1 from=$&err_rise
-    meas tran err_fall when v(err4)=0.6 fall=1 from=$&ctl_rise
+    meas tran ctl_rise when v(ctl)=0.6 rise=1 from=$&d_edge
+    let later = ctl_rise
+    if err_rise > ctl_rise
+      let later = err_rise
+    end
+    meas tran err_fall when v(err4)=0.6 fall=1 from=$&later
     echo "zurin window delay cycle=2 d_edge=$&d_edge err_rise=$&err_rise ctl_rise=$&ctl_rise err_fall=$&err_fall"
   end
   destroy all
@@ -468,12 +476,12 @@ if abs(supply - 1.08) < 1e-6
   echo "zurin window corner name=slow_1p08V_125C supply=$&supply"
   alter @vd0[pwl] = [ 0.000000000e+00 0 4.700000000e-09 0 4.750000000e-09 1.08 9.700000000e-09 1.08 9.750000000e-09 0 ]
   alter @vd1[pwl] = [ 0.000000000e+00 0 5.250000000e-09 0 5.300000000e-09 1.08 1.025000000e-08 1.08 1.030000000e-08 0 ]
-  alter @vd2[pwl] = [ 0.000000000e+00 0 5.665000000e-09 0 5.715000000e-09 1.08 1.066500000e-08 1.08 1.071500000e-08 0 1.579750000e-08 0 1.584750000e-08 1.08 ]
-  alter @vd3[pwl] = [ 0.000000000e+00 0 5.930000000e-09 0 5.980000000e-09 1.08 1.093000000e-08 1.08 1.098000000e-08 0 ]
+  alter @vd2[pwl] = [ 0.000000000e+00 0 5.610000000e-09 0 5.660000000e-09 1.08 1.061000000e-08 1.08 1.066000000e-08 0 1.575250000e-08 0 1.580250000e-08 1.08 ]
+  alter @vd3[pwl] = [ 0.000000000e+00 0 5.895000000e-09 0 5.945000000e-09 1.08 1.089500000e-08 1.08 1.094500000e-08 0 ]
   alter @vd4[pwl] = [ 0.000000000e+00 1.08 6.330000000e-09 1.08 6.380000000e-09 0 1.133000000e-08 0 1.138000000e-08 1.08 ]
-  alter @vd5[pwl] = [ 0.000000000e+00 1.08 6.730000000e-09 1.08 6.780000000e-09 0 1.173000000e-08 0 1.178000000e-08 1.08 ]
-  alter @vd6[pwl] = [ 0.000000000e+00 1.08 7.300000000e-09 1.08 7.350000000e-09 0 1.230000000e-08 0 1.235000000e-08 1.08 1.701500000e-08 1.08 1.706500000e-08 0 ]
-  alter @vd7[pwl] = [ 0.000000000e+00 1.08 7.400000000e-09 1.08 7.450000000e-09 0 1.240000000e-08 0 1.245000000e-08 1.08 ]
+  alter @vd5[pwl] = [ 0.000000000e+00 1.08 6.765000000e-09 1.08 6.815000000e-09 0 1.176500000e-08 0 1.181500000e-08 1.08 ]
+  alter @vd6[pwl] = [ 0.000000000e+00 1.08 7.400000000e-09 1.08 7.450000000e-09 0 1.240000000e-08 0 1.245000000e-08 1.08 1.708250000e-08 1.08 1.713250000e-08 0 ]
+  alter @vd7[pwl] = [ 0.000000000e+00 1.08 7.500000000e-09 1.08 7.550000000e-09 0 1.250000000e-08 0 1.255000000e-08 1.08 ]
   tran 0.01n 19.645n 0 0.02n
   meas tran clk_rise when v(clk)=0.54 rise=2
   meas tran clk_fall when v(clk)=0.54 fall=2
@@ -587,16 +595,24 @@ if abs(supply - 1.08) < 1e-6
   if err_peak > 0.972
     meas tran d_edge when v(d4)=0.54 cross=1
     meas tran err_rise when v(err4)=0.54 rise=1 from=$&d_edge
-    meas tran ctl_rise when v(ctl)=0.54 rise=1 from=$&err_rise
-    meas tran err_fall when v(err4)=0.54 fall=1 from=$&ctl_rise
+    meas tran ctl_rise when v(ctl)=0.54 rise=1 from=$&d_edge
+    let later = ctl_rise
+    if err_rise > ctl_rise
+      let later = err_rise
+    end
+    meas tran err_fall when v(err4)=0.54 fall=1 from=$&later
     echo "zurin window delay cycle=1 d_edge=$&d_edge err_rise=$&err_rise ctl_rise=$&ctl_rise err_fall=$&err_fall"
   end
   meas tran err_peak max v(err4) from=9.625n to=14.625n
   if err_peak > 0.972
     meas tran d_edge when v(d4)=0.54 cross=2
     meas tran err_rise when v(err4)=0.54 rise=1 from=$&d_edge
-    meas tran ctl_rise when v(ctl)=0.54 rise=1 from=$&err_rise
-    meas tran err_fall when v(err4)=0.54 fall=1 from=$&ctl_rise
+    meas tran ctl_rise when v(ctl)=0.54 rise=1 from=$&d_edge
+    let later = ctl_rise
+    if err_rise > ctl_rise
+      let later = err_rise
+    end
+    meas tran err_fall when v(err4)=0.54 fall=1 from=$&later
     echo "zurin window delay cycle=2 d_edge=$&d_edge err_rise=$&err_rise ctl_rise=$&ctl_rise err_fall=$&err_fall"
   end
   destroy all

@@ -189,7 +189,7 @@ def fixed_run(corner, window):
             lines.append(echo("edge", [("register", str(register)), ("cycle", str(cycle))], measured))
 
     # D to ERR and CTL to ERR of the edge in the middle of the window, measured only when it flagged, so that
-    # a missed edge is counted, never a failed measure.
+    # a missed edge is counted, never a failed measure. On cold slow silicon ERR can rise just after CTL.
     inside = next(edge for edge in edges if edge.name == "inside")
     for cycle in (1, 2):
         register = inside.register
@@ -198,8 +198,12 @@ def fixed_run(corner, window):
                   f"if err_peak > {FLAG * corner.vdd:g}",
                   f"  meas tran d_edge when v(d{register})={half} cross={cycle}",
                   f"  meas tran err_rise when v(err{register})={half} rise=1 from=$&d_edge",
-                  f"  meas tran ctl_rise when v(ctl)={half} rise=1 from=$&err_rise",
-                  f"  meas tran err_fall when v(err{register})={half} fall=1 from=$&ctl_rise",
+                  f"  meas tran ctl_rise when v(ctl)={half} rise=1 from=$&d_edge",
+                  "  let later = ctl_rise",
+                  "  if err_rise > ctl_rise",
+                  "    let later = err_rise",
+                  "  end",
+                  f"  meas tran err_fall when v(err{register})={half} fall=1 from=$&later",
                   "  " + echo("delay", [("cycle", str(cycle))], ["d_edge", "err_rise", "ctl_rise", "err_fall"]),
                   "end"]
     lines.append("destroy all")
@@ -482,7 +486,8 @@ def delays(found, cycles, window, where):
         items = lines[0]
         values = {name: number(items, name, where) * 1e9 for name in ("d_edge", "err_rise", "ctl_rise", "err_fall")}
         near(values["ctl_rise"], cycles[cycle]["ctl_rise"], f"CTL rise of cycle {cycle}", where)
-        if not values["d_edge"] < values["err_rise"] < values["ctl_rise"] < values["err_fall"]:
+        if not values["d_edge"] < min(values["err_rise"], values["ctl_rise"]) or \
+                not max(values["err_rise"], values["ctl_rise"]) < values["err_fall"]:
             raise WindowError(f"{where}: the ERR edges of cycle {cycle} are out of order")
         figures[f"d_to_err_{edge}_ps"] = (values["err_rise"] - values["d_edge"]) * 1000
         figures[f"ctl_to_err_{edge}_ps"] = (values["err_fall"] - values["ctl_rise"]) * 1000

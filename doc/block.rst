@@ -56,7 +56,7 @@ The figures below come from ``make`` on this machine (OpenROAD 26Q2, two threads
    * - Figure
      - Value
    * - Instances
-     - 128 zr_inv_2, 8 zr_idff_1, 1 zr_eclk_1, 61 zr_tap (16 at row ends), 97 zr_fill_4, 158 zr_fill_1
+     - 128 zr_inv_2, 8 zr_idff_1, 1 zr_eclk_1, 63 zr_tap (16 at row ends), 110 zr_fill_4, 144 zr_fill_1
    * - Utilisation
      - 64% (as OpenROAD reports it after placement)
    * - Die
@@ -64,12 +64,12 @@ The figures below come from ``make`` on this machine (OpenROAD 26Q2, two threads
    * - Detailed routing violations
      - 0
    * - Access points on both grids, in each placed orientation
-     - zr_inv_2 A 5 of 5 and Y 11 of 11 and zr_idff_1 2 on D and CTL and 3 to 11 on its other pins, in R0 and MX. zr_eclk_1 has 5 to 10 on each pin in MX, the orientation of its one instance, and was not placed in R0 (block/access.txt).
+     - zr_inv_2 A 5 of 5 and Y 11 of 11 and zr_idff_1 2 on D and CTL and 3 to 11 on its other pins, in R0 and MX. zr_eclk_1 has 5 to 10 on each pin in R0, the orientation of its one instance, and was not placed in MX (block/access.txt).
    * - Worst slack of the chains, typ_1p20V_25C and slow_1p08V_125C
-     - 2.753 ns and 2.484 ns, both on a[0] to y[0]
+     - 2.746 ns and 2.472 ns, both on a[2] to y[2]
    * - Slack from clk to pck, typ_1p20V_25C and slow_1p08V_125C
-     - 2.517 ns and 2.078 ns
+     - 2.514 ns and 2.072 ns
    * - Slack from clk to ERR of a register, typ_1p20V_25C and slow_1p08V_125C
-     - 2.488 ns and 1.953 ns, on err[1]
+     - 2.497 ns and 1.970 ns, on err[5]
 
 A hand lookup of the typical and slow Liberty tables at the slew and load of the third stage of the worst path gives the stage delay that OpenSTA reports within 1% (tests/test_block.py).

@@ -21,17 +21,17 @@ The plan was reviewed before any design work from the requirements and the plan 
      - The detector needs 0.55 to 1.1 ns from the D edge to a switched errn, so late edges in the window are cut off when CTL rises, and a late flag misses the trees if they precharge at the CKL fall. One-period STA on ERR passes all of it.
      - critical
      - The window ends t_det before CTL rises. zr_eclk_1 gets PCK, falling T_PC after CLK falls. The domino Liberty checks a rising input against the falling CLK.
-     - the tree margin of benches/margins.py on the extracted zr_idff_1 and zr_eclk_1 at both corners: the PCK fall comes 432 ps (tt) and 665 ps (ss) after ERR of the latest flagged edge reaches 90% plus the stand-in tree budget. The window bench flags an edge on the declared window end at both corners, in every one of 30 mismatch samples at tt, and in 30 samples at ss run as a study. Pending: the tree bench with edges at the declared window end at ss, and OpenSTA on flagreg8.
+     - the tree margin of benches/margins.py on the extracted zr_idff_1 and zr_eclk_1 at both corners: the PCK fall comes 345 ps (tt) and 473 ps (ss) after ERR of the latest flagged edge reaches 90% plus the stand-in tree budget. The window bench flags an edge on the declared window end at both corners, in every one of 30 mismatch samples at tt, and in 30 samples at ss run as a study. Pending: the tree bench with edges at the declared window end at ss, and OpenSTA on flagreg8.
    * - DR3
      - A long-channel PMOS that puts the skewed inverter threshold just above Vtn gives no flag at tt, because the VVss peak lands level with the threshold.
      - critical
-     - Size for 100 mV of margin both ways at tt and ss, skew from a wide NMOS, PMOS length up to 0.5 um. A flag counts at 90% of VDD, a false flag at 10%.
-     - the detection and quiet margins of benches/margins.py after extraction: 177 and 156 mV above the threshold in the window, 451 and 394 mV below it on a quiet edge (tt, ss). The window bench of the sign-off run (rows window_*) at both corners and over 30 mismatch samples at tt: every window edge raises ERR past 90% of VDD and no edge outside the limits passes 10%.
+     - Size for 100 mV of margin both ways at tt and ss, PMOS length up to 0.5 um. The skew comes from the 0.30 um gate of the NMOS (W5). A flag counts at 90% of VDD, a false flag at 10%.
+     - the detection and quiet margins of benches/margins.py after extraction: 287 and 215 mV above the threshold in the window, 328 and 276 mV below it on a quiet edge (tt, ss). The window bench of the sign-off run (rows window_*) at both corners, on slow silicon at 1.08 V and 25 C, and over 30 mismatch samples at tt: every window edge raises ERR past 90% of VDD and no edge outside the limits passes 10%.
    * - DR4
      - A rising D inside the window does not reach Q while CTL is low, so a latch model enabled by CLK alone fails the logic check on an in-window vector.
      - critical
      - An in-window edge reaches Q after CTL rises, and T_BK covers it plus setup at ss. Q is not judged while the window is open. The models enable the latch on CLK and CTL.
-     - the back margin of benches/margins.py after extraction: the CKL fall comes 557 ps (tt) and 906 ps (ss) after the latest flagged edge has reached Q plus the latch setup. The row window_captured of the window bench: Q takes every on-time, borrowed, in-window and late edge of both polarities at both corners. signoff's logic check runs zr_idff_1 through the vectors of its [[cell]] entry, with D edges before, inside and after the window, at both corners. A falling D inside the window reaches Q at once, because sn charges through the tristate PMOS, so the model holds Q one step longer than the circuit and that one step is not judged. Every other step with CTL low is judged, since Q holds in both.
+     - the back margin of benches/margins.py after extraction: the CKL fall comes 349 ps (tt) and 566 ps (ss) after the latest flagged edge has reached Q plus the latch setup. The row window_captured of the window bench: Q takes every on-time, borrowed, in-window and late edge of both polarities at both corners. signoff's logic check runs zr_idff_1 through the vectors of its [[cell]] entry, with D edges before, inside and after the window, at both corners. A falling D inside the window reaches Q at once, because sn charges through the tristate PMOS, so the model holds Q one step longer than the circuit and that one step is not judged. Every other step with CTL low is judged, since Q holds in both.
    * - DR5
      - A footless zr_dynor4c_1 has no legal state for its evaluate arc and draws over 100 uA with an input high in precharge.
      - major
@@ -41,7 +41,7 @@ The plan was reviewed before any design work from the requirements and the plan 
      - ERR has no static state that sets it, and with the window held open leakage alone raises it, so a CTL-to-ERR arc cannot start from a held state.
      - major
      - ERR arcs are characterised from transients that start with the window closed, with a 'tool:' row and the window bench delays as stand-in where signoff cannot set them up.
-     - the ERR arcs of the Liberty views, characterised from a closed window (Zurin cell library, Views of zr_idff_1), which signoff's arcs check re-simulates at both corners, so no 'tool:' row is needed. test_err_delays_agree_with_the_liberty_tables of tests/test_window_bench.py compares the D-to-ERR and CTL-to-ERR delays of the window bench at tt with the tables at the bench's slews and 6 fF: 535.8 against 543.4 ps for the slower D edge, and 515.8 and 521.0 against 506.5 ps.
+     - the ERR arcs of the Liberty views, characterised from a closed window (Zurin cell library, Views of zr_idff_1), which signoff's arcs check re-simulates at both corners, so no 'tool:' row is needed. test_err_delays_agree_with_the_liberty_tables of tests/test_window_bench.py compares the D-to-ERR and CTL-to-ERR delays of the window bench at tt with the tables at the bench's slews and 6 fF: 530.9 against 542.0 ps for the slower D edge, and 564.5 and 557.4 against 558.6 ps.
    * - DR7
      - With the clock parked high, leakage raises ERR after 11.5 us at ss, and the set-dominant latch can then not be cleared.
      - major
@@ -303,7 +303,7 @@ Runs on the extracted cluster found M11 to M13 and M15, and one review of the ch
      - After extraction the back guard band of a rising D at ss was close to its 200 ps limit, and over 30 mismatch samples at tt edges near the nominal back band were missed or falsely flagged.
      - major
      - The change must not narrow the window or widen that band. The declared window end follows M6 in the window bench.
-     - benches/window.txt (benches/window_edges.py), both with Q unloaded: common window 1606.5 to 1676.7 ps (tt) and 997.4 to 1122.0 ps (ss). The back band of a rising D at ss grew from 189.8 to 193.5 ps, which the fix did not achieve. With 147.5 fF on every Q, as the committed report runs now, it is 192.2 ps. The window bench over 30 samples at tt holds its declared end, 79 ps inside the nominal earliest 90% back edge. With 6 fF beside the domino input on every ERR, its back band over both polarities is 249.3 ps at ss nominal, over the 200 ps limit (W3), and it reached 422.3 ps in one of 30 samples of the ss study.
+     - benches/window.txt (benches/window_edges.py), both with Q unloaded: common window 1606.5 to 1676.7 ps (tt) and 997.4 to 1122.0 ps (ss). The back band of a rising D at ss grew from 189.8 to 193.5 ps, which the fix did not achieve. With 147.5 fF on every Q and the error chain of W5, as the committed report runs now, it is 11.4 ps. The window bench over 30 samples at tt holds its declared end, 50 ps inside the nominal earliest 90% back edge. With 6 fF beside the domino input on every ERR, its back band over both polarities is 152.8 ps at ss nominal, and it reached 226.9 ps in one of 30 samples of the ss study.
    * - M15
      - The latch closes after CKL falls, T_BK after the CLK fall, so hold measured from the user's CLK rise is the high time plus that, and a short path into zr_idff_1 fails without added delay.
      - minor
@@ -383,7 +383,7 @@ M16 came from 27 bad inputs given to the project's tools and 12 faults planted o
 Findings from the window bench and the kit comparison
 -----------------------------------------------------
 
-The window bench over mismatch at both corners, and the cross-check of the kit comparison against benches/window.txt, found W1 and W2, and a reading of the bench loads against the Liberty views found W3 and W4. The declared window does not change the plan, so no review of the architecture followed.
+The window bench over mismatch at both corners, and the cross-check of the kit comparison against benches/window.txt, found W1 and W2, and a reading of the bench loads against the Liberty views found W3 and W4. The window bench on slow silicon at 25 C found W5, whose fix changes the detector sizes and the error output of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -407,10 +407,15 @@ The window bench over mismatch at both corners, and the cross-check of the kit c
    * - W3
      - The first window runs loaded each ERR with one domino input alone, while the Liberty view of zr_idff_1 stated 60 fF as the max_capacitance of ERR. At ss the back guard band widens by about 10 ps for each fF on ERR: 195.4 ps with the domino input alone, 206.6 ps with 1 fF more, 233.6 ps with 4 fF, 276.3 ps with 10 fF, and with 20 fF an edge on the declared end was missed. ERR rises slowly through its 0.94 um PMOS, and near the window end the CTL rise cuts its pulse short.
      - major
-     - The window bench puts 6 fF beside the domino input on every ERR, for the wire of a cluster, and the Liberty views state 6 fF as the max_capacitance of ERR, so STA flags a heavier ERR net. The band at ss is then 249.3 ps, over the 200 ps limit, and stands as a pending row. A stronger ERR stage, which needs a change to the layout of zr_idff_1, is not done.
-     - the row window_guard_back of the window bench, pending at ss (zurin:spec:window_guard_back), test_err_load_is_the_max_capacitance_of_err of tests/test_window_bench.py, and the row plan:review:W3 in signoff/pending. benches/margins.py and benches/window_edges.py still load ERR with the domino input alone, so their flag, tree and window figures are those of a lighter ERR than the view allows, which the same row holds.
+     - The window bench puts 6 fF beside the domino input on every ERR, for the wire of a cluster, and the Liberty views state 6 fF as the max_capacitance of ERR, so STA flags a heavier ERR net. The error chain of W5 drives it with a sharp edge, and the band at ss is 152.8 ps.
+     - the row window_guard_back of the window bench at both corners, test_err_load_is_the_max_capacitance_of_err of tests/test_window_bench.py, and the row plan:review:W3 in signoff/pending. benches/margins.py and benches/window_edges.py still load ERR with the domino input alone, so their flag, tree and window figures are those of a lighter ERR than the view allows, which the same row holds.
    * - W4
      - The window bench and the margin script load CKL, CTL and PCK of zr_eclk_1 with one cluster (about 25, 18 and 20 fF), while its Liberty view states 0.12 pF on each output, the edge of its tables. A design that hangs more on these nets than one cluster moves T_FR, T_BK and T_PC, and with them the window, and no bench shows by how much.
      - major
      - None yet. Either the view of zr_eclk_1 states the load of one cluster as its max_capacitance, or the benches run with each clock net at 0.12 pF.
      - the row plan:review:W4 in signoff/pending
+   * - W5
+     - Slow silicon at 1.08 V and 25 C missed five of six in-window edges, with the skewed inverter switching at 458 mV and vvss near 510 mV.
+     - critical
+     - Skewed NMOS gate 0.30 um (381 mV), three-inverter error chain.
+     - rows window_*_slow_25C

@@ -6,7 +6,9 @@ zr_idff_1 is the flip-flop of the iRazor paper (iRazor: Current-Based Error Dete
 zr_idff_1
 ---------
 
-The latch is transparent while CLK is high. The input tristate drives the storage node sn, the storage inverter drives the internal node qi from sn, and a clocked feedback stage driven by qi holds sn while the latch is closed. The NMOS sources of the input tristate and of the storage inverter sit on the virtual ground vvss, which the footer grounds while CTL is high. While CTL is low, vvss floats, a data edge charges it, and the skewed inverter pulls errn low. One more inverter drives ERR high for the first tree level.
+The latch is transparent while CLK is high. The input tristate drives the storage node sn, the storage inverter drives the internal node qi from sn, and a clocked feedback stage driven by qi holds sn while the latch is closed. The NMOS sources of the input tristate and of the storage inverter sit on the virtual ground vvss, which the footer grounds while CTL is high. While CTL is low, vvss floats, a data edge charges it, and the skewed inverter pulls errn low. A chain of three inverters turns errn into ERR for the first tree level. The first of them has a weak NMOS and switches high, so a slowly falling errn still gives a full ERR pulse, and the last one drives the wire to the tree.
+
+The skewed inverter NMOS has a 0.30 um gate. The kit's lv NMOS has its highest threshold at the shortest gate, and on ss models at 25 C a 1.00/0.30 um device carries 5.5 times the current of a 1.00/0.13 um one at 0.47 V on its gate, for 2.3 times the gate area on vvss. Its switching point against the 0.15/0.50 um PMOS is 381 mV on slow silicon at 1.08 V and 25 C, where the 0.13 um gate gave 458 mV, and 322 mV at 125 C (404 mV before). The in-window vvss level on cold slow silicon is about 480 mV, so the short gate left too little margin for a flag before CTL rose. Three 1.00/0.13 um fingers lowered the switching point less and loaded vvss more, and flagged fewer edges there. These figures are from DC sweeps of the two devices alone and from runs of the extracted cluster that are not kept in the repository.
 
 Q has an output inverter of its own, on VSS, with its input on sn. No charge from the load on Q can reach vvss, so the flag does not depend on what the user connects to Q. The first drawn cell drove Q from the storage inverter, and a falling Q that was still moving when CTL fell emptied its load into vvss: on the extracted cluster with on-time data, ERR reached 0.71 V at tt with 28 fF on Q (design review, M11).
 
@@ -48,9 +50,15 @@ The local clock is a NAND of CLK and RESET_B followed by an inverter (ckn and ck
      - 1.00/0.13
      -
    * - skewed inverter (vvss to errn)
-     - 1.00/0.13
+     - 1.00/0.30
      - 0.15/0.50
-   * - error inverter (errn to ERR)
+   * - first error inverter (errn to e1)
+     - 0.15/0.13
+     - 0.50/0.13
+   * - second error inverter (e1 to e2)
+     - 0.30/0.13
+     - 0.50/0.13
+   * - output error inverter (e2 to ERR)
      - 0.45/0.13
      - 0.94/0.13
 
@@ -76,15 +84,15 @@ Both cells are drawn on the row template with the transistor primitive of zurin/
      - Area (um2)
      - Pins
    * - zr_idff_1
-     - 34
-     - 82.253
+     - 37
+     - 89.510
      - D, CLK, CTL, RESET_B, Q, ERR
    * - zr_eclk_1
      - 33
      - 79.834
      - CLK, CKL, CTL, PCK
 
-Every N-P connection of the row crosses the two middle ring stripes on Metal1, and each of the six pins of zr_idff_1 takes two Metal2 tracks of the pin band. The output stage and the charge gate on qi sit at the right end of the row, after the error inverter, which cost five sites. sn reaches the output stage on its Metal2 lane (3.7 to 14.6 um) and qi reaches the charge gate on a lane of its own under the pin bars. zr_idff_1 carries six internal nets on Metal2 (ckn, ckp, RESET_B, sn, qi and vvss), which its LEF gives as obstructions. zr_eclk_1 joins its three CLK legs by a GatPoly run in the gap between the middle stripes and needs no Metal2.
+Every N-P connection of the row crosses the two middle ring stripes on Metal1, and each of the six pins of zr_idff_1 takes two Metal2 tracks of the pin band. The output stage and the charge gate on qi sit at the right end of the row, after the error chain. sn reaches the output stage on its Metal2 lane (3.7 to 16.0 um) and qi reaches the charge gate on a lane of its own under the pin bars. zr_idff_1 carries six internal nets on Metal2 (ckn, ckp, RESET_B, sn, qi and vvss), which its LEF gives as obstructions. zr_eclk_1 joins its three CLK legs by a GatPoly run in the gap between the middle stripes and needs no Metal2.
 
 The sensitive nodes of zr_idff_1 are labelled on Metal1 in the top cell, for the hardening deck and the critical charge study: sn and qi (the two storage nodes), vvss and errn.
 
@@ -113,11 +121,11 @@ The script reads both netlists whole before any run, as the characteriser does (
      - 668.9
      - 1083.9
    * - clock-to-Q from CKL, rising and falling Q
-     - 578.0, 643.4 (147.5 fF on Q)
-     - 920.9, 1052.9 (147.5 fF on Q)
+     - 579.7, 646.4 (147.5 fF on Q)
+     - 923.8, 1057.6 (147.5 fF on Q)
    * - t_det, D edge to errn, rising and falling D
-     - 359.4, 427.2
-     - 681.5, 723.8
+     - 236.1, 352.1
+     - 408.0, 569.5
 
 .. list-table:: Margins after extraction
    :header-rows: 1
@@ -128,34 +136,34 @@ The script reads both netlists whole before any run, as the characteriser does (
      - slow_1p08V_125C
    * - vvss peak in the window above the skewed inverter threshold (DR3, M5)
      - at least 100 mV
-     - 260.6 mV
-     - 168.7 mV
+     - 287.4 mV
+     - 214.8 mV
    * - threshold below the vvss bump of a quiet clock edge (DR3)
      - at least 100 mV
-     - 402.4 mV
-     - 357.0 mV
+     - 327.5 mV
+     - 276.1 mV
    * - CTL fall after vvss is back under 50 mV (M7)
      - positive
      - missed (vvss at 49 mV, see below)
-     - 214.2 ps
+     - 207.5 ps
    * - CKL fall after the latest flagged edge completes, plus setup (DR4, R4-2)
      - positive
-     - 351.9 ps
-     - 573.5 ps
+     - 348.8 ps
+     - 565.8 ps
    * - PCK fall after ERR reaches 90%, plus two tree levels and the latch set (DR2)
      - positive
-     - 427.4 ps
-     - 628.1 ps
+     - 345.4 ps
+     - 472.5 ps
    * - ERR with CLK held high for 1 us and no data edge (DR7)
      - below 10% of VDD
-     - 0.7 mV
-     - 0.7 mV
+     - 0.5 mV
+     - 0.5 mV
 
-Both in-window edges raise ERR past 90% of VDD at both corners. The skewed inverter threshold is 451.7 mV at tt and 403.6 mV at ss, and the vvss peaks are 712.3 and 742.8 mV (rising and falling D) at tt and 572.2 and 612.3 mV at ss. A rising D now sets the detection margin at both corners, because the charge gate on qi gives a falling D more charge than Q did. The back margin takes the sn and Q crossings of the latest flagged edge, each with its setup to the CKL fall, and the last qi crossing, which has no setup credit. qi settles last for both polarities, 118 ps (tt) and 195 ps (ss) after CTL rises for a rising D, because it is charged through the single 0.70 um storage PMOS into the charge gate.
+Both in-window edges raise ERR past 90% of VDD at both corners. The skewed inverter threshold is 376.3 mV at tt and 322.4 mV at ss, and the vvss peaks are 663.8 and 682.9 mV (rising and falling D) at tt and 537.2 and 567.0 mV at ss. The peak is read from the CTL fall to the CLK fall, because the rising CTL couples into vvss through the footer and would add a bump that the skewed inverter does not see for long. A rising D now sets the detection margin at both corners, because the charge gate on qi gives a falling D more charge than Q did. The back margin takes the sn and Q crossings of the latest flagged edge, each with its setup to the CKL fall, and the last qi crossing, which has no setup credit. qi settles last for both polarities, 122 ps (tt) and 203 ps (ss) after CTL rises for a rising D, because it is charged through the single 0.70 um storage PMOS into the charge gate.
 
-The front margin is missed at tt with 147.5 fF on Q. Q then takes 578 ps from CKL to rise, so it is still rising when CTL falls 535 ps after the CLK rise, and through the gate-drain capacitance of the output stage it holds sn, and through the open tristate vvss, at about 49 mV. vvss therefore does not drop back under the 50 mV recovery level before the window opens, although it stays 402 mV below the skewed inverter threshold (the quiet margin) and ERR does not move. With Q unloaded the same margin was 118.4 ps at tt and 198.3 ps at ss. The row plan:margin:front in signoff/pending holds the miss. A lower largest Q load, or a later T_FR, would restore the margin. The tree budget of the DR2 margin (110 ps at tt, 190 ps at ss) is the design review's figure and stands in until the tree cells exist.
+The front margin is missed at tt with 147.5 fF on Q. Q then takes 580 ps from CKL to rise, so it is still rising when CTL falls 535 ps after the CLK rise, and through the gate-drain capacitance of the output stage it holds sn, and through the open tristate vvss, at about 49 mV. vvss therefore does not drop back under the 50 mV recovery level before the window opens, although it stays 328 mV below the skewed inverter threshold (the quiet margin) and ERR does not move. With Q unloaded the same margin was 118.4 ps at tt and 198.3 ps at ss. The row plan:margin:front in signoff/pending holds the miss. A lower largest Q load, or a later T_FR, would restore the margin. The tree budget of the DR2 margin (110 ps at tt, 190 ps at ss) is the design review's figure and stands in until the tree cells exist.
 
-The Q load sweep puts the same capacitor on the Q of all eight registers, gives every register on-time data of both polarities, and steps the load from 0 to 120 fF at both corners and on to 200 fF at ss. ERR stays at 1.3 mV or less at every load and corner, so no load on Q reaches the detector. The largest load is therefore set by the Q transition against the library's max_transition of 0.8 ns at ss.
+The Q load sweep puts the same capacitor on the Q of all eight registers, gives every register on-time data of both polarities, and steps the load from 0 to 120 fF at both corners and on to 200 fF at ss. ERR stays at 1.6 mV or less at every load and corner, so no load on Q reaches the detector. The largest load is therefore set by the Q transition against the library's max_transition of 0.8 ns at ss.
 
 .. list-table:: Q load (benches/margins.txt, lines q_load, q_load_max, window_rise and output_stage)
    :header-rows: 1
@@ -164,14 +172,14 @@ The Q load sweep puts the same capacitor on the Q of all eight registers, gives 
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - Q rise and fall (20 to 80%) at 120 fF
-     - 389.1, 397.7 ps
-     - 603.8, 657.4 ps
+     - 389.4, 398.0 ps
+     - 604.5, 657.8 ps
    * - largest Q load, falling Q within 0.8 ns at ss
      -
-     - 147.5 fF (799.0 ps)
+     - 147.5 fF (799.2 ps)
    * - the next load of the search
      -
-     - 150 fF (812.0 ps, past the limit)
+     - 150 fF (812.1 ps, past the limit)
    * - sn gate charge of the output stage over the swing
      - 2.933 fF
      - 2.800 fF
@@ -179,16 +187,16 @@ The Q load sweep puts the same capacitor on the Q of all eight registers, gives 
      - 3.273 fF
      - 3.042 fF
    * - wiring capacitance on sn, qi and Q in the extracted netlist
-     - 5.255, 2.984, 0.641 fF
+     - 5.429, 3.157, 0.641 fF
      - same
    * - rising D 200 ps into the window: sn, and Q in the middle of the window
-     - 758.9 mV, 3.6 mV
-     - 754.5 mV, -0.5 mV
+     - 719.2 mV, 9.5 mV
+     - 710.0 mV, -0.2 mV
    * - supply current of that register while the window is open
-     - 6.0 uA
-     - 3.5 uA
+     - 10.9 uA
+     - 6.8 uA
 
-The gate charges are measured on the extracted devices alone, each gate ramped from 0 to VDD, so they leave out the drains and the feedback gates on the same nets. At tt, qi thus carries about 6.3 fF from its wiring and its capacitor alone, a fixed load that no load on Q can change. The maximum capacitance of Q is 147.5 fF, which the Liberty view of zr_idff_1 states as the last load of its Q tables. During an in-window rising D, sn rests about a threshold above vvss (0.76 V), so Q keeps its old value until CTL rises and the latch completes. Q is valid only after that, and the supply current of a few microamperes comes from qi, which sits between the rails while vvss is raised.
+The gate charges are measured on the extracted devices alone, each gate ramped from 0 to VDD, so they leave out the drains and the feedback gates on the same nets. At tt, qi thus carries about 6.4 fF from its wiring and its capacitor alone, a fixed load that no load on Q can change. The maximum capacitance of Q is 147.5 fF, which the Liberty view of zr_idff_1 states as the last load of its Q tables. During an in-window rising D, sn rests about a threshold above vvss (0.72 V), so Q keeps its old value until CTL rises and the latch completes. Q is valid only after that, and the register draws the supply current in the table while vvss is raised and qi sits between the rails.
 
 The clear is a bench of the sign-off run (benches/clear.sp): with D high, a register that holds a one is cleared with CLK high, with CLK low, and over three running clock cycles with the window opened in each. Q falls below 10% of VDD, the supply current stays at leakage (8.6 nA at tt and 12.6 nA at ss, the largest of the three cases, with 147.5 fF on each Q) and ERR stays under 0.1% of VDD, against the rows idff_clear_held, idff_clear_cleared, idff_clear_quiet and idff_clear_current of signoff/zurin.toml (``signoff sim signoff/zurin.toml clear`` on the extracted netlist). The local NAND of CLK and RESET_B stays in the register for this reason. With the plan's local inverter in its place, the same deck on the schematic reads Q at VDD, 62.7 uA of supply current and ERR at VDD over the running cycles (design review, R3-1).
 
@@ -204,17 +212,17 @@ benches/window_edges.py finds, on the same extracted cluster, the D edge times a
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - window opening, latest 90% front edge after the CLK rise
-     - 422.4 ps
-     - 676.1 ps
+     - 404.8 ps
+     - 642.0 ps
    * - window end, earliest 90% back edge
-     - 2101.7 ps
-     - 1797.5 ps
+     - 2191.9 ps
+     - 1986.2 ps
    * - common window
-     - 1679.4 ps (67.2% of the half period)
-     - 1121.3 ps (44.9%)
+     - 1787.1 ps (71.5% of the half period)
+     - 1344.2 ps (53.8%)
    * - back guard band, rising D
-     - 92.5 ps
-     - 192.2 ps
+     - 5.9 ps
+     - 11.4 ps
 
 The change of Q and of the local clock moved these figures as follows. Both columns have Q unloaded, as the first drawn cell was run: the earlier values are benches/margins.py and benches/window_edges.py run on the layout of the first drawn cell, extracted the same way, and the later ones are the committed reports of commit 942321a, before the benches put 147.5 fF on every Q.
 
@@ -245,7 +253,7 @@ The window is wider at both corners. The front margin fell by 11 and 14 ps, beca
 Setup and hold against the user's clock
 ---------------------------------------
 
-The user clocks the cluster at the CLK pin of zr_eclk_1. The latch of zr_idff_1 is open from the CLK rise until its local clock closes, after CKL falls T_BK after the CLK fall, so the register takes data much later than a flip-flop would and must hold it just as long. The capture lines of benches/window.txt give the latest D edge that Q still takes at the end of the cycle, found by bisection (resolution 3.4 to 4.0 ps), with 147.5 fF on Q. The times below are measured from the CLK rise at the pin of zr_eclk_1, 5 ns clock with 50% duty.
+The user clocks the cluster at the CLK pin of zr_eclk_1. The latch of zr_idff_1 is open from the CLK rise until its local clock closes, after CKL falls T_BK after the CLK fall, so the register takes data much later than a flip-flop would and must hold it just as long. The capture lines of benches/window.txt give the latest D edge that Q still takes at the end of the cycle, found by bisection (resolution 3.3 to 3.9 ps), with 147.5 fF on Q. The times below are measured from the CLK rise at the pin of zr_eclk_1, 5 ns clock with 50% duty.
 
 .. list-table:: D against the CLK pin of zr_eclk_1 (ps after the CLK rise)
    :header-rows: 1
@@ -256,24 +264,24 @@ The user clocks the cluster at the CLK pin of zr_eclk_1. The latch of zr_idff_1 
      - slow_1p08V_125C
    * - captured without a flag (before the first 10% edge of the window)
      - rising, falling
-     - 417.5, 321.8
-     - 666.4, 512.1
+     - 404.8, 309.1
+     - 641.0, 489.6
    * - captured and flagged (inside the 90% edges)
      - rising, falling
-     - 422.4 to 2151.2, 323.7 to 2101.7
-     - 676.1 to 1799.4, 519.9 to 1797.5
+     - 404.8 to 2296.7, 309.1 to 2191.9
+     - 642.0 to 2123.4, 489.6 to 1986.2
    * - latest edge still captured
      - rising, falling
-     - 3108.1, 2955.5
-     - 3490.1, 3240.6
+     - 3104.9, 2953.9
+     - 3486.3, 3236.5
    * - hold: the next data must not reach D before
      - both
-     - 3108.1
-     - 3490.1
+     - 3104.9
+     - 3486.3
 
-Data that arrives before the window opening is captured with no flag, so a path may borrow time past the CLK rise up to the first 10% edge of its polarity. Note that a falling D is flagged from 212 ps (tt) and 333 ps (ss) before the CTL fall, because qi empties into vvss after the footer has opened (design review, R4-3). An edge between the window end and the latest captured edge is captured without a flag, so a design using Zurin must make its data arrive before the window end at its margined corner.
+Data that arrives before the window opening is captured with no flag, so a path may borrow time past the CLK rise up to the first 10% edge of its polarity. Note that a falling D is flagged from 225 ps (tt) and 356 ps (ss) before the CTL fall, because qi empties into vvss after the footer has opened (design review, R4-3). An edge between the window end and the latest captured edge is captured without a flag, so a design using Zurin must make its data arrive before the window end at its margined corner.
 
-The hold limit is the later of the two capture points, that of a rising D, 608 ps (tt) and 990 ps (ss) after the CLK fall. Next data of either polarity that arrives before it can still be taken: a rising D at 3.0 ns (tt) is captured although the falling one is not. A path launched by the same CLK rise must therefore take longer than 3.11 ns (tt) and 3.49 ns (ss) with a 5 ns clock, or the next data overwrites the captured value. Short paths into zr_idff_1 need delay cells, and the hold figure grows with the high time of the clock. Earlier versions of benches/window.txt gave the earlier capture point as the hold, 153 ps (tt) and 250 ps (ss) too early.
+The hold limit is the later of the two capture points, that of a rising D, 605 ps (tt) and 986 ps (ss) after the CLK fall. Next data of either polarity that arrives before it can still be taken: a rising D at 3.0 ns (tt) is captured although the falling one is not. A path launched by the same CLK rise must therefore take longer than 3.10 ns (tt) and 3.49 ns (ss) with a 5 ns clock, or the next data overwrites the captured value. Short paths into zr_idff_1 need delay cells, and the hold figure grows with the high time of the clock. Earlier versions of benches/window.txt gave the earlier capture point as the hold, 153 ps (tt) and 250 ps (ss) too early.
 
 Beside sg13g2_dfrbp_1
 ---------------------
@@ -295,35 +303,35 @@ The script runs three benches:
      - zr_idff_1 in the cluster, with an eighth of zr_eclk_1
    * - area (um2)
      - 52.618
-     - 82.253 (1.56)
-     - 92.232 (1.75)
+     - 89.510 (1.70)
+     - 99.490 (1.89)
    * - clock-to-Q, rising and falling Q (ps)
      - 187.8, 185.9
-     - 228.3, 243.6
-     - 346.1, 361.9
+     - 229.2, 245.2
+     - 347.0, 363.6
    * - setup and hold (ps)
      - 119.5, -116.4
-     - 89.8, 51.6
-     - -453.1, 604.7
+     - 92.2, 50.8
+     - -451.6, 604.7
    * - CLK pin capacitance (fF)
      - 3.318
-     - 2.503
+     - 2.501
      - 1.931 (zr_eclk_1's CLK pin over eight)
    * - energy per cycle, D toggling and D held low (fJ)
      - 55.82, 21.53
-     - 44.36, 22.25
-     - 67.01, 44.90
+     - 44.66, 22.25
+     - 67.31, 44.91
    * - leakage, mean over the states (pW)
      - 545.6
-     - 537.8
-     - 619.3
+     - 717.8
+     - 799.3
 
-With its share of zr_eclk_1 the register takes 1.75 times the area of the kit flip-flop, 1.67 to 1.98 times its clock-to-Q and 1.2 times its energy on a toggling D. Alone it comes within 1.41 times the clock-to-Q and spends a fifth less energy on a toggling D, so the shared clock generator and the path through CKL cost most of the difference in time and energy.
+With its share of zr_eclk_1 the register takes 1.89 times the area of the kit flip-flop, 1.67 to 1.99 times its clock-to-Q and 1.2 times its energy on a toggling D. Alone it comes within 1.42 times the clock-to-Q and spends a fifth less energy on a toggling D, so the shared clock generator and the path through CKL cost most of the difference in time and energy.
 
 Area
 ~~~~
 
-The areas are the SIZE of each LEF view: 16.32 by 5.04 um for zr_idff_1, 15.84 by 5.04 um for zr_eclk_1 and 13.92 by 3.78 um for sg13g2_dfrbp_1. They are the figures of the cells table in the Zurin cell library. The iRazor paper reports 4.3% of area over the flip-flop of its own library, which is context only and no goal here.
+The areas are the SIZE of each LEF view: 17.76 by 5.04 um for zr_idff_1, 15.84 by 5.04 um for zr_eclk_1 and 13.92 by 3.78 um for sg13g2_dfrbp_1. They are the figures of the cells table in the Zurin cell library. The iRazor paper reports 4.3% of area over the flip-flop of its own library, which is context only and no goal here.
 
 Clock-to-Q
 ~~~~~~~~~~
@@ -339,20 +347,20 @@ Clock-to-Q is given twice: from the CLK pin of zr_idff_1 alone, and from the CLK
      - zr_idff_1 alone, rising and falling Q
    * - typ_1p20V_25C, 4 fF
      - 187.8, 185.9
-     - 346.1 (1.84), 361.9 (1.95)
-     - 228.3 (1.22), 243.6 (1.31)
+     - 347.0 (1.85), 363.6 (1.96)
+     - 229.2 (1.22), 245.2 (1.32)
    * - typ_1p20V_25C, 23.4 fF
      - 242.6, 230.9
-     - 404.3 (1.67), 441.4 (1.91)
-     - 286.6 (1.18), 323.0 (1.40)
+     - 405.5 (1.67), 443.7 (1.92)
+     - 287.7 (1.19), 325.4 (1.41)
    * - slow_1p08V_125C, 4 fF
      - 286.6, 288.8
-     - 548.3 (1.91), 571.8 (1.98)
-     - 361.6 (1.26), 384.3 (1.33)
+     - 549.9 (1.92), 574.5 (1.99)
+     - 363.1 (1.27), 387.0 (1.34)
    * - slow_1p08V_125C, 23.4 fF
      - 372.3, 363.2
-     - 640.3 (1.72), 699.7 (1.93)
-     - 453.7 (1.22), 512.2 (1.41)
+     - 642.3 (1.73), 703.5 (1.94)
+     - 455.8 (1.22), 516.1 (1.42)
 
 .. list-table:: Where the time goes in the cluster at typ_1p20V_25C, 4 fF (ps)
    :header-rows: 1
@@ -367,12 +375,12 @@ Clock-to-Q is given twice: from the CLK pin of zr_idff_1 alone, and from the CLK
      - 121.0
      - 66.5
    * - local clock edge to Q
-     - 119.6
-     - 189.9
+     - 120.5
+     - 191.6
 
-The goal is not met, and the row plan:goal:idff_clock_to_q in signoff/pending holds the figure. Alone, zr_idff_1 stays within 1.41 of the kit flip-flop at every corner and load. The iRazor paper reports 11% of clock-to-Q over its library's flip-flop, again as context. The same script on the layout of the first drawn cell gave 378.4 and 411.1 ps at tt and 4 fF and a worst ratio of 2.265 (slow corner, falling Q), so the change gained 8 to 12%. Three parts would close the rest:
+The goal is not met, and the row plan:goal:idff_clock_to_q in signoff/pending holds the figure. Alone, zr_idff_1 stays within 1.42 of the kit flip-flop at every corner and load. The iRazor paper reports 11% of clock-to-Q over its library's flip-flop, again as context. The same script on the layout of the first drawn cell gave 378.4 and 411.1 ps at tt and 4 fF and a worst ratio of 2.265 (slow corner, falling Q), so the change gained 8 to 12%. Three parts would close the rest:
 
-- The falling Q path charges sn through two 0.94 um PMOS in series, and sn carries 5.3 fF of wiring, most of it on its Metal2 lane beside the RESET_B lane and out to the output stage at the end of the row. benches/kit_compare.py on a copy of the extracted netlist with 45% less wiring on sn gave a worst ratio of 1.83, so a denser floorplan with less sn wiring is the largest single step.
+- The falling Q path charges sn through two 0.94 um PMOS in series, and sn carries 5.4 fF of wiring, most of it on its Metal2 lane beside the RESET_B lane and out to the output stage at the end of the row. benches/kit_compare.py on a copy of the extracted netlist with 45% less wiring on sn gave a worst ratio of 1.83, so a denser floorplan with less sn wiring is the largest single step.
 - The local clock (a NAND and an inverter) takes 121 ps to ckp on the extracted cell against 92 ps on the schematic, because ckn and ckp run on Metal2 lanes across half the cell.
 - CKL takes 105 ps from CLK because the shared inverter of zr_eclk_1 drives eight CLK pins and 50 um of wire.
 
@@ -400,20 +408,20 @@ Both cells are judged by one criterion. A single D edge of one polarity is place
      - 194.5, -193.8
    * - zr_idff_1 alone, CLK fall
      - -400 to 400 ps, 0.8 ps
-     - 51.6, -89.8
-     - 89.8, 51.6
-     - 82.0, -140.6
-     - 140.6, 82.0
+     - 50.8, -92.2
+     - 92.2, 50.8
+     - 80.5, -143.0
+     - 143.0, 80.5
    * - zr_idff_1 in the cluster, CLK fall at zr_eclk_1
      - 0 to 1600 ps, 1.6 ps
-     - 604.7, 453.1
-     - -453.1, 604.7
-     - 984.4, 742.2
-     - -742.2, 984.4
+     - 604.7, 451.6
+     - -451.6, 604.7
+     - 982.8, 739.1
+     - -739.1, 982.8
 
-With this criterion a single edge has no aperture, so the setup and hold of one polarity add up to zero and those of the cell to the spread between the polarities. The kit flip-flop has 3 ps of it at tt. zr_idff_1 takes a rising D 141 ps (tt) after the last falling D, because a falling D must charge sn through the two series PMOS of the tristate. The kit's typical Liberty allows for a push-out of clock-to-Q and gives 119.3 and 119.1 ps of setup and -62.5 and -36.3 ps of hold at this slew. The setup agrees with the extracted kit flip-flop within 3 ps, and on the kit's schematic netlist the latest edges of the bench lie between minus the setup and the hold of those tables (tests/test_kit_compare.py). The setup and recovery of the Liberty view of zr_idff_1 allow a push-out of clock-to-Q as well, while its hold and removal keep Q within 10% of its old rail (Zurin cell library, Views of zr_idff_1), so its constraints differ from these figures.
+With this criterion a single edge has no aperture, so the setup and hold of one polarity add up to zero and those of the cell to the spread between the polarities. The kit flip-flop has 3 ps of it at tt. zr_idff_1 takes a rising D 143 ps (tt) after the last falling D, because a falling D must charge sn through the two series PMOS of the tristate. The kit's typical Liberty allows for a push-out of clock-to-Q and gives 119.3 and 119.1 ps of setup and -62.5 and -36.3 ps of hold at this slew. The setup agrees with the extracted kit flip-flop within 3 ps, and on the kit's schematic netlist the latest edges of the bench lie between minus the setup and the hold of those tables (tests/test_kit_compare.py). The setup and recovery of the Liberty view of zr_idff_1 allow a push-out of clock-to-Q as well, while its hold and removal keep Q within 10% of its old rail (Zurin cell library, Views of zr_idff_1), so its constraints differ from these figures.
 
-The cluster searches keep the options and time steps of the window edge script, which take a fifth of the time and move a capture by up to 5 ps against the options of the other runs. With the ramps and Q load of that script (50 ps and 147.5 fF) the same search takes D until 607.8 and 454.7 ps (tt) and 990.6 and 742.2 ps (ss) after the CLK fall, rising and falling. Each lies within the bisection interval of the capture lines of benches/window.txt, and the script stops if one does not (the window_check lines). With the kit's ramps and 4 fF the rising D is taken 3.1 ps (tt) and 6.2 ps (ss) earlier.
+The cluster searches keep the options and time steps of the window edge script, which take a fifth of the time and move a capture by up to 5 ps against the options of the other runs. With the ramps and Q load of that script (50 ps and 147.5 fF) the same search takes D until 606.3 and 453.1 ps (tt) and 987.5 and 739.1 ps (ss) after the CLK fall, rising and falling. Each lies within the bisection interval of the capture lines of benches/window.txt, and the script stops if one does not (the window_check lines). With the kit's ramps and 4 fF the rising D is taken 1.6 ps (tt) and 4.7 ps (ss) earlier.
 
 Clock pin capacitance
 ~~~~~~~~~~~~~~~~~~~~~
@@ -430,8 +438,8 @@ The CLK pin capacitance is the charge drawn through the pin over 1 ns from the s
      - 3.318
      - 3.199
    * - zr_idff_1
-     - 2.503
-     - 2.432
+     - 2.501
+     - 2.433
    * - zr_eclk_1, and over eight registers
      - 15.448, 1.931
      - 15.048, 1.881
@@ -453,34 +461,34 @@ The energy is that drawn from the cell's supply over whole cycles: two cycles in
      - zr_idff_1 with the share
    * - typ_1p20V_25C, 4 fF, D toggling
      - 55.82
-     - 44.36 (0.80)
+     - 44.66 (0.80)
      - 22.65
-     - 67.01 (1.20)
+     - 67.31 (1.21)
    * - typ_1p20V_25C, 4 fF, D held low
      - 21.53
      - 22.25 (1.03)
-     - 22.65
-     - 44.90 (2.09)
+     - 22.66
+     - 44.91 (2.09)
    * - typ_1p20V_25C, 23.4 fF, D toggling
      - 70.04
-     - 58.51 (0.84)
+     - 58.81 (0.84)
      - 22.65
-     - 81.16 (1.16)
+     - 81.46 (1.16)
    * - slow_1p08V_125C, 4 fF, D toggling
      - 45.21
-     - 35.98 (0.80)
+     - 36.24 (0.80)
      - 18.01
-     - 53.99 (1.19)
+     - 54.25 (1.20)
    * - slow_1p08V_125C, 4 fF, D held low
      - 17.51
-     - 18.14 (1.04)
-     - 18.01
-     - 36.15 (2.06)
+     - 18.15 (1.04)
+     - 18.02
+     - 36.16 (2.07)
    * - slow_1p08V_125C, 23.4 fF, D toggling
      - 56.70
-     - 47.45 (0.84)
+     - 47.71 (0.84)
      - 18.01
-     - 65.46 (1.15)
+     - 65.72 (1.16)
 
 Q rises once in two toggling cycles, so 19.4 fF more on Q must add C VDD\ :sup:`2` / 2 per cycle, 13.97 fJ at tt and 11.31 fJ at ss. The runs add 14.21 and 14.15 fJ at tt (kit flip-flop and zr_idff_1) and 11.49 and 11.47 fJ at ss, within 1.8%, and the script stops when the step is more than 10% off (the energy_check lines). With a quiet D the register and the kit flip-flop spend about the same, and the clock generator doubles it.
 
@@ -499,14 +507,16 @@ Leakage is the static power from every source in each stable state with RESET_B 
      - 545.6 (462.2 to 592.3)
      - 2782.6 (2262.3 to 3137.2)
    * - zr_idff_1, 6 states
-     - 537.8 (432.8 to 652.0)
-     - 2021.5 (1846.1 to 2228.0)
+     - 717.8 (612.8 to 832.0)
+     - 4144.1 (3968.7 to 4350.5)
    * - zr_eclk_1, CLK low and high
      - 651.7
      - 3051.3
    * - zr_idff_1 with an eighth of zr_eclk_1
-     - 619.3
-     - 2402.9
+     - 799.3
+     - 4525.5
+
+Much of the leakage of zr_idff_1 is that of the skewed inverter NMOS, whose 0.30 um gate has the lower threshold that the detector needs. Alone, with its drain at VDD and gate and source at VSS, it leaks 166 pW at tt and 2070 pW at ss, against 29 and 191 pW for a 1.00/0.13 um device (operating points of the device alone on the kit's models).
 
 benches/kit_compare.txt names each state. On the kit's schematic netlist every state of sg13g2_dfrbp_1 lies 9 to 11% below the leakage of the kit's typical Liberty, with the same lowest and highest state (tests/test_kit_compare.py).
 

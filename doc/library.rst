@@ -67,9 +67,9 @@ Cells
      - two NMOS fingers of 0.74/0.13 and two PMOS fingers of 0.94/0.13
    * - zr_idff_1
      - latch open while CLK and CTL are high, clear on RESET_B low, error detector on ERR
-     - 34
-     - 82.253
-     - 27, described in doc/idff.rst
+     - 37
+     - 89.510
+     - 31, described in doc/idff.rst
    * - zr_eclk_1
      - CKL = CLK, CTL = !CLK, PCK = CLK, with shaped edges
      - 33
@@ -91,7 +91,7 @@ Cells
      - 9.6768
      - none
 
-The areas are the figures ``CELL.area_um2`` of the sign-off run made by ``make test`` (signoff 1.6c, check lvs). zr_inv_2 takes 12.096 um2 against 7.2576 um2 for sg13g2_inv_2, 1.67 times as much. zr_idff_1 takes 82.253 um2 against 52.6176 um2 for sg13g2_dfrbp_1, 1.56 times as much. Each register also needs its share of the cluster's zr_eclk_1 (79.834 um2 for eight registers, 9.979 um2 each), which brings it to 92.232 um2, 1.75 times the kit flip-flop. benches/kit_compare.txt gives these ratios from the LEF views, beside the timing, energy and leakage of both cells (Error-detecting register and clock generator, Beside sg13g2_dfrbp_1). The stretch row idff_area of the specification measures the bounding box of the layout, with the rails and the NWell past the boundary, and is not met (row plan:stretch:idff_area in signoff/pending). Its width is set by the pin band, where each of six pins takes two Metal2 tracks, by the metal crossings of the middle stripes, and by the output stage and the charge gate on qi, which were added at the end of the row (five sites). The difference comes from the guard rings and the taller row. The rings cost one site of width (two half stripes and their Activ spacing) and the row is 1.26 um taller than the kit's 3.78 um.
+The areas are the figures ``CELL.area_um2`` of the sign-off run made by ``make test`` (signoff 1.6c, check lvs). zr_inv_2 takes 12.096 um2 against 7.2576 um2 for sg13g2_inv_2, 1.67 times as much. zr_idff_1 takes 89.510 um2 against 52.6176 um2 for sg13g2_dfrbp_1, 1.70 times as much. Each register also needs its share of the cluster's zr_eclk_1 (79.834 um2 for eight registers, 9.979 um2 each), which brings it to 99.490 um2, 1.89 times the kit flip-flop. benches/kit_compare.txt gives these ratios from the LEF views, beside the timing, energy and leakage of both cells (Error-detecting register and clock generator, Beside sg13g2_dfrbp_1). The stretch row idff_area of the specification measures the bounding box of the layout, with the rails and the NWell past the boundary, and is not met (row plan:stretch:idff_area in signoff/pending). The width of zr_idff_1 is set by the pin band, where each of six pins takes two Metal2 tracks, by the metal crossings of the middle stripes, and by the output stage, the charge gate on qi and the three-inverter error chain at the end of the row. The difference comes from the guard rings and the taller row. The rings cost one site of width (two half stripes and their Activ spacing) and the row is 1.26 um taller than the kit's 3.78 um.
 
 zr_tap carries a column of contacts on each tie with a Metal1 strap to its rail. Because it also ends a row, its NWell reaches 0.24 um and its ptap pSD 0.03 um past the cell boundary, which meets the kit's enclosure rules at the row end and overlaps the same layers of the neighbouring cell.
 
@@ -187,7 +187,7 @@ The Liberty views model zr_idff_1 as a latch with enable CLK&CTL, data D and cle
      - combinational
      - in the same run, CTL rises 2.5 ns after the D edge plus 40 ns for each pF on ERR
 
-Both outputs have load grids of their own. Q reaches 0.1475 pF, the largest load of the Q load sweep (Error-detecting register and clock generator, Margins after extraction), which is its max_capacitance (0.002, 0.008, 0.02, 0.05 and 0.1475 pF). ERR drives one input of the first tree level and its wire, and its grid stops at 6 fF (1, 2, 3, 4.5 and 6 fF). That is its max_capacitance and the load that the window bench puts on every ERR beside the domino input. A heavier ERR rises more slowly, and near the window end the CTL rise cuts its pulse short, so the back guard band widens by about 10 ps for each fF at the slow corner (Detection window).
+Both outputs have load grids of their own. Q reaches 0.1475 pF, the largest load of the Q load sweep (Error-detecting register and clock generator, Margins after extraction), which is its max_capacitance (0.002, 0.008, 0.02, 0.05 and 0.1475 pF). ERR drives one input of the first tree level and its wire, and its grid stops at 6 fF (1, 2, 3, 4.5 and 6 fF). That is its max_capacitance and the load that the window bench puts on every ERR beside the domino input. A heavier ERR rises more slowly, and near the window end the CTL rise can cut its pulse short, which widens the back guard band.
 
 Setup and hold of D and recovery and removal of RESET_B are taken against the falling CLK, with CTL high and 8 fF on Q, as 3 by 3 tables over constrained and related slews of 0.008, 0.1 and 0.8 ns. Each entry is a bisection of 10 steps between 1 ns before and 1 ns after the CLK edge (1.95 ps), in one ngspice process that first runs both ends of the range and stops with an error unless they fall on different sides. An edge before the clock (setup, recovery) counts as taken when Q ends within 10% of VDD of the new rail and crosses half VDD within 1.1 times the delay that the same edge gives 1 ns before the clock. An edge after the clock (hold, removal) is harmless when Q stays within 10% of VDD of its old rail. signoff does not simulate constraints of a cell that has its own vectors, so tests/test_latch.py checks each published constraint at the 0.1 ns point of the typical view in a deck of its own, 6 ps on either side of the limit.
 
@@ -207,26 +207,26 @@ signoff's logic check runs zr_idff_1 through the vectors of its [[cell]] entry i
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - CLK to Q, rising and falling Q (ps)
-     - 259.6, 281.1
-     - 402.0, 435.7
+     - 260.6, 282.9
+     - 403.6, 438.6
    * - D to Q with the latch open, rising and falling (ps)
-     - 166.5, 235.8
-     - 254.2, 363.2
+     - 167.4, 237.6
+     - 255.8, 366.2
    * - RESET_B to Q (ps)
-     - 302.6
-     - 474.0
+     - 305.3
+     - 478.3
    * - D to ERR, the slower D edge (ps)
-     - 565.5
-     - 962.2
+     - 564.5
+     - 921.2
    * - CTL to ERR (ps)
-     - 517.2
-     - 906.7
+     - 567.2
+     - 997.8
    * - setup of D to the CLK fall, rising and falling D (ps)
-     - -46.9, 109.4
-     - -66.4, 175.8
+     - -46.9, 111.3
+     - -64.5, 179.7
    * - hold of D, rising and falling D (ps)
-     - 76.2, -68.4
-     - 115.2, -109.4
+     - 76.2, -70.3
+     - 115.2, -111.3
    * - recovery and removal of RESET_B (ps)
      - 148.4, -138.7
      - 203.1, -191.4
@@ -234,10 +234,10 @@ signoff's logic check runs zr_idff_1 through the vectors of its [[cell]] entry i
      - 3.28, 2.50, 1.66, 6.77
      - 3.15, 2.43, 1.59, 6.66
    * - leakage, mean of the ten states (pW)
-     - 492.8
-     - 2048
+     - 672.8
+     - 4171
 
-The constraints are taken at the CLK pin of the register, which is CKL of zr_eclk_1 in a cluster. The setup and hold against the user's clock are given in Error-detecting register and clock generator, Setup and hold against the user's clock. At this point, setup and hold of one D edge add up to 29 to 66 ps, the aperture left by the push-out and the 10% criteria.
+The constraints are taken at the CLK pin of the register, which is CKL of zr_eclk_1 in a cluster. The setup and hold against the user's clock are given in Error-detecting register and clock generator, Setup and hold against the user's clock. At this point, setup and hold of one D edge add up to 29 to 68 ps, the aperture left by the push-out and the 10% criteria.
 
 In the sign-off run (signoff 1.6c, checks liberty, arcs and logic), every re-simulated delay and slew of zr_idff_1 lies within 1% of its table at both corners, D to ERR and CTL to ERR included, and the leakage states, pin capacitances and the energy of Q pass. signoff leaves out the energy of ERR, which it finds in no input sequence of the vectors.
 
@@ -269,21 +269,23 @@ zr_idff_1 flags a data edge that reaches D inside its detection window and captu
      - Back limit
      - Window
    * - typ_1p20V_25C
-     - 285
-     - 455
-     - 1990
-     - 2300
-     - 1535
+     - 265
+     - 445
+     - 2140
+     - 2345
+     - 1695
    * - slow_1p08V_125C
-     - 465
-     - 730
-     - 1530
-     - 2100
-     - 800
+     - 410
+     - 695
+     - 1565
+     - 2200
+     - 870
+
+The typical window holds for typical silicon at 1.20 V and 25 C, and the slow window for slow silicon at 1.08 V at 25 C and 125 C. At the other crossings of silicon, supply and temperature an edge in the middle of the window raises a full flag, but the window moves, so an edge on a declared limit can be missed or flagged wrongly there (row plan:window:crossings in signoff/pending).
 
 A design must deliver its data before the window end at its margined corner. Data that arrives between the CLK rise and the front limit is borrowed without a flag, and data after the back limit is captured without a flag up to the hold limit of the register (Error-detecting register and clock generator, Setup and hold against the user's clock).
 
-Each limit lies 20 ps or more outside the extreme guard band edge of 30 mismatch samples at its corner, rounded outwards to 5 ps. The specification samples mismatch at the typical corner only, so the slow samples are a study of ours, run as ``signoff sim signoff/zurin.toml window --corner slow_1p08V_125C --samples 30`` (signoff 1.6c, seeds 1 to 30). Mismatch moves the back of the window much more than its front, and more at the slow corner.
+Each limit lies 20 ps or more outside the extreme guard band edge of 30 mismatch samples at its corner, rounded outwards to 5 ps. The slow window holds for slow silicon at 1.08 V at both 125 C and 25 C, so its limits come from the samples at both temperatures. Its end lies 25 ps earlier than that rule gives, because in one sample at 25 C the register that takes the edge on the end raised ERR to only 85% of VDD there. The searches run on other registers of the cluster, each with its own mismatch. The specification samples mismatch at the typical corner only, so the slow samples are a study of ours, run as ``signoff sim signoff/zurin.toml window --corner slow_1p08V_125C --samples 30``, with ``--at temp=25`` for 25 C (signoff 1.6c, seeds 1 to 30). Mismatch moves the back of the window much more than its front, and most on cold slow silicon.
 
 .. list-table:: Guard band edges over both D edges (ps after the CLK rise), nominal and over 30 mismatch samples
    :header-rows: 1
@@ -293,26 +295,36 @@ Each limit lies 20 ps or more outside the extreme guard band edge of 30 mismatch
      - samples
      - slow_1p08V_125C
      - samples
+     - slow silicon, 1.08 V, 25 C
+     - samples
    * - earliest 10% edge at the front
-     - 323.6
-     - 306.1
-     - 517.0
-     - 485.7
+     - 309.0
+     - 289.4
+     - 492.6
+     - 457.4
+     - 469.1
+     - 432.0
    * - latest 90% edge at the front
-     - 425.2
-     - 435.0
-     - 683.0
-     - 708.4
+     - 406.7
+     - 420.3
+     - 646.9
+     - 670.3
+     - 648.9
+     - 672.3
    * - earliest 90% edge at the back
-     - 2069.3
-     - 2013.1
-     - 1714.4
-     - 1550.5
+     - 2189.5
+     - 2162.5
+     - 1982.8
+     - 1931.2
+     - 1742.5
+     - 1614.5
    * - latest 10% edge at the back
-     - 2228.8
-     - 2278.2
-     - 1961.5
-     - 2076.0
+     - 2304.0
+     - 2324.2
+     - 2135.5
+     - 2178.2
+     - 1780.6
+     - 1886.2
 
 The window bench of the sign-off run (benches/window.sp, written by benches/window_bench.py) runs zr_eclk_1 with eight zr_idff_1 on the extracted netlists, with the cluster loads of the margin script (147.5 fF on every Q, 50 um of Metal2 on each clock net and three domino clock pins on PCK) and one domino input and 6 fF on every ERR and 50 ps ramps on CLK and D. The domino inputs and clock pins are kit transistors of the sizes of the plan, which stand in for zr_dynor4_1 and zr_dynor4c_1 until those cells exist, and signoff notes them as kit devices that are in no layout. One ngspice process runs three parts, and signoff hands its log to benches/window_bench.py, which prints the figures.
 
@@ -329,7 +341,9 @@ captured is 1 when Q lies within 10% of VDD of the level of D 0.6 ns before the 
      - Limit
      - typ_1p20V_25C
      - slow_1p08V_125C
+     - slow silicon, 1.08 V, 25 C
    * - captured
+     - 1
      - 1
      - 1
      - 1
@@ -337,30 +351,36 @@ captured is 1 when Q lies within 10% of VDD of the level of D 0.6 ns before the 
      - 0
      - 0, 0
      - 0, 0
+     - 0, 0
    * - guard_front_ps
      - at most 200
-     - 103.5
-     - 168.0
+     - 97.7
+     - 154.3
+     - 179.7 (no row)
    * - guard_back_ps
      - at most 200
-     - 161.7
-     - 249.3, missed
+     - 114.6
+     - 152.8
+     - 38.2 (no row)
    * - width_ps
      - at least 500
-     - 1642.0
-     - 1029.3
+     - 1782.8
+     - 1335.9
+     - 1093.7 (no row)
    * - false_flags_long
      - 0
      - 0
      - 0
+     - 0 (no row)
    * - missed and false_flags, 30 samples
      - 0
      - 0 in every sample
      - 0 in every sample (study)
+     - 0 in every sample (study)
 
-The rows window_guard_front, window_guard_back and window_width are judged on the nominal runs only. Over the 30 samples the back band ranged from 110.1 to 226.9 ps at the typical corner and from 157.2 to 422.3 ps at the slow corner, and the width from 1581.9 and 855.6 ps upwards. The declared limits hold in every sample at both corners.
+The rows at 25 C (window_captured_slow_25C, window_missed_slow_25C and window_false_flags_slow_25C) run the same deck on slow silicon at 1.08 V with the slow window. The other figures of that run are printed but judged by no row. The rows window_guard_front, window_guard_back and window_width are judged on the nominal runs only. Over the 30 samples the back band ranged from 83.1 to 150.5 ps at the typical corner and from 92.1 to 226.9 ps at the slow corner, and the width from 1759.3 and 1292.8 ps upwards. At 25 C on slow silicon the width of the samples was 971.5 ps or more. One of those samples put the latest 10% back edge of a rising D 63 ps before its earliest 90% edge, so that its back band reads -42.7 ps. In that sample ERR does not fall steadily with later edges near the window end, and the searches, which assume one crossing, find two different ones. With the declared limits every fixed edge holds in every sample at both corners and on slow silicon at 25 C.
 
-The back guard band at the slow corner is 249.3 ps, over the 200 ps of the specification, and the row window_guard_back stands in signoff/pending with that figure. It depends on the load on ERR. A slower ERR reaches 90% of VDD later, and near the window end the CTL rise cuts its pulse short, so the edges that end between 10% and 90% spread over a wider range of times. At the slow corner the band was 195.4 ps with the domino input alone, 206.6 ps with 1 fF more, 233.6 ps with 4 fF and 276.3 ps with 10 fF. The window bench puts 6 fF beside the domino input, for the wire of a cluster, and the Liberty views state that as the max_capacitance of ERR. A stronger ERR stage would narrow the band (design review, W3). The samples are in build/signoff/zurin/spec/values.csv after a sign-off run, and in build/signoff/zurin.sim.window/spec/values.csv after ``signoff sim``.
+The error chain of zr_idff_1 gives ERR a sharp edge, so the back guard band holds with 6 fF beside the domino input on every ERR, for the wire of a cluster, which the Liberty views state as the max_capacitance of ERR. The samples are in build/signoff/zurin/spec/values.csv after a sign-off run, and in build/signoff/zurin.sim.window/spec/values.csv after ``signoff sim``.
 
 zr_idff_1 beside sg13g2_dfrbp_1
 -------------------------------
@@ -378,57 +398,57 @@ benches/kit_compare.py runs the extracted zr_idff_1 and the kit's sg13g2_dfrbp_1
    * - area (um2)
      -
      - 52.618
-     - 82.253 (1.56)
-     - 92.232 (1.75)
+     - 89.510 (1.70)
+     - 99.490 (1.89)
    * - clock-to-Q, rising and falling Q (ps)
      - typ_1p20V_25C
      - 187.8, 185.9
-     - 228.3, 243.6
-     - 346.1, 361.9
+     - 229.2, 245.2
+     - 347.0, 363.6
    * -
      - slow_1p08V_125C
      - 286.6, 288.8
-     - 361.6, 384.3
-     - 548.3, 571.8
+     - 363.1, 387.0
+     - 549.9, 574.5
    * - setup, hold (ps)
      - typ_1p20V_25C
      - 119.5, -116.4
-     - 89.8, 51.6
-     - -453.1, 604.7
+     - 92.2, 50.8
+     - -451.6, 604.7
    * -
      - slow_1p08V_125C
      - 194.5, -193.8
-     - 140.6, 82.0
-     - -742.2, 984.4
+     - 143.0, 80.5
+     - -739.1, 982.8
    * - CLK pin capacitance (fF)
      - typ_1p20V_25C
      - 3.318
-     - 2.503
+     - 2.501
      - 1.931 (an eighth of zr_eclk_1)
    * -
      - slow_1p08V_125C
      - 3.199
-     - 2.432
+     - 2.433
      - 1.881
    * - energy per cycle, D toggling and D held low (fJ)
      - typ_1p20V_25C
      - 55.82, 21.53
-     - 44.36, 22.25
-     - 67.01, 44.90
+     - 44.66, 22.25
+     - 67.31, 44.91
    * -
      - slow_1p08V_125C
      - 45.21, 17.51
-     - 35.98, 18.14
-     - 53.99, 36.15
+     - 36.24, 18.15
+     - 54.25, 36.16
    * - leakage, mean over the states (pW)
      - typ_1p20V_25C
      - 545.6
-     - 537.8
-     - 619.3
+     - 717.8
+     - 799.3
    * -
      - slow_1p08V_125C
      - 2782.6
-     - 2021.5
-     - 2402.9
+     - 4144.1
+     - 4525.5
 
 The iRazor paper reports 4.3% more area and 11% more clock-to-Q than the flip-flop of its own library. These figures are context only. The clock-to-Q goal of 1.5 times the kit flip-flop, judged on the cluster figure, is not met (row plan:goal:idff_clock_to_q in signoff/pending).

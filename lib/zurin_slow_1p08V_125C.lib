@@ -160,47 +160,47 @@ library (zurin_slow_1p08V_125C) {
     }
   }
   cell (zr_idff_1) {
-    area : 82.2528;
-    cell_leakage_power : 2048.17;
+    area : 89.5104;
+    cell_leakage_power : 4170.71;
     leakage_power () {
       when : "!D&!CLK&CTL&!RESET_B";
-      value : 1977.42;
+      value : 4099.96;
     }
     leakage_power () {
       when : "!D&!CLK&CTL&RESET_B&!Q";
-      value : 2082.08;
+      value : 4204.62;
     }
     leakage_power () {
       when : "!D&!CLK&CTL&RESET_B&Q";
-      value : 2038.48;
+      value : 4161.01;
     }
     leakage_power () {
       when : "!D&CLK&CTL&!RESET_B";
-      value : 2052.97;
+      value : 4175.51;
     }
     leakage_power () {
       when : "!D&CLK&CTL&RESET_B";
-      value : 1994.51;
+      value : 4117.05;
     }
     leakage_power () {
       when : "D&!CLK&CTL&!RESET_B";
-      value : 2123.29;
+      value : 4245.83;
     }
     leakage_power () {
       when : "D&!CLK&CTL&RESET_B&!Q";
-      value : 2227.98;
+      value : 4350.53;
     }
     leakage_power () {
       when : "D&!CLK&CTL&RESET_B&Q";
-      value : 1846.13;
+      value : 3968.66;
     }
     leakage_power () {
       when : "D&CLK&CTL&!RESET_B";
-      value : 2198.84;
+      value : 4321.38;
     }
     leakage_power () {
       when : "D&CLK&CTL&RESET_B";
-      value : 1940;
+      value : 4062.56;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -219,9 +219,9 @@ library (zurin_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0031494;
-      rise_capacitance : 0.00318406;
-      fall_capacitance : 0.00311473;
+      capacitance : 0.00314955;
+      rise_capacitance : 0.0031849;
+      fall_capacitance : 0.00311419;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
@@ -230,18 +230,18 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.1, 0.8");
           index_2 ("0.008, 0.1, 0.8");
           values ( \
-            "-0.0625, -0.0996094, -0.402344", \
-            "-0.0292969, -0.0664062, -0.369141", \
-            "0.154297, 0.115234, -0.205078" \
+            "-0.0605469, -0.0976562, -0.400391", \
+            "-0.0292969, -0.0644531, -0.369141", \
+            "0.158203, 0.117188, -0.203125" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.008, 0.1, 0.8");
           index_2 ("0.008, 0.1, 0.8");
           values ( \
-            "0.175781, 0.142578, 0.0957031", \
-            "0.208984, 0.175781, 0.123047", \
-            "0.416016, 0.382812, 0.242188" \
+            "0.177734, 0.146484, 0.0976562", \
+            "0.210938, 0.179688, 0.125", \
+            "0.419922, 0.386719, 0.244141" \
           );
         }
       }
@@ -252,18 +252,18 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.1, 0.8");
           index_2 ("0.008, 0.1, 0.8");
           values ( \
-            "0.113281, 0.150391, 0.458984", \
-            "0.078125, 0.115234, 0.425781", \
-            "-0.0898438, -0.0507812, 0.269531" \
+            "0.111328, 0.150391, 0.458984", \
+            "0.0761719, 0.115234, 0.423828", \
+            "-0.0917969, -0.0527344, 0.267578" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.008, 0.1, 0.8");
           index_2 ("0.008, 0.1, 0.8");
           values ( \
-            "-0.105469, -0.0761719, 0.101562", \
-            "-0.140625, -0.109375, 0.0644531", \
-            "-0.341797, -0.306641, -0.109375" \
+            "-0.107422, -0.078125, 0.0996094", \
+            "-0.142578, -0.111328, 0.0625", \
+            "-0.34375, -0.310547, -0.111328" \
           );
         }
       }
@@ -273,27 +273,27 @@ library (zurin_slow_1p08V_125C) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0024312;
-      rise_capacitance : 0.00243181;
-      fall_capacitance : 0.00243058;
+      capacitance : 0.00243123;
+      rise_capacitance : 0.0024318;
+      fall_capacitance : 0.00243066;
       max_transition : 0.8;
     }
     pin (CTL) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00158735;
-      rise_capacitance : 0.00158833;
-      fall_capacitance : 0.00158637;
+      capacitance : 0.00158878;
+      rise_capacitance : 0.00158995;
+      fall_capacitance : 0.00158761;
       max_transition : 0.8;
     }
     pin (RESET_B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00666421;
-      rise_capacitance : 0.00666274;
-      fall_capacitance : 0.00666569;
+      capacitance : 0.00666901;
+      rise_capacitance : 0.00666746;
+      fall_capacitance : 0.00667056;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
@@ -304,7 +304,7 @@ library (zurin_slow_1p08V_125C) {
           values ( \
             "0.152344, 0.164062, 0.560547", \
             "0.189453, 0.203125, 0.583984", \
-            "0.394531, 0.398438, 0.664062" \
+            "0.396484, 0.400391, 0.664062" \
           );
         }
       }
@@ -315,9 +315,9 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.1, 0.8");
           index_2 ("0.008, 0.1, 0.8");
           values ( \
-            "-0.136719, -0.152344, -0.341797", \
+            "-0.138672, -0.152344, -0.341797", \
             "-0.175781, -0.191406, -0.375", \
-            "-0.380859, -0.386719, -0.521484" \
+            "-0.382812, -0.386719, -0.521484" \
           );
         }
       }
@@ -336,44 +336,44 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.328246, 0.365221, 0.420307, 0.534977, 0.872222", \
-            "0.336591, 0.373575, 0.428666, 0.543335, 0.880582", \
-            "0.364995, 0.401985, 0.457071, 0.571743, 0.90899", \
-            "0.442709, 0.479701, 0.534795, 0.649467, 0.986709", \
-            "0.569315, 0.606311, 0.661433, 0.776112, 1.11335" \
+            "0.329681, 0.366902, 0.42228, 0.537425, 0.874899", \
+            "0.338007, 0.375222, 0.430605, 0.545751, 0.883222", \
+            "0.366415, 0.403639, 0.459022, 0.574167, 0.91164", \
+            "0.44413, 0.481355, 0.53674, 0.651888, 0.989356", \
+            "0.570746, 0.607967, 0.663378, 0.778533, 1.116" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0486018, 0.0792652, 0.136513, 0.274544, 0.738931", \
-            "0.0486285, 0.0793292, 0.136524, 0.274529, 0.738927", \
-            "0.0485449, 0.0792551, 0.136518, 0.274549, 0.738933", \
-            "0.0485746, 0.079282, 0.136512, 0.274546, 0.738932", \
-            "0.048661, 0.0793627, 0.136534, 0.274532, 0.738942" \
+            "0.0488598, 0.0796991, 0.137128, 0.275232, 0.739098", \
+            "0.0489389, 0.0797654, 0.137113, 0.275227, 0.739097", \
+            "0.0489423, 0.0797609, 0.137132, 0.275212, 0.739094", \
+            "0.0488537, 0.0796839, 0.137125, 0.275227, 0.739097", \
+            "0.0489472, 0.0797763, 0.137123, 0.275225, 0.739108" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.346819, 0.399098, 0.47626, 0.613948, 0.999766", \
-            "0.35512, 0.407391, 0.484558, 0.622241, 1.00806", \
-            "0.383388, 0.435659, 0.512825, 0.650506, 1.03632", \
-            "0.459638, 0.511915, 0.58905, 0.726738, 1.11256", \
-            "0.592772, 0.645183, 0.72237, 0.860065, 1.24595" \
+            "0.349359, 0.402063, 0.479877, 0.618455, 1.00452", \
+            "0.357658, 0.410356, 0.488178, 0.626749, 1.01281", \
+            "0.385921, 0.438629, 0.516441, 0.655016, 1.04108", \
+            "0.462193, 0.514878, 0.592676, 0.731246, 1.11731", \
+            "0.59532, 0.648139, 0.725982, 0.864558, 1.25069" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0706085, 0.111532, 0.174499, 0.309543, 0.797723", \
-            "0.070627, 0.111533, 0.174509, 0.309531, 0.797721", \
-            "0.0706275, 0.111534, 0.17451, 0.309532, 0.797722", \
-            "0.0705999, 0.111566, 0.174515, 0.309557, 0.797724", \
-            "0.0713536, 0.112205, 0.174936, 0.30967, 0.797732" \
+            "0.0711867, 0.112377, 0.175921, 0.310794, 0.797931", \
+            "0.0711862, 0.112381, 0.175944, 0.310779, 0.797928", \
+            "0.0711586, 0.112379, 0.175929, 0.310789, 0.79793", \
+            "0.0712103, 0.112398, 0.175963, 0.31079, 0.79793", \
+            "0.0719116, 0.113053, 0.176358, 0.31091, 0.797939" \
           );
         }
       }
@@ -387,44 +387,44 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.183125, 0.220139, 0.275301, 0.38999, 0.72717", \
-            "0.191574, 0.2286, 0.283763, 0.398459, 0.735639", \
-            "0.21717, 0.254175, 0.309325, 0.424034, 0.761228", \
-            "0.287145, 0.324192, 0.379387, 0.494232, 0.83156", \
-            "0.419772, 0.463255, 0.523091, 0.640924, 0.978957" \
+            "0.184533, 0.22178, 0.277232, 0.392399, 0.729803", \
+            "0.19301, 0.230259, 0.285714, 0.400885, 0.738289", \
+            "0.2186, 0.255842, 0.311286, 0.426471, 0.763891", \
+            "0.288652, 0.325929, 0.381409, 0.496729, 0.834284", \
+            "0.421994, 0.465685, 0.525792, 0.644118, 0.982368" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0485685, 0.0792156, 0.136451, 0.274459, 0.73891", \
-            "0.0485092, 0.0791837, 0.13644, 0.274473, 0.738915", \
-            "0.0485242, 0.0792114, 0.136448, 0.274479, 0.738915", \
-            "0.0493877, 0.079787, 0.136811, 0.274627, 0.738934", \
-            "0.0631645, 0.0927304, 0.146622, 0.279621, 0.739682" \
+            "0.0488845, 0.0796475, 0.137046, 0.275154, 0.739079", \
+            "0.0488867, 0.0796545, 0.137044, 0.275154, 0.739079", \
+            "0.0489157, 0.079705, 0.137059, 0.275158, 0.739078", \
+            "0.0495545, 0.0802232, 0.137397, 0.275322, 0.739101", \
+            "0.0633443, 0.0930846, 0.147216, 0.280304, 0.739833" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.275825, 0.328039, 0.405101, 0.542549, 0.928317", \
-            "0.285423, 0.33765, 0.414714, 0.552171, 0.937937", \
-            "0.310974, 0.363199, 0.440249, 0.577709, 0.963485", \
-            "0.378062, 0.430208, 0.507144, 0.644574, 1.03042", \
-            "0.528841, 0.585187, 0.665156, 0.803495, 1.18966" \
+            "0.278305, 0.330952, 0.408675, 0.547005, 0.933019", \
+            "0.287922, 0.340576, 0.418301, 0.55664, 0.942654", \
+            "0.313519, 0.366151, 0.443875, 0.582211, 0.968232", \
+            "0.380622, 0.433181, 0.510791, 0.649095, 1.03518", \
+            "0.531962, 0.588671, 0.669265, 0.808404, 1.1948" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.070371, 0.111399, 0.174217, 0.30927, 0.797701", \
-            "0.0703386, 0.111421, 0.174216, 0.309268, 0.797699", \
-            "0.0702999, 0.111425, 0.174208, 0.309272, 0.7977", \
-            "0.0703169, 0.111485, 0.174266, 0.309287, 0.797699", \
-            "0.0803112, 0.1211, 0.180657, 0.311492, 0.798079" \
+            "0.0709456, 0.112254, 0.175653, 0.310511, 0.797907", \
+            "0.070934, 0.112263, 0.175638, 0.310511, 0.797907", \
+            "0.0709609, 0.112261, 0.175668, 0.310494, 0.797905", \
+            "0.0709762, 0.112315, 0.175719, 0.310513, 0.797904", \
+            "0.0808087, 0.121838, 0.181953, 0.312626, 0.79827" \
           );
         }
       }
@@ -438,22 +438,22 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.366807, 0.433313, 0.522317, 0.66275, 1.04806", \
-            "0.376065, 0.442583, 0.531589, 0.672035, 1.05734", \
-            "0.407474, 0.473985, 0.562997, 0.70345, 1.08877", \
-            "0.499244, 0.565763, 0.654696, 0.795088, 1.18045", \
-            "0.735423, 0.801782, 0.890215, 1.03028, 1.41566" \
+            "0.370503, 0.437627, 0.527845, 0.669363, 1.05496", \
+            "0.379766, 0.446905, 0.53713, 0.678657, 1.06426", \
+            "0.411199, 0.478334, 0.568557, 0.710098, 1.09571", \
+            "0.502987, 0.570137, 0.660288, 0.801761, 1.18742", \
+            "0.73927, 0.806227, 0.895879, 1.03702, 1.42269" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0946073, 0.14207, 0.196312, 0.316032, 0.798021", \
-            "0.0946438, 0.142073, 0.196311, 0.316017, 0.798019", \
-            "0.0946613, 0.142073, 0.196307, 0.316028, 0.79802", \
-            "0.094714, 0.142098, 0.196346, 0.316076, 0.798021", \
-            "0.0965951, 0.143177, 0.196748, 0.316154, 0.798025" \
+            "0.0954975, 0.143576, 0.198583, 0.317649, 0.798285", \
+            "0.0954671, 0.143585, 0.198586, 0.317639, 0.798288", \
+            "0.0955243, 0.143604, 0.198596, 0.317637, 0.798285", \
+            "0.0955566, 0.143628, 0.198644, 0.317683, 0.798289", \
+            "0.097246, 0.144604, 0.198982, 0.317759, 0.798292" \
           );
         }
       }
@@ -463,22 +463,22 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0241494, 0.0242055, 0.0242297, 0.0241318, 0.0235834", \
-            "0.0241155, 0.0241707, 0.0241958, 0.0240976, 0.0235493", \
-            "0.0240263, 0.0240813, 0.0241057, 0.0240082, 0.0234598", \
-            "0.0238568, 0.023912, 0.0239367, 0.0238393, 0.0232891", \
-            "0.0238298, 0.023885, 0.0239093, 0.0238133, 0.0232602" \
+            "0.0243937, 0.0244485, 0.0244726, 0.0243735, 0.0238223", \
+            "0.0243597, 0.0244137, 0.0244382, 0.0243393, 0.023788", \
+            "0.0242697, 0.0243235, 0.0243477, 0.0242495, 0.0236981", \
+            "0.0241, 0.0241538, 0.0241784, 0.0240803, 0.0235264", \
+            "0.0240725, 0.0241267, 0.0241501, 0.0240532, 0.0234972" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0227186, 0.0227867, 0.0229471, 0.0232492, 0.0237292", \
-            "0.0226881, 0.0227559, 0.0229165, 0.0232189, 0.0236982", \
-            "0.0226012, 0.0226689, 0.0228295, 0.0231332, 0.0236108", \
-            "0.022407, 0.0224727, 0.0226309, 0.0229388, 0.0234144", \
-            "0.022433, 0.0224832, 0.0226255, 0.0229395, 0.0234198" \
+            "0.0229791, 0.0230458, 0.0232069, 0.0235134, 0.0240074", \
+            "0.0229477, 0.0230144, 0.0231762, 0.0234828, 0.023976", \
+            "0.0228622, 0.022929, 0.0230906, 0.023399, 0.0238903", \
+            "0.0226693, 0.0227343, 0.0228936, 0.0232057, 0.023695", \
+            "0.0226985, 0.0227481, 0.0228916, 0.0232094, 0.0237028" \
           );
         }
       }
@@ -488,22 +488,22 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.015584, 0.0156857, 0.0158032, 0.015911, 0.015992", \
-            "0.015537, 0.0156378, 0.0157567, 0.0158644, 0.0159444", \
-            "0.0154898, 0.0155883, 0.0157036, 0.015813, 0.0158956", \
-            "0.0154706, 0.0155449, 0.0156459, 0.0157595, 0.0158614", \
-            "0.0156925, 0.0157088, 0.0157693, 0.0158703, 0.0159948" \
+            "0.0158304, 0.0159309, 0.0160482, 0.0161563, 0.0162376", \
+            "0.0157835, 0.0158839, 0.0160015, 0.01611, 0.016191", \
+            "0.0157364, 0.015834, 0.0159493, 0.016059, 0.0161419", \
+            "0.0157183, 0.0157918, 0.0158909, 0.0160063, 0.0161081", \
+            "0.0159386, 0.0159543, 0.0160144, 0.0161151, 0.0162397" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0172953, 0.0173419, 0.0174521, 0.0175958, 0.0177283", \
-            "0.0172621, 0.0173087, 0.0174194, 0.0175635, 0.0176957", \
-            "0.0171655, 0.0172119, 0.0173209, 0.0174653, 0.0175983", \
-            "0.0170239, 0.0170615, 0.0171561, 0.0172945, 0.0174378", \
-            "0.0171142, 0.0170967, 0.0171444, 0.017256, 0.0174115" \
+            "0.0175478, 0.0175926, 0.0177016, 0.0178452, 0.0179783", \
+            "0.0175147, 0.0175595, 0.0176688, 0.0178131, 0.0179459", \
+            "0.01742, 0.0174646, 0.0175726, 0.0177167, 0.01785", \
+            "0.017278, 0.017314, 0.0174076, 0.0175463, 0.0176896", \
+            "0.0173642, 0.0173454, 0.0173923, 0.0175033, 0.0176587" \
           );
         }
       }
@@ -513,11 +513,11 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0173085, 0.0172988, 0.0173967, 0.0176432, 0.0180269", \
-            "0.0172302, 0.0172173, 0.0173109, 0.0175527, 0.0179275", \
-            "0.0171347, 0.0171208, 0.0172126, 0.0174543, 0.0178236", \
-            "0.0169581, 0.0169431, 0.0170278, 0.0172624, 0.017633", \
-            "0.0168462, 0.0167903, 0.0168303, 0.017036, 0.0174064" \
+            "0.0175649, 0.0175531, 0.0176502, 0.0178993, 0.0182944", \
+            "0.0174872, 0.0174721, 0.017565, 0.0178093, 0.0181956", \
+            "0.0173931, 0.0173772, 0.0174681, 0.0177122, 0.0180929", \
+            "0.0172186, 0.0172016, 0.017286, 0.0175231, 0.0179046", \
+            "0.0171041, 0.0170479, 0.0170886, 0.017297, 0.0176778" \
           );
         }
       }
@@ -537,22 +537,22 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.86377, 0.880351, 0.894751, 0.913557, 0.93003", \
-            "0.871583, 0.888105, 0.902448, 0.921186, 0.937593", \
-            "0.896411, 0.912868, 0.927154, 0.945818, 0.962154", \
-            "0.963936, 0.980365, 0.996136, 1.01974, 1.04044", \
-            "1.22975, 1.25031, 1.26831, 1.29191, 1.31261" \
+            "0.855291, 0.862415, 0.868885, 0.877905, 0.886469", \
+            "0.864128, 0.871252, 0.877721, 0.886739, 0.895306", \
+            "0.890026, 0.897142, 0.903618, 0.912646, 0.921192", \
+            "0.95813, 0.965249, 0.971729, 0.980754, 0.989303", \
+            "1.12297, 1.1301, 1.13657, 1.14559, 1.15415" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.107556, 0.11675, 0.124908, 0.13581, 0.145723", \
-            "0.107067, 0.116216, 0.124311, 0.13523, 0.145059", \
-            "0.106537, 0.115647, 0.123728, 0.134602, 0.144406", \
-            "0.10626, 0.115379, 0.165957, 0.179081, 0.190789", \
-            "0.144886, 0.15607, 0.165935, 0.179075, 0.190791" \
+            "0.0376763, 0.0438362, 0.0501647, 0.0599156, 0.0698672", \
+            "0.0376661, 0.0438041, 0.0501729, 0.0599107, 0.0698515", \
+            "0.037623, 0.0438525, 0.0501747, 0.0598446, 0.0699004", \
+            "0.03764, 0.043862, 0.0501784, 0.0598162, 0.0698929", \
+            "0.0375944, 0.0437798, 0.0501679, 0.059837, 0.0698642" \
           );
         }
       }
@@ -564,22 +564,22 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.778997, 0.802032, 0.822431, 0.849608, 0.873842", \
-            "0.788782, 0.811751, 0.832128, 0.859296, 0.883506", \
-            "0.812193, 0.835116, 0.855448, 0.882531, 0.906678", \
-            "0.864447, 0.887338, 0.907638, 0.934671, 0.958781", \
-            "0.965313, 0.988175, 1.00845, 1.03545, 1.05953" \
+            "0.932347, 0.941335, 0.94954, 0.961099, 0.972023", \
+            "0.94093, 0.949902, 0.958097, 0.969626, 0.980638", \
+            "0.958261, 0.96721, 0.975424, 0.986931, 0.997841", \
+            "1.00489, 1.01382, 1.02201, 1.03348, 1.04436", \
+            "1.1097, 1.1186, 1.12676, 1.1382, 1.14904" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.172325, 0.186071, 0.198544, 0.215538, 0.231174", \
-            "0.172327, 0.186086, 0.198539, 0.215551, 0.231164", \
-            "0.172328, 0.186087, 0.19854, 0.215549, 0.231164", \
-            "0.172322, 0.186077, 0.198549, 0.21556, 0.231178", \
-            "0.172334, 0.186082, 0.198564, 0.215566, 0.231193" \
+            "0.0455859, 0.053105, 0.0606528, 0.0721753, 0.0838886", \
+            "0.0455605, 0.0530939, 0.0606764, 0.0721581, 0.0838878", \
+            "0.0456217, 0.0531157, 0.0606995, 0.0721746, 0.0838695", \
+            "0.045527, 0.0531037, 0.0606268, 0.0721833, 0.0838551", \
+            "0.0456215, 0.0531194, 0.0606977, 0.0721762, 0.0838694" \
           );
         }
       }
@@ -589,11 +589,11 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.0180774, 0.0180686, 0.0180686, 0.0180762, 0.0180883", \
-            "0.0180759, 0.0180673, 0.0180675, 0.0180752, 0.0180874", \
-            "0.018084, 0.0180758, 0.018076, 0.0180841, 0.0180964", \
-            "0.0180758, 0.0180677, 0.00663551, 0.00673524, 0.00684636", \
-            "0.00680112, 0.00684043, 0.00689722, 0.00699962, 0.00711329" \
+            "0.023341, 0.0233982, 0.0234446, 0.0235028, 0.0235511", \
+            "0.0233369, 0.0233944, 0.0234401, 0.0234981, 0.0235461", \
+            "0.0233441, 0.0233998, 0.0234472, 0.0235038, 0.0235515", \
+            "0.0233368, 0.0233929, 0.0234402, 0.0234966, 0.0235441", \
+            "0.0234256, 0.0234816, 0.0235277, 0.023584, 0.0236307" \
           );
         }
       }
@@ -603,11 +603,11 @@ library (zurin_slow_1p08V_125C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.0159243, 0.0157499, 0.0155991, 0.0153981, 0.0152146", \
-            "0.0160062, 0.0158326, 0.0156831, 0.0154848, 0.0153037", \
-            "0.0159933, 0.015822, 0.0156748, 0.0154792, 0.0153004", \
-            "0.0154474, 0.0152753, 0.0151275, 0.0149311, 0.0147522", \
-            "0.0143778, 0.0142056, 0.014058, 0.0138621, 0.0136841" \
+            "0.0170163, 0.0169126, 0.0168046, 0.016637, 0.0164658", \
+            "0.0171104, 0.0170087, 0.0169022, 0.0167367, 0.0165676", \
+            "0.0170705, 0.0169707, 0.0168665, 0.0167047, 0.0165389", \
+            "0.016338, 0.01624, 0.0161377, 0.0159786, 0.0158154", \
+            "0.0148169, 0.014724, 0.0146271, 0.0144766, 0.0143222" \
           );
         }
       }

@@ -160,47 +160,47 @@ library (zurin_typ_1p20V_25C) {
     }
   }
   cell (zr_idff_1) {
-    area : 82.2528;
-    cell_leakage_power : 492.824;
+    area : 89.5104;
+    cell_leakage_power : 672.846;
     leakage_power () {
       when : "!D&!CLK&CTL&!RESET_B";
-      value : 400.702;
+      value : 580.724;
     }
     leakage_power () {
       when : "!D&!CLK&CTL&RESET_B&!Q";
-      value : 432.755;
+      value : 612.776;
     }
     leakage_power () {
       when : "!D&!CLK&CTL&RESET_B&Q";
-      value : 611.553;
+      value : 791.574;
     }
     leakage_power () {
       when : "!D&CLK&CTL&!RESET_B";
-      value : 408.782;
+      value : 588.804;
     }
     leakage_power () {
       when : "!D&CLK&CTL&RESET_B";
-      value : 460.139;
+      value : 640.16;
     }
     leakage_power () {
       when : "D&!CLK&CTL&!RESET_B";
-      value : 441.98;
+      value : 622.002;
     }
     leakage_power () {
       when : "D&!CLK&CTL&RESET_B&!Q";
-      value : 474.033;
+      value : 654.055;
     }
     leakage_power () {
       when : "D&!CLK&CTL&RESET_B&Q";
-      value : 596.251;
+      value : 776.273;
     }
     leakage_power () {
       when : "D&CLK&CTL&!RESET_B";
-      value : 450.06;
+      value : 630.082;
     }
     leakage_power () {
       when : "D&CLK&CTL&RESET_B";
-      value : 651.988;
+      value : 832.01;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -219,9 +219,9 @@ library (zurin_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00328372;
-      rise_capacitance : 0.00331868;
-      fall_capacitance : 0.00324877;
+      capacitance : 0.00328267;
+      rise_capacitance : 0.00331881;
+      fall_capacitance : 0.00324653;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
@@ -230,18 +230,18 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.1, 0.8");
           index_2 ("0.008, 0.1, 0.8");
           values ( \
-            "-0.0390625, -0.078125, -0.318359", \
-            "-0.0117188, -0.046875, -0.292969", \
-            "0.128906, 0.0898438, -0.181641" \
+            "-0.0390625, -0.0761719, -0.318359", \
+            "-0.00976562, -0.046875, -0.292969", \
+            "0.132812, 0.09375, -0.179688" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.008, 0.1, 0.8");
           index_2 ("0.008, 0.1, 0.8");
           values ( \
-            "0.107422, 0.0820312, 0.0585938", \
-            "0.136719, 0.109375, 0.0742188", \
-            "0.300781, 0.269531, 0.146484" \
+            "0.109375, 0.0820312, 0.0585938", \
+            "0.138672, 0.111328, 0.0761719", \
+            "0.302734, 0.271484, 0.150391" \
           );
         }
       }
@@ -252,18 +252,18 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.1, 0.8");
           index_2 ("0.008, 0.1, 0.8");
           values ( \
-            "0.0703125, 0.107422, 0.357422", \
+            "0.0683594, 0.105469, 0.357422", \
             "0.0390625, 0.0761719, 0.328125", \
-            "-0.0800781, -0.0429688, 0.230469" \
+            "-0.0820312, -0.0429688, 0.228516" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.008, 0.1, 0.8");
           index_2 ("0.008, 0.1, 0.8");
           values ( \
-            "-0.0664062, -0.0410156, 0.0976562", \
-            "-0.0957031, -0.0683594, 0.0683594", \
-            "-0.248047, -0.214844, -0.0566406" \
+            "-0.0664062, -0.0410156, 0.0957031", \
+            "-0.0976562, -0.0703125, 0.0664062", \
+            "-0.25, -0.216797, -0.0585938" \
           );
         }
       }
@@ -282,18 +282,18 @@ library (zurin_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00165849;
-      rise_capacitance : 0.00165932;
-      fall_capacitance : 0.00165766;
+      capacitance : 0.00165989;
+      rise_capacitance : 0.00166084;
+      fall_capacitance : 0.00165894;
       max_transition : 0.8;
     }
     pin (RESET_B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00676823;
-      rise_capacitance : 0.00676677;
-      fall_capacitance : 0.0067697;
+      capacitance : 0.00677333;
+      rise_capacitance : 0.00677219;
+      fall_capacitance : 0.00677446;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
@@ -304,7 +304,7 @@ library (zurin_typ_1p20V_25C) {
           values ( \
             "0.09375, 0.113281, 0.513672", \
             "0.126953, 0.148438, 0.517578", \
-            "0.271484, 0.271484, 0.513672" \
+            "0.271484, 0.273438, 0.513672" \
           );
         }
       }
@@ -316,7 +316,7 @@ library (zurin_typ_1p20V_25C) {
           index_2 ("0.008, 0.1, 0.8");
           values ( \
             "-0.0839844, -0.105469, -0.242188", \
-            "-0.117188, -0.138672, -0.269531", \
+            "-0.119141, -0.138672, -0.269531", \
             "-0.261719, -0.263672, -0.359375" \
           );
         }
@@ -336,44 +336,44 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.20036, 0.223719, 0.258572, 0.331478, 0.546804", \
-            "0.208667, 0.232038, 0.266889, 0.339799, 0.555131", \
-            "0.236259, 0.259606, 0.294452, 0.367358, 0.582681", \
-            "0.297711, 0.321059, 0.355915, 0.428831, 0.644151", \
-            "0.377751, 0.401128, 0.436012, 0.50896, 0.724272" \
+            "0.201208, 0.224707, 0.259729, 0.332914, 0.548385", \
+            "0.20951, 0.233028, 0.268051, 0.341236, 0.556707", \
+            "0.237081, 0.260583, 0.29561, 0.368795, 0.584263", \
+            "0.298538, 0.322034, 0.357073, 0.430266, 0.645732", \
+            "0.378587, 0.402107, 0.437172, 0.510397, 0.725854" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0305878, 0.0502899, 0.0870147, 0.176503, 0.477047", \
-            "0.0305823, 0.0503044, 0.0870147, 0.17649, 0.477047", \
-            "0.0306069, 0.0503338, 0.0869913, 0.176491, 0.477048", \
-            "0.0306092, 0.0503061, 0.087012, 0.176492, 0.477047", \
-            "0.0306835, 0.0503359, 0.0870692, 0.176516, 0.477046" \
+            "0.0307518, 0.0505582, 0.0873414, 0.176895, 0.477151", \
+            "0.0308024, 0.0505641, 0.0873356, 0.176895, 0.477154", \
+            "0.0307467, 0.0506017, 0.0873402, 0.17691, 0.47715", \
+            "0.0307537, 0.0506119, 0.087391, 0.17691, 0.477151", \
+            "0.030835, 0.0506622, 0.0873834, 0.176941, 0.477156" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.212864, 0.245351, 0.293214, 0.37811, 0.609768", \
-            "0.221184, 0.253651, 0.301519, 0.386415, 0.618073", \
-            "0.248569, 0.281056, 0.328914, 0.413813, 0.645469", \
-            "0.310761, 0.343214, 0.391039, 0.47593, 0.707612", \
-            "0.400801, 0.433445, 0.48136, 0.56624, 0.798019" \
+            "0.214461, 0.247174, 0.295428, 0.380927, 0.612794", \
+            "0.222753, 0.255484, 0.303731, 0.389234, 0.621099", \
+            "0.250158, 0.282883, 0.331137, 0.416634, 0.6485", \
+            "0.312346, 0.345045, 0.393254, 0.478748, 0.710638", \
+            "0.402368, 0.435284, 0.483569, 0.56905, 0.801036" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0437015, 0.0689355, 0.108423, 0.189981, 0.48144", \
-            "0.0436526, 0.068949, 0.108432, 0.190001, 0.481438", \
-            "0.0437167, 0.0689446, 0.108418, 0.18998, 0.481434", \
-            "0.0437303, 0.0690278, 0.108476, 0.190008, 0.481438", \
-            "0.0447498, 0.0698833, 0.108984, 0.190153, 0.481484" \
+            "0.0439873, 0.0694563, 0.109346, 0.190845, 0.481616", \
+            "0.0440711, 0.0694687, 0.109305, 0.190825, 0.481612", \
+            "0.043978, 0.0694408, 0.109343, 0.190834, 0.481614", \
+            "0.0441114, 0.0695376, 0.109381, 0.190854, 0.481613", \
+            "0.0451386, 0.0703755, 0.109823, 0.190963, 0.481664" \
           );
         }
       }
@@ -387,44 +387,44 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.111781, 0.135145, 0.170057, 0.242967, 0.458244", \
-            "0.119851, 0.143242, 0.178141, 0.25106, 0.466334", \
-            "0.143121, 0.166459, 0.201345, 0.274286, 0.489595", \
-            "0.202037, 0.226866, 0.262749, 0.336161, 0.551616", \
-            "0.29115, 0.322644, 0.363959, 0.441162, 0.657958" \
+            "0.112598, 0.136121, 0.171198, 0.244395, 0.459812", \
+            "0.120689, 0.144219, 0.1793, 0.252494, 0.467914", \
+            "0.143957, 0.16745, 0.202514, 0.275731, 0.491189", \
+            "0.20309, 0.228054, 0.264093, 0.33777, 0.553375", \
+            "0.29282, 0.324465, 0.365974, 0.44351, 0.660486" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0305677, 0.050238, 0.086971, 0.176466, 0.477034", \
-            "0.0306223, 0.0502256, 0.0869806, 0.176451, 0.477034", \
-            "0.0305463, 0.050304, 0.0870094, 0.176464, 0.477034", \
-            "0.0343842, 0.0534883, 0.0891344, 0.177238, 0.477107", \
-            "0.0477042, 0.0676302, 0.100916, 0.183848, 0.478883" \
+            "0.030768, 0.0505337, 0.0873311, 0.176857, 0.477137", \
+            "0.0307844, 0.0505418, 0.0873457, 0.176865, 0.477139", \
+            "0.0307833, 0.050534, 0.0873627, 0.176868, 0.477145", \
+            "0.0345383, 0.0537094, 0.0894692, 0.177642, 0.477221", \
+            "0.0477912, 0.0678587, 0.101264, 0.184352, 0.479018" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.17325, 0.205669, 0.253493, 0.338223, 0.569858", \
-            "0.181675, 0.214105, 0.261922, 0.346665, 0.578299", \
-            "0.203389, 0.23579, 0.283589, 0.368321, 0.59997", \
-            "0.2637, 0.296351, 0.344183, 0.428881, 0.660608", \
-            "0.37482, 0.413219, 0.466796, 0.55518, 0.788587" \
+            "0.174781, 0.207468, 0.255673, 0.341008, 0.572849", \
+            "0.18323, 0.215923, 0.264128, 0.349469, 0.581311", \
+            "0.204955, 0.237618, 0.285801, 0.371137, 0.602991", \
+            "0.265376, 0.298243, 0.34646, 0.431749, 0.66368", \
+            "0.37711, 0.415764, 0.469748, 0.558722, 0.792328" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.043504, 0.0688711, 0.10828, 0.189807, 0.481415", \
-            "0.043577, 0.0689168, 0.108254, 0.189791, 0.481415", \
-            "0.043499, 0.0688906, 0.108294, 0.18981, 0.481414", \
-            "0.0448433, 0.0698365, 0.108705, 0.189885, 0.48144", \
-            "0.0564488, 0.0835167, 0.1208, 0.196978, 0.483485" \
+            "0.0439201, 0.0694133, 0.109128, 0.19062, 0.481593", \
+            "0.0439279, 0.069392, 0.10912, 0.190635, 0.481593", \
+            "0.043868, 0.0694032, 0.109168, 0.190652, 0.48159", \
+            "0.0449997, 0.0702203, 0.109585, 0.190734, 0.481606", \
+            "0.056702, 0.0839584, 0.121707, 0.197825, 0.483643" \
           );
         }
       }
@@ -438,22 +438,22 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.223842, 0.264055, 0.318211, 0.403754, 0.634633", \
-            "0.232608, 0.272821, 0.326982, 0.41253, 0.643411", \
-            "0.262437, 0.30265, 0.356793, 0.44234, 0.673236", \
-            "0.350981, 0.391123, 0.44512, 0.530574, 0.761519", \
-            "0.553508, 0.599876, 0.657252, 0.74304, 0.973761" \
+            "0.22606, 0.266642, 0.321505, 0.407735, 0.638826", \
+            "0.234834, 0.275418, 0.330282, 0.416524, 0.647618", \
+            "0.264699, 0.305272, 0.360118, 0.446359, 0.677467", \
+            "0.353235, 0.393751, 0.448446, 0.534601, 0.765759", \
+            "0.556689, 0.603312, 0.661361, 0.747745, 0.978669" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0566909, 0.0856539, 0.119648, 0.19216, 0.480949", \
-            "0.0566765, 0.0856356, 0.119667, 0.192144, 0.480949", \
-            "0.0566917, 0.085687, 0.119672, 0.19215, 0.480949", \
-            "0.0566689, 0.085654, 0.119729, 0.192204, 0.480949", \
-            "0.072974, 0.100872, 0.12851, 0.19446, 0.481135" \
+            "0.0571672, 0.0865612, 0.12104, 0.193188, 0.48114", \
+            "0.057177, 0.0865618, 0.121037, 0.193183, 0.481139", \
+            "0.0571556, 0.0865205, 0.121024, 0.193175, 0.481135", \
+            "0.0571816, 0.0865626, 0.121059, 0.193235, 0.48114", \
+            "0.0731885, 0.101537, 0.129678, 0.195324, 0.481311" \
           );
         }
       }
@@ -463,22 +463,22 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0302671, 0.0303809, 0.0304686, 0.0305234, 0.0304019", \
-            "0.0302044, 0.0303193, 0.0304091, 0.0304621, 0.0303409", \
-            "0.0300477, 0.0301594, 0.0302435, 0.0302988, 0.0301769", \
-            "0.0300087, 0.0301202, 0.0302088, 0.0302656, 0.0301418", \
-            "0.0305401, 0.0306484, 0.0307299, 0.0307914, 0.0306654" \
+            "0.030569, 0.0306801, 0.0307587, 0.0308151, 0.0306965", \
+            "0.0305066, 0.0306171, 0.0306989, 0.0307554, 0.0306332", \
+            "0.0303469, 0.0304605, 0.0305406, 0.0305974, 0.0304739", \
+            "0.0303106, 0.0304194, 0.0305042, 0.0305638, 0.0304411", \
+            "0.0308359, 0.0309432, 0.0310265, 0.0310909, 0.0309586" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0278486, 0.0278806, 0.028013, 0.0282155, 0.0285296", \
-            "0.0277846, 0.0278152, 0.0279486, 0.0281511, 0.0284657", \
-            "0.0275764, 0.0276075, 0.0277393, 0.0279427, 0.0282585", \
-            "0.0274246, 0.0274454, 0.0275653, 0.0277673, 0.0280951", \
-            "0.027872, 0.0278582, 0.0279423, 0.0281312, 0.0284866" \
+            "0.0281642, 0.0281925, 0.0283235, 0.0285262, 0.0288437", \
+            "0.0280988, 0.0281273, 0.0282578, 0.0284605, 0.0287767", \
+            "0.0278912, 0.0279186, 0.0280494, 0.028253, 0.0285699", \
+            "0.0277385, 0.027757, 0.0278752, 0.0280778, 0.0284066", \
+            "0.028183, 0.0281684, 0.0282506, 0.0284395, 0.0287962" \
           );
         }
       }
@@ -488,22 +488,22 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0194548, 0.019582, 0.0197289, 0.0198608, 0.0199568", \
-            "0.0193956, 0.0195204, 0.019661, 0.0197961, 0.0198896", \
-            "0.0193202, 0.0194372, 0.0195751, 0.0197138, 0.0198199", \
-            "0.0194337, 0.0194731, 0.0195747, 0.019712, 0.0198498", \
-            "0.0204042, 0.0203243, 0.0203306, 0.020413, 0.0205575" \
+            "0.0197581, 0.0198844, 0.0200232, 0.020158, 0.0202518", \
+            "0.0196923, 0.0198156, 0.0199625, 0.0200955, 0.020187", \
+            "0.0196247, 0.0197396, 0.0198766, 0.020012, 0.020121", \
+            "0.0197341, 0.0197722, 0.0198733, 0.020011, 0.0201496", \
+            "0.0207015, 0.0206209, 0.020626, 0.0207078, 0.0208523" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0215064, 0.0215323, 0.0216552, 0.0218254, 0.0219785", \
-            "0.0214308, 0.0214567, 0.0215781, 0.0217495, 0.0219033", \
-            "0.0212563, 0.0212814, 0.0213976, 0.0215663, 0.0217233", \
-            "0.0211728, 0.0211589, 0.0212344, 0.021386, 0.0215631", \
-            "0.0220793, 0.0219461, 0.0219267, 0.0220083, 0.0221774" \
+            "0.0218192, 0.0218424, 0.0219623, 0.022132, 0.0222864", \
+            "0.0217443, 0.0217671, 0.0218874, 0.0220579, 0.0222118", \
+            "0.0215721, 0.021594, 0.0217078, 0.0218764, 0.022034", \
+            "0.0214832, 0.0214671, 0.0215417, 0.0216934, 0.0218701", \
+            "0.0223838, 0.0222481, 0.0222273, 0.0223079, 0.0224766" \
           );
         }
       }
@@ -513,11 +513,11 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.002, 0.008, 0.02, 0.05, 0.1475");
           values ( \
-            "0.0213785, 0.0212991, 0.0213575, 0.0215119, 0.0217613", \
-            "0.0212545, 0.0211721, 0.0212251, 0.0213739, 0.0216127", \
-            "0.0210659, 0.0209827, 0.0210323, 0.0211767, 0.0214152", \
-            "0.0207689, 0.0206758, 0.0206986, 0.0208156, 0.0210723", \
-            "0.0213092, 0.021016, 0.0208784, 0.0208634, 0.0210737" \
+            "0.0216896, 0.0216055, 0.0216608, 0.0218139, 0.0220652", \
+            "0.0215663, 0.0214792, 0.0215294, 0.0216767, 0.0219179", \
+            "0.02138, 0.0212926, 0.0213384, 0.0214817, 0.0217222", \
+            "0.0210831, 0.0209862, 0.0210069, 0.0211227, 0.0213801", \
+            "0.0216125, 0.0213169, 0.0211786, 0.021163, 0.0213737" \
           );
         }
       }
@@ -537,22 +537,22 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.499678, 0.508611, 0.516404, 0.526592, 0.535557", \
-            "0.507661, 0.516585, 0.524324, 0.534485, 0.543416", \
-            "0.529805, 0.538696, 0.54642, 0.556555, 0.565458", \
-            "0.591471, 0.600343, 0.608047, 0.618158, 0.62704", \
-            "0.858574, 0.869246, 0.878615, 0.890945, 0.901799" \
+            "0.513612, 0.518176, 0.522344, 0.528117, 0.533576", \
+            "0.522073, 0.52663, 0.530802, 0.536557, 0.54204", \
+            "0.544572, 0.549127, 0.553298, 0.559057, 0.564524", \
+            "0.606623, 0.611175, 0.615348, 0.621103, 0.626579", \
+            "0.816526, 0.821095, 0.825271, 0.831039, 0.836487" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.0558108, 0.0610225, 0.0656823, 0.0720439, 0.0778458", \
-            "0.0555847, 0.0608249, 0.065495, 0.0717553, 0.0775217", \
-            "0.0554118, 0.0606261, 0.0652817, 0.071534, 0.0773135", \
-            "0.0552594, 0.06047, 0.0651136, 0.0713397, 0.077117", \
-            "0.0718192, 0.0779782, 0.0834641, 0.0908015, 0.0974406" \
+            "0.023417, 0.0275188, 0.0317062, 0.038086, 0.0444565", \
+            "0.023485, 0.0275412, 0.0317478, 0.0380503, 0.0445524", \
+            "0.0234884, 0.0275333, 0.031738, 0.0380613, 0.0445243", \
+            "0.0234862, 0.0275142, 0.0317745, 0.0380055, 0.0445337", \
+            "0.0237068, 0.027742, 0.0319268, 0.0382328, 0.0446045" \
           );
         }
       }
@@ -564,22 +564,22 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.438552, 0.451492, 0.463056, 0.478573, 0.492484", \
-            "0.445377, 0.458291, 0.469834, 0.485327, 0.499202", \
-            "0.463466, 0.476335, 0.487856, 0.503321, 0.517195", \
-            "0.505118, 0.517986, 0.529497, 0.544951, 0.558818", \
-            "0.570951, 0.583813, 0.595332, 0.610787, 0.624645" \
+            "0.522735, 0.528222, 0.533219, 0.54018, 0.546752", \
+            "0.528735, 0.534186, 0.539197, 0.54616, 0.552719", \
+            "0.543221, 0.548682, 0.553682, 0.560638, 0.567198", \
+            "0.584412, 0.589894, 0.594889, 0.60184, 0.608394", \
+            "0.658343, 0.663814, 0.668778, 0.6757, 0.682241" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.0958243, 0.103848, 0.111283, 0.121513, 0.130947", \
-            "0.0958245, 0.103848, 0.111302, 0.121529, 0.130958", \
-            "0.0958252, 0.103869, 0.111301, 0.121527, 0.130962", \
-            "0.0957923, 0.10385, 0.111305, 0.121532, 0.130965", \
-            "0.0960148, 0.104097, 0.111494, 0.121704, 0.131165" \
+            "0.0277843, 0.0324239, 0.0369593, 0.0437333, 0.0506587", \
+            "0.0278384, 0.0324011, 0.036964, 0.0437295, 0.0506521", \
+            "0.0277988, 0.0324071, 0.0369635, 0.0437333, 0.0506917", \
+            "0.0277961, 0.0324446, 0.0369409, 0.0437802, 0.0507196", \
+            "0.0277752, 0.0323553, 0.0368902, 0.0437459, 0.0506661" \
           );
         }
       }
@@ -589,11 +589,11 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.0227986, 0.0227889, 0.0227915, 0.0228068, 0.02283", \
-            "0.0227822, 0.0227739, 0.0227762, 0.0227909, 0.0228112", \
-            "0.0227684, 0.0227591, 0.0227616, 0.0227756, 0.0227957", \
-            "0.0227878, 0.0227783, 0.0227805, 0.0227941, 0.0228133", \
-            "0.0148882, 0.0150182, 0.0151704, 0.0154187, 0.0156786" \
+            "0.0295647, 0.0296422, 0.0297283, 0.0298264, 0.0299087", \
+            "0.0295318, 0.0296045, 0.0296915, 0.0297867, 0.0298587", \
+            "0.0295033, 0.0295782, 0.0296634, 0.0297579, 0.0298291", \
+            "0.0295268, 0.029598, 0.0296784, 0.029776, 0.0298475", \
+            "0.0282841, 0.0286015, 0.0289307, 0.0293931, 0.0298268" \
           );
         }
       }
@@ -603,11 +603,11 @@ library (zurin_typ_1p20V_25C) {
           index_1 ("0.008, 0.03, 0.1, 0.3, 0.8");
           index_2 ("0.001, 0.002, 0.003, 0.0045, 0.006");
           values ( \
-            "0.012781, 0.0125083, 0.0122763, 0.0119756, 0.0117089", \
-            "0.0130512, 0.012776, 0.0125466, 0.0122479, 0.0119815", \
-            "0.0128271, 0.0125545, 0.0123262, 0.0120308, 0.0117682", \
-            "0.0116523, 0.0113862, 0.0111639, 0.0108772, 0.0106227", \
-            "0.0104882, 0.0102378, 0.0100312, 0.00976881, 0.00953823" \
+            "0.0111638, 0.0110233, 0.0108774, 0.010646, 0.010416", \
+            "0.0114207, 0.0112762, 0.0111272, 0.0109026, 0.0106741", \
+            "0.0111241, 0.0109856, 0.0108432, 0.01062, 0.0103941", \
+            "0.00969005, 0.00956875, 0.00943614, 0.009228, 0.00901735", \
+            "0.0078068, 0.00771065, 0.00760826, 0.00744322, 0.00727309" \
           );
         }
       }

@@ -37,10 +37,15 @@ XMPR sn RESET_B VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 
 * DETECTOR  footer and skewed inverter
 XMNK vvss CTL VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
-XMND errn vvss VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XMND errn vvss VSS VSS sg13_lv_nmos w=1.00u l=0.30u ng=1
 XMPD errn vvss VDD VDD sg13_lv_pmos w=0.15u l=0.50u ng=1
 
-* ERROR OUTPUT
-XMNE ERR errn VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
-XMPE ERR errn VDD VDD sg13_lv_pmos w=0.94u l=0.13u ng=1
+* ERROR OUTPUT  three inverters, errn to e1 to e2 to ERR
+* The first has a weak NMOS and switches high, so that a slowly falling errn still gives a full ERR pulse.
+XMNE0 e1 errn VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMPE0 e1 errn VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
+XMNE1 e2 e1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMPE1 e2 e1 VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
+XMNE2 ERR e2 VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
+XMPE2 ERR e2 VDD VDD sg13_lv_pmos w=0.94u l=0.13u ng=1
 .ends zr_idff_1

@@ -415,8 +415,8 @@ def test_report_lines_are_fixed_text():
 def test_areas_from_the_lef_views_as_in_the_datasheet():
     require_kit()
     area = kit_compare.areas(ROOT / "lef", kit_compare.kit_lef())
-    assert area == pytest.approx({IDFF: 82.2528, ECLK: 79.8336, KIT: 52.6176})
-    assert area[IDFF] + area[ECLK] / 8 == pytest.approx(92.232, abs=5e-4)
+    assert area == pytest.approx({IDFF: 89.5104, ECLK: 79.8336, KIT: 52.6176})
+    assert area[IDFF] + area[ECLK] / 8 == pytest.approx(99.4896, abs=5e-4)
 
 
 @pytest.mark.parametrize("text, message", [

@@ -133,8 +133,8 @@ def test_idff_1_antenna_areas_per_pin(rules, tmp_path):
     gates = {"D": 1.00 + 0.94, "CLK": 0.70 + 0.30, "CTL": 1.00, "RESET_B": 0.70 + 0.30 + 0.30 + 0.15}
 
     # Q has the end drain of the output NMOS (0.425 past its gate) and the PMOS drain between two gates (0.465),
-    # and ERR the two drains of the error inverter, each 0.58 past its gate
-    drains = {"Q": 0.425 * 0.70 + 0.465 * 0.70, "ERR": 0.58 * (0.45 + 0.94)}
+    # and ERR the two drains of the last inverter of the error chain, each 0.37 past its gate
+    drains = {"Q": 0.425 * 0.70 + 0.465 * 0.70, "ERR": 0.37 * (0.45 + 0.94)}
     expected = {pin: {"ANTENNAGATEAREA": pytest.approx(width * 0.13, abs=5e-5)} for pin, width in gates.items()}
     expected |= {pin: {"ANTENNADIFFAREA": pytest.approx(area, abs=5e-5)} for pin, area in drains.items()}
     assert figures == expected | {"VDD": {}, "VSS": {}}

@@ -254,6 +254,12 @@ def test_search_event_on_the_wrong_edge_fails(name, value):
         margins.search_events(point, search_stop(), "case")
 
 
+def test_search_deck_reads_vvss_before_the_rising_ctl_couples_into_it():
+    deck = margins.search_deck(TYPICAL, margins.netlists(SCHEMATICS), 1e-15, "rise", 0.3, True, 0.5, 1.5, 2)
+    assert "meas tran vvss_peak max v(xdut.vvss) from=$&ctl_fall to=$&clk_fall" in deck
+    assert deck.index("meas tran clk_fall") < deck.index("meas tran vvss_peak")
+
+
 def test_setup_run_with_ckl_fall_measured_on_the_rise_fails(monkeypatch, tmp_path):
     """The review's fault: the setup figure moves by a whole phase while the back margin hardly does."""
     deck = margins.search_deck

@@ -34,7 +34,7 @@ def test_every_cell_is_read_with_its_ports(folder):
 
 def test_device_sizes_are_read():
     subcircuit = read_subcircuit(SCHEMATICS / "zr_idff_1.spice", "zr_idff_1", IDFF_PORTS)
-    assert len(subcircuit.devices) == 27
+    assert len(subcircuit.devices) == 31
     gate = [device for device in subcircuit.devices if device.name == "XMCQ"][0]
     assert gate.nodes == ["vss", "qi", "vss", "vss"] and gate.kind == "n"
     assert gate.sizes == {"w": pytest.approx(1.00e-6), "l": pytest.approx(0.35e-6)}

@@ -13,7 +13,7 @@ CASES = ROOT / "tests" / "cases" / "window_bench"
 TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25)
 SLOW = Corner("slow_1p08V_125C", "ss", 1.08, 125)
 NAMES = [TYPICAL.name, SLOW.name]
-WINDOW = Window(0.285, 0.455, 1.99, 2.3)  # the declared typical window of the case log
+WINDOW = Window(0.265, 0.445, 2.14, 2.345)  # the declared typical window of the case log
 NUDGE = 1e-4  # V
 
 
@@ -44,11 +44,11 @@ def drop_line(text, record, labels):
 def test_typical_run_gives_its_figures():
     result = figures(log())
     assert (result["captured"], result["missed"], result["false_flags"], result["false_flags_long"]) == (1, 0, 0, 0)
-    assert result["guard_front_ps"] == pytest.approx(103.5, abs=0.1)
-    assert result["guard_back_ps"] == pytest.approx(161.7, abs=0.1)
-    assert result["width_ps"] == pytest.approx(1642.0, abs=0.1)
-    assert result["d_to_err_rise_ps"] == pytest.approx(488.2, abs=0.1)
-    assert result["ctl_to_err_rise_ps"] == pytest.approx(521.0, abs=0.1)
+    assert result["guard_front_ps"] == pytest.approx(97.7, abs=0.1)
+    assert result["guard_back_ps"] == pytest.approx(114.6, abs=0.1)
+    assert result["width_ps"] == pytest.approx(1782.8, abs=0.1)
+    assert result["d_to_err_rise_ps"] == pytest.approx(428.9, abs=0.1)
+    assert result["ctl_to_err_rise_ps"] == pytest.approx(564.5, abs=0.1)
 
 
 def test_delays_are_named_by_the_d_edge_of_their_cycle():
@@ -58,6 +58,23 @@ def test_delays_are_named_by_the_d_edge_of_their_cycle():
     text = set_value(log(), "delay", "cycle=1", "err_rise", "7.0e-09")
     d_edge = float(re.search(r"zurin window delay cycle=1 d_edge=(\S+)", text).group(1))
     assert figures(text)["d_to_err_fall_ps"] == pytest.approx((7.0e-9 - d_edge) * 1e12)
+
+
+def test_err_rising_just_after_ctl_is_timed_from_both_edges():
+    text = set_value(log(), "delay", "cycle=1", "err_rise", "7.8e-09")
+    values = dict(re.findall(r"(\w+)=(\S+)", re.search(r"zurin window delay cycle=1 (.*)", text).group(1)))
+    result = figures(text)
+    assert result["d_to_err_fall_ps"] == pytest.approx((7.8e-9 - float(values["d_edge"])) * 1e12)
+    assert result["ctl_to_err_fall_ps"] == pytest.approx(
+        (float(values["err_fall"]) - float(values["ctl_rise"])) * 1e12)
+
+
+@pytest.mark.parametrize("name, value", [("err_rise", "6.0e-09"), ("err_fall", "7.7e-09"), ("err_fall", "8.0e-09")])
+def test_err_edges_out_of_order_fail(name, value):
+    # ERR rising before D, falling before CTL rises, or falling before it rose
+    text = set_value(log(), "delay", "cycle=1", "err_rise", "8.1e-09") if value == "8.0e-09" else log()
+    with pytest.raises(WindowError, match="out of order"):
+        figures(set_value(text, "delay", "cycle=1", name, value))
 
 
 def test_guard_band_is_the_band_of_both_edges_from_its_outer_bracket_ends():
@@ -99,8 +116,8 @@ def test_q_just_off_its_rail_is_not_captured():
 
 # LIMITS  an edge exactly on a limit counts with the window or with the outside, never with the guard band
 def test_edge_exactly_on_each_limit():
-    assert [WINDOW.kind(moment) for moment in (0.285, 0.455, 1.99, 2.3)] == ["quiet", "flag", "flag", "quiet"]
-    assert [WINDOW.kind(moment) for moment in (0.2851, 0.4549, 1.9901, 2.2999)] == ["guard"] * 4
+    assert [WINDOW.kind(moment) for moment in (0.265, 0.445, 2.14, 2.345)] == ["quiet", "flag", "flag", "quiet"]
+    assert [WINDOW.kind(moment) for moment in (0.2651, 0.4449, 2.1401, 2.3449)] == ["guard"] * 4
 
 
 def test_edge_on_the_opening_that_stays_low_is_missed():
@@ -249,7 +266,7 @@ def test_post_prints_the_figures(monkeypatch, tmp_path, capsys):
     assert window_bench.main([]) == 0
     printed = capsys.readouterr().out
     assert re.search(r"^captured = 1$", printed, re.M)
-    assert re.search(r"^guard_back_ps = 161\.72$", printed, re.M)
+    assert re.search(r"^guard_back_ps = 114\.55$", printed, re.M)
 
 
 # DECLARED TIMES

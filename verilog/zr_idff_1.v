@@ -42,10 +42,10 @@ module zr_idff_1 (D, CLK, CTL, RESET_B, Q, ERR);
   end
 
   specify
-    (CLK => Q) = (0.232, 0.254);
-    (D => Q) = (0.143, 0.214);
-    (RESET_B => Q) = 0.273;
-    (D => ERR) = 0.543;
-    (CTL => ERR) = 0.499;
+    (CLK => Q) = (0.233, 0.255);
+    (D => Q) = (0.144, 0.216);
+    (RESET_B => Q) = 0.275;
+    (D => ERR) = 0.542;
+    (CTL => ERR) = 0.553;
   endspecify
 endmodule

@@ -6,7 +6,7 @@ NAME = "zr_idff_1"
 LEF_CLASS = "CORE"
 PINS = {"D": "INPUT", "CLK": "INPUT", "CTL": "INPUT", "RESET_B": "INPUT", "Q": "OUTPUT", "ERR": "OUTPUT"}
 SENSITIVE = ("sn", "qi", "vvss", "errn")
-SITES = 34
+SITES = 37
 
 # DEVICE WIDTHS  um per finger
 CLOCK_NMOS = 0.70  # local clock NAND
@@ -24,9 +24,14 @@ FEEDBACK = 0.15
 CLEAR_PMOS = 0.30
 FOOTER = 1.00
 SKEW_NMOS = 1.00
+SKEW_NMOS_LENGTH = 0.30  # the halo raises Vt at 0.13 um, so a longer gate switches lower
 SKEW_PMOS = 0.15
 SKEW_LENGTH = 0.50
-ERROR_NMOS = 0.45
+FIRST_NMOS = 0.15  # error chain, errn to e1
+FIRST_PMOS = 0.50
+SECOND_NMOS = 0.30  # e1 to e2
+SECOND_PMOS = 0.50
+ERROR_NMOS = 0.45  # e2 to ERR
 ERROR_PMOS = 0.94
 
 # FLOORPLAN  x of diffusion columns, gate contacts and wires, in um
@@ -37,12 +42,18 @@ STORAGE = [5.37, 6.00]
 FEEDBACK_N = [6.765, 7.335, 8.235, 9.395]
 FEEDBACK_P = [7.53, 8.10, 8.67]
 CLEAR = [8.67, 9.18]
-FOOTER_N = [9.93, 10.71, 11.70]
-SKEW_P = [10.71, 11.70]
-ERROR = [12.21, 13.20]
-CHARGE = [13.71, 14.44]
-OUTPUT_N = [14.44, 15.12]
-OUTPUT_P = [14.44, 15.12, 15.63]
+FOOTER_N = [9.93, 10.71]
+SKEW_N = [10.71, 11.46]  # VSS, errn
+SKEW_P = [10.52, 11.46]
+FIRST_P = [11.97, 12.48]
+SECOND_P = [12.99, 13.50]
+FIRST_N = [12.99, 13.56]  # drain on the left, with the GatPoly bar from errn passing under its strap
+SECOND_N = [13.56, 14.07]
+ERROR_P = [14.01, 14.58]
+ERROR_N = [14.58, 15.15]  # source on the charge gate diffusion, 0.57 apart to keep Gat.d from its wider Activ
+CHARGE = [15.15, 15.88]
+OUTPUT_N = [15.88, 16.56]
+OUTPUT_P = [15.88, 16.56, 17.07]
 
 # LANES  y of Metal2 runs, in um
 LANE_CKP = 1.73  # on the NMOS gate contacts
@@ -52,8 +63,10 @@ LANE_RESET = 3.80
 LANE_VVSS = 1.05
 LANE_QI = 2.19  # from the feedback gates to the charge gate, past the detector
 HOP = 2.19  # Metal1 hops below the pin bars
+CHAIN_HOP = 2.53  # e1 and e2 from the PMOS drains to the NMOS drains
 QI_HOP = 3.78  # Metal1 from the storage drains to the feedback gates, below the PMOS contacts
-OUTPUT_HEAD = 14.58  # sn gate contacts of the output stage, clear of the charge gate
+VVSS_HEAD = 10.92  # skew gate contacts and lane end, kept off the errn strap
+OUTPUT_HEAD = 16.02  # sn gate contacts of the output stage, clear of the charge gate
 
 
 def draw(drawing):
@@ -91,6 +104,7 @@ def draw(drawing):
     n_head = row.nmos[1] + rules.rule("Cnt.e") + half
     p_head = row.pmos[0] - rules.rule("Cnt.e") - half
     head_low, head_high = n_head - half - cap, p_head + half + cap
+    n_head_top, p_head_bottom = n_head + half + cap, p_head - half - cap
 
     def leg(x):
         """Metal1 from an NMOS gate contact to the PMOS gate contact above it."""
@@ -192,58 +206,94 @@ def draw(drawing):
     vertical(u(9.04), head_low, u(LANE_RESET) + via_cap)  # RESET_B
     drawing.via1(u(9.04), u(LANE_RESET))
 
-    # DETECTOR  footer, skewed inverter, error inverter
-    footer = bars("nmos", row.nmos, FOOTER, FOOTER_N, heads=[((0,), u(10.32)), ((1,), u(11.205))])
-    skew = bars("pmos", row.pmos, SKEW_PMOS, SKEW_P, length=u(SKEW_LENGTH), heads=[((0,), u(11.205))])
-    error_n = bars("nmos", row.nmos, ERROR_NMOS, ERROR, heads=[((0,), u(12.705))])
-    error_p = bars("pmos", row.pmos, ERROR_PMOS, ERROR, heads=[((0,), u(12.705))])
+    # DETECTOR  footer and skewed inverter
+    # The shared VSS diffusion takes two low contacts, so the vvss via can sit beside its strap, away from errn.
+    footer = bars("nmos", row.nmos, FOOTER, FOOTER_N, heads=[((0,), u(10.32))], spans={1: (row.nmos[0], u(1.30))})
+    skew_n = bars("nmos", row.nmos, SKEW_NMOS, SKEW_N, length=u(SKEW_NMOS_LENGTH), spans={0: None},
+                  heads=[((0,), u(VVSS_HEAD))])
+    skew_p = bars("pmos", row.pmos, SKEW_PMOS, SKEW_P, length=u(SKEW_LENGTH), heads=[((0,), u(VVSS_HEAD))])
     drawing.metal_over_contacts(u(9.93), *footer.spans[0])  # vvss
     drawing.via1(u(9.93), u(LANE_VVSS))
     rail_strap(u(10.71), footer.spans[1], "VSS")
-    rail_strap(u(10.71), skew.spans[0], "VDD")
-    rail_strap(u(12.21), error_n.spans[0], "VSS")
-    rail_strap(u(12.21), error_p.spans[0], "VDD")
+    rail_strap(u(10.52), skew_p.spans[0], "VDD")
+
+    # CTL bar left of its leg, so the vvss contact can sit close to the footer
     vertical(u(10.32), head_low, bar_high)
-    pin("CTL", 10.32, 10.80)
-    leg(u(11.205))  # vvss
-    drawing.via1(u(11.205), n_head)
-    drawing.rect(layers.METAL2, u(11.205) - metal2, u(LANE_VVSS), u(11.205) + metal2, n_head)
-    vertical(u(11.70), footer.spans[2][0] - cap, skew.spans[1][1] + cap)  # errn
-    horizontal(u(HOP), u(11.70), u(12.705))
-    leg(u(12.705))
-    vertical(u(13.20), error_n.spans[1][0] - cap, error_p.spans[1][1] + cap)
-    pin("ERR", 13.20, 13.68)
+    pin("CTL", 9.84, 10.32)
+
+    # vvss gates down a Metal2 drop to the lane
+    leg(u(VVSS_HEAD))
+    drawing.via1(u(VVSS_HEAD), n_head)
+    drawing.rect(layers.METAL2, u(VVSS_HEAD) - metal2, u(LANE_VVSS), u(VVSS_HEAD) + metal2, n_head)
+
+    # errn  NMOS and PMOS drains, then the first gates of the chain
+    vertical(u(11.46), skew_n.spans[1][0] - cap, skew_p.spans[1][1] + cap)
+    horizontal(u(HOP), u(11.46), u(12.48))
+    vertical(u(12.48), head_low, u(HOP))
+    drawing.rect(layers.METAL1, u(12.48) - width, head_low, u(12.62) + width, n_head_top)  # first NMOS gate
+    drawing.rect(layers.METAL1, u(11.46) - width, p_head_bottom, u(11.57) + width, head_high)  # first PMOS gate
+
+    # ERROR CHAIN  errn to e1 to e2 to ERR
+    first_p = bars("pmos", row.pmos, FIRST_PMOS, FIRST_P, heads=[((0,), u(11.57))])
+    second_p = bars("pmos", row.pmos, SECOND_PMOS, SECOND_P, heads=[((0,), u(13.16))])
+    first_n = bars("nmos", row.nmos, FIRST_NMOS, FIRST_N, spans={1: None}, heads=[((0,), u(12.62))])
+    second_n = bars("nmos", row.nmos, SECOND_NMOS, SECOND_N, heads=[((0,), u(13.70))])
+    error_p = bars("pmos", row.pmos, ERROR_PMOS, ERROR_P, heads=[((0,), u(14.22))])
+    error_n = bars("nmos", row.nmos, ERROR_NMOS, ERROR_N, spans={1: None}, heads=[((0,), u(14.22))])
+    rail_strap(u(11.97), first_p.spans[0], "VDD")
+    rail_strap(u(12.99), second_p.spans[0], "VDD")
+    rail_strap(u(13.56), second_n.spans[0], "VSS")
+    rail_strap(u(14.01), error_p.spans[0], "VDD")
+
+    # e1
+    vertical(u(12.48), u(CHAIN_HOP), first_p.spans[1][1] + cap)
+    horizontal(u(CHAIN_HOP), u(12.48), u(13.16))
+    vertical(u(12.99), first_n.spans[0][0] - cap, u(CHAIN_HOP))
+    vertical(u(13.16), u(CHAIN_HOP), head_high)  # second PMOS gate
+    horizontal(u(HOP), u(12.99), u(13.70))
+    vertical(u(13.70), head_low, u(HOP))  # second NMOS gate
+
+    # e2
+    vertical(u(13.50), u(CHAIN_HOP), second_p.spans[1][1] + cap)
+    horizontal(u(CHAIN_HOP), u(13.50), u(14.22))
+    leg(u(14.22))
+    vertical(u(14.07), second_n.spans[1][0] - cap, n_head)  # second NMOS drain onto the leg
+    horizontal(n_head, u(14.07), u(14.22))
+
+    # ERR
+    vertical(u(14.58), error_n.spans[0][0] - cap, error_p.spans[1][1] + cap)
+    pin("ERR", 14.64, 15.12)
 
     # CHARGE GATE ON qi  contacts on the shared VSS diffusion end low, clear of the sn via of the output stage
-    charge = bars("nmos", row.nmos, CHARGE_NMOS, CHARGE, length=u(CHARGE_LENGTH), heads=[((0,), u(14.075))],
+    charge = bars("nmos", row.nmos, CHARGE_NMOS, CHARGE, length=u(CHARGE_LENGTH), heads=[((0,), u(15.515))],
                   spans={1: (row.nmos[0], u(1.30))})
-    rail_strap(u(13.71), charge.spans[0], "VSS")
-    rail_strap(u(14.44), charge.spans[1], "VSS")
-    vertical(u(14.075), head_low, u(LANE_QI) + via_cap)
-    drawing.via1(u(14.075), u(LANE_QI))
+    rail_strap(u(15.15), charge.spans[0], "VSS")
+    rail_strap(u(15.88), charge.spans[1], "VSS")
+    vertical(u(15.515), head_low, u(LANE_QI) + via_cap)
+    drawing.via1(u(15.515), u(LANE_QI))
 
     # OUTPUT STAGE  sn from its lane down a Metal2 drop to the NMOS gate
     heads = [((0,), u(OUTPUT_HEAD))]
     output_n = bars("nmos", row.nmos, OUTPUT_NMOS, OUTPUT_N, spans={0: None}, heads=heads)
     output_p = bars("pmos", row.pmos, OUTPUT_PMOS, OUTPUT_P, heads=[((0, 1), u(OUTPUT_HEAD))])
-    rail_strap(u(14.44), output_p.spans[0], "VDD")
-    rail_strap(u(15.63), output_p.spans[2], "VDD")
+    rail_strap(u(15.88), output_p.spans[0], "VDD")
+    rail_strap(u(17.07), output_p.spans[2], "VDD")
     for y in (n_head, u(LANE_SN)):
         drawing.via1(u(OUTPUT_HEAD), y)
         drawing.rect(layers.METAL1, u(OUTPUT_HEAD) - via_side, y - via_cap, u(OUTPUT_HEAD + 0.11) + via_side,
                      y + via_cap)  # Metal1 area
     drawing.rect(layers.METAL2, u(OUTPUT_HEAD) - metal2, n_head, u(OUTPUT_HEAD) + metal2, u(LANE_SN))
-    vertical(u(15.12), output_n.spans[1][0] - cap, output_p.spans[1][1] + cap)
-    pin("Q", 15.12, 15.60)
+    vertical(u(16.56), output_n.spans[1][0] - cap, output_p.spans[1][1] + cap)
+    pin("Q", 16.56, 17.04)
 
     # METAL2 LANES
     lane(u(LANE_CKN), u(1.20), u(7.11))
     lane(u(LANE_CKP), u(3.18), u(8.25))
     lane(u(LANE_SN), u(3.69), u(OUTPUT_HEAD))
     lane(u(LANE_RESET), u(0.72), u(9.04))
-    lane(u(LANE_VVSS), u(5.37), u(11.205))
-    lane(u(LANE_QI), u(7.77), u(14.075))
+    lane(u(LANE_VVSS), u(5.37), u(VVSS_HEAD))
+    lane(u(LANE_QI), u(7.77), u(15.515))
 
     # SENSITIVE NODES
-    for name, x, y in (("sn", 3.69, 2.19), ("qi", 6.00, 2.19), ("vvss", 5.37, 0.80), ("errn", 11.70, 2.19)):
+    for name, x, y in (("sn", 3.69, 2.19), ("qi", 6.00, 2.19), ("vvss", 5.37, 0.80), ("errn", 11.46, 2.19)):
         drawing.label(name, u(x), u(y))
