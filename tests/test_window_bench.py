@@ -63,18 +63,24 @@ def test_delays_are_named_by_the_d_edge_of_their_cycle():
 def test_err_rising_just_after_ctl_is_timed_from_both_edges():
     text = set_value(log(), "delay", "cycle=1", "err_rise", "7.8e-09")
     values = dict(re.findall(r"(\w+)=(\S+)", re.search(r"zurin window delay cycle=1 (.*)", text).group(1)))
+    assert float(values["ctl_rise"]) < 7.8e-9 < float(values["err_fall"])
     result = figures(text)
     assert result["d_to_err_fall_ps"] == pytest.approx((7.8e-9 - float(values["d_edge"])) * 1e12)
     assert result["ctl_to_err_fall_ps"] == pytest.approx(
         (float(values["err_fall"]) - float(values["ctl_rise"])) * 1e12)
 
 
-@pytest.mark.parametrize("name, value", [("err_rise", "6.0e-09"), ("err_fall", "7.7e-09"), ("err_fall", "8.0e-09")])
-def test_err_edges_out_of_order_fail(name, value):
-    # ERR rising before D, falling before CTL rises, or falling before it rose
-    text = set_value(log(), "delay", "cycle=1", "err_rise", "8.1e-09") if value == "8.0e-09" else log()
+@pytest.mark.parametrize("changes", [
+    {"err_rise": "6.0e-09"},  # ERR rising before D
+    {"err_fall": "7.7e-09"},  # falling before CTL rises
+    {"err_rise": "8.1e-09", "err_fall": "8.0e-09"},  # falling before it rose
+])
+def test_err_edges_out_of_order_fail(changes):
+    text = log()
+    for name, value in changes.items():
+        text = set_value(text, "delay", "cycle=1", name, value)
     with pytest.raises(WindowError, match="out of order"):
-        figures(set_value(text, "delay", "cycle=1", name, value))
+        figures(text)
 
 
 def test_guard_band_is_the_band_of_both_edges_from_its_outer_bracket_ends():
