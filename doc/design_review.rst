@@ -419,3 +419,8 @@ The window bench over mismatch at both corners, and the cross-check of the kit c
      - critical
      - Skewed NMOS gate 0.30 um (381 mV), three-inverter error chain.
      - rows window_*_slow_25C
+   * - W6
+     - The window was declared without edge rate or operating range. Slower CLK or D edges move it, and slow silicon at -40 C misses flags.
+     - major
+     - The datasheet names 50 ps ramps and the claimed range.
+     - row plan:release:temperature_sweep

@@ -279,6 +279,8 @@ The user clocks the cluster at the CLK pin of zr_eclk_1. The latch of zr_idff_1 
      - 3104.9
      - 3486.3
 
+These limits hold for the 50 ps ramps on CLK and D with which benches/window_edges.py finds them. Slower edges move them, as they move the window (Zurin cell library, Detection window).
+
 Data that arrives before the window opening is captured with no flag, so a path may borrow time past the CLK rise up to the first 10% edge of its polarity. Note that a falling D is flagged from 225 ps (tt) and 356 ps (ss) before the CTL fall, because qi empties into vvss after the footer has opened (design review, R4-3). An edge between the window end and the latest captured edge is captured without a flag, so a design using Zurin must make its data arrive before the window end at its margined corner.
 
 The hold limit is the later of the two capture points, that of a rising D, 605 ps (tt) and 986 ps (ss) after the CLK fall. Next data of either polarity that arrives before it can still be taken: a rising D at 3.0 ns (tt) is captured although the falling one is not. A path launched by the same CLK rise must therefore take longer than 3.10 ns (tt) and 3.49 ns (ss) with a 5 ns clock, or the next data overwrites the captured value. Short paths into zr_idff_1 need delay cells, and the hold figure grows with the high time of the clock. Earlier versions of benches/window.txt gave the earlier capture point as the hold, 153 ps (tt) and 250 ps (ss) too early.

@@ -124,6 +124,8 @@ The Liberty views lib/zurin_typ_1p20V_25C.lib and lib/zurin_slow_1p08V_125C.lib 
      - 1.08 V
      - 125 C
 
+The error flag is claimed on typical and slow silicon from 1.08 to 1.20 V and from 25 to 125 C. Below 25 C and on fast silicon it is not, although the kit's own standard-cell views run from -40 to 125 C and from 1.08 to 1.32 V. At -40 C on slow silicon at 1.08 V, some edges in the window raise no flag. Both D edges on the window end stay quiet there, and a rising D in the middle of the window lifts ERR to only 0.29 of VDD, so three of the six in-window edges of ``signoff sim signoff/zurin.toml window --corner slow_1p08V_125C --at temp=-40 --samples 0`` (signoff 1.6c) are missed. They were read from the fixed edges in its run.log. The post of the bench stops without figures, because a rising D 1.1 ns after the CLK rise, the end of its front search range, lifts ERR to only 0.88 of VDD. On fast silicon at 1.32 V and 125 C, a 1 us high phase with no data edge raises a false flag, with ERR at VDD for both levels of D, in a run of the extracted cluster on the kit's mos_ff models that the project does not keep.
+
 Inputs are straight ramps. Delays are taken at 50% of VDD and slews between 20% and 80%, as in the kit Liberty, so a table slew of 0.03 ns is a full ramp of 0.05 ns. Every arc has a 5 by 5 table over input slews of 0.008, 0.03, 0.1, 0.3 and 0.8 ns and loads of 0.002, 0.008, 0.02, 0.05 and 0.12 pF. All 25 points of an arc run in one ngspice process, one thread each, with one process per arc and side state on as many workers as ``nproc`` gives. Where a side input can hold either level, each table point keeps the slowest side state, with the slew and energy of that state.
 
 - max_transition is 0.8 ns on every input and max_capacitance 0.12 pF on every output, the edges of the tables, except on the outputs of zr_idff_1 (below). zurin.liberty refuses a view where a limit lies past its table edge or where any table slew exceeds 0.8 ns.
@@ -246,6 +248,7 @@ Operating rules of the error-flagging cells
 
 zr_idff_1 and zr_eclk_1 are built (doc/idff.rst). The OR trees and the error latch are not. These rules bind the cluster, and each has a row in signoff/pending until a bench shows it.
 
+- The cluster runs on typical or slow silicon from 1.08 to 1.20 V and from 25 to 125 C, the range over which the error flag is claimed (Timing and power views).
 - The clock stops low, and its high phase never exceeds 1 us.
 - RESET_B of zr_idff_1 and zr_errlat_1 changes only while CLK is low, because a Q transition inside the window is flagged like a data edge.
 
@@ -257,7 +260,7 @@ zr_idff_1 and zr_eclk_1 are built (doc/idff.rst). The OR trees and the error lat
 Detection window
 ----------------
 
-zr_idff_1 flags a data edge that reaches D inside its detection window and captures it like any other. The window is declared at the D pin for a 5 ns clock with 50% duty, in ps after the 50% point of the CLK rise at the pin of zr_eclk_1, and its limits are fixed for each corner. Every edge from the opening to the end, both included, lifts ERR past 90% of VDD. No edge at or before the front limit, or at or after the back limit, lifts it past 10%. The guard bands between a limit and the window may do either. benches/window.toml holds the times, and the window bench reads them from there.
+zr_idff_1 flags a data edge that reaches D inside its detection window and captures it like any other. The window is declared at the D pin for a 5 ns clock with 50% duty, in ps after the 50% point of the CLK rise at the pin of zr_eclk_1, and its limits are fixed for each corner. Every edge from the opening to the end, both included, lifts ERR past 90% of VDD. No edge at or before the front limit, or at or after the back limit, lifts it past 10%. The guard bands between a limit and the window may do either. benches/window.toml holds the times, and the window bench reads them from there. The declared window, its guard bands and the capture limits hold for the 50 ps ramps (0 to 100% of VDD) of the window bench on CLK and D. Slower edges move the window, because the detector acts where D and CLK cross the thresholds of its gates rather than at their 50% points, so an edge at a declared limit can then be missed or flagged wrongly. The Liberty views accept slews up to 0.8 ns on both pins, so STA does not hold a design to these ramps.
 
 .. list-table:: Declared window (ps after the CLK rise at zr_eclk_1)
    :header-rows: 1
