@@ -11,10 +11,13 @@ Vreset reset_b 0 pwl(0 {vsupply} 3n {vsupply} 3.05n 0)
 xhigh d clk_high ctl reset_b q_high err_high vdd_high 0 zr_idff_1
 xlow d clk_low ctl reset_b q_low err_low vdd_low 0 zr_idff_1
 
-* Q LOADS  the largest load that the register is specified for
+* OUTPUT LOADS  the max_capacitance of Q and ERR in the Liberty views
 Cq_high q_high 0 147.5f
 Cq_low q_low 0 147.5f
 Cq_run q_run 0 147.5f
+Cerr_high err_high 0 6f
+Cerr_low err_low 0 6f
+Cerr_run err_run 0 6f
 
 * RUNNING CLOCK  RESET_B falls while CLK is low, then three cycles with D high and the window opened
 Vclk_run clk_run 0 pulse(0 {vsupply} 0.5n 50p 50p 2.45n 5n)

@@ -313,7 +313,7 @@ Runs on the extracted cluster found M11 to M13 and M15, and one review of the ch
      - Clocks made from CLK alone in zr_eclk_1, with RESET_B low across a running high phase and D high: the tristate NMOS stack beats the 0.30 um clear PMOS, about 63 uA flows and the fight charges vvss and flags.
      - critical
      - The NAND of CLK and RESET_B stays in zr_idff_1, so the clear never depends on zr_eclk_1. No device went in series with the tristate NMOS.
-     - benches/clear.sp, now also three running cycles with D high and the window opened (rows idff_clear_cleared, idff_clear_current and idff_clear_quiet), with 147.5 fF on each Q: at most 8.6 nA (tt) and 12.6 nA (ss), ERR under 0.1% of VDD. The same deck on a schematic with the plan's local inverter reads Q at VDD, 62.7 uA and ERR at VDD.
+     - benches/clear.sp, now also three running cycles with D high and the window opened (rows idff_clear_cleared, idff_clear_current and idff_clear_quiet), with 147.5 fF on each Q and 6 fF on each ERR: at most 8.8 nA (tt) and 14.6 nA (ss), ERR under 0.1% of VDD. The same deck on a schematic with the plan's local inverter reads Q at VDD, 62.7 uA and ERR at VDD.
    * - R3-2
      - The output stage loads the storage node, so a falling D in the window could be detected later, vvss could recover later after an on-time rising D, and during an in-window rising D the storage node rests at the vvss level and the new stage conducts through both devices.
      - major
@@ -420,7 +420,7 @@ The window bench over mismatch at both corners, and the cross-check of the kit c
      - Skewed NMOS gate 0.30 um (381 mV), three-inverter error chain.
      - rows window_*_slow_25C
    * - W6
-     - The window was declared without edge rate or operating range. Slower CLK or D edges move it, and slow silicon at -40 C misses flags.
+     - The window was declared without edge rate or operating range. Slower edges move it, and slow silicon at -40 C misses flags.
      - major
      - The datasheet names 50 ps ramps and the claimed range.
-     - row plan:release:temperature_sweep
+     - rows plan:release:temperature_sweep and plan:window:edge_rate

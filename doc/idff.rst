@@ -198,7 +198,7 @@ The Q load sweep puts the same capacitor on the Q of all eight registers, gives 
 
 The gate charges are measured on the extracted devices alone, each gate ramped from 0 to VDD, so they leave out the drains and the feedback gates on the same nets. At tt, qi thus carries about 6.4 fF from its wiring and its capacitor alone, a fixed load that no load on Q can change. The maximum capacitance of Q is 147.5 fF, which the Liberty view of zr_idff_1 states as the last load of its Q tables. During an in-window rising D, sn rests about a threshold above vvss (0.72 V), so Q keeps its old value until CTL rises and the latch completes. Q is valid only after that, and the register draws the supply current in the table while vvss is raised and qi sits between the rails.
 
-The clear is a bench of the sign-off run (benches/clear.sp): with D high, a register that holds a one is cleared with CLK high, with CLK low, and over three running clock cycles with the window opened in each. Q falls below 10% of VDD, the supply current stays at leakage (8.6 nA at tt and 12.6 nA at ss, the largest of the three cases, with 147.5 fF on each Q) and ERR stays under 0.1% of VDD, against the rows idff_clear_held, idff_clear_cleared, idff_clear_quiet and idff_clear_current of signoff/zurin.toml (``signoff sim signoff/zurin.toml clear`` on the extracted netlist). The local NAND of CLK and RESET_B stays in the register for this reason. With the plan's local inverter in its place, the same deck on the schematic reads Q at VDD, 62.7 uA of supply current and ERR at VDD over the running cycles (design review, R3-1).
+The clear is a bench of the sign-off run (benches/clear.sp): with D high, a register that holds a one is cleared with CLK high, with CLK low, and over three running clock cycles with the window opened in each. Q falls below 10% of VDD, the supply current stays at leakage (8.8 nA at tt and 14.6 nA at ss, the largest of the three cases, with 147.5 fF on each Q and 6 fF on each ERR) and ERR stays under 0.1% of VDD, against the rows idff_clear_held, idff_clear_cleared, idff_clear_quiet and idff_clear_current of signoff/zurin.toml (``signoff sim signoff/zurin.toml clear`` on the extracted netlist). The local NAND of CLK and RESET_B stays in the register for this reason. With the plan's local inverter in its place, the same deck on the schematic reads Q at VDD, 62.7 uA of supply current and ERR at VDD over the running cycles (design review, R3-1).
 
 Detection window
 ----------------

@@ -260,7 +260,7 @@ zr_idff_1 and zr_eclk_1 are built (doc/idff.rst). The OR trees and the error lat
 Detection window
 ----------------
 
-zr_idff_1 flags a data edge that reaches D inside its detection window and captures it like any other. The window is declared at the D pin for a 5 ns clock with 50% duty, in ps after the 50% point of the CLK rise at the pin of zr_eclk_1, and its limits are fixed for each corner. Every edge from the opening to the end, both included, lifts ERR past 90% of VDD. No edge at or before the front limit, or at or after the back limit, lifts it past 10%. The guard bands between a limit and the window may do either. benches/window.toml holds the times, and the window bench reads them from there. The declared window, its guard bands and the capture limits hold for the 50 ps ramps (0 to 100% of VDD) of the window bench on CLK and D. Slower edges move the window, because the detector acts where D and CLK cross the thresholds of its gates rather than at their 50% points, so an edge at a declared limit can then be missed or flagged wrongly. The Liberty views accept slews up to 0.8 ns on both pins, so STA does not hold a design to these ramps.
+zr_idff_1 flags a data edge that reaches D inside its detection window and captures it like any other. The window is declared at the D pin for a 5 ns clock with 50% duty, in ps after the 50% point of the CLK rise at the pin of zr_eclk_1, and its limits are fixed for each corner. Every edge from the opening to the end, both included, lifts ERR past 90% of VDD. No edge at or before the front limit, or at or after the back limit, lifts it past 10%. The guard bands between a limit and the window may do either. benches/window.toml holds the times, and the window bench reads them from there. The declared window, its guard bands and the capture limits hold for the 50 ps ramps (0 to 100% of VDD) of the window bench on CLK and D. Slower edges move the window, because the detector acts where D and CLK cross the thresholds of its gates rather than at their 50% points, so an edge at a declared limit can then be missed or flagged wrongly. The Liberty views accept slews up to 0.8 ns on both pins, so STA does not hold a design to these ramps (row plan:window:edge_rate in signoff/pending).
 
 .. list-table:: Declared window (ps after the CLK rise at zr_eclk_1)
    :header-rows: 1
